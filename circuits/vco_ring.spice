@@ -1,0 +1,83 @@
+* Four series-coupled LC cores in a ring, with their tails
+
+* One core. P and N are the tank nodes. CP gates the coupling device under
+* the switching device whose drain is P, CN the one under N.
+.subckt vco_core P N CP CN TAIL VTW VCW SWR SWB BKR BKB VSS
+
+* switching pair
+xm1 P N sp VSS sg13_lv_nmos w=24u l=0.13u ng=12    ; start-up gm at slow, lowest band
+xm2 N P sn VSS sg13_lv_nmos w=24u l=0.13u ng=12
+
+* series coupling pair, five times the switching width
+xm3 sp CP TAIL VSS sg13_lv_nmos w=120u l=0.13u ng=60   ; 5:1, mostly triode
+xm4 sn CN TAIL VSS sg13_lv_nmos w=120u l=0.13u ng=60
+
+* 2Ca bank unit, in for RANGE 0
+xcrp P rp cap_cmim w=28.3u l=28.3u          ; 1.2 pF
+xcrn N rn cap_cmim w=28.3u l=28.3u
+xsr rp SWR rn VSS sg13_lv_nmos w=120u l=0.13u ng=24   ; 8 ohm on, Q near 50 with 2Ca
+xrrp rp BKR VSS rppd w=0.5u l=40u           ; 21 kohm off-state bias
+xrrn rn BKR VSS rppd w=0.5u l=40u
+
+* Ca bank unit, in for BAND 0
+xcbp P bp cap_cmim w=20u l=20u              ; 0.6 pF
+xcbn N bn cap_cmim w=20u l=20u
+xsb bp SWB bn VSS sg13_lv_nmos w=60u l=0.13u ng=12    ; same Q as the 2Ca unit
+xrbp bp BKB VSS rppd w=0.5u l=40u
+xrbn bn BKB VSS rppd w=0.5u l=40u
+
+* VTUNE varactors, behind 19 pF, gates held at ground
+xctp P gtp cap_cmim w=112u l=112u           ; 18.8 pF, bottom plate on the gate
+xctn N gtn cap_cmim w=112u l=112u
+xvtp VTW gtp VTW VTW sg13_lv_pmos w=440u l=1u ng=88   ; 1.3 to 5.3 pF
+xvtn VTW gtn VTW VTW sg13_lv_pmos w=440u l=1u ng=88
+xrtp gtp VSS VSS rppd w=0.5u l=200u         ; 105 kohm, low FM noise
+xrtn gtn VSS VSS rppd w=0.5u l=200u
+
+* VCOMP varactors, same device behind 0.85 pF
+xccp P gcp cap_cmim w=31.6u l=31.6u         ; 1.5 pF sets the VCOMP step
+xccn N gcn cap_cmim w=31.6u l=31.6u
+xvcp VCW gcp VCW VCW sg13_lv_pmos w=440u l=1u ng=88
+xvcn VCW gcn VCW VCW sg13_lv_pmos w=440u l=1u ng=88
+xrcp gcp VSS VSS rppd w=0.5u l=200u
+xrcn gcn VSS VSS rppd w=0.5u l=200u
+
+* fixed tank capacitance, 0.5 pF a side
+xcf P N cap_cmim w=12.9u l=12.9u
+
+* MIM bottom plates, about 1 %
+xpr1 rp VSS cparasitic c=12f
+xpr2 rn VSS cparasitic c=12f
+xpb1 bp VSS cparasitic c=6f
+xpb2 bn VSS cparasitic c=6f
+xpt1 gtp VSS cparasitic c=188f
+xpt2 gtn VSS cparasitic c=188f
+xpc1 gcp VSS cparasitic c=15f
+xpc2 gcn VSS cparasitic c=15f
+xpf N VSS cparasitic c=2.5f
+
+* tank wiring, estimate
+xwp P VSS cparasitic c=40f
+xwn N VSS cparasitic c=40f
+.ends vco_core
+
+.subckt vco_ring AP AN BP BN CP CN DP DN NTAIL VTUNE VCOMP SWR SWB BKR BKB VDD VSS
+
+* ring; B follows A, and so on. The return from D to A is crossed.
+xa AP AN DP DN ta VTW VCW SWR SWB BKR BKB VSS vco_core
+xb BP BN AN AP tb VTW VCW SWR SWB BKR BKB VSS vco_core
+xc CP CN BN BP tc VTW VCW SWR SWB BKR BKB VSS vco_core
+xd DP DN CN CP td VTW VCW SWR SWB BKR BKB VSS vco_core
+
+* tails, 20 times the bias diode
+xta ta NTAIL VSS VSS sg13_lv_nmos w=80u l=0.5u ng=20   ; 2 mA, L for output resistance
+xtb tb NTAIL VSS VSS sg13_lv_nmos w=80u l=0.5u ng=20
+xtc tc NTAIL VSS VSS sg13_lv_nmos w=80u l=0.5u ng=20
+xtd td NTAIL VSS VSS sg13_lv_nmos w=80u l=0.5u ng=20
+
+* varactor wells follow VDD ripple
+xrvt VTUNE VTW VSS rppd w=0.5u l=200u       ; with 20 pF, matches the gate time constant
+xcvt VDD VTW cap_cmim w=115u l=115u
+xrvc VCOMP VCW VSS rppd w=0.5u l=200u
+xcvc VDD VCW cap_cmim w=115u l=115u
+.ends vco_ring

@@ -1,0 +1,1 @@
+"""Octa-phase LC VCO measurement tools."""
