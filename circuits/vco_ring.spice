@@ -2,15 +2,19 @@
 
 * One core. P and N are the tank nodes. CP gates the coupling device under
 * the switching device whose drain is P, CN the one under N.
-.subckt vco_core P N CP CN TAIL VTW VCW SWR SWB BKR BKB VSS
+.subckt vco_core P N CP CN TAIL VTW VCW SWR SWB BKR BKB KICK VSS
 
 * switching pair
-xm1 P N sp VSS sg13_lv_nmos w=24u l=0.13u ng=12    ; start-up gm at slow, lowest band
-xm2 N P sn VSS sg13_lv_nmos w=24u l=0.13u ng=12
+xm1 P N sp VSS sg13_lv_nmos w=48u l=0.13u ng=24    ; start-up gm at slow, lowest band
+xm2 N P sn VSS sg13_lv_nmos w=48u l=0.13u ng=24
 
 * series coupling pair, five times the switching width
-xm3 sp CP TAIL VSS sg13_lv_nmos w=120u l=0.13u ng=60   ; 5:1, mostly triode
-xm4 sn CN TAIL VSS sg13_lv_nmos w=120u l=0.13u ng=60
+xm3 sp CP TAIL VSS sg13_lv_nmos w=240u l=0.13u ng=120  ; 5:1, mostly triode
+xm4 sn CN TAIL VSS sg13_lv_nmos w=240u l=0.13u ng=120
+
+* start-up kick on P, and its idle twin on N for balance
+xkp P KICK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2     ; about 80 mV into the tank in 400 ps
+xkn N VSS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 * 2Ca bank unit, in for RANGE 0
 xcrp P rp cap_cmim w=28.3u l=28.3u          ; 1.2 pF
@@ -61,13 +65,15 @@ xwp P VSS cparasitic c=40f
 xwn N VSS cparasitic c=40f
 .ends vco_core
 
-.subckt vco_ring AP AN BP BN CP CN DP DN NTAIL VTUNE VCOMP SWR SWB BKR BKB VDD VSS
+.subckt vco_ring AP AN BP BN CP CN DP DN NTAIL VTUNE VCOMP SWR SWB BKR BKB KA KC VDD VSS
 
 * ring; B follows A, and so on. The return from D to A is crossed.
-xa AP AN DP DN ta VTW VCW SWR SWB BKR BKB VSS vco_core
-xb BP BN AN AP tb VTW VCW SWR SWB BKR BKB VSS vco_core
-xc CP CN BN BP tc VTW VCW SWR SWB BKR BKB VSS vco_core
-xd DP DN CN CP td VTW VCW SWR SWB BKR BKB VSS vco_core
+* A and C are kicked a quarter period apart at enable, which starts the
+* forward order, since the reverse order is stable too once running.
+xa AP AN DP DN ta VTW VCW SWR SWB BKR BKB KA VSS vco_core
+xb BP BN AN AP tb VTW VCW SWR SWB BKR BKB VSS VSS vco_core
+xc CP CN BN BP tc VTW VCW SWR SWB BKR BKB KC VSS vco_core
+xd DP DN CN CP td VTW VCW SWR SWB BKR BKB VSS VSS vco_core
 
 * tails, 20 times the bias diode
 xta ta NTAIL VSS VSS sg13_lv_nmos w=80u l=0.5u ng=20   ; 2 mA, L for output resistance

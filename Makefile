@@ -1,0 +1,25 @@
+# Octa-phase LC VCO
+
+CONFIG := signoff/octavco.toml
+BENCH ?= octaphase
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: all test signoff sim pending clean
+
+all: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build spec

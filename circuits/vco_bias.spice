@@ -1,0 +1,89 @@
+* Tail bias, enable and bank drivers of the octa-phase VCO
+
+.subckt vco_bias IREF EN RANGE BAND NTAIL ENI ENB SWR SWB BKR BKB KA KC VDD VSS
+
+* reference diode
+xmd IREF IREF VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1    ; one finger of a tail, 1:20
+
+* disable switches
+* The reference is shunted to VSS rather than passed through a series
+* switch, since a transmission gate at 0.6 V is nearly off at 1.08 V, -40 C.
+xsr IREF ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1     ; takes 100 uA within 50 mV
+xpd NTAIL ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1    ; holds the tails off
+
+* tail filter
+xrf IREF NTAIL VSS rppd w=1u l=9.5u         ; 2.5 kohm, kept low since its noise reaches the tails
+xcf NTAIL VSS cap_cmim w=36.5u l=36.5u      ; 2 pF, 7 to 10 ns with the tail gates
+
+* enable buffers
+xebn ENB EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1     ; eight buffer gates, 300 fF in 1 ns
+xebp ENB EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xein ENI ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xeip ENI ENB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+
+* bank switch drivers
+xsrn SWR RANGE VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  ; 0.6 pF of switch gates within 1 ns
+xsrp SWR RANGE VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
+xsbn SWB BAND VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ; half the gate load of SWR
+xsbp SWB BAND VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
+
+* 2Ca terminal bias
+* The divider is switched off while the switches are on, so the pull-down
+* never carries divider current.
+xhre rt1 ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1     ; off when disabled
+xhrs rt2 SWR rt1 VDD sg13_lv_pmos w=4u l=0.13u ng=1     ; off while the switches are on
+xrrt rt2 BKR VSS rppd w=0.5u l=36u          ; shorter by the headers' 1 kohm
+xrrb BKR VSS VSS rppd w=0.5u l=38u          ; 20 kohm, 30 uA with the upper half
+xkr BKR SWR VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1      ; well below 21k / 8
+
+* Ca terminal bias
+xhbe bt1 ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+xhbs bt2 SWB bt1 VDD sg13_lv_pmos w=4u l=0.13u ng=1
+xrbt bt2 BKB VSS rppd w=0.5u l=36u
+xrbb BKB VSS VSS rppd w=0.5u l=38u
+xkb BKB SWB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+
+* start-up kick
+* About 25 ns after enable, when the tails are most of the way up, KA pulses
+* for half a period and KC follows a quarter period later. The delay RC is
+* rppd and MIM like the tail filter, so the two track over the corners.
+xrk ENI kd VSS rppd w=0.5u l=50u            ; 26 kohm
+xck kd VSS cap_cmim w=18u l=18u             ; 0.49 pF, 9 ns to VDD/2
+xk1n kd1b kd VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; slow input, small crowbar
+xk1p kd1b kd VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xk2n kd1 kd1b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xk2p kd1 kd1b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xk3n kw1 kd1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1   ; three slow stages, half a period
+xk3p kw1 kd1 VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
+xk4n kw2 kw1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+xk4p kw2 kw1 VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
+xk5n kw3 kw2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+xk5p kw3 kw2 VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
+xk6n kab kd1 k6 VSS sg13_lv_nmos w=1u l=0.13u ng=1      ; NAND of the edge and its late inverse
+xk6m k6 kw3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xk6p kab kd1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xk6q kab kw3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xk7n KA kab VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xk7p KA kab VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xk8n kq1 KA VSS VSS sg13_lv_nmos w=0.3u l=0.4u ng=1     ; with the buffer, a quarter period
+xk8p kq1 KA VDD VDD sg13_lv_pmos w=0.6u l=0.4u ng=1
+xk9n kq2 kq1 VSS VSS sg13_lv_nmos w=0.3u l=0.4u ng=1
+xk9p kq2 kq1 VDD VDD sg13_lv_pmos w=0.6u l=0.4u ng=1
+xk10n kq3 kq2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; buffer, so the narrow pulse survives the kick gate
+xk10p kq3 kq2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xk11n KC kq3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xk11p KC kq3 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+
+* The filter MIM has its bottom plate on VSS, so it needs no bottom-plate load.
+
+* wiring, estimate
+xwt NTAIL VSS cparasitic c=30f
+xwei ENI VSS cparasitic c=40f
+xweb ENB VSS cparasitic c=40f
+xwsr SWR VSS cparasitic c=60f
+xwsb SWB VSS cparasitic c=60f
+xwkr BKR VSS cparasitic c=40f
+xwkb BKB VSS cparasitic c=40f
+xwka KA VSS cparasitic c=20f
+xwkc KC VSS cparasitic c=20f
+.ends vco_bias

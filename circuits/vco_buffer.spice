@@ -1,0 +1,25 @@
+* Tank output buffer, one self-biased inverter per phase
+
+.subckt vco_buffer IN OUT ENI ENB VDD VSS
+
+* AC coupling and self-bias
+xcc IN gate cap_cmim w=20u l=20u            ; 600 fF, divider 0.91 against the gate node's 57 fF
+xrf OUT gate VSS rhigh w=0.5u l=22u         ; 72 kohm, 47 ns with the gate node, 75 ns at cold
+
+* inverter, sized at cold with 150 mV at the gate
+xmn OUT gate VSS VSS sg13_lv_nmos w=15u l=0.13u ng=6    ; 50 fF rail to rail at 0.83 GHz down to 140 mV at IN
+xmp OUT gate vdv VDD sg13_lv_pmos w=24u l=0.13u ng=10   ; trip point near VDD/2 at cold
+
+* enable
+* ENI is not used. The header alone cuts the inverter's supply, and with OUT
+* pulled low the feedback resistor takes the gate to VSS, so no path is left.
+xmh vdv ENB VDD VDD sg13_lv_pmos w=24u l=0.13u ng=10    ; 36 fF on ENB, costs 17 mV of high level at cold
+xmd OUT ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    ; holds OUT low against leakage
+
+* MIM bottom plate, about 1 %
+xpcc gate VSS cparasitic c=6f
+
+* wiring, estimate
+xwg gate VSS cparasitic c=5f
+xwo OUT VSS cparasitic c=5f
+.ends vco_buffer

@@ -1,0 +1,131 @@
+"""Figures of the sign-off benches from the records that their decks write."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from octavco.measure import (MeasureError, load_record, measure_phases, reaches_rails,
+                             rising_crossings, select_outputs, working)
+
+CODES = ("00", "01", "10", "11")
+PUSH_STEP_V = 0.05
+
+
+def record(folder, name):
+    """Time and the eight outputs of one record. A record that can't be read stops the bench."""
+    time, signals = load_record(folder / name)
+    return time, select_outputs(signals)
+
+
+def window(time, outputs, start, stop):
+    keep = (time >= start) & (time <= stop)
+    return time[keep], [values[keep] for values in outputs]
+
+
+def code_results(folder, stem, vdd):
+    """{code: PhaseResult or the reason it has none} for the four RANGE, BAND codes."""
+    results = {}
+    for code in CODES:
+        time, outputs = record(folder, f"{stem}_{code}")
+        try:
+            results[code] = measure_phases(time, outputs, vdd)
+        except MeasureError as error:
+            results[code] = str(error)
+    return results
+
+
+def print_codes(results, title):
+    for code, result in results.items():
+        if isinstance(result, str):
+            print(f"{title} RANGE,BAND {code}: not measured, {result}", file=sys.stderr)
+        else:
+            print(f"code{code}_freq_ghz = {result.frequency_hz / 1e9:.6f}")
+            print(f"code{code}_step_error_deg = {result.step_error_deg:.3f}")
+
+
+def octaphase(folder, vdd, arguments):
+    results = code_results(folder, "octaphase", vdd)
+    print_codes(results, "octaphase")
+    print(f"working_codes = {sum(not isinstance(r, str) and working(r) for r in results.values())}")
+
+
+def reverse(folder, vdd, arguments):
+    results = code_results(folder, "reverse", vdd)
+    print_codes(results, "reverse start")
+    print(f"forward_codes = {sum(not isinstance(r, str) and r.in_order for r in results.values())}")
+
+
+def phase(folder, vdd, arguments):
+    result = measure_phases(*record(folder, "phase_record"), vdd)
+    if not result.rail_to_rail:
+        raise MeasureError("an output does not switch rail to rail, so its phase is not the mixer's")
+    print(f"freq_ghz = {result.frequency_hz / 1e9:.6f}")
+    print(f"step_error_deg = {result.step_error_deg:.3f}")
+
+
+def settle_time(time, outputs, vdd, cycles=20):
+    """Earliest time from which every output switches rail to rail in each cycle to the end of the record."""
+    settled = []
+    for k, values in enumerate(outputs):
+        edges = rising_crossings(time, values, vdd / 2)
+        good = [reaches_rails(time, values, edges[i:i + 2], vdd) for i in range(len(edges) - 1)]
+        run = 0
+        while run < len(good) and good[len(good) - 1 - run]:
+            run += 1
+        if run < cycles:
+            raise MeasureError(f"OUT{k} switches rail to rail in only its last {run} cycles, fewer than {cycles}")
+        settled.append(edges[len(edges) - 1 - run])
+    return max(settled)
+
+
+def startup(folder, vdd, arguments):
+    time, outputs = record(folder, "startup_record")
+    settled = settle_time(time, outputs, vdd)
+    print(f"settle_ns = {(settled - arguments.enable_ns * 1e-9) * 1e9:.3f}")
+
+
+def pushing(folder, vdd, arguments):
+    """Static pushing from two supplies, and fast pushing from a supply step in one run."""
+    start, stop = arguments.window_ns[0] * 1e-9, arguments.window_ns[1] * 1e-9
+    frequency = {}
+    for name in ("low", "high", "step"):
+        time, outputs = window(*record(folder, f"pushing_{name}"), start, stop)
+        frequency[name] = measure_phases(time, outputs, vdd).frequency_hz
+    static = abs(frequency["high"] - frequency["low"]) / PUSH_STEP_V / 1e6
+    fast = abs(frequency["step"] - frequency["low"]) / PUSH_STEP_V / 1e6
+    print(f"freq_ghz = {frequency['low'] / 1e9:.6f}")
+    print(f"pushing_mhz_per_v = {static:.3f}")
+    print(f"ripple_mhz_per_v = {fast:.3f}")
+
+
+BENCHES = {"octaphase": octaphase, "reverse": reverse, "phase": phase, "startup": startup, "pushing": pushing}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m octavco.bench")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--folder", type=Path, default=None, help="records (default: $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, default=None, help="supply in volts (default: $SIGNOFF_VDD)")
+    parser.add_argument("--enable-ns", type=float, default=2.0, help="time of the enable edge")
+    parser.add_argument("--window-ns", type=float, nargs=2, default=(70.0, 100.0), help="pushing window")
+    arguments = parser.parse_args(argv)
+
+    try:
+        folder = arguments.folder or Path(os.environ["SIGNOFF_DIR"])
+        vdd = arguments.vdd if arguments.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        print(f"octavco.bench: no --folder or --vdd and no {missing.args[0]}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[arguments.bench](folder, vdd, arguments)
+    except MeasureError as error:
+        print(f"octavco.bench {arguments.bench}: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
