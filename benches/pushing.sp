@@ -5,7 +5,7 @@ Pushing: frequency against supply at mid-band, static and after a fast step
 .include benches/fixture.spice
 .include benches/kick.spice
 .param supply_step=-0.025 supply_jump=0 jump_ns=60
-.param en_initial=1 enable_ns=0 kick_ns=1 kick_order=1 kick_step=110p
+.param en_initial=1 enable_ns=0 kick_ns=1 kick_current=3m kick_order=1 kick_step=110p
 .param range_bit=1 band_bit=1 vtune=0.6 vcomp=0
 
 .control

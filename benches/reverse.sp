@@ -1,12 +1,22 @@
-Reverse start: kicked in the reverse order, every code must end in the forward order
+Reverse start: from enable, seeded towards the reverse order, every code must end forward
 
 .include circuits/vco_inductor.spice
 .include circuits/octavco.spice
 .include benches/fixture.spice
 .include benches/kick.spice
 .param supply_step=0 supply_jump=0 jump_ns=1000
-.param en_initial=1 enable_ns=0 kick_ns=1 kick_order=-1 kick_step=110p
-.param range_bit=1 band_bit=1 vtune=0.6 vcomp=0
+.param en_initial=0 enable_ns=2 vtune=0.6 vcomp=0
+.param range_bit=1 band_bit=1
+
+* The seed, a reverse-order kick 6 ns after enable and before the start-up
+* kick, is about 12 mV a tank, where the tank noise is near 0.2 mV.
+.param kick_ns=8 kick_current=0.3m kick_order=-1 kick_step=110p
+
+* seeded tank noise, about sqrt(4kT/Rp) for Rp near 300 ohm over 50 GHz
+inoise_a xdut.ap xdut.an trrandom(2 10p 0 2u 0)
+inoise_b xdut.bp xdut.bn trrandom(2 10p 0 2u 0)
+inoise_c xdut.cp xdut.cn trrandom(2 10p 0 2u 0)
+inoise_d xdut.dp xdut.dn trrandom(2 10p 0 2u 0)
 
 .control
 set num_threads=1

@@ -7,8 +7,14 @@ xcc IN gate cap_cmim w=20u l=20u            ; 600 fF, divider 0.91 against the g
 xrf OUT gate VSS rhigh w=0.5u l=22u         ; 72 kohm, 47 ns with the gate node, 75 ns at cold
 
 * inverter, sized at cold with 150 mV at the gate
-xmn OUT gate VSS VSS sg13_lv_nmos w=15u l=0.13u ng=6    ; 50 fF rail to rail at 0.83 GHz down to 140 mV at IN
-xmp OUT gate vdv VDD sg13_lv_pmos w=24u l=0.13u ng=10   ; trip point near VDD/2 at cold
+* Each side is three units, since the delay spread between buffers adds
+* straight to the phase error and each unit varies on its own.
+xmn1 OUT gate VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2    ; 15u, 50 fF rail to rail at 0.83 GHz down to 140 mV at IN
+xmn2 OUT gate VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2
+xmn3 OUT gate VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2
+xmp1 OUT gate vdv VDD sg13_lv_pmos w=8u l=0.13u ng=3    ; 24u, trip point near VDD/2 at cold
+xmp2 OUT gate vdv VDD sg13_lv_pmos w=8u l=0.13u ng=3
+xmp3 OUT gate vdv VDD sg13_lv_pmos w=8u l=0.13u ng=3
 
 * enable
 * ENI is not used. The header alone cuts the inverter's supply, and with OUT

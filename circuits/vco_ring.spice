@@ -4,13 +4,28 @@
 * the switching device whose drain is P, CN the one under N.
 .subckt vco_core P N CP CN TAIL VTW VCW SWR SWB BKR BKB KICK VSS
 
-* switching pair
-xm1 P N sp VSS sg13_lv_nmos w=48u l=0.13u ng=24    ; start-up gm at slow, lowest band
-xm2 N P sn VSS sg13_lv_nmos w=48u l=0.13u ng=24
+* Devices that set the tank or the coupling are written as the four units
+* that the common-centroid layout draws, since each unit varies on its own.
+
+* switching pair, 48u each
+xm1a P N sp VSS sg13_lv_nmos w=12u l=0.13u ng=6    ; start-up gm at slow, lowest band
+xm1b P N sp VSS sg13_lv_nmos w=12u l=0.13u ng=6
+xm1c P N sp VSS sg13_lv_nmos w=12u l=0.13u ng=6
+xm1d P N sp VSS sg13_lv_nmos w=12u l=0.13u ng=6
+xm2a N P sn VSS sg13_lv_nmos w=12u l=0.13u ng=6
+xm2b N P sn VSS sg13_lv_nmos w=12u l=0.13u ng=6
+xm2c N P sn VSS sg13_lv_nmos w=12u l=0.13u ng=6
+xm2d N P sn VSS sg13_lv_nmos w=12u l=0.13u ng=6
 
 * series coupling pair, five times the switching width
-xm3 sp CP TAIL VSS sg13_lv_nmos w=240u l=0.13u ng=120  ; 5:1, mostly triode
-xm4 sn CN TAIL VSS sg13_lv_nmos w=240u l=0.13u ng=120
+xm3a sp CP TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=30   ; 5:1, mostly triode
+xm3b sp CP TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=30
+xm3c sp CP TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=30
+xm3d sp CP TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=30
+xm4a sn CN TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=30
+xm4b sn CN TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=30
+xm4c sn CN TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=30
+xm4d sn CN TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=30
 
 * start-up kick on P, and its idle twin on N for balance
 xkp P KICK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2     ; about 80 mV into the tank in 400 ps
@@ -33,16 +48,28 @@ xrbn bn BKB VSS rppd w=0.5u l=40u
 * VTUNE varactors, behind 19 pF, gates held at ground
 xctp P gtp cap_cmim w=112u l=112u           ; 18.8 pF, bottom plate on the gate
 xctn N gtn cap_cmim w=112u l=112u
-xvtp VTW gtp VTW VTW sg13_lv_pmos w=440u l=1u ng=88   ; 1.3 to 5.3 pF
-xvtn VTW gtn VTW VTW sg13_lv_pmos w=440u l=1u ng=88
+xvtp1 VTW gtp VTW VTW sg13_lv_pmos w=55u l=2u ng=11   ; four units, 1.3 to 5.3 pF in all
+xvtp2 VTW gtp VTW VTW sg13_lv_pmos w=55u l=2u ng=11   ; L of 2u halves the length spread
+xvtp3 VTW gtp VTW VTW sg13_lv_pmos w=55u l=2u ng=11
+xvtp4 VTW gtp VTW VTW sg13_lv_pmos w=55u l=2u ng=11
+xvtn1 VTW gtn VTW VTW sg13_lv_pmos w=55u l=2u ng=11
+xvtn2 VTW gtn VTW VTW sg13_lv_pmos w=55u l=2u ng=11
+xvtn3 VTW gtn VTW VTW sg13_lv_pmos w=55u l=2u ng=11
+xvtn4 VTW gtn VTW VTW sg13_lv_pmos w=55u l=2u ng=11
 xrtp gtp VSS VSS rppd w=0.5u l=200u         ; 105 kohm, low FM noise
 xrtn gtn VSS VSS rppd w=0.5u l=200u
 
 * VCOMP varactors, same device behind 0.85 pF
 xccp P gcp cap_cmim w=31.6u l=31.6u         ; 1.5 pF sets the VCOMP step
 xccn N gcn cap_cmim w=31.6u l=31.6u
-xvcp VCW gcp VCW VCW sg13_lv_pmos w=440u l=1u ng=88
-xvcn VCW gcn VCW VCW sg13_lv_pmos w=440u l=1u ng=88
+xvcp1 VCW gcp VCW VCW sg13_lv_pmos w=55u l=2u ng=11
+xvcp2 VCW gcp VCW VCW sg13_lv_pmos w=55u l=2u ng=11
+xvcp3 VCW gcp VCW VCW sg13_lv_pmos w=55u l=2u ng=11
+xvcp4 VCW gcp VCW VCW sg13_lv_pmos w=55u l=2u ng=11
+xvcn1 VCW gcn VCW VCW sg13_lv_pmos w=55u l=2u ng=11
+xvcn2 VCW gcn VCW VCW sg13_lv_pmos w=55u l=2u ng=11
+xvcn3 VCW gcn VCW VCW sg13_lv_pmos w=55u l=2u ng=11
+xvcn4 VCW gcn VCW VCW sg13_lv_pmos w=55u l=2u ng=11
 xrcp gcp VSS VSS rppd w=0.5u l=200u
 xrcn gcn VSS VSS rppd w=0.5u l=200u
 
@@ -82,8 +109,12 @@ xtc tc NTAIL VSS VSS sg13_lv_nmos w=80u l=0.5u ng=20
 xtd td NTAIL VSS VSS sg13_lv_nmos w=80u l=0.5u ng=20
 
 * varactor wells follow VDD ripple
-xrvt VTUNE VTW VSS rppd w=0.5u l=200u       ; with 20 pF, matches the gate time constant
-xcvt VDD VTW cap_cmim w=115u l=115u
-xrvc VCOMP VCW VSS rppd w=0.5u l=200u
-xcvc VDD VCW cap_cmim w=115u l=115u
+* Bottom plates sit on VDD, since any capacitance from a well to ground
+* keeps the well from following the gates.
+xrvt VTUNE VTW VSS rppd w=0.5u l=107u       ; 56 kohm, with 40 pF matches the gate time constant
+xcvt VTW VDD cap_cmim w=163u l=163u         ; 40 pF against about 1 pF of well junction
+xrvc VCOMP VCW VSS rppd w=0.5u l=200u       ; 105 kohm with 20 pF
+xcvc VCW VDD cap_cmim w=115u l=115u
+xpvt VDD VSS cparasitic c=400f
+xpvc VDD VSS cparasitic c=200f
 .ends vco_ring
