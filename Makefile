@@ -5,7 +5,7 @@ BENCH ?= octaphase
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all test signoff sim pending clean
+.PHONY: all test signoff sim pending results clean
 
 all: test signoff
 
@@ -23,3 +23,6 @@ pending:
 
 clean:
 	rm -rf build spec
+
+results:
+	$(PYTHON) -m octavco.report

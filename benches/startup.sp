@@ -7,11 +7,12 @@ Startup: lowest band from enable, tank swing and time to rail-to-rail outputs
 .param en_initial=0 enable_ns=2
 .param range_bit=0 band_bit=0 vtune=1.1 vcomp=1.2
 
-* seeded tank noise, about sqrt(4kT/Rp) for Rp near 300 ohm over 50 GHz
-inoise_a xdut.ap xdut.an trrandom(2 10p 0 2u 0)
-inoise_b xdut.bp xdut.bn trrandom(2 10p 0 2u 0)
-inoise_c xdut.cp xdut.cn trrandom(2 10p 0 2u 0)
-inoise_d xdut.dp xdut.dn trrandom(2 10p 0 2u 0)
+* seeded tank noise, sqrt(4kT/Rp) for Rp near 300 ohm over the 500 MHz band
+* of a value held 1 ns, which keeps the time step free for the oscillator
+inoise_a xdut.ap xdut.an trrandom(2 1n 0 0.17u 0)
+inoise_b xdut.bp xdut.bn trrandom(2 1n 0 0.17u 0)
+inoise_c xdut.cp xdut.cn trrandom(2 1n 0 0.17u 0)
+inoise_d xdut.dp xdut.dn trrandom(2 1n 0 0.17u 0)
 
 .control
 set num_threads=1

@@ -4,7 +4,7 @@
 
 * AC coupling and self-bias
 xcc IN gate cap_cmim w=20u l=20u            ; 600 fF, divider 0.91 against the gate node's 57 fF
-xrf OUT gate VSS rhigh w=0.5u l=22u         ; 72 kohm, 47 ns with the gate node, 75 ns at cold
+xrf OUT gate VSS rhigh w=0.5u l=8u          ; about 26 kohm, 17 ns with the gate node, 27 ns at cold
 
 * inverter, sized at cold with 150 mV at the gate
 * Each side is three units, since the delay spread between buffers adds

@@ -62,14 +62,8 @@ xrtn gtn VSS VSS rppd w=0.5u l=200u
 * VCOMP varactors, same device behind 0.85 pF
 xccp P gcp cap_cmim w=31.6u l=31.6u         ; 1.5 pF sets the VCOMP step
 xccn N gcn cap_cmim w=31.6u l=31.6u
-xvcp1 VCW gcp VCW VCW sg13_lv_pmos w=55u l=2u ng=11
-xvcp2 VCW gcp VCW VCW sg13_lv_pmos w=55u l=2u ng=11
-xvcp3 VCW gcp VCW VCW sg13_lv_pmos w=55u l=2u ng=11
-xvcp4 VCW gcp VCW VCW sg13_lv_pmos w=55u l=2u ng=11
-xvcn1 VCW gcn VCW VCW sg13_lv_pmos w=55u l=2u ng=11
-xvcn2 VCW gcn VCW VCW sg13_lv_pmos w=55u l=2u ng=11
-xvcn3 VCW gcn VCW VCW sg13_lv_pmos w=55u l=2u ng=11
-xvcn4 VCW gcn VCW VCW sg13_lv_pmos w=55u l=2u ng=11
+xvcp VCW gcp VCW VCW sg13_lv_pmos w=220u l=2u ng=44   ; one unit, as a step behind 1.5 pF matters less
+xvcn VCW gcn VCW VCW sg13_lv_pmos w=220u l=2u ng=44
 xrcp gcp VSS VSS rppd w=0.5u l=200u
 xrcn gcn VSS VSS rppd w=0.5u l=200u
 

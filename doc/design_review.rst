@@ -31,8 +31,7 @@ before the plan was changed, and no limit of the specification was eased.
    * - 3. Rotation. With a purely real coupling the forward and reverse orders grow at the same
        rate, and a ring left reversed could pass a bench that starts from one seeded noise pattern.
      - medium
-     - Superseded by case 10, which shows that a small coupling lag does not remove the reverse
-       order in a four-core ring.
+     - Superseded by case 10. No lag is designed in, and the forward order is chosen at enable.
      - Row reverse_start (reverse bench, typical and fast).
    * - 4. Fast corner, top code, VTUNE 0.1 V. The swing reaches about 1 V peak differential, and a
        bank switch with its off terminals at VDD sees 1.8 V from drain to gate.
@@ -66,14 +65,19 @@ before the plan was changed, and no limit of the specification was eased.
        their coupling capacitors while the wells stay at VTUNE. At 300 MHz/V this is about
        260 MHz/V of pushing, which a bench that compares two static supplies cannot see.
      - high
-     - The varactor wells are fed through rppd and coupled to VDD with cap_cmim, with the time
-       constant of the gate network, so that gate and well move together.
-     - Project row ripple_pushing (pushing bench, a supply step faster than the varactor bias).
+     - The varactor wells are fed through rppd and coupled to VDD with cap_cmim (40 pF for the
+       VTUNE wells, 20 pF for the VCOMP wells), with the time constant of the gate network, so that
+       gate and well move together. A step of the supply now moves the frequency about 5 MHz/V more
+       than a static change does. The static pushing itself is still above the limit at cold.
+     - Project row ripple_pushing (pushing bench, a 50 mV supply step faster than the varactor
+       bias), listed in signoff/pending with the pushing row.
    * - 10. A small coupling lag does not remove the reverse order of a 45 degree ring. The stability
        of an order goes as cos(step - lag), which is positive for both +45 and -45 degrees at
-       small lag. A transistor run of the first cut confirmed it: a start kicked in reverse order
-       stayed reversed, about 2 % lower in frequency.
+       small lag.
      - high
-     - Open. The fix is a kick of core A and then of core C a quarter period later at each
-       enable, which selects the forward order.
-     - Row reverse_start, listed in signoff/pending until the kick is built.
+     - Held for a running ring: kicked in reverse with the tails on, the ring stayed reversed, about
+       2 % lower in frequency. A start from enable ended forward in every run, so the case does not
+       arise from start-up noise here. The ring still kicks core A and then core C a quarter period
+       apart at each enable, which selects the forward order outright.
+     - Row reverse_start (reverse bench, typical and fast): from enable, after a 3 mA reverse-order
+       kick, every code must end in forward order.

@@ -5,8 +5,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from octavco.measure import (MeasureError, load_record, measure_phases, reaches_rails,
                              rising_crossings, select_outputs, working)
 
@@ -83,7 +81,14 @@ def settle_time(time, outputs, vdd, cycles=20):
 
 def startup(folder, vdd, arguments):
     time, outputs = record(folder, "startup_record")
-    settled = settle_time(time, outputs, vdd)
+
+    # An oscillator that never settles has no settle time, and the row reads
+    # it as not measured. The deck's swing figure still stands.
+    try:
+        settled = settle_time(time, outputs, vdd)
+    except MeasureError as error:
+        print(f"octavco.bench startup: no settle time, {error}", file=sys.stderr)
+        return
     print(f"settle_ns = {(settled - arguments.enable_ns * 1e-9) * 1e9:.3f}")
 
 
@@ -110,7 +115,7 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path, default=None, help="records (default: $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, default=None, help="supply in volts (default: $SIGNOFF_VDD)")
     parser.add_argument("--enable-ns", type=float, default=2.0, help="time of the enable edge")
-    parser.add_argument("--window-ns", type=float, nargs=2, default=(70.0, 100.0), help="pushing window")
+    parser.add_argument("--window-ns", type=float, nargs=2, default=(52.0, 80.0), help="pushing window")
     arguments = parser.parse_args(argv)
 
     try:

@@ -15,7 +15,7 @@ CODES = ((0, 0), (0, 1), (1, 0), (1, 1))
 LOW_BOTTOM, LOW_TOP = 0.90, 1.07
 HIGH_BOTTOM, HIGH_TOP = 1.05, 1.22
 
-DECK = """* tuning points at {corner}
+DECK = """* tuning points at {corner}, VCOMP {vcomp} V
 .include {header}
 .include {netlist}
 .include {root}/circuits/vco_inductor.spice
@@ -24,26 +24,23 @@ DECK = """* tuning points at {corner}
 .include {root}/benches/kick.spice
 .param supply_step=0 supply_jump=0 jump_ns=1000
 .param en_initial=1 enable_ns=0 kick_ns=1 kick_current=3m kick_order=1 kick_step=110p
-.param range_bit=0 band_bit=0 vtune=0.6 vcomp=0
+.param range_bit=0 band_bit=0 vtune=0.6 vcomp={vcomp}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
-foreach vcomp_value {vcomp_values}
-  foreach range_value 0 1
-    foreach band_value 0 1
-      foreach vtune_value {vtune_values}
-        alterparam vcomp = $vcomp_value
-        alterparam range_bit = $range_value
-        alterparam band_bit = $band_value
-        alterparam vtune = $vtune_value
-        reset
-        tran 5p 60n 32n 10p
-        wrdata point_{{$vcomp_value}}_{{$range_value}}{{$band_value}}_{{$vtune_value}} v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
-        destroy all
-      end
+foreach range_value 0 1
+  foreach band_value 0 1
+    foreach vtune_value {vtune_values}
+      alterparam range_bit = $range_value
+      alterparam band_bit = $band_value
+      alterparam vtune = $vtune_value
+      reset
+      tran 5p 60n 32n 10p
+      wrdata point_{vcomp}_{{$range_value}}{{$band_value}}_{{$vtune_value}} v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
+      destroy all
     end
   end
 end
@@ -57,16 +54,27 @@ def record_name(vcomp, code, vtune):
 
 
 def simulate(folder, root, corner, header, netlist):
-    deck = folder / "tuning.sp"
-    deck.write_text(DECK.format(corner=corner, header=header, netlist=netlist, root=root,
-                                vcomp_values=" ".join(f"{v:g}" for v in VCOMP_VALUES),
-                                vtune_values=" ".join(f"{v:g}" for v in VTUNE_ENDS)))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / "tuning.log").write_text(done.stdout + done.stderr)
-    trouble = [line for line in done.stdout.splitlines()
-               if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if done.returncode != 0 or trouble:
-        raise MeasureError(f"ngspice failed (exit {done.returncode}): {trouble[:2]}; see {folder / 'tuning.log'}")
+    """One ngspice run for each VCOMP value, side by side, each on one thread."""
+    runs = []
+    for vcomp in VCOMP_VALUES:
+        deck = folder / f"tuning_{vcomp:g}.sp"
+        deck.write_text(DECK.format(corner=corner, vcomp=f"{vcomp:g}", header=header, netlist=netlist, root=root,
+                                    vtune_values=" ".join(f"{v:g}" for v in VTUNE_ENDS)))
+        log = open(folder / f"tuning_{vcomp:g}.log", "w")
+        runs.append((deck, log, subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                                                 stderr=subprocess.STDOUT, text=True)))
+
+    failed = []
+    for deck, log, process in runs:
+        code = process.wait()
+        log.close()
+        text = Path(log.name).read_text()
+        trouble = [line for line in text.splitlines()
+                   if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+        if code != 0 or trouble:
+            failed.append(f"{deck.name} (exit {code}): {trouble[:2]}")
+    if failed:
+        raise MeasureError(f"ngspice failed: {'; '.join(failed)}; see the logs in {folder}")
 
 
 def frequencies(folder, vdd, vcomp):

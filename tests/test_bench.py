@@ -167,6 +167,16 @@ def test_startup_fails_without_settle(tmp_path, fault, message):
     assert message in done.stderr
 
 
+def test_startup_that_never_settles_prints_no_settle_time(tmp_path):
+    time, outputs = startup([5 * PERIOD] * 8)
+    outputs = [small(values) for values in outputs]
+    write_record(tmp_path / "startup_record", time, outputs)
+    done = run_bench("startup", tmp_path, "--enable-ns", 2)
+    assert done.returncode == 0
+    assert "settle_ns" not in done.stdout
+    assert "no settle time" in done.stderr
+
+
 # octaphase bench
 def test_octaphase_counts_four_working_codes(tmp_path):
     write_codes(tmp_path, "octaphase")

@@ -1,21 +1,88 @@
 # Design notes
 
-Failures met while designing, each with its cause and fix.
+Failures met while designing, each with its cause and fix. Figures come from the schematic. Where a
+note says ring-only, the run used the ring and its inductors with plain sources for the bias and no
+buffers, outside sign-off.
 
 ## Top code far above the high range
 
-The first cut of the ring, with no fixed capacitance, tuned the top code (RANGE 1, BAND 1) from
-1.05 to 1.42 GHz at typical, while the low range stopped at 0.917 GHz. The varactors see a
-large swing at the top, so their cycle-averaged capacitance at VTUNE 0.1 V is well above the
-small-signal minimum, and the bank steps came out smaller than their MIM values at that end. The
-fix was 0.5 pF a side of fixed MIM (a 0.25 pF capacitor across the tank), a larger VCOMP coupling
-capacitor (1.5 pF) and the bank at Ca = 0.6 pF. The top code then sits at 1.33 GHz at typical and
-the low range reaches 0.86 GHz. These runs were exploratory ring-only transients, not sign-off
-runs.
+The first ring, with no fixed capacitance, tuned the top code (RANGE 1, BAND 1) from 1.05 to
+1.42 GHz at typical, while the low range stopped at 0.917 GHz (ring-only). The varactors see a large
+swing at the top, so their cycle-averaged capacitance at VTUNE 0.1 V is well above the small-signal
+minimum, and the bank steps came out smaller than their MIM values at that end. The fix was 0.5 pF
+a side of fixed MIM (0.25 pF across the tank), a 1.5 pF VCOMP coupling capacitor and Ca = 0.6 pF.
 
-## Reverse phase order is stable
+## No start-up at the slow corner
 
-A ring-only transient at typical, kicked core by core in the reverse order, stayed in the reverse
-order for 100 ns in the top and the bottom code, about 2 % lower in frequency than the forward
-order. Both orders of a four-core ring are stable when the coupling is nearly real, as the second
-review of the plan had worked out. The ring needs a start that selects the forward order.
+With a 24u switching pair the whole VCO did not start at the slow corner in the lowest band
+(startup bench): the tanks stayed at the noise level. At 85 C and 1.08 V the 24u devices ran at
+about 0.73 V of VGS, so their gm, already shared with the triode coupling devices below them, was
+too low against the loaded tank. The pair went to 48u (coupling devices to 240u, keeping 5:1). The
+same bench then gave 326 mV of swing and rail-to-rail outputs 118 ns after enable.
+
+## Phase spacing under mismatch
+
+The first phase runs at typical gave up to 2.6 degrees (phase bench, 8 samples). The tank phases
+themselves were off by up to 2 degrees, so the ring, not the buffers, set most of it. The kit's
+mismatch model draws one length and width offset for each instance, 2 nm of L at any size, which
+is 1.5 % of a 0.13u device. The switching, coupling and varactor devices are now written as the
+four units that a common-centroid layout draws, and the varactors use L = 2u at the same area.
+The spread fell to 0.6 to 1.35 degrees at typical, and the buffers, now three units a side, add
+little.
+
+## Reverse phase order is stable once running
+
+A ring-only transient at typical, kicked core by core in the reverse order with the tails already
+on, stayed in the reverse order for 100 ns, about 2 % lower in frequency than the forward order.
+Both orders of a four-core ring are stable when the coupling is nearly real. A start from enable
+ended in the forward order at typical in every case tried, even after a 3 mA reverse kick 6 or
+10 ns after enable, with or without the ring's own start-up kick (reverse bench, top code). The
+forward order grows faster during start-up. The start-up kick of core A and then core C is kept,
+since it selects the forward order without relying on that margin.
+
+## Start-up kick came too late at the fast corner
+
+With the kick delay at 21 ns, the oscillation at the fast corner had grown from noise to 96 mV
+before the kick of about 80 mV arrived, so the kick no longer chose the order. The delay RC went to
+26 kohm and 0.49 pF (about 9 ns to half VDD), which puts the kick at 11 to 17 ns after enable across
+the corners, while the tanks still hold only noise (below 0.2 mV).
+
+## Supply pushing at the cold corner
+
+Pushing at mid-band reaches 51 MHz/V at cold in RANGE 1, BAND 0, against 25 MHz/V allowed, and
+21 MHz/V at typical in the top code (whole sign-off run of commit 1f9dca4). The upper codes
+have the highest tank resistance, so the swing asks for more than the supply allows and the pair is
+voltage limited. The swing then follows VDD (about 3 % for 50 mV at cold), and the varactors, biased
+near the knee of their C-V curve at VTUNE 0.6 V, turn that into frequency. A ring-only run with an
+ideal 2 mA tail at typical showed 3.6 MHz/V against 31.6 MHz/V with the real tail, which places the
+cause in how the stack runs out of headroom rather than in device capacitance.
+
+Attempts, all ring-only at cold in RANGE 1, BAND 0, VTUNE 0.6 V, pushing from 1.055 and 1.105 V:
+
+| Attempt | Pushing |
+|---|---|
+| as designed (80u tails, 48u pair) | 53 MHz/V |
+| 1. tails twice as wide (160u), lower VDSAT | 63 MHz/V |
+| 2. switching pair twice as wide (96u), lower VGS | 46 MHz/V |
+| 3. VCOMP at 1.2 V instead of 0 V | 41 MHz/V |
+| 3b. VCOMP at 0.6 V | 42 MHz/V |
+| 4. 5 pF on each tail node (at typical, top code) | no change |
+
+The sign of the pushing reverses between VTUNE 0.3 V (-22 MHz/V) and 0.6 V, so the varactors'
+amplitude-to-capacitance conversion is the lever. Centring the varactor's C-V transition on the
+mid-band bias, or holding the swing below the voltage limit, are the next steps. The row stays in
+signoff/pending with its figure.
+
+## Octaphase bench too slow for CI
+
+The octaphase bench took about 16 core-minutes a corner and ran out of time at typical. Its tank
+noise sources drew a new value every 10 ps, which held the time step down for the whole run. They
+now hold each value for 1 ns, with the rms current scaled to that bandwidth.
+
+## Thin start-up margin at the slow corner
+
+With the tails drawn at 15 fingers instead of 20 (1.5 mA each), the whole VCO does not start at
+the slow corner in the lowest band (startup bench, 0.2 mV of swing after 260 ns). With 2 mA it
+starts and swings 321 mV. The small-signal loop gain there is therefore below about 1.3, which
+leaves little room for the tail current's spread. This case is the planted fault short_tail, and
+the margin is to be widened with the next change to the switching pair.
