@@ -9,6 +9,7 @@ import pytest
 
 from octavco.bench import settle_time
 from octavco.measure import MeasureError
+from helpers import parse_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
@@ -64,14 +65,6 @@ def run_bench(bench, folder, *options):
         [sys.executable, "-m", "octavco.bench", bench, "--folder", str(folder), "--vdd", str(VDD),
          *map(str, options)],
         cwd=ROOT, capture_output=True, text=True, timeout=120)
-
-
-def parse_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return figures
 
 
 def figures_of(done):

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from helpers import parse_figures
 from octavco.measure import (
     MeasureError,
     falling_crossings,
@@ -55,14 +56,6 @@ def run_cli(*args):
     return subprocess.run(
         [sys.executable, "-m", "octavco.measure", *map(str, args)],
         cwd=ROOT, capture_output=True, text=True, timeout=60)
-
-
-def parse_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return figures
 
 
 def assert_steps(result, expected, tolerance=0.2):
