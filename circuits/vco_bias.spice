@@ -44,9 +44,10 @@ xrbb BKB VSS VSS rppd w=0.5u l=38u
 xkb BKB SWB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * start-up kick
-* About 25 ns after enable, when the tails are most of the way up, KA pulses
-* for half a period and KC follows a quarter period later. The delay RC is
-* rppd and MIM like the tail filter, so the two track over the corners.
+* About 10 to 15 ns after enable, when the tails are on the way up and the
+* tanks hold only noise, KA pulses for about half a period and KC follows
+* about a quarter period later. The delay RC is rppd and MIM like the tail
+* filter, so the two track over the corners.
 xrk ENI kd VSS rppd w=0.5u l=50u            ; 26 kohm
 xck kd VSS cap_cmim w=18u l=18u             ; 0.49 pF, 9 ns to VDD/2
 xk1n kd1b kd VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; slow input, small crowbar

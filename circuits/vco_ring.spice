@@ -34,7 +34,7 @@ xkn N VSS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 * 2Ca bank unit, in for RANGE 0
 xcrp P rp cap_cmim w=28.3u l=28.3u          ; 1.2 pF
 xcrn N rn cap_cmim w=28.3u l=28.3u
-xsr rp SWR rn VSS sg13_lv_nmos w=120u l=0.13u ng=24   ; 8 ohm on, Q near 50 with 2Ca
+xsr rp SWR rn VSS sg13_lv_nmos w=120u l=0.13u ng=24   ; 8 ohm on, Q above 30 with 2Ca
 xrrp rp BKR VSS rppd w=0.5u l=40u           ; 21 kohm off-state bias
 xrrn rn BKR VSS rppd w=0.5u l=40u
 
@@ -48,7 +48,7 @@ xrbn bn BKB VSS rppd w=0.5u l=40u
 * VTUNE varactors, behind 19 pF, gates held at ground
 xctp P gtp cap_cmim w=112u l=112u           ; 18.8 pF, bottom plate on the gate
 xctn N gtn cap_cmim w=112u l=112u
-xvtp1 VTW gtp VTW VTW sg13_lv_pmos w=55u l=2u ng=11   ; four units, 1.3 to 5.3 pF in all
+xvtp1 VTW gtp VTW VTW sg13_lv_pmos w=55u l=2u ng=11   ; four units, 1.1 to 5.4 pF in all
 xvtp2 VTW gtp VTW VTW sg13_lv_pmos w=55u l=2u ng=11   ; L of 2u halves the length spread
 xvtp3 VTW gtp VTW VTW sg13_lv_pmos w=55u l=2u ng=11
 xvtp4 VTW gtp VTW VTW sg13_lv_pmos w=55u l=2u ng=11
