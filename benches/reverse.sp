@@ -30,7 +30,7 @@ foreach range_value 0 1
     alterparam range_bit = $range_value
     alterparam band_bit = $band_value
     reset
-    tran 5p 100n 75n 10p
+    tran 5p 110n 80n 10p
     wrdata reverse_{$range_value}{$band_value} v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
     destroy all
   end

@@ -96,11 +96,25 @@ xb BP BN AN AP tb VTW VCW SWR SWB BKR BKB VSS VSS vco_core
 xc CP CN BN BP tc VTW VCW SWR SWB BKR BKB KC VSS vco_core
 xd DP DN CN CP td VTW VCW SWR SWB BKR BKB VSS VSS vco_core
 
-* tails, 20 times the bias diode
-xta ta NTAIL VSS VSS sg13_lv_nmos w=80u l=0.5u ng=20   ; 2 mA, L for output resistance
-xtb tb NTAIL VSS VSS sg13_lv_nmos w=80u l=0.5u ng=20
-xtc tc NTAIL VSS VSS sg13_lv_nmos w=80u l=0.5u ng=20
-xtd td NTAIL VSS VSS sg13_lv_nmos w=80u l=0.5u ng=20
+* tails, 20 times the bias diode, as four units each
+* A tail that runs a little high swings its tank harder, and the varactors
+* turn that into frequency, so tail mismatch shows up as phase error.
+xta1 ta NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5   ; 2 mA in four, L for output resistance
+xta2 ta NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
+xta3 ta NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
+xta4 ta NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
+xtb1 tb NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
+xtb2 tb NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
+xtb3 tb NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
+xtb4 tb NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
+xtc1 tc NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
+xtc2 tc NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
+xtc3 tc NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
+xtc4 tc NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
+xtd1 td NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
+xtd2 td NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
+xtd3 td NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
+xtd4 td NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
 
 * varactor wells follow VDD ripple
 * Bottom plates sit on VDD, since any capacitance from a well to ground

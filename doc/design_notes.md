@@ -81,8 +81,19 @@ now hold each value for 1 ns, with the rms current scaled to that bandwidth.
 
 ## Thin start-up margin at the slow corner
 
-With the tails drawn at 15 fingers instead of 20 (1.5 mA each), the whole VCO does not start at
+With one of the four units of every tail left out (1.5 mA each), the whole VCO does not start at
 the slow corner in the lowest band (startup bench, 0.2 mV of swing after 260 ns). With 2 mA it
 starts and swings 321 mV. The small-signal loop gain there is therefore below about 1.3, which
 leaves little room for the tail current's spread. This case is the planted fault short_tail, and
 the margin is to be widened with the next change to the switching pair.
+
+## Phase spacing at the edge of its limit
+
+With the ring written as units, the worst step error over the 64 mismatch samples of a whole run
+came to 1.99, then 2.18 degrees, and a later run at cold with the tails split into four units as
+well gave 2.26 degrees in one sample of eight (phase bench). The spread of the steps is about
+0.5 degree sigma at every corner, so the worst of 64 samples sits right at the 2 degree limit.
+Every change of the netlist draws a new set of samples, which is why the worst figure moves by a
+few tenths between runs. A deterministic 10 fF step on one tank moved the adjacent steps by 0.6
+degree (ring-only, typical), and by 0.46 degree with coupling devices of twice the length, so a
+stronger coupling is the next lever. The row stays in signoff/pending with its figure.
