@@ -38,7 +38,7 @@ foreach range_value 0 1
       alterparam band_bit = $band_value
       alterparam vtune = $vtune_value
       reset
-      tran 5p 60n 32n 10p
+      tran 5p 48n 20n 10p
       wrdata point_{vcomp}_{{$range_value}}{{$band_value}}_{{$vtune_value}} v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
       destroy all
     end
