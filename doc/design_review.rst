@@ -67,7 +67,7 @@ before the plan was changed, and no limit of the specification was eased.
      - high
      - The varactor wells are fed through rppd and coupled to VDD with cap_cmim (40 pF for the
        VTUNE wells, 20 pF for the VCOMP wells), with the time constant of the gate network, so that
-       gate and well move together. A step of the supply now moves the frequency about 5 MHz/V more
+       gate and well move together. A step of the supply now moves the frequency 5 to 10 MHz/V more
        than a static change does. The static pushing itself is still above the limit at cold.
      - Project row ripple_pushing (pushing bench, a 50 mV supply step faster than the varactor
        bias), listed in signoff/pending with the pushing row.

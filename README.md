@@ -22,7 +22,7 @@ with Q = 10 at 1.1 GHz.
 
 ## Results
 
-Figures from the whole sign-off run of commit f2c7b06 (`.ci/run` on a clean clone), all on the
+Figures from the whole sign-off run of commit 88e4b14 (`.ci/run` on a clean clone), all on the
 schematic at the worst corner. doc/results.md has every row with its range over the corners and the
 tuning curves, and signoff/pending says why each open row is not met yet.
 
@@ -37,8 +37,8 @@ tuning curves, and signoff/pending says why each open row is not met yet.
 | Phase steps under mismatch (8 samples) | at most 2 degrees | 2.26 degrees | cold, RANGE 0 | open |
 | Tank swing, lowest band | at least 300 mV | 321 mV | slow | met |
 | Enable to rail-to-rail outputs | at most 200 ns | 128 ns | slow | met |
-| Pushing at mid-band | at most 25 MHz/V | 48.0 MHz/V | cold, RANGE 1, BAND 0 | open |
-| Pushing, stretch | at most 10 MHz/V | 48.0 MHz/V | cold | stretch, missed |
+| Pushing at mid-band | at most 25 MHz/V | 47.9 MHz/V | cold, RANGE 1, BAND 0 | open |
+| Pushing, stretch | at most 10 MHz/V | 47.9 MHz/V | cold | stretch, missed |
 | Supply current | at most 20 mA | 9.57 mA | tt | met |
 | Working codes, typical and every corner | 4 | 4 | all | met |
 | Buffer loop phase margin | at least 45 degrees | 87 degrees | cold | met |
@@ -46,31 +46,31 @@ tuning curves, and signoff/pending says why each open row is not met yet.
 | Model against transistors | at most 1 % | | | model not built |
 | Reverse start ends forward (own row) | 4 codes | 4 | tt, fast | met |
 | Gate and drain-source voltage (own row) | at most 1.65 V | 1.28 V | fast | met |
-| Pushing after a fast supply step (own row) | at most 25 MHz/V | 57.8 MHz/V | cold, RANGE 1, BAND 0 | open |
+| Pushing after a fast supply step (own row) | at most 25 MHz/V | 58.9 MHz/V | cold, RANGE 1, BAND 0 | open |
 
 The verdict of that run was SIGNOFF OPEN: every failure is on signoff/pending. The layout of the
 core is not drawn yet, so no row has been judged on an extracted netlist.
 
 ## Tuning
 
-Each code tunes over 25 to 30 % with VTUNE, so the two BAND sub-bands of a range overlap by
-175 MHz or more, and KVCO averages 220 to 290 MHz/V over the VTUNE range. The table gives the frequency in GHz at both VTUNE
-ends for the VCOMP value that the tuning bench chose, from the same run of commit f2c7b06
-(schematic). The plan closes at every corner with VCOMP at 0 V. The tightest ends are the top of
-the high range at slow (1.247 GHz against 1.22, 2.2 % of margin) and the bottom of the low range at
-fast (0.867 GHz against 0.90, 3.7 %). VCOMP at 0.6 or 1.2 V lowers every code by 3 to 5 %, which
-the tuning bench also runs and prints.
+Each code tunes over 25 to 30 % with VTUNE, so the two BAND sub-bands of a range overlap by 175 MHz
+or more, and KVCO averages 220 to 290 MHz/V over the VTUNE range. The table gives the frequency in
+GHz at both VTUNE ends for the VCOMP value that the tuning bench chose, from the same run of commit
+88e4b14 (schematic). The plan closes at every corner with VCOMP at 0 V. The tightest ends are the
+top of the high range at slow (1.247 GHz against 1.22, 2.2 % of margin) and the bottom of the low
+range at fast (0.867 GHz against 0.90, 3.7 %). VCOMP at 0.6 or 1.2 V lowers every code by 3 to 5 %,
+which the tuning bench also runs and prints.
 
 | RANGE, BAND | VTUNE | tt | slow | cold | fast |
 |---|---|---|---|---|---|
 | VCOMP | | 0 V | 0 V | 0 V | 0 V |
-| 0, 0 | 0.1 V | 1.0686 | 1.0490 | 1.0713 | 1.0859 |
-| 0, 0 | 1.1 V | 0.8515 | 0.8374 | 0.8371 | 0.8671 |
-| 0, 1 | 0.1 V | 1.1232 | 1.1078 | 1.1337 | 1.1368 |
-| 0, 1 | 1.1 V | 0.8858 | 0.8737 | 0.8731 | 0.8991 |
-| 1, 0 | 0.1 V | 1.1840 | 1.1725 | 1.2013 | 1.1936 |
+| 0, 0 | 0.1 V | 1.0685 | 1.0490 | 1.0713 | 1.0858 |
+| 0, 0 | 1.1 V | 0.8516 | 0.8374 | 0.8372 | 0.8672 |
+| 0, 1 | 0.1 V | 1.1231 | 1.1077 | 1.1335 | 1.1367 |
+| 0, 1 | 1.1 V | 0.8859 | 0.8738 | 0.8732 | 0.8991 |
+| 1, 0 | 0.1 V | 1.1839 | 1.1724 | 1.2010 | 1.1936 |
 | 1, 0 | 1.1 V | 0.9245 | 0.9152 | 0.9142 | 0.9347 |
-| 1, 1 | 0.1 V | 1.2555 | 1.2473 | 1.2809 | 1.2610 |
+| 1, 1 | 0.1 V | 1.2553 | 1.2471 | 1.2800 | 1.2608 |
 | 1, 1 | 1.1 V | 0.9677 | 0.9622 | 0.9605 | 0.9738 |
 
 ## Set-up
@@ -121,13 +121,13 @@ instead of adding to the tank, and their flicker noise stays out of the tank. Th
 reference paper on a multiband octa-phase LC VCO for SDR (sections II.1 and II.3). The ring closes
 from D back to A with the pair crossed.
 
-Each tank has a 2Ca bank (1.2 pF, for RANGE) and a Ca bank (0.6 pF, for BAND) behind NMOS
-switches whose off terminals sit near VDD/2, a VTUNE varactor behind 18.8 pF and a VCOMP varactor
-behind 1.5 pF. The varactors are thin-oxide PMOS devices whose gates are held at ground through
-105 kohm of rppd, and whose wells follow VDD ripple through a MIM to VDD, so that gate and well move
-together. About 10 to 15 ns after enable, vco_bias kicks core A and then core C a quarter
-period later, which starts the ring in the forward order. The buffers are one inverter each, AC coupled through
-600 fF and biased at their own trip point by rhigh.
+Each tank has a 2Ca bank (1.2 pF, for RANGE) and a Ca bank (0.6 pF, for BAND) behind NMOS switches
+whose off terminals sit near VDD/2, a VTUNE varactor behind 18.8 pF and a VCOMP varactor behind 1.5
+pF. The varactors are thin-oxide PMOS devices whose gates are held at ground through 105 kohm of
+rppd, and whose wells follow VDD ripple through a MIM to VDD, so that gate and well move together.
+About 10 to 15 ns after enable, vco_bias kicks core A and then core C a quarter period later, which
+starts the ring in the forward order. The buffers are one inverter each, AC coupled through 600 fF
+and biased at their own trip point by rhigh.
 
 doc/design_review.rst keeps the review of the plan and doc/design_notes.md the failures met while
 designing. signoff/pending lists every row that is not met and every part not built yet.
@@ -144,18 +144,18 @@ crossing measurement in octavco/measure.py.
 ### Run time
 
 One ngspice process runs on one thread. The wall time of each run below is from the same whole
-run of commit f2c7b06 on an 8-core machine, where up to 12 ngspice processes shared the cores, so
-a run alone is faster. The whole run took 34 minutes and 243 core-minutes of user time, which
-would take about two hours on two cores.
+run of commit 88e4b14 on an 8-core machine, where up to 12 ngspice processes shared the cores, so
+a run alone is faster. The whole run, tests included, took 27 minutes and 187 core-minutes of user
+time, which would take about 95 minutes on two cores.
 
 | Bench | Runs a sign-off | Minutes a run | What a run holds |
 |---|---|---|---|
-| octaphase | 4 | 5.7 | four codes, 150 ns each from enable |
-| tuning | 4 | 15.4 | three ngspice processes, one for each VCOMP value, with eight points of 60 ns each |
-| phase | 64 | 1.7 | one mismatch sample, 90 ns from a kick |
-| pushing | 16 | 2.5 | three supplies, 80 ns each |
-| reverse | 2 | 4.6 | four codes, 110 ns each from enable |
-| startup | 1 | 1.5 | 260 ns from enable |
-| stress | 1 | 1.9 | 60 ns from a kick |
+| octaphase | 4 | 4.8 | four codes, 150 ns each from enable |
+| tuning | 4 | 11.4 | three ngspice processes, one for each VCOMP value, with eight points of 48 ns each |
+| phase | 64 | 1.2 | one mismatch sample, 65 ns from a kick |
+| pushing | 16 | 2.1 | three supplies, 70 ns each |
+| reverse | 2 | 3.7 | four codes, 110 ns each from enable |
+| startup | 1 | 1.7 | 260 ns from enable |
+| stress | 1 | 1.6 | 60 ns from a kick |
 | buffer_loop | 4 | below 0.1 | two AC sweeps |
-| fault short_tail | 1 | 1.3 | the startup bench on the patched copy |
+| fault short_tail | 1 | 1.2 | the startup bench on the patched copy |
