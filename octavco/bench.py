@@ -42,6 +42,10 @@ def print_codes(results, title):
         else:
             print(f"code{code}_freq_ghz = {result.frequency_hz / 1e9:.6f}")
             print(f"code{code}_step_error_deg = {result.step_error_deg:.3f}")
+            if not result.in_order:
+                print(f"{title} RANGE,BAND {code}: phases out of order", file=sys.stderr)
+            if not result.rail_to_rail:
+                print(f"{title} RANGE,BAND {code}: outputs not rail to rail", file=sys.stderr)
 
 
 def octaphase(folder, vdd, arguments):

@@ -108,12 +108,16 @@ def ranges(found):
 
 
 def worst_margin(figures):
-    """Smallest relative margin to the range ends, negative where one is missed."""
+    """Smallest relative margin to the range ends, negative where one is missed.
+
+    The overlap counts as a share of the frequency where the two ranges meet, so that
+    every term is relative.
+    """
     return min((LOW_BOTTOM - figures["low_min_ghz"]) / LOW_BOTTOM,
                (figures["low_max_ghz"] - LOW_TOP) / LOW_TOP,
                (HIGH_BOTTOM - figures["high_min_ghz"]) / HIGH_BOTTOM,
                (figures["high_max_ghz"] - HIGH_TOP) / HIGH_TOP,
-               figures["overlap_mhz"] / 1000)
+               figures["overlap_mhz"] / (1000 * HIGH_BOTTOM))
 
 
 def main():

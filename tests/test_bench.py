@@ -184,8 +184,10 @@ def test_octaphase_swapped_pair_is_not_working(tmp_path):
     phases = list(UNIFORM)
     phases[2], phases[3] = phases[3], phases[2]
     write_codes(tmp_path, "octaphase", {"01": octaphase(phases)})
-    figures = figures_of(run_bench("octaphase", tmp_path))
+    done = run_bench("octaphase", tmp_path)
+    figures = figures_of(done)
     assert figures["working_codes"] == 3
+    assert "RANGE,BAND 01: phases out of order" in done.stderr
     assert figures["code01_step_error_deg"] == pytest.approx(270, abs=0.2)
     assert figures["code10_step_error_deg"] < 0.2
 
@@ -206,7 +208,10 @@ def test_octaphase_names_a_code_that_never_switches(tmp_path):
 def test_octaphase_small_swing_is_not_working(tmp_path):
     time, outputs = octaphase()
     write_codes(tmp_path, "octaphase", {"11": (time, [small(values) for values in outputs])})
-    assert figures_of(run_bench("octaphase", tmp_path))["working_codes"] == 3
+    done = run_bench("octaphase", tmp_path)
+    assert figures_of(done)["working_codes"] == 3
+    assert "RANGE,BAND 11: outputs not rail to rail" in done.stderr
+    assert "RANGE,BAND 10" not in done.stderr
 
 
 def test_octaphase_fails_on_missing_record(tmp_path):

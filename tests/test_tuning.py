@@ -70,6 +70,10 @@ def test_gap_between_sub_bands_gives_negative_margin():
     assert worst_margin(reaching(0.05, overlap_mhz=-5)) < 0
 
 
+def test_small_overlap_counts_as_a_share_of_frequency():
+    assert worst_margin(reaching(0.05, overlap_mhz=21)) == pytest.approx(0.02)
+
+
 # command line
 @pytest.mark.parametrize("variables, missing", [
     ({}, "SIGNOFF_DIR"),

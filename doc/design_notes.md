@@ -90,10 +90,27 @@ the margin is to be widened with the next change to the switching pair.
 ## Phase spacing at the edge of its limit
 
 With the ring written as units, the worst step error over the 64 mismatch samples of a whole run
-came to 1.99, then 2.18 degrees, and a later run at cold with the tails split into four units as
-well gave 2.26 degrees in one sample of eight (phase bench). The spread of the steps is about
+came to 1.99 degrees (whole run of commit 1f9dca4), then 2.18 degrees (CI run of commit 5502929),
+and with the tails split into four units as well 2.26 degrees in one cold sample (CI run of commit
+88e4b14). The spread of the steps is about
 0.5 degree sigma at every corner, so the worst of 64 samples sits right at the 2 degree limit.
 Every change of the netlist draws a new set of samples, which is why the worst figure moves by a
 few tenths between runs. A deterministic 10 fF step on one tank moved the adjacent steps by 0.6
 degree (ring-only, typical), and by 0.46 degree with coupling devices of twice the length, so a
 stronger coupling is the next lever. The row stays in signoff/pending with its figure.
+
+## Reverse record too short in the lowest code
+
+In the CI run of commit 5502929 the reverse bench at typical counted only three codes as forward.
+The lowest code had not turned: its 25 ns record held 20 periods at 0.86 GHz, one fewer than the
+measurement needs, so that code went unmeasured. The record is now 30 ns (80 to 110 ns), and all
+four codes measure and end forward at typical and fast.
+
+## Terminal voltage taken to the substrate
+
+The first stress bench took every pair of terminals, the bulk included, and read 1.81 V at typical
+in the top code: a tank node swings above VDD by its own amplitude, so drain to substrate and the
+coupling devices' gate to substrate pass 1.65 V at any useful swing. The 1.65 V of the kit is a
+thin-oxide gate limit, and an inverted channel sits near the source, so the row now takes
+gate-source, gate-drain and drain-source voltages and prints the junction voltage apart, ungated.
+At fast in the top code the row reads 1.28 V (CI run of commit 88e4b14).
