@@ -5,7 +5,9 @@ import os
 import sys
 from pathlib import Path
 
-from octavco.measure import (MeasureError, load_record, measure_phases, reaches_rails,
+import numpy as np
+
+from octavco.measure import (HIGH_RAIL, LOW_RAIL, MeasureError, load_record, measure_phases, reaches_rails,
                              rising_crossings, select_outputs, working)
 
 CODES = ("00", "01", "10", "11")
@@ -68,11 +70,34 @@ def phase(folder, vdd, arguments):
     print(f"step_error_deg = {result.step_error_deg:.3f}")
 
 
+def tail_holds(time, values, edges, vdd):
+    """True when the part-cycle after the last rising edge still swings as a full cycle would.
+
+    The high half must reach the upper rail once the tail is past its middle, the low
+    half the lower rail once the tail is nearly a period long, and a tail longer than
+    1.2 periods has lost an edge.
+    """
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    tail = values[np.searchsorted(time, edges[-1]):]
+    share = (time[-1] - edges[-1]) / period
+    if share > 1.2:
+        return False
+    if share >= 0.35 and tail.max() <= HIGH_RAIL * vdd:
+        return False
+    if share >= 0.85 and tail.min() >= LOW_RAIL * vdd:
+        return False
+    return True
+
+
 def settle_time(time, outputs, vdd, cycles=20):
     """Earliest time from which every output switches rail to rail in each cycle to the end of the record."""
     settled = []
     for k, values in enumerate(outputs):
         edges = rising_crossings(time, values, vdd / 2)
+        if len(edges) < 2:
+            raise MeasureError(f"OUT{k} has fewer than two rising edges")
+        if not tail_holds(time, values, edges, vdd):
+            raise MeasureError(f"OUT{k} stops switching rail to rail after its last rising edge")
         good = [reaches_rails(time, values, edges[i:i + 2], vdd) for i in range(len(edges) - 1)]
         run = 0
         while run < len(good) and good[len(good) - 1 - run]:

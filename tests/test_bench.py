@@ -1,5 +1,6 @@
 """Tests of the sign-off bench figures."""
 
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -9,7 +10,7 @@ import pytest
 
 from octavco.bench import settle_time
 from octavco.measure import MeasureError
-from helpers import parse_figures
+from helpers import case, case_record, parse_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
@@ -53,11 +54,14 @@ def write_record(path, time, outputs):
 
 
 def write_codes(folder, stem, special=None):
-    """Good records of the four codes, but (time, outputs) from special where it names the code."""
+    """Good records of the four codes, but the case or (time, outputs) that special names for a code."""
     special = special or {}
     for code in CODES:
-        time, outputs = special[code] if code in special else octaphase()
-        write_record(folder / f"{stem}_{code}", time, outputs)
+        given = special.get(code, "uniform.data")
+        if isinstance(given, str):
+            shutil.copy(case(given), folder / f"{stem}_{code}")
+        else:
+            write_record(folder / f"{stem}_{code}", *given)
 
 
 def run_bench(bench, folder, *options):
@@ -126,6 +130,13 @@ def test_twenty_rail_to_rail_cycles_are_needed(start, settles):
             settle_time(time, outputs, VDD)
 
 
+@pytest.mark.parametrize("name, output", [("startup_stuck_high_at_end", 4), ("startup_half_low_at_end", 2)])
+def test_part_cycle_after_the_last_rising_edge_counts(name, output):
+    # Both outputs switch rail to rail in every whole cycle, and fail only after their last rising edge.
+    with pytest.raises(MeasureError, match=f"OUT{output} stops switching rail to rail after its last rising edge"):
+        settle_time(*case_record(f"{name}.data"), VDD)
+
+
 def test_drop_out_restarts_the_settle_time():
     time, outputs = startup([5 * PERIOD] * 8)
     start, stop = falling_edge(3, 20), falling_edge(3, 23)
@@ -137,22 +148,17 @@ def test_drop_out_restarts_the_settle_time():
 
 # startup bench
 def test_startup_prints_settle_after_enable(tmp_path):
-    settles = [falling_edge(k, 10) for k in range(8)]
-    settles[5] = falling_edge(5, 30)
-    write_record(tmp_path / "startup_record", *startup(settles))
+    # OUT5 settles last, after its falling edge in period 20.
+    shutil.copy(case("startup_late_out5.data"), tmp_path / "startup_record")
     figures = figures_of(run_bench("startup", tmp_path, "--enable-ns", 2))
-    expected_ns = (settles[5] + PERIOD / 2) * 1e9 - 2
+    expected_ns = (falling_edge(5, 20) + PERIOD / 2) * 1e9 - 2
     assert figures["settle_ns"] == pytest.approx(expected_ns, abs=0.02)
 
 
 @pytest.mark.parametrize("fault, message", [("token", "non-numeric"), ("missing", "cannot read")])
 def test_startup_fails_without_settle(tmp_path, fault, message):
-    path = tmp_path / "startup_record"
     if fault == "token":
-        write_record(path, *startup([5 * PERIOD] * 8))
-        lines = path.read_text().splitlines()
-        lines[500] = lines[500].replace("e", "x", 1)
-        path.write_text("\n".join(lines) + "\n")
+        shutil.copy(case("garbled_token.data"), tmp_path / "startup_record")
 
     done = run_bench("startup", tmp_path, "--enable-ns", 2)
     assert done.returncode == 2
@@ -160,10 +166,9 @@ def test_startup_fails_without_settle(tmp_path, fault, message):
     assert message in done.stderr
 
 
-def test_startup_that_never_settles_prints_no_settle_time(tmp_path):
-    time, outputs = startup([5 * PERIOD] * 8)
-    outputs = [small(values) for values in outputs]
-    write_record(tmp_path / "startup_record", time, outputs)
+@pytest.mark.parametrize("name", ["startup_never_settles", "startup_stuck_high_at_end"])
+def test_startup_that_never_settles_prints_no_settle_time(tmp_path, name):
+    shutil.copy(case(f"{name}.data"), tmp_path / "startup_record")
     done = run_bench("startup", tmp_path, "--enable-ns", 2)
     assert done.returncode == 0
     assert "settle_ns" not in done.stdout
@@ -181,9 +186,7 @@ def test_octaphase_counts_four_working_codes(tmp_path):
 
 
 def test_octaphase_swapped_pair_is_not_working(tmp_path):
-    phases = list(UNIFORM)
-    phases[2], phases[3] = phases[3], phases[2]
-    write_codes(tmp_path, "octaphase", {"01": octaphase(phases)})
+    write_codes(tmp_path, "octaphase", {"01": "swapped_out2_out3.data"})
     done = run_bench("octaphase", tmp_path)
     figures = figures_of(done)
     assert figures["working_codes"] == 3
@@ -226,8 +229,7 @@ def test_octaphase_fails_on_missing_record(tmp_path):
 # reverse bench
 @pytest.mark.parametrize("reversed_codes, forward", [((), 4), (("01",), 3)])
 def test_reverse_counts_forward_codes(tmp_path, reversed_codes, forward):
-    reverse = octaphase([-phase for phase in UNIFORM])
-    write_codes(tmp_path, "reverse", {code: reverse for code in reversed_codes})
+    write_codes(tmp_path, "reverse", {code: "reversed.data" for code in reversed_codes})
     figures = figures_of(run_bench("reverse", tmp_path))
     assert figures["forward_codes"] == forward
     for code in reversed_codes:
@@ -236,11 +238,9 @@ def test_reverse_counts_forward_codes(tmp_path, reversed_codes, forward):
 
 # phase bench
 def test_phase_step_error(tmp_path):
-    phases = list(UNIFORM)
-    phases[5] += 1.5
-    write_record(tmp_path / "phase_record", *octaphase(phases))
+    shutil.copy(case("late_out3.data"), tmp_path / "phase_record")
     figures = figures_of(run_bench("phase", tmp_path))
-    assert figures["step_error_deg"] == pytest.approx(1.5, abs=0.1)
+    assert figures["step_error_deg"] == pytest.approx(3, abs=0.1)
     assert figures["freq_ghz"] == pytest.approx(1.1, rel=1e-3)
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from helpers import parse_figures
+from helpers import case, case_record, parse_figures
 from octavco.measure import (
     MeasureError,
     falling_crossings,
@@ -99,8 +99,8 @@ def test_crossings_of_a_wave_are_one_per_period():
 # frequency and uniform steps
 @pytest.mark.parametrize("frequency", [0.8e9, 1.1e9, 1.4e9])
 def test_uniform_octaphase(frequency):
-    time, outputs = octaphase(frequency=frequency)
-    result = measure_phases(time, outputs, VDD)
+    time, outputs = case_record("uniform.data")
+    result = measure_phases(time * FREQUENCY / frequency, outputs, VDD)
     assert abs(result.frequency_hz / frequency - 1) < 1e-3
     assert_steps(result, [45] * 8)
     assert result.step_error_deg < 0.2
@@ -110,10 +110,7 @@ def test_uniform_octaphase(frequency):
 
 
 def test_one_output_late_by_three_degrees():
-    phases = list(UNIFORM)
-    phases[3] += 3
-    time, outputs = octaphase(phases)
-    result = measure_phases(time, outputs, VDD)
+    result = measure_phases(*case_record("late_out3.data"), VDD)
     assert_steps(result, [45, 45, 48, 42, 45, 45, 45, 45])
     assert result.step_error_deg == pytest.approx(3, abs=0.2)
     assert result.in_order
@@ -132,10 +129,7 @@ def test_worst_step_is_picked_by_magnitude(sign):
 
 
 def test_swapped_pair_is_out_of_order():
-    phases = list(UNIFORM)
-    phases[2], phases[3] = phases[3], phases[2]
-    time, outputs = octaphase(phases)
-    result = measure_phases(time, outputs, VDD)
+    result = measure_phases(*case_record("swapped_out2_out3.data"), VDD)
     assert_steps(result, [45, 90, 315, 90, 45, 45, 45, 45])
     assert result.step_error_deg == pytest.approx(270, abs=0.2)
     assert not result.in_order
@@ -143,15 +137,14 @@ def test_swapped_pair_is_out_of_order():
 
 
 def test_reversed_order_leads_by_315():
-    time, outputs = octaphase([-phase for phase in UNIFORM])
-    result = measure_phases(time, outputs, VDD)
+    result = measure_phases(*case_record("reversed.data"), VDD)
     assert_steps(result, [315] * 8)
     assert not result.in_order
     assert not working(result)
 
 
 def test_factor_of_two_in_time_scale_is_seen():
-    time, outputs = octaphase()
+    time, outputs = case_record("uniform.data")
     result = measure_phases(time * 2, outputs, VDD)
     assert abs(result.frequency_hz / (FREQUENCY / 2) - 1) < 1e-3
     assert_steps(result, [45] * 8)
@@ -186,8 +179,8 @@ def test_small_swing_before_the_last_cycles_is_ignored():
 
 # measurement errors
 def test_truncated_record_is_an_error():
-    time, outputs = octaphase(periods=15)
-    with pytest.raises(MeasureError, match="full periods"):
+    time, outputs = case_record("truncated.data")
+    with pytest.raises(MeasureError, match="14 full periods"):
         measure_phases(time, outputs, VDD)
     assert measure_phases(time, outputs, VDD, cycles=10).in_order
 
@@ -233,29 +226,24 @@ def test_record_is_read(tmp_path):
     assert signals["v(out0)"] == pytest.approx(time * 1e9)
 
 
-GOOD = "time v(out0)\n0 0\n1e-12 0.5\n2e-12 1.0\n"
-
-
-@pytest.mark.parametrize("text, message", [
-    ("", "empty"),
-    ("\n  \n", "empty"),
-    ("0 0\n1e-12 0.5\n", "no header"),
-    ("v(out0) time\n0 0\n1e-12 0.5\n", "not time"),
-    ("time v(out0) V(OUT0)\n0 0 0\n1e-12 0.5 0.5\n", "twice"),
-    ("time v(out0)\n0 0\n", "fewer than two rows"),
-    (GOOD + "3e-12\n", "line 5 has 1 fields"),
-    (GOOD + "3e-12 1.2 0.3\n", "line 5 has 3 fields"),
-    (GOOD + "3e-12 1.2x\n", "line 5 has a non-numeric"),
-    (GOOD + "3e-12 nan\n", "line 5 holds NaN"),
-    (GOOD + "3e-12 inf\n", "line 5 holds NaN"),
-    (GOOD + "2e-12 1.2\n", "time does not increase at line 5"),
-    (GOOD + "1e-12 1.2\n", "time does not increase at line 5"),
+@pytest.mark.parametrize("name, message", [
+    ("empty", "empty"),
+    ("blank", "empty"),
+    ("no_header", "no header"),
+    ("time_not_first", "not time"),
+    ("name_twice", "twice"),
+    ("one_row", "fewer than two rows"),
+    ("row_short", "line 5 has 1 fields"),
+    ("row_long", "line 5 has 3 fields"),
+    ("token", "line 5 has a non-numeric"),
+    ("nan", "line 5 holds NaN"),
+    ("inf", "line 5 holds NaN"),
+    ("time_repeats", "time does not increase at line 5"),
+    ("time_falls", "time does not increase at line 5"),
 ])
-def test_bad_record_is_an_error(tmp_path, text, message):
-    path = tmp_path / "tran.data"
-    path.write_text(text)
+def test_bad_record_is_an_error(name, message):
     with pytest.raises(MeasureError, match=message):
-        load_record(path)
+        load_record(case(f"bad/{name}.data"))
 
 
 def test_missing_record_is_an_error(tmp_path):
@@ -264,16 +252,8 @@ def test_missing_record_is_an_error(tmp_path):
 
 
 # command line
-def octaphase_record(path, names=None, phases=UNIFORM):
-    time, outputs = octaphase(phases)
-    names = names or [f"v(out{k})" for k in range(8)]
-    write_record(path, time, dict(zip(names, outputs)))
-
-
-def test_command_line_prints_every_figure(tmp_path):
-    path = tmp_path / "tran.data"
-    octaphase_record(path)
-    done = run_cli(path, "--vdd", VDD)
+def test_command_line_prints_every_figure():
+    done = run_cli(case("uniform.data"), "--vdd", VDD)
     assert done.returncode == 0, done.stderr
     figures = parse_figures(done.stdout)
     assert set(figures) == FIGURES
@@ -285,12 +265,8 @@ def test_command_line_prints_every_figure(tmp_path):
         assert figures[f"step{k}_deg"] == pytest.approx(45, abs=0.2)
 
 
-def test_command_line_prefix_and_plain_names(tmp_path):
-    path = tmp_path / "tran.data"
-    phases = list(UNIFORM)
-    phases[3], phases[4] = phases[4], phases[3]
-    octaphase_record(path, [f"OUT{k}" for k in range(8)], phases)
-    done = run_cli(path, "--vdd", VDD, "--cycles", 10, "--prefix", "tt")
+def test_command_line_prefix_and_plain_names():
+    done = run_cli(case("plain_names_swapped_out3_out4.data"), "--vdd", VDD, "--cycles", 10, "--prefix", "tt")
     assert done.returncode == 0, done.stderr
     figures = parse_figures(done.stdout)
     assert set(figures) == {f"tt_{name}" for name in FIGURES}
@@ -298,24 +274,16 @@ def test_command_line_prefix_and_plain_names(tmp_path):
     assert figures["tt_step3_deg"] == pytest.approx(315, abs=0.2)
 
 
-@pytest.mark.parametrize("garble", ["token", "short row", "missing output"])
-def test_command_line_fails_without_figures(tmp_path, garble):
-    path = tmp_path / "tran.data"
-    names = [f"v(out{k})" for k in range(8)]
-    if garble == "missing output":
-        names[6] = "v(outb6)"
-    octaphase_record(path, names)
-    lines = path.read_text().splitlines()
-    if garble == "token":
-        lines[500] = lines[500].replace("e", "x", 3)
-    if garble == "short row":
-        lines[500] = lines[500].rsplit(maxsplit=1)[0]
-    path.write_text("\n".join(lines) + "\n")
-
-    done = run_cli(path, "--vdd", VDD)
+@pytest.mark.parametrize("name, message", [
+    ("garbled_token", "line 301 has a non-numeric field"),
+    ("short_row", "line 301 has 8 fields, the header names 9"),
+    ("missing_out6", "no v(out6) or out6"),
+])
+def test_command_line_fails_without_figures(name, message):
+    done = run_cli(case(f"{name}.data"), "--vdd", VDD)
     assert done.returncode == 2
     assert done.stdout == ""
-    assert done.stderr.strip()
+    assert message in done.stderr
 
 
 def test_command_line_fails_on_missing_record(tmp_path):

@@ -1,0 +1,143 @@
+"""Writes the synthetic records in tests/cases that the measurement tests read.
+
+Run from the project's root: python3 tests/cases/make_cases.py [FOLDER]
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+VDD = 1.2
+FREQUENCY = 1.1e9
+PERIOD = 1 / FREQUENCY
+UNIFORM = [45.0 * k for k in range(8)]
+NAMES = [f"v(out{k})" for k in range(8)]
+MEAN_STEP = 30e-12
+
+
+def sample_times(stop, seed=7):
+    # Uneven steps, like a simulator's, so that no edge lands on a sample.
+    rng = np.random.default_rng(seed)
+    count = int(stop / MEAN_STEP)
+    time = np.concatenate([[0.0], np.cumsum(rng.uniform(0.5, 1.5, count))])
+    return time * (stop / time[-1])
+
+
+def wave(time, phase_deg, high=VDD):
+    """Square-ish wave from 0 to high whose rising VDD/2 crossing lags by phase_deg."""
+    shape = np.tanh(2 * np.sin(2 * np.pi * FREQUENCY * time - np.radians(phase_deg))) / np.tanh(2)
+    return high * (1 + shape) / 2
+
+
+def small(values):
+    """The same wave squeezed to 40 % to 60 % of VDD."""
+    return VDD / 2 + 0.2 * (values - VDD / 2)
+
+
+def octaphase(phases_deg=UNIFORM, periods=23):
+    time = sample_times(periods * PERIOD)
+    return time, [wave(time, phase) for phase in phases_deg]
+
+
+def falling_edge(k, n):
+    """Time of the nth falling VDD/2 crossing of OUTk."""
+    return (n + 0.5 + UNIFORM[k] / 360) * PERIOD
+
+
+def startup(settle_times, periods=44):
+    """Outputs that swing 40 % to 60 % of VDD until their settle times, then rail to rail."""
+    time = sample_times(periods * PERIOD)
+    outputs = []
+    for k, settle in enumerate(settle_times):
+        values = wave(time, UNIFORM[k])
+        outputs.append(np.where(time < settle, small(values), values))
+    return time, outputs
+
+
+def text(time, outputs, names=NAMES):
+    lines = [" ".join(["time", *names])]
+    for row in zip(time, *outputs):
+        lines.append(" ".join([f"{row[0]:.7e}", *(f"{value:.4f}" for value in row[1:])]))
+    return "\n".join(lines) + "\n"
+
+
+def garble(record, line, change):
+    lines = record.splitlines()
+    lines[line] = change(lines[line])
+    return "\n".join(lines) + "\n"
+
+
+def swapped(first, second):
+    phases = list(UNIFORM)
+    phases[first], phases[second] = phases[second], phases[first]
+    return phases
+
+
+def stuck_high_at_end():
+    """Settled at period 8, then OUT4 stays high from a third of a period after its rise in period 42."""
+    time, outputs = startup([falling_edge(k, 8) for k in range(8)])
+    last_rise = (42 + UNIFORM[4] / 360) * PERIOD
+    outputs[4] = np.where(time > last_rise + PERIOD / 3, VDD, outputs[4])
+    return time, outputs
+
+
+def half_low_at_end():
+    """Settled at period 8, then OUT2's last low half, cut off by the end of the record, stops at 30 % of VDD."""
+    time, outputs = startup([falling_edge(k, 8) for k in range(8)], periods=45.15)
+    last_rise = (44 + UNIFORM[2] / 360) * PERIOD
+    outputs[2] = np.where(time > last_rise, np.maximum(outputs[2], 0.3 * VDD), outputs[2])
+    return time, outputs
+
+
+def cases():
+    uniform = text(*octaphase())
+    good = "time v(out0)\n0 0\n1e-12 0.5\n2e-12 1.0\n"
+    records = {
+        # whole records of the eight outputs
+        "uniform.data": uniform,
+        "late_out3.data": text(*octaphase([p + 3 * (k == 3) for k, p in enumerate(UNIFORM)])),
+        "swapped_out2_out3.data": text(*octaphase(swapped(2, 3))),
+        "reversed.data": text(*octaphase([-p for p in UNIFORM])),
+        "truncated.data": text(*octaphase(periods=15)),
+        "plain_names_swapped_out3_out4.data": text(*octaphase(swapped(3, 4)), [f"OUT{k}" for k in range(8)]),
+        "garbled_token.data": garble(uniform, 300, lambda line: line.replace("e", "x", 3)),
+        "short_row.data": garble(uniform, 300, lambda line: line.rsplit(maxsplit=1)[0]),
+        "missing_out6.data": uniform.replace("v(out6)", "v(outb6)", 1),
+
+        # start-up records
+        "startup_late_out5.data": text(*startup([falling_edge(k, 10 if k != 5 else 20) for k in range(8)])),
+        "startup_never_settles.data": text(time := sample_times(44 * PERIOD),
+                                           [small(wave(time, phase)) for phase in UNIFORM]),
+        "startup_stuck_high_at_end.data": text(*stuck_high_at_end()),
+        "startup_half_low_at_end.data": text(*half_low_at_end()),
+
+        # short records that the reader must refuse
+        "bad/empty.data": "",
+        "bad/blank.data": "\n  \n",
+        "bad/no_header.data": "0 0\n1e-12 0.5\n",
+        "bad/time_not_first.data": "v(out0) time\n0 0\n1e-12 0.5\n",
+        "bad/name_twice.data": "time v(out0) V(OUT0)\n0 0 0\n1e-12 0.5 0.5\n",
+        "bad/one_row.data": "time v(out0)\n0 0\n",
+        "bad/row_short.data": good + "3e-12\n",
+        "bad/row_long.data": good + "3e-12 1.2 0.3\n",
+        "bad/token.data": good + "3e-12 1.2x\n",
+        "bad/nan.data": good + "3e-12 nan\n",
+        "bad/inf.data": good + "3e-12 inf\n",
+        "bad/time_repeats.data": good + "2e-12 1.2\n",
+        "bad/time_falls.data": good + "1e-12 1.2\n",
+    }
+    return records
+
+
+def main(argv):
+    folder = Path(argv[1]) if len(argv) > 1 else Path(__file__).resolve().parent
+    for name, record in cases().items():
+        path = folder / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(record)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
