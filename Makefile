@@ -5,7 +5,7 @@ BENCH ?= octaphase
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all test signoff sim pending results clean
+.PHONY: all test signoff sim pending results clean layout picture
 
 all: test signoff
 
@@ -26,3 +26,14 @@ clean:
 
 results:
 	$(PYTHON) -m octavco.report
+
+# drawn ring, from the kit's PCells
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout:
+	$(KLAYOUT) -zz -r layout/vco_ring.py
+
+picture: layout
+	$(KLAYOUT) -zz -r layout/picture.py

@@ -18,14 +18,14 @@ xm2c N P sn VSS sg13_lv_nmos w=12u l=0.13u ng=6
 xm2d N P sn VSS sg13_lv_nmos w=12u l=0.13u ng=6
 
 * series coupling pair, five times the switching width
-xm3a sp CP TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=30   ; 5:1, mostly triode
-xm3b sp CP TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=30
-xm3c sp CP TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=30
-xm3d sp CP TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=30
-xm4a sn CN TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=30
-xm4b sn CN TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=30
-xm4c sn CN TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=30
-xm4d sn CN TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=30
+xm3a sp CP TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=10   ; 5:1, mostly triode, 6u fingers
+xm3b sp CP TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=10
+xm3c sp CP TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=10
+xm3d sp CP TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=10
+xm4a sn CN TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=10
+xm4b sn CN TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=10
+xm4c sn CN TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=10
+xm4d sn CN TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=10
 
 * start-up kick on P, and its idle twin on N for balance
 xkp P KICK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2     ; about 80 mV into the tank in 400 ps
@@ -46,44 +46,37 @@ xrbp bp BKB VSS rppd w=0.5u l=40u
 xrbn bn BKB VSS rppd w=0.5u l=40u
 
 * VTUNE varactors, behind 19 pF, gates held at ground
-xctp P gtp cap_cmim w=112u l=112u           ; 18.8 pF, bottom plate on the gate
-xctn N gtn cap_cmim w=112u l=112u
-xvtp1 VTW gtp VTW VTW sg13_lv_pmos w=55u l=2u ng=11   ; four units, 1.1 to 5.4 pF in all
-xvtp2 VTW gtp VTW VTW sg13_lv_pmos w=55u l=2u ng=11   ; L of 2u halves the length spread
-xvtp3 VTW gtp VTW VTW sg13_lv_pmos w=55u l=2u ng=11
-xvtp4 VTW gtp VTW VTW sg13_lv_pmos w=55u l=2u ng=11
-xvtn1 VTW gtn VTW VTW sg13_lv_pmos w=55u l=2u ng=11
-xvtn2 VTW gtn VTW VTW sg13_lv_pmos w=55u l=2u ng=11
-xvtn3 VTW gtn VTW VTW sg13_lv_pmos w=55u l=2u ng=11
-xvtn4 VTW gtn VTW VTW sg13_lv_pmos w=55u l=2u ng=11
+xctp1 P gtp cap_cmim w=56u l=56u            ; 18.8 pF in four, each under the kit's largest MIM
+xctp2 P gtp cap_cmim w=56u l=56u
+xctp3 P gtp cap_cmim w=56u l=56u
+xctp4 P gtp cap_cmim w=56u l=56u
+xctn1 N gtn cap_cmim w=56u l=56u
+xctn2 N gtn cap_cmim w=56u l=56u
+xctn3 N gtn cap_cmim w=56u l=56u
+xctn4 N gtn cap_cmim w=56u l=56u
+xvtp1 VTW gtp VTW VTW sg13_lv_pmos w=55u l=2u ng=5    ; four units, 1.1 to 5.4 pF in all
+xvtp2 VTW gtp VTW VTW sg13_lv_pmos w=55u l=2u ng=5    ; L of 2u halves the length spread
+xvtp3 VTW gtp VTW VTW sg13_lv_pmos w=55u l=2u ng=5
+xvtp4 VTW gtp VTW VTW sg13_lv_pmos w=55u l=2u ng=5
+xvtn1 VTW gtn VTW VTW sg13_lv_pmos w=55u l=2u ng=5
+xvtn2 VTW gtn VTW VTW sg13_lv_pmos w=55u l=2u ng=5
+xvtn3 VTW gtn VTW VTW sg13_lv_pmos w=55u l=2u ng=5
+xvtn4 VTW gtn VTW VTW sg13_lv_pmos w=55u l=2u ng=5
 xrtp gtp VSS VSS rppd w=0.5u l=200u         ; 105 kohm, low FM noise
 xrtn gtn VSS VSS rppd w=0.5u l=200u
 
 * VCOMP varactors, same device behind 0.85 pF
 xccp P gcp cap_cmim w=31.6u l=31.6u         ; 1.5 pF sets the VCOMP step
 xccn N gcn cap_cmim w=31.6u l=31.6u
-xvcp VCW gcp VCW VCW sg13_lv_pmos w=220u l=2u ng=44   ; one unit, as a step behind 1.5 pF matters less
-xvcn VCW gcn VCW VCW sg13_lv_pmos w=220u l=2u ng=44
+xvcp VCW gcp VCW VCW sg13_lv_pmos w=220u l=2u ng=10  ; one unit, as a step behind 1.5 pF matters less
+xvcn VCW gcn VCW VCW sg13_lv_pmos w=220u l=2u ng=10
 xrcp gcp VSS VSS rppd w=0.5u l=200u
 xrcn gcn VSS VSS rppd w=0.5u l=200u
 
 * fixed tank capacitance, 0.5 pF a side
 xcf P N cap_cmim w=12.9u l=12.9u
 
-* MIM bottom plates, about 1 %
-xpr1 rp VSS cparasitic c=12f
-xpr2 rn VSS cparasitic c=12f
-xpb1 bp VSS cparasitic c=6f
-xpb2 bn VSS cparasitic c=6f
-xpt1 gtp VSS cparasitic c=188f
-xpt2 gtn VSS cparasitic c=188f
-xpc1 gcp VSS cparasitic c=15f
-xpc2 gcn VSS cparasitic c=15f
-xpf N VSS cparasitic c=2.5f
 
-* tank wiring, estimate
-xwp P VSS cparasitic c=40f
-xwn N VSS cparasitic c=40f
 .ends vco_core
 
 .subckt vco_ring AP AN BP BN CP CN DP DN NTAIL VTUNE VCOMP SWR SWB BKR BKB KA KC VDD VSS
@@ -120,9 +113,18 @@ xtd4 td NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
 * Bottom plates sit on VDD, since any capacitance from a well to ground
 * keeps the well from following the gates.
 xrvt VTUNE VTW VSS rppd w=0.5u l=107u       ; 56 kohm, with 40 pF matches the gate time constant
-xcvt VTW VDD cap_cmim w=163u l=163u         ; 40 pF against about 1 pF of well junction
+xcvt1 VTW VDD cap_cmim w=54.3u l=54.3u      ; 40 pF in nine, against about 1 pF of well junction
+xcvt2 VTW VDD cap_cmim w=54.3u l=54.3u
+xcvt3 VTW VDD cap_cmim w=54.3u l=54.3u
+xcvt4 VTW VDD cap_cmim w=54.3u l=54.3u
+xcvt5 VTW VDD cap_cmim w=54.3u l=54.3u
+xcvt6 VTW VDD cap_cmim w=54.3u l=54.3u
+xcvt7 VTW VDD cap_cmim w=54.3u l=54.3u
+xcvt8 VTW VDD cap_cmim w=54.3u l=54.3u
+xcvt9 VTW VDD cap_cmim w=54.3u l=54.3u
 xrvc VCOMP VCW VSS rppd w=0.5u l=200u       ; 105 kohm with 20 pF
-xcvc VCW VDD cap_cmim w=115u l=115u
-xpvt VDD VSS cparasitic c=400f
-xpvc VDD VSS cparasitic c=200f
+xcvc1 VCW VDD cap_cmim w=57.5u l=57.5u      ; 20 pF in four
+xcvc2 VCW VDD cap_cmim w=57.5u l=57.5u
+xcvc3 VCW VDD cap_cmim w=57.5u l=57.5u
+xcvc4 VCW VDD cap_cmim w=57.5u l=57.5u
 .ends vco_ring
