@@ -32,8 +32,13 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
+# Magic writes a device a finger, so each unit's fingers are merged back for simulation
 layout:
 	$(KLAYOUT) -zz -r layout/vco_ring.py
+	rm -f build/extracted/vco_ring_merged.spice
+	signoff extract signoff/vco_ring.toml vco_ring -D merged= --to build/magic
+	mkdir -p build/extracted
+	$(PYTHON) layout/merge_fingers.py build/magic/vco_ring.spice circuits/vco_ring.spice build/extracted/vco_ring_merged.spice
 
 picture: layout
 	$(KLAYOUT) -zz -r layout/picture.py

@@ -1,0 +1,192 @@
+"""Merge Magic's per-finger MOS devices back into the schematic's units."""
+
+import argparse
+import re
+import sys
+from collections import defaultdict
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+GEOMETRY = ("w", "l", "ad", "as", "pd", "ps", "ng")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+class MergeError(Exception):
+    pass
+
+
+def number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+?)([fpnum]?)", text.strip())
+    if not match:
+        raise MergeError(f"cannot read the value {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def parameters(words):
+    return {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
+
+
+def read_subcircuits(text):
+    """{name: (ports, [(instance, nets, model, parameters)])} of a schematic."""
+    circuits = {}
+    current = None
+    for line in logical_lines(text):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            current = (words[2:], [])
+            circuits[words[1].lower()] = current
+        elif head == ".ends":
+            current = None
+        elif current is not None and head.startswith("x"):
+            plain = [word for word in words[1:] if "=" not in word]
+            current[1].append((words[0].lower(), plain[:-1], plain[-1].lower(), parameters(words[1:])))
+    return circuits
+
+
+def schematic_units(text, top):
+    """Flatten the schematic into [(name, model, d, g, s, b, w, l, ng)] with Magic's net names."""
+    circuits = read_subcircuits(text)
+    units = []
+
+    def walk(name, mapping, prefix):
+        ports, instances = circuits[name]
+        for instance, nets, model, values in instances:
+            local = [mapping.get(net.lower(), prefix + net.lower()) for net in nets]
+            if model in circuits:
+                inner_ports = [port.lower() for port in circuits[model][0]]
+                walk(model, dict(zip(inner_ports, local)), prefix + instance + "_")
+            elif model in MOS_MODELS:
+                d, g, s, b = local
+                units.append((prefix + instance, model, d, g, s, b, number(values["w"].rstrip("u")) * 1e-6,
+                              number(values["l"].rstrip("u")) * 1e-6, int(values.get("ng", 1))))
+
+    ports = [port.lower() for port in circuits[top][0]]
+    walk(top, {port: port for port in ports}, "")
+    return units
+
+
+def group_key(model, d, g, s, b, length):
+    return (model, frozenset((d, s)), g, b, round(length * 1e9))
+
+
+def merge(extracted_text, schematic_text, top):
+    units = schematic_units(schematic_text, top)
+    wanted = defaultdict(list)
+    for unit in units:
+        name, model, d, g, s, b, width, length, ng = unit
+        wanted[group_key(model, d, g, s, b, length)].append(unit)
+
+    fingers = defaultdict(list)
+    kept = []
+    header = None
+    for line in logical_lines(extracted_text):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            header = line
+            continue
+        if words and words[0].lower() == ".ends":
+            continue
+        if len(words) > 5 and words[0].upper().startswith("X") and words[5].lower() in MOS_MODELS:
+            d, g, s, b = (word.lower() for word in words[1:5])
+            given = parameters(words[6:])
+            values = {key: number(value) for key, value in given.items() if key in GEOMETRY}
+            values["extra"] = " ".join(f"{key}={value}" for key, value in sorted(given.items()) if key not in GEOMETRY)
+            # a dummy has every terminal on one net and does nothing
+            if d == g == s:
+                continue
+            fingers[group_key(words[5].lower(), d, g, s, b, values["l"])].append((d, s, values, line))
+        elif line.strip():
+            kept.append(line)
+    if header is None:
+        raise MergeError("the extracted netlist has no .subckt line")
+
+    merged = []
+    notes = []
+    for key, group in sorted(fingers.items(), key=lambda item: sorted(item[0][1]) + [item[0][2]]):
+        targets = wanted.pop(key, [])
+        problem = check_group(group, targets, key)
+        if problem:
+            # LVS judges the wiring; the fingers stay as Magic drew them
+            notes.append(problem)
+            merged.extend(line for _, _, _, line in group)
+            continue
+        merged.extend(merged_units(group, targets))
+    for group in wanted.values():
+        notes.append(f"{group[0][0]}: no drawn fingers")
+
+    lines = [f"* {top}, Magic's extraction with each unit's fingers merged", header]
+    return "\n".join(lines + merged + kept + [f".ends {top}", ""]), notes
+
+
+def check_group(group, targets, key):
+    if not targets:
+        return f"fingers between {sorted(key[1])} with gate {key[2]} have no schematic unit"
+    drawn = sum(values["w"] for _, _, values, _ in group)
+    planned = sum(unit[6] for unit in targets)
+    if abs(drawn - planned) > 1e-3 * planned:
+        return f"{targets[0][0]}: drawn width {drawn * 1e6:.3f}u, schematic {planned * 1e6:.3f}u"
+    if len(group) != sum(unit[8] for unit in targets):
+        return f"{targets[0][0]}: {len(group)} fingers drawn, {sum(unit[8] for unit in targets)} in the schematic"
+    if len({values["extra"] for _, _, values, _ in group}) != 1:
+        return f"{targets[0][0]}: fingers differ in their other parameters"
+    return None
+
+
+def merged_units(group, targets):
+    extra = group[0][2]["extra"]
+
+    # junction areas and perimeters follow the net they sit on
+    junction = defaultdict(float)
+    for finger_d, finger_s, values, _ in group:
+        junction[(finger_d, "a")] += values.get("ad", 0.0)
+        junction[(finger_d, "p")] += values.get("pd", 0.0)
+        junction[(finger_s, "a")] += values.get("as", 0.0)
+        junction[(finger_s, "p")] += values.get("ps", 0.0)
+    lines = []
+    for name, model, d, g, s, b, width, length, ng in targets:
+        count = len(targets) * (2 if d == s else 1)
+        share = {part: junction[(net, kind)] / count for part, net, kind in
+                 (("ad", d, "a"), ("pd", d, "p"), ("as", s, "a"), ("ps", s, "p"))}
+        lines.append(f"X{name} {d} {g} {s} {b} {model} w={width * 1e6:.6g}u l={length * 1e6:.6g}u ng={ng} "
+                     f"ad={share['ad']:.6g} pd={share['pd']:.6g} as={share['as']:.6g} ps={share['ps']:.6g} {extra}".rstrip())
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("extracted")
+    parser.add_argument("schematic")
+    parser.add_argument("output")
+    parser.add_argument("--top", default="vco_ring")
+    arguments = parser.parse_args(argv)
+    with open(arguments.extracted) as handle:
+        extracted = handle.read()
+    with open(arguments.schematic) as handle:
+        schematic = handle.read()
+    try:
+        text, notes = merge(extracted, schematic, arguments.top)
+    except MergeError as error:
+        print(f"merge_fingers: {error}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(f"merge_fingers: left as drawn: {note}", file=sys.stderr)
+    with open(arguments.output, "w") as handle:
+        handle.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,68 @@
+"""Tests of the merging of Magic's fingers into the schematic's units."""
+
+import pytest
+
+from layout.merge_fingers import MergeError, merge
+
+SCHEMATIC = """* two units and a tail
+.subckt half P N TAIL VSS
+xm1a P N TAIL VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xm1b P N TAIL VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xc P s cap_cmim w=10u l=10u
+.ends half
+.subckt top P N VSS
+xh P N t VSS half
+xt t N VSS VSS sg13_lv_nmos w=3u l=0.5u ng=1
+.ends top
+"""
+
+FINGERS = """* top, extracted by Magic
+.subckt top P N VSS
+X0 P N t VSS sg13_lv_nmos ad=0.4p pd=2.4u as=0.4p ps=2.4u w=2u l=0.13u pre_layout=0
+X1 t N P VSS sg13_lv_nmos ad=0.4p pd=2.4u as=0.6p ps=3.4u w=2u l=0.13u pre_layout=0
+X2 P N t VSS sg13_lv_nmos ad=0.4p pd=2.4u as=0.4p ps=2.4u w=2u l=0.13u pre_layout=0
+X3 t N P VSS sg13_lv_nmos ad=0.4p pd=2.4u as=0.6p ps=3.4u w=2u l=0.13u pre_layout=0
+X4 VSS VSS VSS VSS sg13_lv_nmos ad=0.4p pd=2.4u as=0.4p ps=2.4u w=2u l=0.13u pre_layout=0
+X5 t N VSS VSS sg13_lv_nmos ad=0.5p pd=3u as=0.5p ps=3u w=3u l=0.5u pre_layout=0
+X6 P xh_s cap_cmim l=10u w=10u
+C0 P VSS 1.5e-15
+.ends top
+"""
+
+
+def devices(text):
+    return {line.split()[0]: line.split() for line in text.splitlines() if "sg13_lv" in line}
+
+
+def test_fingers_become_the_schematic_units():
+    text, notes = merge(FINGERS, SCHEMATIC, "top")
+    found = devices(text)
+    assert notes == []
+    assert sorted(found) == ["Xxh_xm1a", "Xxh_xm1b", "Xxt"]
+    unit = found["Xxh_xm1a"]
+    assert unit[1:5] == ["p", "n", "t", "vss"]
+    assert "w=4u" in unit and "ng=2" in unit and "pre_layout=0" in unit
+    # four fingers put 2.0p on P and 1.6p on t, shared by two units
+    assert "ad=1e-12" in unit and "as=8e-13" in unit
+
+
+def test_dummy_dropped_and_capacitors_kept():
+    text, _ = merge(FINGERS, SCHEMATIC, "top")
+    assert "X4 " not in text
+    assert "X6 P xh_s cap_cmim" in text
+    assert "C0 P VSS 1.5e-15" in text
+    assert text.splitlines()[1].startswith(".subckt top")
+    assert text.rstrip().endswith(".ends top")
+
+
+def test_miswired_finger_left_as_drawn():
+    wrong = FINGERS.replace("X3 t N P VSS", "X3 t N VSS VSS")
+    text, notes = merge(wrong, SCHEMATIC, "top")
+    found = devices(text)
+    assert "X3" in found and "X0" in found and "Xxh_xm1a" not in found
+    assert any("xh_xm1a" in note for note in notes)
+
+
+def test_missing_subcircuit_line_fails():
+    with pytest.raises(MergeError):
+        merge("X0 a b c d sg13_lv_nmos w=1u l=0.13u\n", SCHEMATIC, "top")
