@@ -1,9 +1,9 @@
 * Tail bias, enable and bank drivers of the octa-phase VCO
 
-.subckt vco_bias IREF EN RANGE BAND NTAIL ENI ENB SWR SWB BKR BKB KA KC VDD VSS
+.subckt vco_bias IREF EN RANGE BAND NTAIL TSEL1 TSEL2 TSEL3 ENI ENB SWR SWB BKR BKB KA KC VDD VSS
 
 * reference diode
-xmd IREF IREF VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1    ; one finger of a tail, 1:20
+xmd IREF IREF VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1    ; 100 uA against a 0.25 mA tail unit, 1:2.5
 
 * disable switches
 * The reference is shunted to VSS rather than passed through a series
@@ -26,6 +26,19 @@ xsrn SWR RANGE VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  ; 0.6 pF of switch gates 
 xsrp SWR RANGE VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
 xsbn SWB BAND VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ; half the gate load of SWR
 xsbp SWB BAND VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
+
+* tail unit selects, a thermometer of the code
+* TSEL1 is off in the top code only, TSEL2 in RANGE 1, TSEL3 in every code but the lowest.
+xt1n TSEL1 RANGE t1 VSS sg13_lv_nmos w=2u l=0.13u ng=1   ; NAND, four switch gates within 1 ns
+xt1m t1 BAND VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xt1p TSEL1 RANGE VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xt1q TSEL1 BAND VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xt2n TSEL2 RANGE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xt2p TSEL2 RANGE VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xt3n TSEL3 RANGE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1   ; NOR
+xt3m TSEL3 BAND VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xt3p t3 RANGE VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+xt3q TSEL3 BAND t3 VDD sg13_lv_pmos w=4u l=0.13u ng=1
 
 * 2Ca terminal bias
 * The divider is switched off while the switches are on, so the pull-down
@@ -85,6 +98,9 @@ xwsr SWR VSS cparasitic c=60f
 xwsb SWB VSS cparasitic c=60f
 xwkr BKR VSS cparasitic c=40f
 xwkb BKB VSS cparasitic c=40f
+xwt1 TSEL1 VSS cparasitic c=30f
+xwt2 TSEL2 VSS cparasitic c=30f
+xwt3 TSEL3 VSS cparasitic c=30f
 xwka KA VSS cparasitic c=20f
 xwkc KC VSS cparasitic c=20f
 .ends vco_bias

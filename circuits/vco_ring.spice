@@ -86,7 +86,7 @@ xwp P VSS cparasitic c=40f
 xwn N VSS cparasitic c=40f
 .ends vco_core
 
-.subckt vco_ring AP AN BP BN CP CN DP DN NTAIL VTUNE VCOMP SWR SWB BKR BKB KA KC VDD VSS
+.subckt vco_ring AP AN BP BN CP CN DP DN NTAIL TSEL1 TSEL2 TSEL3 VTUNE VCOMP SWR SWB BKR BKB KA KC VDD VSS
 
 * ring; B follows A, and so on. The return from D to A is crossed.
 * A and C are kicked a quarter period apart at enable, which starts the
@@ -96,25 +96,59 @@ xb BP BN AN AP tb VTW VCW SWR SWB BKR BKB VSS VSS vco_core
 xc CP CN BN BP tc VTW VCW SWR SWB BKR BKB KC VSS vco_core
 xd DP DN CN CP td VTW VCW SWR SWB BKR BKB VSS VSS vco_core
 
-* tails, 20 times the bias diode, as four units each
+* tails, eight units of 0.25 mA a core
 * A tail that runs a little high swings its tank harder, and the varactors
 * turn that into frequency, so tail mismatch shows up as phase error.
-xta1 ta NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5   ; 2 mA in four, L for output resistance
-xta2 ta NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
-xta3 ta NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
-xta4 ta NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
-xtb1 tb NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
-xtb2 tb NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
-xtb3 tb NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
-xtb4 tb NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
-xtc1 tc NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
-xtc2 tc NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
-xtc3 tc NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
-xtc4 tc NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
-xtd1 td NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
-xtd2 td NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
-xtd3 td NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
-xtd4 td NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
+* Units 6 to 8 are switched by a series device in their drain, so a code
+* change never moves NTAIL, which every unit's gate shares.
+
+xta1 ta NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2   ; 2.5 times the bias diode, L for output resistance
+xta2 ta NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xta3 ta NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xta4 ta NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xta5 ta NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xta6 ta6 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xta7 ta7 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xta8 ta8 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xsa6 ta TSEL1 ta6 VSS sg13_lv_nmos w=20u l=0.13u ng=4   ; about 15 mV at 0.25 mA, cold
+xsa7 ta TSEL2 ta7 VSS sg13_lv_nmos w=20u l=0.13u ng=4
+xsa8 ta TSEL3 ta8 VSS sg13_lv_nmos w=20u l=0.13u ng=4
+
+xtb1 tb NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtb2 tb NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtb3 tb NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtb4 tb NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtb5 tb NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtb6 tb6 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtb7 tb7 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtb8 tb8 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xsb6 tb TSEL1 tb6 VSS sg13_lv_nmos w=20u l=0.13u ng=4
+xsb7 tb TSEL2 tb7 VSS sg13_lv_nmos w=20u l=0.13u ng=4
+xsb8 tb TSEL3 tb8 VSS sg13_lv_nmos w=20u l=0.13u ng=4
+
+xtc1 tc NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtc2 tc NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtc3 tc NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtc4 tc NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtc5 tc NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtc6 tc6 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtc7 tc7 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtc8 tc8 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xsc6 tc TSEL1 tc6 VSS sg13_lv_nmos w=20u l=0.13u ng=4
+xsc7 tc TSEL2 tc7 VSS sg13_lv_nmos w=20u l=0.13u ng=4
+xsc8 tc TSEL3 tc8 VSS sg13_lv_nmos w=20u l=0.13u ng=4
+
+xtd1 td NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtd2 td NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtd3 td NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtd4 td NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtd5 td NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtd6 td6 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtd7 td7 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtd8 td8 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xsd6 td TSEL1 td6 VSS sg13_lv_nmos w=20u l=0.13u ng=4
+xsd7 td TSEL2 td7 VSS sg13_lv_nmos w=20u l=0.13u ng=4
+xsd8 td TSEL3 td8 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 
 * varactor wells follow VDD ripple
 * Bottom plates sit on VDD, since any capacitance from a well to ground
