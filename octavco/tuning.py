@@ -1,4 +1,4 @@
-"""Tuning bench: each code at both VTUNE ends for every VCOMP value, and the VCOMP that fits the ranges best."""
+"""Tuning bench: each code at both VTUNE ends for every VCOMP value, the VCOMP that fits the ranges best, and KVCO there."""
 
 import os
 import subprocess
@@ -9,6 +9,8 @@ from octavco.measure import MeasureError, load_record, measure_phases, select_ou
 
 VCOMP_VALUES = (0.0, 0.6, 1.2)
 VTUNE_ENDS = (0.1, 1.1)
+KVCO_POINTS = (0.55, 0.65)
+PROCESSES = 3
 CODES = ((0, 0), (0, 1), (1, 0), (1, 1))
 
 # range ends of the specification, GHz
@@ -31,21 +33,18 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
-foreach range_value 0 1
-  foreach band_value 0 1
-    foreach vtune_value {vtune_values}
-      alterparam range_bit = $range_value
-      alterparam band_bit = $band_value
-      alterparam vtune = $vtune_value
-      reset
-      tran 5p 48n 20n 10p
-      wrdata point_{vcomp}_{{$range_value}}{{$band_value}}_{{$vtune_value}} v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
-      destroy all
-    end
-  end
-end
-.endc
+{points}.endc
 .end
+"""
+
+POINT = """
+alterparam range_bit = {range_bit}
+alterparam band_bit = {band_bit}
+alterparam vtune = {vtune}
+reset
+tran 5p 48n 20n 10p
+wrdata {record} v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
+destroy all
 """
 
 
@@ -53,14 +52,25 @@ def record_name(vcomp, code, vtune):
     return f"point_{vcomp:g}_{code[0]}{code[1]}_{vtune:g}"
 
 
-def simulate(folder, root, corner, header, netlist):
-    """One ngspice run for each VCOMP value, side by side, each on one thread."""
+def deck_text(corner, vcomp, points, header, netlist, root):
+    """One deck that runs each (code, vtune) point at one VCOMP value, each with its own operating point."""
+    blocks = "".join(POINT.format(range_bit=code[0], band_bit=code[1], vtune=f"{vtune:g}",
+                                  record=record_name(vcomp, code, vtune)) for code, vtune in points)
+    return DECK.format(corner=corner, vcomp=f"{vcomp:g}", header=header, netlist=netlist, root=root, points=blocks)
+
+
+def share(points, processes=PROCESSES):
+    """Points dealt out to at most `processes` runs, none of them empty."""
+    return [points[k::processes] for k in range(min(processes, len(points)))]
+
+
+def simulate(folder, decks):
+    """Each (name, text) deck in its own ngspice process, side by side, each on one thread."""
     runs = []
-    for vcomp in VCOMP_VALUES:
-        deck = folder / f"tuning_{vcomp:g}.sp"
-        deck.write_text(DECK.format(corner=corner, vcomp=f"{vcomp:g}", header=header, netlist=netlist, root=root,
-                                    vtune_values=" ".join(f"{v:g}" for v in VTUNE_ENDS)))
-        log = open(folder / f"tuning_{vcomp:g}.log", "w")
+    for name, text in decks:
+        deck = folder / f"{name}.sp"
+        deck.write_text(text)
+        log = open(folder / f"{name}.log", "w")
         runs.append((deck, log, subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
                                                  stderr=subprocess.STDOUT, text=True)))
 
@@ -77,11 +87,11 @@ def simulate(folder, root, corner, header, netlist):
         raise MeasureError(f"ngspice failed: {'; '.join(failed)}; see the logs in {folder}")
 
 
-def frequencies(folder, vdd, vcomp):
+def frequencies(folder, vdd, vcomp, vtunes=VTUNE_ENDS):
     """{(code, vtune): GHz} at one VCOMP value."""
     found = {}
     for code in CODES:
-        for vtune in VTUNE_ENDS:
+        for vtune in vtunes:
             name = record_name(vcomp, code, vtune)
             time, signals = load_record(folder / name)
             try:
@@ -105,6 +115,12 @@ def ranges(found):
     low, high = span(0), span(1)
     return {"low_min_ghz": low[0], "low_max_ghz": low[1], "high_min_ghz": high[0], "high_max_ghz": high[1],
             "overlap_mhz": 1000 * min(overlap(0), overlap(1))}
+
+
+def kvco(found):
+    """{code: MHz/V} at mid-band from the two KVCO points, as a magnitude, since frequency falls as VTUNE rises."""
+    low, high = KVCO_POINTS
+    return {code: 1000 * abs(found[code, low] - found[code, high]) / (high - low) for code in CODES}
 
 
 def worst_margin(figures):
@@ -131,8 +147,17 @@ def main():
     root = Path(__file__).resolve().parent.parent
 
     try:
-        simulate(folder, root, corner, header, netlist)
+        ends = [(code, vtune) for code in CODES for vtune in VTUNE_ENDS]
+        simulate(folder, [(f"tuning_{vcomp:g}", deck_text(corner, vcomp, ends, header, netlist, root))
+                          for vcomp in VCOMP_VALUES])
         table = {vcomp: frequencies(folder, vdd, vcomp) for vcomp in VCOMP_VALUES}
+
+        # KVCO points at the chosen VCOMP only, which keeps the run short
+        chosen = max(VCOMP_VALUES, key=lambda vcomp: worst_margin(ranges(table[vcomp])))
+        middle = [(code, vtune) for code in CODES for vtune in KVCO_POINTS]
+        simulate(folder, [(f"kvco_{k}", deck_text(corner, chosen, points, header, netlist, root))
+                          for k, points in enumerate(share(middle))])
+        slopes = kvco(frequencies(folder, vdd, chosen, KVCO_POINTS))
     except MeasureError as error:
         print(f"octavco.tuning: {error}", file=sys.stderr)
         return 2
@@ -143,11 +168,12 @@ def main():
         for code in CODES:
             print(f"  {vcomp:g}  {code[0]}{code[1]}  " + "  ".join(f"{found[code, v]:.4f}" for v in VTUNE_ENDS))
 
-    # VCOMP choice
-    chosen = max(VCOMP_VALUES, key=lambda vcomp: worst_margin(ranges(table[vcomp])))
+    # chosen VCOMP and its figures
     for name, value in ranges(table[chosen]).items():
         print(f"{name} = {value:.4f}")
     print(f"vcomp_v = {chosen:g}")
+    for code, slope in slopes.items():
+        print(f"kvco{code[0]}{code[1]}_mhz_per_v = {slope:.1f}")
     return 0
 
 

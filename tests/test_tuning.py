@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from octavco.tuning import CODES, VTUNE_ENDS, ranges, worst_margin
+from octavco.tuning import CODES, KVCO_POINTS, VTUNE_ENDS, deck_text, kvco, ranges, share, worst_margin
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -72,6 +72,55 @@ def test_gap_between_sub_bands_gives_negative_margin():
 
 def test_small_overlap_counts_as_a_share_of_frequency():
     assert worst_margin(reaching(0.05, overlap_mhz=21)) == pytest.approx(0.02)
+
+
+# KVCO at mid-band
+def middle(slopes_mhz_per_v, centre_ghz=1.0):
+    """{(code, vtune): GHz} around VTUNE 0.6 V with the given slope of each code, falling with VTUNE."""
+    found = {}
+    for code, slope in zip(CODES, slopes_mhz_per_v):
+        for vtune in KVCO_POINTS:
+            found[code, vtune] = centre_ghz - slope / 1000 * (vtune - 0.6)
+    return found
+
+
+def test_kvco_of_each_code():
+    slopes = kvco(middle((150, 170, 190, 210)))
+    assert [slopes[code] for code in CODES] == pytest.approx([150, 170, 190, 210])
+
+
+def test_kvco_is_a_magnitude_in_either_direction():
+    rising = {key: 2.0 - ghz for key, ghz in middle((150, 170, 190, 210)).items()}
+    assert [kvco(rising)[code] for code in CODES] == pytest.approx([150, 170, 190, 210])
+
+
+def test_kvco_needs_both_points():
+    found = middle((150, 170, 190, 210))
+    del found[CODES[2], KVCO_POINTS[1]]
+    with pytest.raises(KeyError):
+        kvco(found)
+
+
+# decks
+@pytest.mark.parametrize("count", [1, 2, 3, 8, 11])
+def test_points_shared_out_once_each(count):
+    points = list(range(count))
+    runs = share(points)
+    assert 1 <= len(runs) <= 3
+    assert all(runs)
+    assert sorted(p for run in runs for p in run) == points
+
+
+def test_deck_runs_each_point_with_its_own_record():
+    points = [((0, 1), 0.55), ((1, 1), 0.65)]
+    text = deck_text("cold", 1.2, points, "header.spice", "cells.spice", "/root")
+    assert text.startswith("* tuning points at cold, VCOMP 1.2 V")
+    assert "vcomp=1.2" in text
+    assert text.count("reset") == 2
+    assert "alterparam band_bit = 1" in text
+    assert "wrdata point_1.2_01_0.55 " in text
+    assert "wrdata point_1.2_11_0.65 " in text
+    assert text.rstrip().endswith(".end")
 
 
 # command line
