@@ -7,79 +7,79 @@
 * Devices that set the tank or the coupling are written as the four units
 * that the common-centroid layout draws, since each unit varies on its own.
 
-* switching pair, 48u each
-xm1a P N sp VSS sg13_lv_nmos w=12u l=0.13u ng=6    ; start-up gm at slow, lowest band
-xm1b P N sp VSS sg13_lv_nmos w=12u l=0.13u ng=6
-xm1c P N sp VSS sg13_lv_nmos w=12u l=0.13u ng=6
-xm1d P N sp VSS sg13_lv_nmos w=12u l=0.13u ng=6
-xm2a N P sn VSS sg13_lv_nmos w=12u l=0.13u ng=6
-xm2b N P sn VSS sg13_lv_nmos w=12u l=0.13u ng=6
-xm2c N P sn VSS sg13_lv_nmos w=12u l=0.13u ng=6
-xm2d N P sn VSS sg13_lv_nmos w=12u l=0.13u ng=6
+* switching pair, 80u each
+xm1a P N sp VSS sg13_lv_nmos w=20u l=0.13u ng=10   ; starts at slow in every code with its tail 25 % short
+xm1b P N sp VSS sg13_lv_nmos w=20u l=0.13u ng=10
+xm1c P N sp VSS sg13_lv_nmos w=20u l=0.13u ng=10
+xm1d P N sp VSS sg13_lv_nmos w=20u l=0.13u ng=10
+xm2a N P sn VSS sg13_lv_nmos w=20u l=0.13u ng=10
+xm2b N P sn VSS sg13_lv_nmos w=20u l=0.13u ng=10
+xm2c N P sn VSS sg13_lv_nmos w=20u l=0.13u ng=10
+xm2d N P sn VSS sg13_lv_nmos w=20u l=0.13u ng=10
 
 * series coupling pair, five times the switching width
-xm3a sp CP TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=30   ; 5:1, mostly triode
-xm3b sp CP TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=30
-xm3c sp CP TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=30
-xm3d sp CP TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=30
-xm4a sn CN TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=30
-xm4b sn CN TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=30
-xm4c sn CN TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=30
-xm4d sn CN TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=30
+xm3a sp CP TAIL VSS sg13_lv_nmos w=100u l=0.13u ng=50   ; 5:1, mostly triode
+xm3b sp CP TAIL VSS sg13_lv_nmos w=100u l=0.13u ng=50
+xm3c sp CP TAIL VSS sg13_lv_nmos w=100u l=0.13u ng=50
+xm3d sp CP TAIL VSS sg13_lv_nmos w=100u l=0.13u ng=50
+xm4a sn CN TAIL VSS sg13_lv_nmos w=100u l=0.13u ng=50
+xm4b sn CN TAIL VSS sg13_lv_nmos w=100u l=0.13u ng=50
+xm4c sn CN TAIL VSS sg13_lv_nmos w=100u l=0.13u ng=50
+xm4d sn CN TAIL VSS sg13_lv_nmos w=100u l=0.13u ng=50
 
 * start-up kick on P, and its idle twin on N for balance
 xkp P KICK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2     ; about 80 mV into the tank in 400 ps
 xkn N VSS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 * 2Ca bank unit, in for RANGE 0
-xcrp P rp cap_cmim w=28.3u l=28.3u          ; 1.2 pF
-xcrn N rn cap_cmim w=28.3u l=28.3u
+xcrp P rp cap_cmim w=28.9u l=28.9u          ; 1.25 pF, K(2Ca) near 0.20
+xcrn N rn cap_cmim w=28.9u l=28.9u
 xsr rp SWR rn VSS sg13_lv_nmos w=120u l=0.13u ng=24   ; 8 ohm on, Q above 30 with 2Ca
 xrrp rp BKR VSS rppd w=0.5u l=40u           ; 21 kohm off-state bias
 xrrn rn BKR VSS rppd w=0.5u l=40u
 
 * Ca bank unit, in for BAND 0
-xcbp P bp cap_cmim w=20u l=20u              ; 0.6 pF
+xcbp P bp cap_cmim w=20u l=20u              ; 0.6 pF, K(Ca) near 0.10
 xcbn N bn cap_cmim w=20u l=20u
 xsb bp SWB bn VSS sg13_lv_nmos w=60u l=0.13u ng=12    ; same Q as the 2Ca unit
 xrbp bp BKB VSS rppd w=0.5u l=40u
 xrbn bn BKB VSS rppd w=0.5u l=40u
 
-* VTUNE varactors, behind 19 pF, gates held at ground
-xctp P gtp cap_cmim w=112u l=112u           ; 18.8 pF, bottom plate on the gate
-xctn N gtn cap_cmim w=112u l=112u
-xvtp1 VTW gtp VTW VTW sg13_lv_pmos w=55u l=2u ng=11   ; four units, 1.1 to 5.4 pF in all
-xvtp2 VTW gtp VTW VTW sg13_lv_pmos w=55u l=2u ng=11   ; L of 2u halves the length spread
-xvtp3 VTW gtp VTW VTW sg13_lv_pmos w=55u l=2u ng=11
-xvtp4 VTW gtp VTW VTW sg13_lv_pmos w=55u l=2u ng=11
-xvtn1 VTW gtn VTW VTW sg13_lv_pmos w=55u l=2u ng=11
-xvtn2 VTW gtn VTW VTW sg13_lv_pmos w=55u l=2u ng=11
-xvtn3 VTW gtn VTW VTW sg13_lv_pmos w=55u l=2u ng=11
-xvtn4 VTW gtn VTW VTW sg13_lv_pmos w=55u l=2u ng=11
+* VTUNE varactors, behind 14 pF, gates held at ground
+xctp P gtp cap_cmim w=98u l=98u             ; 14.4 pF, bottom plate on the gate
+xctn N gtn cap_cmim w=98u l=98u
+xvtp1 VTW gtp VTW VTW sg13_lv_pmos w=42u l=2u ng=8   ; four units, 0.35 in K over VTUNE
+xvtp2 VTW gtp VTW VTW sg13_lv_pmos w=42u l=2u ng=8   ; L of 2u halves the length spread
+xvtp3 VTW gtp VTW VTW sg13_lv_pmos w=42u l=2u ng=8
+xvtp4 VTW gtp VTW VTW sg13_lv_pmos w=42u l=2u ng=8
+xvtn1 VTW gtn VTW VTW sg13_lv_pmos w=42u l=2u ng=8
+xvtn2 VTW gtn VTW VTW sg13_lv_pmos w=42u l=2u ng=8
+xvtn3 VTW gtn VTW VTW sg13_lv_pmos w=42u l=2u ng=8
+xvtn4 VTW gtn VTW VTW sg13_lv_pmos w=42u l=2u ng=8
 xrtp gtp VSS VSS rppd w=0.5u l=200u         ; 105 kohm, low FM noise
 xrtn gtn VSS VSS rppd w=0.5u l=200u
 
-* VCOMP varactors, same device behind 0.85 pF
-xccp P gcp cap_cmim w=31.6u l=31.6u         ; 1.5 pF sets the VCOMP step
-xccn N gcn cap_cmim w=31.6u l=31.6u
-xvcp VCW gcp VCW VCW sg13_lv_pmos w=220u l=2u ng=44   ; one unit, as a step behind 1.5 pF matters less
-xvcn VCW gcn VCW VCW sg13_lv_pmos w=220u l=2u ng=44
+* VCOMP varactors, the same device behind 1 pF
+xccp P gcp cap_cmim w=25.8u l=25.8u         ; 1.0 pF sets the VCOMP step
+xccn N gcn cap_cmim w=25.8u l=25.8u
+xvcp VCW gcp VCW VCW sg13_lv_pmos w=168u l=2u ng=32   ; one unit, as a step behind 1 pF matters less
+xvcn VCW gcn VCW VCW sg13_lv_pmos w=168u l=2u ng=32
 xrcp gcp VSS VSS rppd w=0.5u l=200u
 xrcn gcn VSS VSS rppd w=0.5u l=200u
 
-* fixed tank capacitance, 0.5 pF a side
-xcf P N cap_cmim w=12.9u l=12.9u
+* fixed tank capacitance, 0.87 pF a side
+xcf P N cap_cmim w=17.1u l=17.1u
 
 * MIM bottom plates, about 1 %
 xpr1 rp VSS cparasitic c=12f
 xpr2 rn VSS cparasitic c=12f
 xpb1 bp VSS cparasitic c=6f
 xpb2 bn VSS cparasitic c=6f
-xpt1 gtp VSS cparasitic c=188f
-xpt2 gtn VSS cparasitic c=188f
-xpc1 gcp VSS cparasitic c=15f
-xpc2 gcn VSS cparasitic c=15f
-xpf N VSS cparasitic c=2.5f
+xpt1 gtp VSS cparasitic c=144f
+xpt2 gtn VSS cparasitic c=144f
+xpc1 gcp VSS cparasitic c=10f
+xpc2 gcn VSS cparasitic c=10f
+xpf N VSS cparasitic c=4.4f
 
 * tank wiring, estimate
 xwp P VSS cparasitic c=40f
@@ -155,7 +155,10 @@ xsd8 td TSEL3 td8 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 * keeps the well from following the gates.
 xrvt VTUNE VTW VSS rppd w=0.5u l=107u       ; 56 kohm, with 40 pF matches the gate time constant
 xcvt VTW VDD cap_cmim w=163u l=163u         ; 40 pF against about 1 pF of well junction
-xrvc VCOMP VCW VSS rppd w=0.5u l=200u       ; 105 kohm with 20 pF
+* The wells sit at 0.62 VCOMP, which puts the varactor's C-V step between the
+* three VCOMP values, so 0.6 V gives about half of the 1.2 V shift.
+xrvc VCOMP VCW VSS rppd w=0.5u l=122u       ; 64 kohm, 7 uA from VCOMP at 1.2 V
+xrvd VCW VSS VSS rppd w=0.5u l=200u         ; 105 kohm, 40 kohm with 20 pF to VDD
 xcvc VCW VDD cap_cmim w=115u l=115u
 xpvt VDD VSS cparasitic c=400f
 xpvc VDD VSS cparasitic c=200f
