@@ -4,23 +4,25 @@ import pya
 
 # unit sizes in um; ng is the drawn finger count, as in the schematic
 SIZES = {
-    "switch": dict(pcell="nmos", w=12, l=0.13, ng=6),
-    "couple": dict(pcell="nmos", w=60, l=0.13, ng=10),
+    "switch": dict(pcell="nmos", w=20, l=0.13, ng=10),
+    "couple": dict(pcell="nmos", w=100, l=0.13, ng=10),
     "kick": dict(pcell="nmos", w=4, l=0.13, ng=2),
     "bank_range": dict(pcell="nmos", w=120, l=0.13, ng=24),
     "bank_band": dict(pcell="nmos", w=60, l=0.13, ng=12),
-    "var_tune": dict(pcell="pmos", w=55, l=2, ng=5),
-    "var_comp": dict(pcell="pmos", w=220, l=2, ng=10),
-    "tail": dict(pcell="nmos", w=20, l=0.5, ng=5),
+    "var_tune": dict(pcell="pmos", w=42, l=2, ng=4),
+    "var_comp": dict(pcell="pmos", w=168, l=2, ng=8),
+    "tail": dict(pcell="nmos", w=10, l=0.5, ng=2),
+    "tail_switch": dict(pcell="nmos", w=20, l=0.13, ng=4),
     "res_bank": dict(pcell="rppd", w=0.5, l=40),
     "res_gate": dict(pcell="rppd", w=0.5, l=200),
     "res_well_tune": dict(pcell="rppd", w=0.5, l=107),
-    "res_well_comp": dict(pcell="rppd", w=0.5, l=200),
-    "mim_range": 28.3,
+    "res_well_comp": dict(pcell="rppd", w=0.5, l=122),
+    "res_well_divider": dict(pcell="rppd", w=0.5, l=200),
+    "mim_range": 28.9,
     "mim_band": 20,
-    "mim_tune": 56,
-    "mim_comp": 31.6,
-    "mim_fixed": 12.9,
+    "mim_tune": 49,
+    "mim_comp": 25.8,
+    "mim_fixed": 17.1,
     "mim_well_tune": 54.3,
     "mim_well_comp": 57.5,
 }
@@ -290,20 +292,8 @@ def draw_core(layout):
     step = frame + MIM_GAP
     bus = TM1_WIDTH
 
-    # outer frame: N-side VTUNE MIMs down the outer side, P-side along the top
-    left = []
-    for index in range(4):
-        left.append(mim(sheet, SIZES["mim_tune"], bus + 2.0, bus + 2.0 + index * step))
-    column_top = left[-1][3]
-    top = []
-    row_y = column_top + MIM_GAP
-    for index in range(4):
-        top.append(mim(sheet, SIZES["mim_tune"], bus + 2.0 + index * step, row_y))
-    frame_right = top[-1][2]
-    height = row_y + frame + 2.0 + bus
-
     # device rows, bottom up from the tail side
-    rows_x = left[0][2] + 6.0
+    rows_x = bus + 2.0 + frame + 6.0
     y = 10.0
     rows = []
     for units, tie_net, tie_kind in [(COUPLE_ROW, "VSS", "ptap1"), (SWITCH_ROW, "VSS", "ptap1"),
@@ -314,8 +304,8 @@ def draw_core(layout):
         row.channel(TRUNKS)
         rows.append(row)
         y = row.channel_top + 3.0
-    assert y < column_top, "rows overrun the frame"
     rows_right = max(row.right for row in rows)
+    inner_top = y
 
     # MIM column beside the rows
     column_x = rows_right + 6.0
@@ -325,7 +315,21 @@ def draw_core(layout):
         outline = mim(sheet, SIZES[key], column_x, y)
         mims.append((outline, top_net, bottom_net))
         y = outline[3] + MIM_GAP
-    assert y < column_top, "MIM column overruns the frame"
+    inner_top = max(inner_top, y)
+
+    # outer frame: N-side VTUNE MIMs down the outer side, P-side along the top,
+    # spread out to the height of the rows and the MIM column
+    pitch = max(step, (inner_top - bus - 2.0) / 4)
+    left = []
+    for index in range(4):
+        left.append(mim(sheet, SIZES["mim_tune"], bus + 2.0, bus + 2.0 + index * pitch))
+    column_top = left[-1][3]
+    top = []
+    row_y = max(column_top, inner_top) + MIM_GAP
+    for index in range(4):
+        top.append(mim(sheet, SIZES["mim_tune"], bus + 2.0 + index * step, row_y))
+    frame_right = top[-1][2]
+    height = row_y + frame + 2.0 + bus
 
     # trunk zone
     zone = max(frame_right, max(outline[2] for outline, _, _ in mims)) + 4.0
@@ -398,18 +402,31 @@ def draw_core(layout):
     return core
 
 
-# tail units of the four cores as one common-centroid row
-TAIL_ORDER = "ABCDDCBAABCDDCBA"
-GAP = 36.0
+# tail units of the four cores as one common-centroid row; the units that the
+# code switches are spread through it, each followed by its drain switch
+TAIL_ORDER = "ABCDDCBA" * 4
+SWITCHED = {1: 1, 6: 2, 3: 3}
+GAP = 52.0
 LANE_PITCH = 0.8
 GLOBAL_NETS = ["VSS", "SWR", "SWB", "BKR", "BKB", "VTW", "VCW"]
-WELL_ROW = [("rvt", "res_well_tune", ("VTUNE", "VTW")), ("rvc", "res_well_comp", ("VCOMP", "VCW"))]
+WELL_ROW = [("rvt", "res_well_tune", ("VTUNE", "VTW")), ("rvc", "res_well_comp", ("VCOMP", "VCW")),
+            ("rvd", "res_well_divider", ("VCW", "VSS"))]
 
 
 def tail_units():
     units = [("dummy", "tail", ("VSS", "VSS", "VSS"))]
+    seen = {letter: 0 for letter in "ABCD"}
     for letter in TAIL_ORDER:
-        units.append(("t" + letter.lower(), "tail", ("t" + letter.lower(), "NTAIL", "VSS")))
+        tail = "t" + letter.lower()
+        occurrence = seen[letter]
+        seen[letter] += 1
+        if occurrence in SWITCHED:
+            select = SWITCHED[occurrence]
+            branch = "%s%d" % (tail, select + 5)
+            units.append((branch, "tail", (branch, "NTAIL", "VSS")))
+            units.append(("s" + branch, "tail_switch", (tail, "TSEL%d" % select, branch)))
+        else:
+            units.append((tail, "tail", (tail, "NTAIL", "VSS")))
     units.append(("dummy", "tail", ("VSS", "VSS", "VSS")))
     return units
 
@@ -449,7 +466,8 @@ def draw_ring(layout):
     probe_width = sum(mos_geometry(SIZES["tail"])[2] + 2 * TIE_GAP + 1.0 for _ in units) + 1.0
     tails = Row(sheet, -probe_width / 2, row_y, units, "VSS", "ptap1")
     tails.draw()
-    tails.channel(["td", "tc", "NTAIL", "VSS", "tb", "ta"])
+    branches = ["t%s%d" % (letter, index) for letter in "dcba" for index in (6, 7, 8)]
+    tails.channel(["td", "tc"] + branches + ["NTAIL", "VSS", "TSEL1", "TSEL2", "TSEL3", "tb", "ta"])
     upper_base = tails.channel_top + 1.5
     upper = {net: upper_base + index * LANE_PITCH for index, net in enumerate(GLOBAL_NETS + ["KA", "ta", "tb"])}
     jogs = [half - 2.0, half - 3.0]
@@ -458,7 +476,7 @@ def draw_ring(layout):
     left_end = -half - width + 20.0
     well_x = half + width + 12.0
     risers = {net: left_end - 2.0 - index * TRUNK_PITCH for index, net in enumerate(GLOBAL_NETS)}
-    well_risers = {"VTW": well_x + 4.0, "VCW": well_x + 6.0}
+    well_risers = {"VTW": well_x + 6.0, "VCW": well_x + 7.2, "VSS": well_x + 8.4}
     for lanes in (lower, upper):
         for net, y in lanes.items():
             if net.startswith("t"):
@@ -489,7 +507,8 @@ def draw_ring(layout):
     for y in (lower["VSS"], upper["VSS"]):
         sheet.stack(vss_x, y, "m3", "m4")
     sheet.stack(vss_x, tails.tracks["VSS"], "m2", "m4")
-    sheet.label("m2", "NTAIL", tails.x + 0.5, tails.tracks["NTAIL"])
+    for port in ("NTAIL", "TSEL1", "TSEL2", "TSEL3"):
+        sheet.label("m2", port, tails.x - 4.0, tails.tracks[port])
 
     # core trunks into the gap
     trunk_x = core["trunk_x"]
@@ -584,11 +603,11 @@ def draw_well_block(layout, sheet, x, lower, upper, risers):
     # well resistors below, their far ends up to the lower lanes
     row = Row(sheet, x, comp[0][1] - 120.0, WELL_ROW, None, None)
     row.draw()
-    row.channel(["VTUNE", "VTW", "VCOMP", "VCW"])
+    row.channel(["VTUNE", "VTW", "VCOMP", "VCW", "VSS"])
     for net, y in row.tracks.items():
         end = risers.get(net, row.right + 1.0)
         sheet.hline("m2", row.x - 0.5, max(end, row.right) + 0.5, y, 0.3)
-    for net in ("VTW", "VCW"):
+    for net in ("VTW", "VCW", "VSS"):
         sheet.stack(risers[net], row.tracks[net], "m2", "m4")
         sheet.vline("m4", risers[net], row.tracks[net], lower[net], 0.4)
         sheet.stack(risers[net], lower[net], "m3", "m4")
