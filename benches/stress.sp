@@ -25,17 +25,18 @@ foreach range_value 0 1
     tran 5p 42n 27n 10p
 
     * core A nodes; the other cores run the same swing
+    * The drawn ring's netlist is flat, so core A's inner nets are named xa_sp and so on.
     let p = v(xdut.ap)
     let n = v(xdut.an)
-    let sp = v(xdut.xring.xa.sp)
-    let sn = v(xdut.xring.xa.sn)
+    let sp = v(xdut.xring.xa_sp)
+    let sn = v(xdut.xring.xa_sn)
     let tail = v(xdut.xring.ta)
     let cp = v(xdut.dp)
     let cn = v(xdut.dn)
-    let rp = v(xdut.xring.xa.rp)
-    let rn = v(xdut.xring.xa.rn)
-    let bp = v(xdut.xring.xa.bp)
-    let bn = v(xdut.xring.xa.bn)
+    let rp = v(xdut.xring.xa_rp)
+    let rn = v(xdut.xring.xa_rn)
+    let bp = v(xdut.xring.xa_bp)
+    let bn = v(xdut.xring.xa_bn)
     let swr = v(xdut.swr)
     let swb = v(xdut.swb)
 
@@ -53,8 +54,8 @@ foreach range_value 0 1
     let sb = larger(vecmax(abs(bp-swb)), larger(vecmax(abs(bn-swb)), vecmax(abs(bp-bn))))
 
     * varactors, gate to well
-    let tune = larger(vecmax(abs(v(xdut.xring.xa.gtp)-v(xdut.xring.vtw))), vecmax(abs(v(xdut.xring.xa.gtn)-v(xdut.xring.vtw))))
-    let comp = larger(vecmax(abs(v(xdut.xring.xa.gcp)-v(xdut.xring.vcw))), vecmax(abs(v(xdut.xring.xa.gcn)-v(xdut.xring.vcw))))
+    let tune = larger(vecmax(abs(v(xdut.xring.xa_gtp)-v(xdut.xring.vtw))), vecmax(abs(v(xdut.xring.xa_gtn)-v(xdut.xring.vtw))))
+    let comp = larger(vecmax(abs(v(xdut.xring.xa_gcp)-v(xdut.xring.vcw))), vecmax(abs(v(xdut.xring.xa_gcn)-v(xdut.xring.vcw))))
 
     let terminal = larger(m1, larger(m2, larger(m3, larger(m4, larger(sr, larger(sb, larger(tune, comp)))))))
     let junction = larger(vecmax(p), larger(vecmax(n), larger(vecmax(cp), vecmax(cn))))

@@ -539,18 +539,19 @@ def draw_ring(layout):
             sheet.stack(x0, jog, "m3", "m4")
             sheet.stack(x1, jog, "m3", "m4")
 
-    # side ring links: A to B above the gap, C to D below, both crossed
+    # side ring links: A to B above the gap, C to D below, both crossed; the long
+    # runs are on M4 and the jogs on M3, as in the links through the gap
     for source, target, sign in (("A", "B", 1), ("C", "D", -1)):
         for (out_net, in_net), jog_x in ((("P", "CN"), 2.0), (("N", "CP"), -2.0)):
             _, y0 = where(source, 0.0, SIDE_PINS[out_net])
             _, y1 = where(target, 0.0, SIDE_PINS[in_net])
             x_source = -half if source == "A" else half
             jog = jog_x * sign
-            sheet.hline("m3", x_source, jog, y0, 0.3)
-            sheet.hline("m3", jog, -x_source, y1, 0.3)
-            sheet.vline("m4", jog, y0, y1, 0.4)
-            sheet.stack(jog, y0, "m3", "m4")
-            sheet.stack(jog, y1, "m3", "m4")
+            sheet.hline("m4", x_source, jog, y0, 0.4)
+            sheet.hline("m4", jog, -x_source, y1, 0.4)
+            sheet.vline("m3", jog, y0, y1, 0.3)
+            for x, y in ((x_source, y0), (jog, y0), (jog, y1), (-x_source, y1)):
+                sheet.stack(x, y, "m3", "m4")
 
     draw_well_block(layout, sheet, well_x, lower, upper, well_risers)
     return top
