@@ -32,13 +32,16 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-# Magic writes a device a finger, so each unit's fingers are merged back for simulation
+# Magic writes a device a finger, so each unit's fingers are merged back for simulation.
+# A layout that does not match its schematic gets no netlist, and sign-off fails on it.
+MERGED := build/extracted/vco_ring_merged.spice
+
 layout:
 	$(KLAYOUT) -zz -r layout/vco_ring.py
-	rm -f build/extracted/vco_ring_merged.spice
-	signoff extract signoff/vco_ring.toml vco_ring -D merged= --to build/magic
+	rm -f $(MERGED) build/magic/vco_ring.spice
+	signoff extract signoff/vco_ring.toml vco_ring -D merged= --to build/magic || echo "make layout: no extracted netlist, since the layout does not match its schematic"
 	mkdir -p build/extracted
-	$(PYTHON) layout/merge_fingers.py build/magic/vco_ring.spice circuits/vco_ring.spice build/extracted/vco_ring_merged.spice
+	if [ -f build/magic/vco_ring.spice ]; then $(PYTHON) layout/merge_fingers.py build/magic/vco_ring.spice circuits/vco_ring.spice $(MERGED); fi
 
 picture: layout
 	$(KLAYOUT) -zz -r layout/picture.py

@@ -278,9 +278,10 @@ MIM_COLUMN = [
     ("mim_fixed", "P", "N"),
     ("mim_comp", "P", "gcp"), ("mim_comp", "N", "gcn"),
 ]
-# trunks from the core's inner edge inwards
-TRUNKS = ["P", "gtp", "gtn", "N", "CP", "CN", "TAIL", "KICK", "SWR", "SWB", "BKR", "BKB",
-          "VTW", "VCW", "VSS", "sp", "sn", "rp", "rn", "bp", "bn", "gcp", "gcn"]
+# trunks from the core's inner edge inwards, the P side mirrored on the N side
+# about the middle of the zone, so that each tank-side net sees the same neighbours
+TRUNKS = ["rp", "bp", "gcp", "sp", "CP", "gtp", "P", "N", "gtn", "CN", "sn", "gcn", "bn", "rn",
+          "TAIL", "KICK", "SWR", "SWB", "BKR", "BKB", "VTW", "VCW", "VSS"]
 # heights of the link pins on the inner side edge
 SIDE_PINS = {"P": 1.5, "N": 3.0, "CN": 4.5, "CP": 6.0}
 
