@@ -203,14 +203,15 @@ class Row:
         return x + 1.58
 
     def channel(self, order):
-        """Place one M2 track a net above the row and drop M3 from every terminal."""
-        nets = []
-        for _, _, net in self.drops:
-            if net not in nets:
-                nets.append(net)
-        nets.sort(key=lambda net: order.index(net) if net in order else len(order))
+        """Place the M2 tracks above the row bottom up in the given order, a net
+        possibly twice, and drop M3 from every terminal to its net's lowest track."""
+        used = {net for _, _, net in self.drops}
+        assert used <= set(order), "no track for %s" % sorted(used - set(order))
         base = self.top + 0.8
-        self.tracks = {net: base + i * TRACK_PITCH for i, net in enumerate(nets)}
+        self.track_list = [(net, base + i * TRACK_PITCH) for i, net in enumerate(order)]
+        self.tracks = {}
+        for net, y in self.track_list:
+            self.tracks.setdefault(net, y)
         for x, y, net in self.drops:
             sheet = self.sheet
             track = self.tracks[net]
@@ -218,7 +219,7 @@ class Row:
             sheet.square("v2", x, y, 0.19)
             sheet.square("v2", x, track, 0.19)
             sheet.square("m2", x, y, 0.4)
-        self.channel_top = base + len(nets) * TRACK_PITCH
+        self.channel_top = base + len(order) * TRACK_PITCH
         return self.tracks
 
 
@@ -271,6 +272,14 @@ RESISTOR_ROW = [
     ("rtp", "res_gate", ("gtp", "VSS")), ("rtn", "res_gate", ("gtn", "VSS")),
     ("rcp", "res_gate", ("gcp", "VSS")), ("rcn", "res_gate", ("gcn", "VSS")),
 ]
+# channel tracks of each row, bottom up, the P side mirrored on the N side
+COUPLE_TRACKS = ["VSS", "sp", "CP", "TAIL", "CN", "sn", "VSS"]
+SWITCH_TRACKS = ["VSS", "sp", "P", "N", "sn", "VSS"]
+BANK_TRACKS = ["VSS", "P", "rp", "bp", "SWR", "KICK", "SWB", "bn", "rn", "N", "VSS"]
+TUNE_TRACKS = ["VTW", "gtp", "gtn", "VTW"]
+COMP_TRACKS = ["VCW", "gcp", "gcn", "VCW"]
+RESISTOR_TRACKS = ["VSS", "gtp", "gcp", "rp", "bp", "BKR", "BKB", "bn", "rn", "gcn", "gtn", "VSS"]
+
 # column of bank, VCOMP and fixed MIMs: size key, top plate, bottom plate
 MIM_COLUMN = [
     ("mim_range", "P", "rp"), ("mim_range", "N", "rn"),
@@ -297,12 +306,15 @@ def draw_core(layout):
     rows_x = bus + 2.0 + frame + 6.0
     y = 10.0
     rows = []
-    for units, tie_net, tie_kind in [(COUPLE_ROW, "VSS", "ptap1"), (SWITCH_ROW, "VSS", "ptap1"),
-                                     (BANK_ROW, "VSS", "ptap1"), (TUNE_ROW, "VTW", "ntap1"),
-                                     (COMP_ROW, "VCW", "ntap1"), (RESISTOR_ROW, None, None)]:
+    for units, tracks, tie_net, tie_kind in [(COUPLE_ROW, COUPLE_TRACKS, "VSS", "ptap1"),
+                                             (SWITCH_ROW, SWITCH_TRACKS, "VSS", "ptap1"),
+                                             (BANK_ROW, BANK_TRACKS, "VSS", "ptap1"),
+                                             (TUNE_ROW, TUNE_TRACKS, "VTW", "ntap1"),
+                                             (COMP_ROW, COMP_TRACKS, "VCW", "ntap1"),
+                                             (RESISTOR_ROW, RESISTOR_TRACKS, None, None)]:
         row = Row(sheet, rows_x, y, units, tie_net, tie_kind)
         row.draw()
-        row.channel(TRUNKS)
+        row.channel(tracks)
         rows.append(row)
         y = row.channel_top + 3.0
     rows_right = max(row.right for row in rows)
@@ -344,7 +356,7 @@ def draw_core(layout):
 
     # channel tracks run out to their trunks
     for row in rows:
-        for net, track in row.tracks.items():
+        for net, track in row.track_list:
             sheet.hline("m2", row.x - 0.5, trunk_x[net], track, 0.3)
             land(net, track, "m2")
 
@@ -368,10 +380,7 @@ def draw_core(layout):
     for x0, y0, x1, y1 in top:
         middle = (x0 + x1) / 2
         sheet.vline("tm1", middle, y1 - 6.0, bus_y, 10.0 - bus)
-    sheet.box("m5", top[0][0] + 1.0, row_y + 20.0, trunk_x["gtp"] + 0.45, row_y + 23.0)
-    for offset in (21.0, 22.0):
-        sheet.square("v4", trunk_x["gtp"], row_y + offset, 0.19)
-    reach["gtp"] = max(reach["gtp"], row_y + 23.0)
+    sheet.box("m5", top[0][0] + 1.0, row_y + 20.0, top[-1][2] - 1.0, row_y + 23.0)
 
     # frame outer column: N straps out to the N bus, bottom plates on M5 and an M4 lane to gtn
     sheet.vline("tm1", bus / 2, bus / 2, column_top, bus)
@@ -379,11 +388,17 @@ def draw_core(layout):
         middle = (y0 + y1) / 2
         sheet.hline("tm1", bus / 2, x0 + 6.0, middle, 10.0 - bus)
     sheet.box("m5", left[0][0] + 20.0, left[0][1] + 1.0, left[0][0] + 23.0, left[-1][3] - 1.0)
-    lane = column_top + MIM_GAP / 2
-    sheet.box("m5", left[-1][0] + 20.0, left[-1][3] - 2.0, left[-1][0] + 23.0, lane + 0.5)
-    sheet.square("v4", left[-1][0] + 21.5, lane, 0.19)
-    sheet.hline("m4", left[-1][0] + 21.5, trunk_x["gtn"], lane, 0.6)
-    reach["gtn"] = max(reach["gtn"], lane)
+
+    # gate lanes of both arms side by side on M5 under the top row, so gtp and gtn match
+    lane_p = row_y - 1.5
+    lane_n = lane_p - 2.0
+    tab_x = left[-1][0] + 20.0
+    sheet.box("m5", tab_x, lane_p - 0.3, tab_x + 3.0, row_y + 1.0)
+    sheet.box("m5", tab_x, column_top - 1.0, tab_x + 3.0, lane_n + 0.3)
+    for net, lane in (("gtp", lane_p), ("gtn", lane_n)):
+        sheet.box("m5", tab_x, lane - 0.3, trunk_x[net] + 0.3, lane + 0.3)
+        sheet.square("v4", trunk_x[net], lane, 0.19)
+        reach[net] = max(reach[net], lane + 0.2)
 
     # N along the tail side to its trunk
     sheet.hline("tm1", bus / 2, trunk_x["N"], bus / 2, bus)
@@ -467,8 +482,11 @@ def draw_ring(layout):
     probe_width = sum(mos_geometry(SIZES["tail"])[2] + 2 * TIE_GAP + 1.0 for _ in units) + 1.0
     tails = Row(sheet, -probe_width / 2, row_y, units, "VSS", "ptap1")
     tails.draw()
-    branches = ["t%s%d" % (letter, index) for letter in "dcba" for index in (6, 7, 8)]
-    tails.channel(["td", "tc"] + branches + ["NTAIL", "VSS", "TSEL1", "TSEL2", "TSEL3", "tb", "ta"])
+    # the four tail nets side by side in the middle, so their drops and neighbours match
+    lower_branches = ["t%s%d" % (letter, index) for letter in "dc" for index in (6, 7, 8)]
+    upper_branches = ["t%s%d" % (letter, index) for letter in "ba" for index in (6, 7, 8)]
+    tails.channel(["VSS", "NTAIL"] + lower_branches + ["td", "tc", "tb", "ta"] + upper_branches
+                  + ["TSEL1", "TSEL2", "TSEL3"])
     upper_base = tails.channel_top + 1.5
     upper = {net: upper_base + index * LANE_PITCH for index, net in enumerate(GLOBAL_NETS + ["KA", "ta", "tb"])}
     jogs = [half - 2.0, half - 3.0]
