@@ -400,9 +400,11 @@ def draw_core(layout):
         sheet.square("v4", trunk_x[net], lane, 0.19)
         reach[net] = max(reach[net], lane + 0.2)
 
-    # N along the tail side to its trunk
-    sheet.hline("tm1", bus / 2, trunk_x["N"], bus / 2, bus)
-    sheet.top_stack(trunk_x["N"], bus / 2)
+    # N along the tail side to its trunk on narrow M5, like P's trunk on M4, so
+    # that both tank sides carry about the same wiring
+    sheet.top_stack(bus / 2, bus / 2)
+    sheet.hline("m5", bus / 2, trunk_x["N"], bus / 2, 0.4)
+    sheet.square("v4", trunk_x["N"], bus / 2, 0.19)
 
     # trunks down to the tail side, where they leave the core
     for net in TRUNKS:
