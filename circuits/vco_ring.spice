@@ -7,86 +7,79 @@
 * Devices that set the tank or the coupling are written as the four units
 * that the common-centroid layout draws, since each unit varies on its own.
 
-* switching pair, 48u each
-xm1a P N sp VSS sg13_lv_nmos w=12u l=0.13u ng=6    ; start-up gm at slow, lowest band
-xm1b P N sp VSS sg13_lv_nmos w=12u l=0.13u ng=6
-xm1c P N sp VSS sg13_lv_nmos w=12u l=0.13u ng=6
-xm1d P N sp VSS sg13_lv_nmos w=12u l=0.13u ng=6
-xm2a N P sn VSS sg13_lv_nmos w=12u l=0.13u ng=6
-xm2b N P sn VSS sg13_lv_nmos w=12u l=0.13u ng=6
-xm2c N P sn VSS sg13_lv_nmos w=12u l=0.13u ng=6
-xm2d N P sn VSS sg13_lv_nmos w=12u l=0.13u ng=6
+* switching pair, 80u each
+xm1a P N sp VSS sg13_lv_nmos w=20u l=0.13u ng=10   ; starts at slow in every code with its tail 25 % short
+xm1b P N sp VSS sg13_lv_nmos w=20u l=0.13u ng=10
+xm1c P N sp VSS sg13_lv_nmos w=20u l=0.13u ng=10
+xm1d P N sp VSS sg13_lv_nmos w=20u l=0.13u ng=10
+xm2a N P sn VSS sg13_lv_nmos w=20u l=0.13u ng=10
+xm2b N P sn VSS sg13_lv_nmos w=20u l=0.13u ng=10
+xm2c N P sn VSS sg13_lv_nmos w=20u l=0.13u ng=10
+xm2d N P sn VSS sg13_lv_nmos w=20u l=0.13u ng=10
 
 * series coupling pair, five times the switching width
-xm3a sp CP TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=30   ; 5:1, mostly triode
-xm3b sp CP TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=30
-xm3c sp CP TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=30
-xm3d sp CP TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=30
-xm4a sn CN TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=30
-xm4b sn CN TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=30
-xm4c sn CN TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=30
-xm4d sn CN TAIL VSS sg13_lv_nmos w=60u l=0.13u ng=30
+xm3a sp CP TAIL VSS sg13_lv_nmos w=100u l=0.13u ng=10   ; 5:1, mostly triode, 10u fingers to keep the row short
+xm3b sp CP TAIL VSS sg13_lv_nmos w=100u l=0.13u ng=10
+xm3c sp CP TAIL VSS sg13_lv_nmos w=100u l=0.13u ng=10
+xm3d sp CP TAIL VSS sg13_lv_nmos w=100u l=0.13u ng=10
+xm4a sn CN TAIL VSS sg13_lv_nmos w=100u l=0.13u ng=10
+xm4b sn CN TAIL VSS sg13_lv_nmos w=100u l=0.13u ng=10
+xm4c sn CN TAIL VSS sg13_lv_nmos w=100u l=0.13u ng=10
+xm4d sn CN TAIL VSS sg13_lv_nmos w=100u l=0.13u ng=10
 
 * start-up kick on P, and its idle twin on N for balance
 xkp P KICK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2     ; about 80 mV into the tank in 400 ps
 xkn N VSS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 * 2Ca bank unit, in for RANGE 0
-xcrp P rp cap_cmim w=28.3u l=28.3u          ; 1.2 pF
-xcrn N rn cap_cmim w=28.3u l=28.3u
+xcrp P rp cap_cmim w=28.9u l=28.9u          ; 1.25 pF, K(2Ca) near 0.20
+xcrn N rn cap_cmim w=28.9u l=28.9u
 xsr rp SWR rn VSS sg13_lv_nmos w=120u l=0.13u ng=24   ; 8 ohm on, Q above 30 with 2Ca
 xrrp rp BKR VSS rppd w=0.5u l=40u           ; 21 kohm off-state bias
 xrrn rn BKR VSS rppd w=0.5u l=40u
 
 * Ca bank unit, in for BAND 0
-xcbp P bp cap_cmim w=20u l=20u              ; 0.6 pF
+xcbp P bp cap_cmim w=20u l=20u              ; 0.6 pF, K(Ca) near 0.10
 xcbn N bn cap_cmim w=20u l=20u
 xsb bp SWB bn VSS sg13_lv_nmos w=60u l=0.13u ng=12    ; same Q as the 2Ca unit
 xrbp bp BKB VSS rppd w=0.5u l=40u
 xrbn bn BKB VSS rppd w=0.5u l=40u
 
-* VTUNE varactors, behind 19 pF, gates held at ground
-xctp P gtp cap_cmim w=112u l=112u           ; 18.8 pF, bottom plate on the gate
-xctn N gtn cap_cmim w=112u l=112u
-xvtp1 VTW gtp VTW VTW sg13_lv_pmos w=55u l=2u ng=11   ; four units, 1.1 to 5.4 pF in all
-xvtp2 VTW gtp VTW VTW sg13_lv_pmos w=55u l=2u ng=11   ; L of 2u halves the length spread
-xvtp3 VTW gtp VTW VTW sg13_lv_pmos w=55u l=2u ng=11
-xvtp4 VTW gtp VTW VTW sg13_lv_pmos w=55u l=2u ng=11
-xvtn1 VTW gtn VTW VTW sg13_lv_pmos w=55u l=2u ng=11
-xvtn2 VTW gtn VTW VTW sg13_lv_pmos w=55u l=2u ng=11
-xvtn3 VTW gtn VTW VTW sg13_lv_pmos w=55u l=2u ng=11
-xvtn4 VTW gtn VTW VTW sg13_lv_pmos w=55u l=2u ng=11
+* VTUNE varactors, behind 14 pF, gates held at ground
+xctp1 P gtp cap_cmim w=49u l=49u            ; 14.4 pF in four, each under the kit's largest MIM
+xctp2 P gtp cap_cmim w=49u l=49u
+xctp3 P gtp cap_cmim w=49u l=49u
+xctp4 P gtp cap_cmim w=49u l=49u
+xctn1 N gtn cap_cmim w=49u l=49u
+xctn2 N gtn cap_cmim w=49u l=49u
+xctn3 N gtn cap_cmim w=49u l=49u
+xctn4 N gtn cap_cmim w=49u l=49u
+xvtp1 VTW gtp VTW VTW sg13_lv_pmos w=42u l=2u ng=4   ; four units, 0.35 in K over VTUNE
+xvtp2 VTW gtp VTW VTW sg13_lv_pmos w=42u l=2u ng=4   ; L of 2u halves the length spread
+xvtp3 VTW gtp VTW VTW sg13_lv_pmos w=42u l=2u ng=4
+xvtp4 VTW gtp VTW VTW sg13_lv_pmos w=42u l=2u ng=4
+xvtn1 VTW gtn VTW VTW sg13_lv_pmos w=42u l=2u ng=4
+xvtn2 VTW gtn VTW VTW sg13_lv_pmos w=42u l=2u ng=4
+xvtn3 VTW gtn VTW VTW sg13_lv_pmos w=42u l=2u ng=4
+xvtn4 VTW gtn VTW VTW sg13_lv_pmos w=42u l=2u ng=4
 xrtp gtp VSS VSS rppd w=0.5u l=200u         ; 105 kohm, low FM noise
 xrtn gtn VSS VSS rppd w=0.5u l=200u
 
-* VCOMP varactors, same device behind 0.85 pF
-xccp P gcp cap_cmim w=31.6u l=31.6u         ; 1.5 pF sets the VCOMP step
-xccn N gcn cap_cmim w=31.6u l=31.6u
-xvcp VCW gcp VCW VCW sg13_lv_pmos w=220u l=2u ng=44   ; one unit, as a step behind 1.5 pF matters less
-xvcn VCW gcn VCW VCW sg13_lv_pmos w=220u l=2u ng=44
+* VCOMP varactors, the same device behind 1 pF
+xccp P gcp cap_cmim w=25.8u l=25.8u         ; 1.0 pF sets the VCOMP step
+xccn N gcn cap_cmim w=25.8u l=25.8u
+xvcp VCW gcp VCW VCW sg13_lv_pmos w=168u l=2u ng=8   ; one unit, as a step behind 1 pF matters less
+xvcn VCW gcn VCW VCW sg13_lv_pmos w=168u l=2u ng=8
 xrcp gcp VSS VSS rppd w=0.5u l=200u
 xrcn gcn VSS VSS rppd w=0.5u l=200u
 
-* fixed tank capacitance, 0.5 pF a side
-xcf P N cap_cmim w=12.9u l=12.9u
+* fixed tank capacitance, 0.87 pF a side
+xcf P N cap_cmim w=17.1u l=17.1u
 
-* MIM bottom plates, about 1 %
-xpr1 rp VSS cparasitic c=12f
-xpr2 rn VSS cparasitic c=12f
-xpb1 bp VSS cparasitic c=6f
-xpb2 bn VSS cparasitic c=6f
-xpt1 gtp VSS cparasitic c=188f
-xpt2 gtn VSS cparasitic c=188f
-xpc1 gcp VSS cparasitic c=15f
-xpc2 gcn VSS cparasitic c=15f
-xpf N VSS cparasitic c=2.5f
 
-* tank wiring, estimate
-xwp P VSS cparasitic c=40f
-xwn N VSS cparasitic c=40f
 .ends vco_core
 
-.subckt vco_ring AP AN BP BN CP CN DP DN NTAIL VTUNE VCOMP SWR SWB BKR BKB KA KC VDD VSS
+.subckt vco_ring AP AN BP BN CP CN DP DN NTAIL TSEL1 TSEL2 TSEL3 VTUNE VCOMP SWR SWB BKR BKB KA KC VDD VSS
 
 * ring; B follows A, and so on. The return from D to A is crossed.
 * A and C are kicked a quarter period apart at enable, which starts the
@@ -96,33 +89,79 @@ xb BP BN AN AP tb VTW VCW SWR SWB BKR BKB VSS VSS vco_core
 xc CP CN BN BP tc VTW VCW SWR SWB BKR BKB KC VSS vco_core
 xd DP DN CN CP td VTW VCW SWR SWB BKR BKB VSS VSS vco_core
 
-* tails, 20 times the bias diode, as four units each
+* tails, eight units of 0.25 mA a core
 * A tail that runs a little high swings its tank harder, and the varactors
 * turn that into frequency, so tail mismatch shows up as phase error.
-xta1 ta NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5   ; 2 mA in four, L for output resistance
-xta2 ta NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
-xta3 ta NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
-xta4 ta NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
-xtb1 tb NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
-xtb2 tb NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
-xtb3 tb NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
-xtb4 tb NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
-xtc1 tc NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
-xtc2 tc NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
-xtc3 tc NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
-xtc4 tc NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
-xtd1 td NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
-xtd2 td NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
-xtd3 td NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
-xtd4 td NTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5
+* Units 6 to 8 are switched by a series device in their drain, so a code
+* change never moves NTAIL, which every unit's gate shares.
+
+xta1 ta NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2   ; 2.5 times the bias diode, L for output resistance
+xta2 ta NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xta3 ta NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xta4 ta NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xta5 ta NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xta6 ta6 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xta7 ta7 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xta8 ta8 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xsa6 ta TSEL1 ta6 VSS sg13_lv_nmos w=20u l=0.13u ng=4   ; about 15 mV at 0.25 mA, cold
+xsa7 ta TSEL2 ta7 VSS sg13_lv_nmos w=20u l=0.13u ng=4
+xsa8 ta TSEL3 ta8 VSS sg13_lv_nmos w=20u l=0.13u ng=4
+
+xtb1 tb NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtb2 tb NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtb3 tb NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtb4 tb NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtb5 tb NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtb6 tb6 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtb7 tb7 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtb8 tb8 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xsb6 tb TSEL1 tb6 VSS sg13_lv_nmos w=20u l=0.13u ng=4
+xsb7 tb TSEL2 tb7 VSS sg13_lv_nmos w=20u l=0.13u ng=4
+xsb8 tb TSEL3 tb8 VSS sg13_lv_nmos w=20u l=0.13u ng=4
+
+xtc1 tc NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtc2 tc NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtc3 tc NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtc4 tc NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtc5 tc NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtc6 tc6 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtc7 tc7 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtc8 tc8 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xsc6 tc TSEL1 tc6 VSS sg13_lv_nmos w=20u l=0.13u ng=4
+xsc7 tc TSEL2 tc7 VSS sg13_lv_nmos w=20u l=0.13u ng=4
+xsc8 tc TSEL3 tc8 VSS sg13_lv_nmos w=20u l=0.13u ng=4
+
+xtd1 td NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtd2 td NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtd3 td NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtd4 td NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtd5 td NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtd6 td6 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtd7 td7 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtd8 td8 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xsd6 td TSEL1 td6 VSS sg13_lv_nmos w=20u l=0.13u ng=4
+xsd7 td TSEL2 td7 VSS sg13_lv_nmos w=20u l=0.13u ng=4
+xsd8 td TSEL3 td8 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 
 * varactor wells follow VDD ripple
 * Bottom plates sit on VDD, since any capacitance from a well to ground
 * keeps the well from following the gates.
 xrvt VTUNE VTW VSS rppd w=0.5u l=107u       ; 56 kohm, with 40 pF matches the gate time constant
-xcvt VTW VDD cap_cmim w=163u l=163u         ; 40 pF against about 1 pF of well junction
-xrvc VCOMP VCW VSS rppd w=0.5u l=200u       ; 105 kohm with 20 pF
-xcvc VCW VDD cap_cmim w=115u l=115u
-xpvt VDD VSS cparasitic c=400f
-xpvc VDD VSS cparasitic c=200f
+xcvt1 VTW VDD cap_cmim w=54.3u l=54.3u      ; 40 pF in nine, against about 1 pF of well junction
+xcvt2 VTW VDD cap_cmim w=54.3u l=54.3u
+xcvt3 VTW VDD cap_cmim w=54.3u l=54.3u
+xcvt4 VTW VDD cap_cmim w=54.3u l=54.3u
+xcvt5 VTW VDD cap_cmim w=54.3u l=54.3u
+xcvt6 VTW VDD cap_cmim w=54.3u l=54.3u
+xcvt7 VTW VDD cap_cmim w=54.3u l=54.3u
+xcvt8 VTW VDD cap_cmim w=54.3u l=54.3u
+xcvt9 VTW VDD cap_cmim w=54.3u l=54.3u
+* The wells sit at 0.62 VCOMP, which puts the varactor's C-V step between the
+* three VCOMP values, so 0.6 V gives about half of the 1.2 V shift.
+xrvc VCOMP VCW VSS rppd w=0.5u l=122u       ; 64 kohm, 7 uA from VCOMP at 1.2 V
+xrvd VCW VSS VSS rppd w=0.5u l=200u         ; 105 kohm, 40 kohm with 20 pF to VDD
+xcvc1 VCW VDD cap_cmim w=57.5u l=57.5u      ; 20 pF in four
+xcvc2 VCW VDD cap_cmim w=57.5u l=57.5u
+xcvc3 VCW VDD cap_cmim w=57.5u l=57.5u
+xcvc4 VCW VDD cap_cmim w=57.5u l=57.5u
 .ends vco_ring
