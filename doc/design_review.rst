@@ -81,3 +81,94 @@ before the plan was changed, and no limit of the specification was eased.
        apart at each enable, which selects the forward order outright.
      - Row reverse_start (reverse bench, typical and fast): from enable, after a 3 mA reverse-order
        kick, every code must end in forward order.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a designer reads it, with its netlists, benches and a whole sign-off run
+repeated on a clean clone, and its pushing bench was rerun at cold with trial changes. The revised
+plan was then read against the specification and the first cut, working each case by hand. Each
+case was recomputed before the plan changed, and no limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - 11. Cold, RANGE 1, BAND 0, VTUNE 0.6 V. Pushing is 47.9 MHz/V, and 58.9 MHz/V after a
+       50 mV supply step, against 25 MHz/V. With 2 mA in every code the upper codes are voltage
+       limited at 1.08 V, so the swing follows VDD and the varactors turn it into frequency. The
+       same ring with an ideal tail gives 3.6 MHz/V.
+     - high
+     - The tail follows the code. Each core has eight 0.25 mA units, and vco_bias switches three of
+       them with RANGE and BAND: 2.0 mA a core in the lowest band, 1.75, 1.5 and 1.25 mA in the
+       codes above. This departs from the specification's 2 mA tail, because the pushing row cannot
+       be met with 2 mA in the upper codes. The README gives the tail per code.
+     - Rows pushing and ripple_pushing at every corner in every code, and one run of a RANGE change
+       while running (doc/design_notes.md).
+   * - 12. Every corner with VCOMP at 0 V. Each code tuned 25 to 30 % and KVCO averaged 220 to
+       290 MHz/V, so the trim did nothing while the large varactor converted amplitude, tail
+       mismatch and gate resistor noise into frequency.
+     - medium
+     - The VTUNE varactor is sized to what the low range needs, K(Ca) plus its VTUNE range
+       covering 0.361 in K with the corners' span change and a residue at each end, and VCOMP
+       recentres each corner.
+     - The five range rows and vcomp_setting at every corner. The tuning table and KVCO at
+       VTUNE 0.6 V are in the README.
+   * - 13. A bank step of 0.17 to 0.20 in K. The codes lie one K(Ca) apart, so K(2Ca) is the gap
+       between the range tops (0.672 and 0.873). With the top code on 1.22 GHz, RANGE 0, BAND 1
+       at VTUNE 0.1 V would land at 0.98 to 1.01 GHz, against 1.07 GHz.
+     - high
+     - K(Ca) near 0.10, and the varactor range set from it.
+     - Rows low_range_top and high_range_top at every corner.
+   * - 14. Fast corner. The top of the top code moved -0.9 % in K and the bottom of the lowest band
+       -3.6 %, so the span shrank by 0.038 in K. With a VCOMP step of 0.04 to 0.06 in K no setting
+       closes all four range ends.
+     - high
+     - VCOMP only recentres. The VTUNE range carries the span change and about 0.035 in K of
+       residue at each end, and the VCOMP step is 0.025 to 0.03 in K.
+     - The five range rows at every corner, with vcomp_setting.
+   * - 15. Phase error budgeted in the lowest band, while the row is judged at VTUNE 0.6 V, BAND 1,
+       in each range. A capacitance offset moves the phase about as f^3 with a constant-resistance
+       inductor, so RANGE 1 is about twice as sensitive. The first cut's step sigma was about
+       0.5 degree and its worst sample 2.26 degrees.
+     - high
+     - The budget is built from one-sigma offsets of each device group at the row's own points
+       (slow and cold, VTUNE 0.6 V, BAND 1, both ranges, each range's tail units), and the largest
+       terms are mended towards a sigma of 0.35 degree.
+     - Row phase_spacing at every corner, and the ring's own row on the drawn ring. The budget
+       table is in doc/design_notes.md.
+   * - 16. CI time with the drawn ring. Magic's netlist holds each finger as its own device, so the
+       ring would hold about 2,100 devices against 136 schematic instances, and a run with every
+       schematic finger as its own device took more than three times the CPU.
+     - high
+     - One extracted bench is timed before the layout is taken into sign-off, and the ring is
+       drawn or extracted so that its run time stays near the schematic's.
+     - The README's table of core-minutes a bench, and .ci/run within 30 minutes on eight cores.
+   * - 17. 0.5 mA tail units cannot make 1.25 mA, and RANGE 0, BAND 1 at 2 mA stays voltage
+       limited at cold (18.7 MHz/V, 24.7 MHz/V after the step).
+     - medium
+     - 0.25 mA units, and BAND lowers the tail in the low range too.
+     - Rows pushing and ripple_pushing in RANGE 0, BAND 1.
+   * - 18. Slow corner, lowest band. A tail 25 % short did not start, so the loop gain was below
+       1.33 before mismatch and extraction.
+     - medium
+     - The switching pair is resized until every code starts at slow with its own tail 25 % short.
+       A planted fault that relied on the thin margin is replaced, never kept by weakening the
+       design.
+     - Rows tank_swing and startup_time, and one start-up run a code with a short tail
+       (doc/design_notes.md).
+   * - 19. The stress row ran only the top code at fast. With the tail following the code, the
+       largest swing at fast moves to RANGE 0, BAND 1.
+     - low
+     - The stress bench runs every code.
+     - Project row terminal_voltage at fast.
+   * - 20. The model's resonance from L and C alone leaves out the pull of the series resistance,
+       f0 (1 - 1/(2 Q^2)), 0.8 % at 0.87 GHz and 0.46 % at 1.15 GHz, most of the 1 % that
+       model_agreement allows.
+     - medium
+     - The model's tank keeps the inductor's series resistance.
+     - Row model_agreement at every corner (the model is listed in signoff/pending).
