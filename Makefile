@@ -5,7 +5,7 @@ BENCH ?= octaphase
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all test signoff sim pending results clean
+.PHONY: all test signoff sim pending results clean phase-budget crossings
 
 all: test signoff
 
@@ -23,6 +23,12 @@ pending:
 
 clean:
 	rm -rf build spec
+
+phase-budget:
+	$(PYTHON) -m octavco.budget $(BUDGET_FLAGS)
+
+crossings:
+	$(PYTHON) -m octavco.crossings $(CROSSINGS_FLAGS)
 
 results:
 	$(PYTHON) -m octavco.report

@@ -1,0 +1,68 @@
+"""Netlist edits and bookkeeping of the phase budget."""
+
+import math
+
+import pytest
+
+from octavco.budget import GROUPS, Part, offset_circuits, offset_device, step_variance
+from octavco.decks import ROOT, read_circuits
+
+
+def test_threshold_source_is_one_sigma_of_the_unit():
+    lines = offset_device("xm1a P N sp VSS sg13_lv_nmos w=12u l=0.13u ng=6   ; note",
+                          Part("xm1", "current", "threshold"), 1)
+    assert lines[0].startswith("xm1a P xm1a_vt sp VSS sg13_lv_nmos w=12u l=0.13u")
+    source = lines[1].split()
+    assert source[:3] == ["vxm1a_vt", "xm1a_vt", "N"]
+    assert float(source[-1]) == pytest.approx(-3.9e-3 / math.sqrt(12 * 0.13))
+
+
+def test_pmos_threshold_raises_the_gate():
+    lines = offset_device("xmp1 OUT gate vdv VDD sg13_lv_pmos w=8u l=0.13u ng=3",
+                          Part("xmp", "current", "threshold"), 2)
+    assert float(lines[1].split()[-1]) == pytest.approx(2 * 2.2e-3 / math.sqrt(8 * 0.13))
+
+
+def test_geometry_is_one_joint_sigma_toward_less_current():
+    line = offset_device("xm1a P N sp VSS sg13_lv_nmos w=12u l=0.13u ng=6", Part("xm1", "current", "geometry"), 1)[0]
+    sizes = dict(token.split("=") for token in line.split() if "=" in token)
+    length = float(sizes["l"].rstrip("u")) * 1e-6
+    width = float(sizes["w"].rstrip("u")) * 1e-6
+    assert length > 0.13e-6 and width < 12e-6
+    terms = (2e-9 / 0.13e-6, 4e-9 / 12e-6, 0.005 / math.sqrt(12 * 0.13))
+    change = (length - 0.13e-6) / 0.13e-6 + (12e-6 - width) / 12e-6
+    assert change == pytest.approx(math.sqrt(sum(t * t for t in terms)), rel=1e-3)
+
+
+def test_mim_area_follows_its_sigma():
+    line = offset_device("xcrp P rp cap_cmim w=28.3u l=28.3u   ; 1.2 pF", Part("xcrp", "mim", "both"), 1)[0]
+    sizes = dict(token.split("=") for token in line.split() if "=" in token)
+    area = float(sizes["w"].rstrip("u")) * float(sizes["l"].rstrip("u"))
+    assert area / 28.3 ** 2 - 1 == pytest.approx(0.01 / 28.3, rel=1e-3)
+
+
+def test_every_group_finds_its_units_in_the_design():
+    circuits = read_circuits(ROOT / "circuits")
+    units = {}
+    for group in GROUPS:
+        for parts in group.runs:
+            edited, count = offset_circuits(circuits, group, parts, 1)
+            assert edited != circuits
+            units[group.name] = count
+    assert units == {"switching pair": 4, "coupling pair": 4, "tail": 4, "VTUNE varactor": 4, "VCOMP varactor": 1,
+                     "bank switch": 1, "MIM": 1, "buffer": 3}
+
+
+def test_only_core_a_uses_the_offset_core():
+    circuits = read_circuits(ROOT / "circuits")
+    group = GROUPS[0]
+    edited, _ = offset_circuits(circuits, group, group.runs[0], 1)
+    users = [line.split()[0] for line in edited["vco_ring.spice"].splitlines() if line.startswith("x") and line.endswith("vco_core_offset")]
+    assert users == ["xa"]
+
+
+def test_step_variance_of_rotated_patterns():
+    # one unit moves step 0 up and step 1 down by a degree
+    change = [1.0, -1.0, 0, 0, 0, 0, 0, 0]
+    assert step_variance(change, units=1, positions=8) == pytest.approx(2.0)
+    assert step_variance(change, units=4, positions=4) == pytest.approx(4.0)
