@@ -78,11 +78,13 @@ def signoff_run(crossing, out, jobs):
         if bench in BENCHES and ":" in line:
             for pair in line.split(":", 1)[1].split(","):
                 if "=" in pair:
-                    name, number = pair.strip().split("=", 1)
+                    name, numbers = pair.strip().split("=", 1)
+                    # a figure printed several times shows as its range, low..high
                     try:
-                        found.setdefault(f"{bench}.{name}", []).append(float(number))
+                        values = [float(number) for number in numbers.split("..")]
                     except ValueError:
-                        pass
+                        continue
+                    found.setdefault(f"{bench}.{name}", []).extend(values)
     return " ".join(command), text, found, result.returncode
 
 
