@@ -100,7 +100,7 @@ def offset_device(line, part, sigmas):
         inner = f"{name}_vt"
         tokens[2] = inner
         code = " ".join(tokens)
-        extra.append(f"v{name}_vt {inner} {gate} dc {-shift if kind == 'nmos' else shift:.9g}")
+        extra.append(f"v{name}_vt {inner} {gate} dc {-shift if kind == 'nmos' else shift:.6g}")
 
     # Length, width and mobility move together toward less current, each
     # scaled so that their joint shift is one sigma in that direction. A

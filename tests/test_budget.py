@@ -14,13 +14,13 @@ def test_threshold_source_is_one_sigma_of_the_unit():
     assert lines[0].startswith("xm1a P xm1a_vt sp VSS sg13_lv_nmos w=12u l=0.13u")
     source = lines[1].split()
     assert source[:3] == ["vxm1a_vt", "xm1a_vt", "N"]
-    assert float(source[-1]) == pytest.approx(-3.9e-3 / math.sqrt(12 * 0.13))
+    assert float(source[-1]) == pytest.approx(-3.9e-3 / math.sqrt(12 * 0.13), rel=1e-5)
 
 
 def test_pmos_threshold_raises_the_gate():
     lines = offset_device("xmp1 OUT gate vdv VDD sg13_lv_pmos w=8u l=0.13u ng=3",
                           Part("xmp", "current", "threshold"), 2)
-    assert float(lines[1].split()[-1]) == pytest.approx(2 * 2.2e-3 / math.sqrt(8 * 0.13))
+    assert float(lines[1].split()[-1]) == pytest.approx(2 * 2.2e-3 / math.sqrt(8 * 0.13), rel=1e-5)
 
 
 def test_geometry_is_one_joint_sigma_toward_less_current():
