@@ -130,6 +130,7 @@ def main(argv=None):
     parser.add_argument("--only", nargs="+", help="crossing names")
     parser.add_argument("--out", type=Path, default=ROOT / "build/crossings")
     parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--design", help="words that name the design in the summary (default: the commit)")
     arguments = parser.parse_args(argv)
 
     chosen = [c for c in crossings() if not arguments.only or c.name in arguments.only]
@@ -138,7 +139,7 @@ def main(argv=None):
                               text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "circuits"], cwd=ROOT, capture_output=True,
                            text=True).stdout.strip()
-    design = f"commit {revision}{' with uncommitted circuit changes' if dirty else ''}, schematic"
+    design = arguments.design or f"commit {revision}{' with uncommitted circuit changes' if dirty else ''}, schematic"
 
     # The signoff runs go one after another, each with the job limit, and
     # the own decks after them, so no more than that many run at once.
