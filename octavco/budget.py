@@ -33,14 +33,16 @@ class Part:
 class Group:
     name: str
     cell: str        # vco_core, vco_ring or vco_buffer
-    positions: int   # 8 for one a tank side or output, 4 for one a core
+    positions: int   # 8 where each tank side or output has its own, 4 where each core has one
     runs: tuple      # each run is a tuple of parts offset together
-    sigmas: float    # offset applied, in sigmas, scaled back linearly
+    sigmas: float    # offset applied, in sigmas
 
 
 # The threshold and geometry runs of the large groups are kept apart, so
-# that they add in squares. The small groups take both in one run, which
-# adds them linearly and so over-states the term by up to the root of two.
+# that they add in squares. The small groups take all their parts in one
+# run, which adds them linearly and so over-states the term a little.
+# Offsets go in at 3 or 10 sigmas and the step changes are scaled back, so
+# that a varactor's or a MIM's change stands clear of the simulator's noise.
 GROUPS = (
     Group("switching pair", "vco_core", 8,
           ((Part("xm1", "current", "threshold"),), (Part("xm1", "current", "geometry"),)), 3),

@@ -1,0 +1,66 @@
+# Crossings
+
+Each locked corner ties one transistor corner to one supply, one temperature and one corner of the
+resistors and capacitors. Slow and cold run ss transistors with worst-case passives at 1.08 V, and
+fast runs ff transistors with best-case passives at 1.32 V and -40 C. The specification lets the
+supply and temperature take any value in their ranges at any process corner, and the kit's passives
+vary apart from the transistors, so a block can stop working at a combination that no corner holds.
+Such a combination is a crossing here. Before the corners count as closed, the shortest benches of
+each block run once at every crossing below. They run outside CI, to keep CI near 30 minutes.
+
+| Crossing | Transistors | VDD | Temperature | Resistors and capacitors | What it stresses |
+|---|---|---|---|---|---|
+| cold | ss | 1.08 V | -40 C | wcs | the locked cold corner: least gate drive for the buffers and the kick |
+| fast_hot_low | ff | 1.08 V | 85 C | bcs | fast devices with the least headroom and the most leakage |
+| slow_best_passives | ss | 1.08 V | 85 C | bcs | least gm against the highest frequency and the smallest tank capacitance |
+| fast_worst_passives | ff | 1.32 V | -40 C | wcs | largest swing with the lowest frequency and the largest capacitance |
+| slow_inductor_tc | ss | 1.08 V | 85 C | wcs | the slow corner with the inductor's series resistance rising by aluminium's +0.39 %/K from 27 C |
+
+The inductor model keeps its series resistance constant over temperature, since the specification
+defines it by its Q. Its parameter tcside gives the resistance a first-order coefficient from 27 C,
+and only the slow_inductor_tc crossing sets it (to 0.0039 per kelvin, 22.6 % more resistance at
+85 C).
+
+## Benches and rows
+
+| Block | Bench | Figures | Row and limit |
+|---|---|---|---|
+| vco_ring with vco_bias | startup (lowest band from EN) | swing_mv | tank_swing, at least 300 mV |
+| | | settle_ns | startup_time, at most 200 ns |
+| | octaphase (all four codes from EN) | working_codes | function, 4 codes |
+| vco_buffer | buffer_loop | phase_margin_deg | buffer_stability, at least 45 degrees |
+
+The startup bench runs only the lowest band, so octaphase runs as well to cover every code.
+
+## Running
+
+`make crossings` runs every crossing and writes each one's figures, its verdict against the rows
+and the command that made them to build/crossings/NAME/figures.txt, with all of them in
+build/crossings/summary.txt. Where a locked corner differs from the crossing only in supply and
+temperature, the runner calls `signoff sim` at that corner with `--at vdd=...` and `--at temp=...`,
+which signoff writes into the deck's header. The mixed process and passives corners and the
+inductor's coefficient have no locked corner, so the runner writes their decks itself, with the
+kit's corner libraries in the order that signoff uses (octavco/decks.py). At most three ngspice
+processes run at once. The exit code is non-zero when a row is missed or a figure is
+missing.
+
+## Results
+
+From `make crossings` on commit 23977c8, schematic.
+
+| Crossing | swing_mv | settle_ns | working_codes | phase_margin_deg | Verdict |
+|---|---|---|---|---|---|
+| cold | 354.8 | 85.5 | 4 | 87.0 | met |
+| fast_hot_low | 411.2 | 76.1 | 4 | 102.1 | met |
+| slow_best_passives | 398.0 | 78.6 | 4 | 88.6 | met |
+| fast_worst_passives | 407.4 | 72.5 | 4 | 112.7 | met |
+| slow_inductor_tc | 0.16 | none | 2 | 95.1 | tank_swing, startup_time and function missed |
+
+With aluminium's coefficient at the slow corner the ring does not start in the lowest band. The
+tanks hold 0.16 mV of noise after 260 ns, RANGE 0, BAND 0 does not oscillate in the octaphase bench
+either, and RANGE 0, BAND 1 oscillates without rail-to-rail outputs, so only the two high-range
+codes work. The inductor's Q falls from 10 to about 8.2 at 85 C, and the first cut's small-signal
+loop gain at the slow corner in the lowest band was below 1.33 (a tail 25 % short did not start),
+so the 18 % loss of parallel resistance takes it below one. The fix belongs to the start-up margin
+of the revised tank: a switching pair sized for a loop gain of at least 1.33 in every code at slow
+with the inductor's own coefficient, or an inductor whose Q is held at 10 at 85 C.
