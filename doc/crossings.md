@@ -64,3 +64,5 @@ loop gain at the slow corner in the lowest band was below 1.33 (a tail 25 % shor
 so the 18 % loss of parallel resistance takes it below one. The fix belongs to the start-up margin
 of the revised tank: a switching pair sized for a loop gain of at least 1.33 in every code at slow
 with the inductor's own coefficient, or an inductor whose Q is held at 10 at 85 C.
+
+The revised tank, with tails that follow the code, has not run the crossings yet.
