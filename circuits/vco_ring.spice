@@ -110,7 +110,7 @@ xta5 ta NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
 xta6 ta6 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
 xta7 ta7 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
 xta8 ta8 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
-xsa6 ta TSEL1 ta6 VSS sg13_lv_nmos w=20u l=0.13u ng=4   ; about 15 mV at 0.25 mA, cold
+xsa6 ta TSEL1 ta6 VSS sg13_lv_nmos w=20u l=0.13u ng=4   ; 50 mV at cold, 2 % off its unit's current
 xsa7 ta TSEL2 ta7 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 xsa8 ta TSEL3 ta8 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 
