@@ -24,6 +24,8 @@ pending:
 clean:
 	rm -rf build spec
 
+BUDGET_FLAGS ?= --tail-units 7 5
+
 phase-budget:
 	$(PYTHON) -m octavco.budget $(BUDGET_FLAGS)
 

@@ -3,7 +3,7 @@
 .subckt vco_bias IREF EN RANGE BAND NTAIL TSEL1 TSEL2 TSEL3 ENI ENB SWR SWB BKR BKB KA KC VDD VSS
 
 * reference diode
-xmd IREF IREF VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1    ; 100 uA against a 0.25 mA tail unit, 1:2.5
+xmd IREF IREF VSS VSS sg13_lv_nmos w=8u l=1u ng=2      ; 100 uA against a 0.25 mA tail unit, 1:2.5
 
 * disable switches
 * The reference is shunted to VSS rather than passed through a series

@@ -73,8 +73,8 @@ xvcn VCW gcn VCW VCW sg13_lv_pmos w=168u l=2u ng=8
 xrcp gcp VSS VSS rppd w=0.5u l=200u
 xrcn gcn VSS VSS rppd w=0.5u l=200u
 
-* fixed tank capacitance, 0.87 pF a side
-xcf P N cap_cmim w=17.1u l=17.1u
+* fixed tank capacitance
+xcf P N cap_cmim w=12.6u l=12.6u          ; 0.47 pF a side, less by what the extracted wiring adds
 
 
 .ends vco_core
@@ -95,50 +95,50 @@ xd DP DN CN CP td VTW VCW SWR SWB BKR BKB VSS VSS vco_core
 * Units 6 to 8 are switched by a series device in their drain, so a code
 * change never moves NTAIL, which every unit's gate shares.
 
-xta1 ta NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2   ; 2.5 times the bias diode, L for output resistance
-xta2 ta NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
-xta3 ta NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
-xta4 ta NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
-xta5 ta NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
-xta6 ta6 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
-xta7 ta7 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
-xta8 ta8 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xta1 ta NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4   ; 2.5 times the bias diode, area and L for matching
+xta2 ta NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xta3 ta NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xta4 ta NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xta5 ta NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xta6 ta6 NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xta7 ta7 NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xta8 ta8 NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
 xsa6 ta TSEL1 ta6 VSS sg13_lv_nmos w=20u l=0.13u ng=4   ; 50 mV at cold, 2 % off its unit's current
 xsa7 ta TSEL2 ta7 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 xsa8 ta TSEL3 ta8 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 
-xtb1 tb NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
-xtb2 tb NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
-xtb3 tb NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
-xtb4 tb NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
-xtb5 tb NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
-xtb6 tb6 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
-xtb7 tb7 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
-xtb8 tb8 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtb1 tb NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtb2 tb NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtb3 tb NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtb4 tb NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtb5 tb NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtb6 tb6 NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtb7 tb7 NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtb8 tb8 NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
 xsb6 tb TSEL1 tb6 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 xsb7 tb TSEL2 tb7 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 xsb8 tb TSEL3 tb8 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 
-xtc1 tc NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
-xtc2 tc NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
-xtc3 tc NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
-xtc4 tc NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
-xtc5 tc NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
-xtc6 tc6 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
-xtc7 tc7 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
-xtc8 tc8 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtc1 tc NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtc2 tc NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtc3 tc NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtc4 tc NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtc5 tc NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtc6 tc6 NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtc7 tc7 NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtc8 tc8 NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
 xsc6 tc TSEL1 tc6 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 xsc7 tc TSEL2 tc7 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 xsc8 tc TSEL3 tc8 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 
-xtd1 td NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
-xtd2 td NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
-xtd3 td NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
-xtd4 td NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
-xtd5 td NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
-xtd6 td6 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
-xtd7 td7 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
-xtd8 td8 NTAIL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
+xtd1 td NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtd2 td NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtd3 td NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtd4 td NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtd5 td NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtd6 td6 NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtd7 td7 NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtd8 td8 NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
 xsd6 td TSEL1 td6 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 xsd7 td TSEL2 td7 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 xsd8 td TSEL3 td8 VSS sg13_lv_nmos w=20u l=0.13u ng=4

@@ -11,7 +11,7 @@ SIZES = {
     "bank_band": dict(pcell="nmos", w=60, l=0.13, ng=12),
     "var_tune": dict(pcell="pmos", w=42, l=2, ng=4),
     "var_comp": dict(pcell="pmos", w=168, l=2, ng=8),
-    "tail": dict(pcell="nmos", w=10, l=0.5, ng=2),
+    "tail": dict(pcell="nmos", w=20, l=1, ng=4),
     "tail_switch": dict(pcell="nmos", w=20, l=0.13, ng=4),
     "res_bank": dict(pcell="rppd", w=0.5, l=40),
     "res_gate": dict(pcell="rppd", w=0.5, l=200),
@@ -22,7 +22,7 @@ SIZES = {
     "mim_band": 20,
     "mim_tune": 49,
     "mim_comp": 25.8,
-    "mim_fixed": 17.1,
+    "mim_fixed": 12.6,
     "mim_well_tune": 54.3,
     "mim_well_comp": 57.5,
 }

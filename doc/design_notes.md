@@ -84,8 +84,14 @@ now hold each value for 1 ns, with the rms current scaled to that bandwidth.
 With one of the four units of every tail left out (1.5 mA each), the whole VCO does not start at
 the slow corner in the lowest band (startup bench, 0.2 mV of swing after 260 ns). With 2 mA it
 starts and swings 321 mV. The small-signal loop gain there is therefore below about 1.3, which
-leaves little room for the tail current's spread. This case is the planted fault short_tail, and
-the margin is to be widened with the next change to the switching pair.
+leaves little room for the tail current's spread. The switching pair went from 48u to 80u a side
+(coupling pair 400u, 5:1 kept). With every tail 25 % short (IREF at 75 uA) the revised tank then
+started at slow in every code, VTUNE 1.1 V, VCOMP 1.2 V, and swung 316, 301, 293 and 271 mV in
+RANGE, BAND 00, 01, 10 and 11 after 260 ns (own deck, schematic). A tail unit left out of every
+core now still swings 380 mV, so the planted fault short_tail, which relied on the thin margin, no
+longer fails tank_swing. It was replaced by tail_decode, a tail decode wired to the bank switch
+lines instead of RANGE and BAND, which gives the lowest band 1.25 mA and 226 mV (startup bench,
+slow, schematic).
 
 ## Phase spacing at the edge of its limit
 
@@ -114,3 +120,175 @@ coupling devices' gate to substrate pass 1.65 V at any useful swing. The 1.65 V 
 thin-oxide gate limit, and an inverted channel sits near the source, so the row now takes
 gate-source, gate-drain and drain-source voltages and prints the junction voltage apart, ungated.
 At fast in the top code the row reads 1.28 V (CI run of commit 88e4b14).
+
+## Pushing in the upper codes
+
+With 2 mA in every code the upper codes were voltage limited at 1.08 V, and pushing reached
+47.9 MHz/V at cold in RANGE 1, BAND 0. Each core's tail is now eight units of 0.25 mA, and vco_bias
+switches three of them with RANGE and BAND through a series device in each switched unit's drain,
+so the gates on NTAIL never move. A core draws 2.0, 1.75, 1.5 and 1.25 mA in RANGE, BAND 00, 01, 10
+and 11. On the schematic the pushing bench then gave at most 4.1 MHz/V at tt, slow and fast, and
+20.3 MHz/V at cold in RANGE 0, BAND 0 (`signoff sim signoff/octavco.toml pushing --corner cold`
+with every code). One RANGE change from 0 to 1 at typical inside one transient (own deck) kept the
+forward order, moved the frequency from 0.885 to 0.962 GHz and dipped NTAIL by 14 mV, back within
+2 mV 27 ns later.
+
+## Pushing after a supply step at cold
+
+After the 50 mV supply step the cold corner still reads 25.4 MHz/V in RANGE 0, BAND 0 and
+25.6 MHz/V in RANGE 1, BAND 0 (schematic), against the project's own 25 MHz/V. At cold the
+varactor's C-V knee sits on VTUNE 0.6 V (KVCO 350 to 570 MHz/V there, against 130 to 200 MHz/V at
+the other corners), and the lowest codes are still partly voltage limited, so the swing rises
+3.3 % for 50 mV. Tail units of L = 1u left it unchanged, a 30u varactor raised it (25 and 31 MHz/V
+in codes 00 and 10), and a 48u switching pair lowered it to 17.9 and 12.5 MHz/V but moves K by
+about 0.025 and gives back start-up margin. The row stays in signoff/pending with its figure.
+
+## VCOMP step spent in its first half
+
+With the VCOMP wells tied straight to VCOMP, 0 to 0.6 V moved K by 0.050 and 0.6 to 1.2 V by only
+0.002 in the top code at typical (own deck, schematic), because the varactor is fully inverted by
+0.6 V. The wells now sit on a 64 kohm and 105 kohm rppd divider at 0.62 VCOMP, which puts the C-V
+step between the three settings. The split still moves with temperature (0.034 and 0.022 at slow,
+0.019 and 0.041 at cold in the top code), and the tuning bench still closes every corner with one
+VCOMP value.
+
+## Tail switch drop
+
+The 20u drain switch of a switched tail unit drops 46 to 53 mV at cold instead of the 15 mV
+estimated, so a switched unit runs about 2 % low. The unit still has 0.34 V of Vds against a Vdsat
+of 0.21 V (own .op deck, cold), so the switch was kept and its comment gives the real drop.
+
+## Largest stress in the lowest band
+
+With the tail following the code, the largest swing at fast is in RANGE 0, BAND 0 (0.906 V peak
+differential at VTUNE 0.1 V, schematic), and the stress bench now runs every code. The largest
+terminal voltage is 1.36 V, in RANGE 1, BAND 0.
+
+## Layout asymmetry seen as phase error
+
+The first drawn ring gave 1.74 degrees at fast in RANGE 1 on the ring bench (extracted, no
+mismatch) against 0.07 degree on the schematic. With the wiring capacitance removed from the
+extracted netlist it gave 0.09 degree, so the wiring alone caused it. The trunk and track orders
+gave P-side and N-side nets different neighbours, and N ran on a wide TopMetal1 bar along the tail
+side. The trunks and channel tracks are now mirrored P to N, the frame gate lanes run side by side
+on Metal5 and N reaches its trunk on narrow Metal5. The worst step went to 0.84 degree. About
+9.5 fF more wiring remains on each N node than on P.
+
+## Layout rules and extraction
+
+- Magic counts the bend of a two-leg rppd as 1.18 um of body, so each leg is drawn (L - 1.18)/2.
+- Core trunk via stacks that landed in the tail channel shorted to the tail units' Metal3 drops.
+  The tail lanes now reach their tracks through risers beyond the ends of the row.
+- MIMs over the kit's 5625 um2 are illegal, so the large ones are drawn and written as equal
+  parallel units.
+- Magic's netlist, a device a finger (1364 MOS devices), ran the stress bench in 5.7 times the
+  schematic's CPU. Each unit's fingers are merged back into one device (164 devices), which runs in
+  1.2 to 1.3 times the schematic's CPU and keeps one mismatch draw a unit as in the schematic.
+- The stress bench probed core nodes as v(xdut.xring.xa.sp), which a flat extracted netlist does
+  not have. It now probes the flat names (xa_sp).
+- `signoff extract` refuses a layout that does not match its schematic, so the planted layout fault
+  stopped the build instead of failing LVS. `make layout` now leaves the netlist out in that case
+  and says so, and LVS catches the fault.
+
+## Extraction lowers the frequency
+
+The extracted ring ran 2.5 % lower than the schematic at fast in RANGE 1 (ring bench), and at slow
+the top of the low range fell to 1.0672 GHz with VCOMP at 0 V, against 1.07 GHz (tuning bench,
+extracted). The extracted wiring is about 10 pF over the ring, well above the estimates it
+replaced. The fixed tank capacitance went from 0.87 to 0.47 pF a side, which also covers the larger
+buffers below.
+
+## Phase error budget
+
+The phase_spacing row is judged at VTUNE 0.6 V, BAND 1, in each range, so the budget is built there,
+at the slow and cold corners. `make phase-budget` (octavco/budget.py) runs the phase bench without
+statistical mismatch, once nominal and then with one unit of each device group offset by the kit's
+one-sigma mismatch, one group at a time, in a copy of the netlist under build/budget. The threshold
+offset (3.9 mV um / sqrt(W L) for LV NMOS, 2.2 mV um for LV PMOS) is a source in series with the
+unit's gate. The length offset of 2 nm, the width offset of 4 nm and the kit's mobility factor go
+into w and l, scaled together to one joint sigma towards less current, and a varactor takes more
+area instead. A MIM takes 1 % / sqrt(area in um2). Only core A, or buffer 1, uses the edited copy
+of its cell. The offsets go in at 3 sigmas (10 for varactors and MIMs) and the step changes are
+scaled back, which assumes a linear response at that size.
+
+Every unit of a group at each of its positions moves the eight steps by the same pattern rotated
+around the ring. A step's variance is therefore u (P / 8) times the pattern's sum of squares, with
+u units at a position and P = 8 positions for a device of one tank side or one output, or 4 for a
+device of one core (tails, bank switches). The groups add in squares.
+
+Step sigma in degrees, schematic, first cut (circuits of commit 78bc9f2), from
+`python3 -m octavco.budget`:
+
+| Group | slow, RANGE 0 | slow, RANGE 1 | cold, RANGE 0 | cold, RANGE 1 |
+|---|---|---|---|---|
+| switching pair | 0.193 | 0.114 | 0.184 | 0.049 |
+| coupling pair | 0.173 | 0.145 | 0.147 | 0.159 |
+| tail | 0.097 | 0.310 | 0.436 | 0.695 |
+| VTUNE varactor | 0.117 | 0.163 | 0.129 | 0.181 |
+| VCOMP varactor | 0.027 | 0.037 | 0.027 | 0.042 |
+| bank switch | 0.004 | 0.018 | 0.009 | 0.024 |
+| MIM | 0.047 | 0.016 | 0.048 | 0.016 |
+| buffer | 0.523 | 0.465 | 0.559 | 0.442 |
+| total | 0.605 | 0.612 | 0.760 | 0.861 |
+
+The budget agrees with the statistical runs to about 12 %. `signoff sim signoff/octavco.toml phase
+--corner cold --samples 8 --at range_bit=1` (and range_bit=0) gave a step sigma of 0.774 and 0.679
+degree over the 64 steps of each, less the nominal steps, against 0.861 and 0.760 from the budget.
+Eight samples give the sigma to about 10 %.
+
+On the revised tank with the tail following the code (seven units on at RANGE 0, BAND 1, five at
+RANGE 1, BAND 1) the totals were 0.752 and 0.762 degree at cold and 0.567 and 0.654 at slow
+(RANGE 0 and 1), with the buffer at 0.45 to 0.61 and the tail at 0.34 and 0.38 at cold.
+
+## Buffers set most of the phase error
+
+The buffers were expected to add little, since each one centres its input on its own trip point.
+They are the largest group in the budget. The feedback resistor holds the gate at the output's
+mean, not at the trip point, so a trip offset is only partly taken out as a change of duty cycle,
+and the rest moves the rising edge by the offset over the input's slope. The threshold offset is
+most of it: one NMOS unit moves a step by 0.21 degree and one PMOS unit by 0.20 degree at cold,
+RANGE 0, against 0.05 and 0.08 degree for their geometry. Units of twice the length and twice the
+width (four times the area, same W/L) cut the buffer's share from 0.537 and 0.378 to 0.221 and
+0.200 degree at cold (first-cut tank). They lowered the frequency by 1.3 to 1.9 % and cost about
+10 % of swing, which the revised tank can afford (447 mV at slow against 300 mV). The coupling MIM
+went from 600 fF to 2 pF to keep the divider near 0.9 against the larger gate, which slows the
+self-bias to about 58 ns, and enable to rail-to-rail outputs at slow went from 61 to 133 ns
+(startup bench, extracted ring).
+
+## Tail mismatch at cold in the high range
+
+The first cut's tails gave 0.70 degree at cold, RANGE 1, where the cores run voltage limited, so a
+tail's current turns into swing and the varactors turn swing into frequency. Tails that follow the
+code cut this to 0.383. Units of 20u by 1u, with the bias diode at 8u by 1u, cut it to 0.133 (budget
+trial on the revised tank). The same units on the first-cut tank, behind the 2.5 kohm and 2 pF tail
+filter, slowed start-up at slow to 198.6 ns, since NTAIL carries four times the gate capacitance.
+On the revised tank, which starts faster, the filter MIM was kept (time constant about 13 ns).
+
+## Mending the budget
+
+Each trial is a copy of the circuits under build/trials with one change (`python3 -m octavco.budget
+--circuits build/trials/NAME`, schematic). Columns run cold RANGE 0, cold RANGE 1, slow RANGE 0,
+slow RANGE 1.
+
+| Change | Group | Before | After |
+|---|---|---|---|
+| tail units 20u by 1u, buffer units at L = 0.26u | tail | 0.335, 0.383, 0.085, 0.138 | 0.115, 0.133, 0.040, 0.052 |
+| | buffer | 0.607, 0.565, 0.450, 0.493 | 0.228, 0.239, 0.167, 0.175 |
+| and six switching and six coupling units a side | switching pair | 0.220, 0.288, 0.246, 0.314 | 0.122, 0.175, 0.153, 0.201 |
+| | coupling pair | 0.163, 0.194, 0.213, 0.258 | 0.115, 0.139, 0.142, 0.176 |
+| coupling units of 84u (7:1), RANGE 1 only | switching, coupling | 0.288, 0.314; 0.194, 0.258 | 0.275, 0.310; 0.221, 0.303 |
+| coupling units of 42u (3.5:1), RANGE 1 only | switching, coupling | 0.288, 0.314; 0.194, 0.258 | 0.295, 0.305; 0.195, 0.242 |
+
+The coupling ratio is no lever. With all three changes the budget read 0.338, 0.406, 0.290 and
+0.358 degree, so RANGE 1 still misses 0.35 degree, and the largest terms left at cold, RANGE 1 are
+the buffer (0.235), the tail (0.206), the switching pair (0.175), the coupling pair (0.139) and the
+VTUNE varactor (0.127). The tail units and the buffers were taken. The six-unit pairs were not,
+since they change every pair of the drawn ring and cost about 1 % of frequency.
+
+## No start-up with aluminium's coefficient at slow
+
+With the inductor's series resistance rising by +0.39 %/K from 27 C (ss, 1.08 V, 85 C, wcs), the
+first cut did not start in the lowest band (`make crossings`, schematic of commit 23977c8). Q falls
+from 10 to about 8.2, and the first cut's loop gain there was below 1.33. The revised tank starts
+with its tail 25 % short, which is a loop gain of at least 1.33, so the loss of 18 % of parallel
+resistance leaves it above one.
