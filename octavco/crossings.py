@@ -135,11 +135,18 @@ def main(argv=None):
 
     chosen = [c for c in crossings() if not arguments.only or c.name in arguments.only]
     circuits = read_circuits(ROOT / "circuits")
+
+    # The drawn ring runs as its extraction, as in sign-off, so `make layout` must come first.
+    extracted = ROOT / "build/extracted/vco_ring_merged.spice"
+    if not extracted.exists():
+        print(f"octavco.crossings: {extracted} is missing; run `make layout` first", file=sys.stderr)
+        return 2
+    circuits["vco_ring.spice"] = extracted.read_text()
     revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                               text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "circuits"], cwd=ROOT, capture_output=True,
                            text=True).stdout.strip()
-    design = arguments.design or f"commit {revision}{' with uncommitted circuit changes' if dirty else ''}, schematic"
+    design = arguments.design or f"commit {revision}{' with uncommitted circuit changes' if dirty else ''}, extracted ring"
 
     # The signoff runs go one after another, each with the job limit, and
     # the own decks after them, so no more than that many run at once.
