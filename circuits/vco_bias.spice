@@ -12,8 +12,9 @@ xsr IREF ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1     ; takes 100 uA within 50
 xpd NTAIL ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1    ; holds the tails off
 
 * tail filter
-xrf IREF NTAIL VSS rppd w=1u l=9.5u         ; 2.5 kohm, kept low since its noise reaches the tails
-xcf NTAIL VSS cap_cmim w=36.5u l=36.5u      ; 2 pF, 7 to 10 ns with the tail gates
+* The 32 tail gates (about 4 pF) are the filter capacitance. A MIM beside them
+* made IREF slew NTAIL for over 30 ns at enable, which delayed start-up.
+xrf IREF NTAIL VSS rppd w=1u l=9.5u         ; 2.5 kohm, about 10 ns with the tail gates
 
 * enable buffers
 xebn ENB EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1     ; eight buffer gates, 300 fF in 1 ns
@@ -87,8 +88,6 @@ xk10n kq3 kq2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; buffer, so the narrow 
 xk10p kq3 kq2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xk11n KC kq3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xk11p KC kq3 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-
-* The filter MIM has its bottom plate on VSS, so it needs no bottom-plate load.
 
 * wiring, estimate
 xwt NTAIL VSS cparasitic c=30f

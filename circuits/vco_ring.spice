@@ -74,7 +74,7 @@ xrcp gcp VSS VSS rppd w=0.5u l=200u
 xrcn gcn VSS VSS rppd w=0.5u l=200u
 
 * fixed tank capacitance
-xcf P N cap_cmim w=12.6u l=12.6u          ; 0.47 pF a side, less by what the extracted wiring adds
+xcf P N cap_cmim w=14.5u l=14.5u          ; 0.62 pF a side, less by what the extracted wiring adds
 
 
 .ends vco_core

@@ -145,8 +145,11 @@ case was recomputed before the plan changed, and no limit of the specification w
        ring would hold about 2,100 devices against 136 schematic instances, and a run with every
        schematic finger as its own device took more than three times the CPU.
      - high
-     - One extracted bench is timed before the layout is taken into sign-off, and the ring is
-       drawn or extracted so that its run time stays near the schematic's.
+     - The coupling devices and varactors are drawn with fewer, wider fingers, and sign-off runs on
+       the project's own extraction, Magic's netlist with each unit's fingers merged back into one
+       device (164 devices, one mismatch draw a unit as in the schematic). On the stress bench at
+       fast Magic's own netlist took 5.7 times the schematic's CPU and the merged one 1.2 to 1.3
+       times.
      - The README's table of core-minutes a bench, and .ci/run within 30 minutes on eight cores.
    * - 17. 0.5 mA tail units cannot make 1.25 mA, and RANGE 0, BAND 1 at 2 mA stays voltage
        limited at cold (18.7 MHz/V, 24.7 MHz/V after the step).
@@ -156,9 +159,9 @@ case was recomputed before the plan changed, and no limit of the specification w
    * - 18. Slow corner, lowest band. A tail 25 % short did not start, so the loop gain was below
        1.33 before mismatch and extraction.
      - medium
-     - The switching pair is resized until every code starts at slow with its own tail 25 % short.
-       A planted fault that relied on the thin margin is replaced, never kept by weakening the
-       design.
+     - The switching pair went from 48u to 80u a side, and every code starts at slow with its own
+       tail 25 % short. The planted fault short_tail, which relied on the thin margin, no longer
+       failed and was replaced by tail_decode, a tail decode wired to the bank switch lines.
      - Rows tank_swing and startup_time, and one start-up run a code with a short tail
        (doc/design_notes.md).
    * - 19. The stress row ran only the top code at fast. With the tail following the code, the

@@ -22,7 +22,7 @@ SIZES = {
     "mim_band": 20,
     "mim_tune": 49,
     "mim_comp": 25.8,
-    "mim_fixed": 12.6,
+    "mim_fixed": 14.5,
     "mim_well_tune": 54.3,
     "mim_well_comp": 57.5,
 }

@@ -195,8 +195,8 @@ on Metal5 and N reaches its trunk on narrow Metal5. The worst step went to 0.84 
 The extracted ring ran 2.5 % lower than the schematic at fast in RANGE 1 (ring bench), and at slow
 the top of the low range fell to 1.0672 GHz with VCOMP at 0 V, against 1.07 GHz (tuning bench,
 extracted). The extracted wiring is about 10 pF over the ring, well above the estimates it
-replaced. The fixed tank capacitance went from 0.87 to 0.47 pF a side, which also covers the larger
-buffers below.
+replaced. The fixed tank capacitance went from 0.87 to 0.62 pF a side, and the tuning bench picks VCOMP at
+0.6 V at typical again.
 
 ## Phase error budget
 
@@ -249,11 +249,13 @@ and the rest moves the rising edge by the offset over the input's slope. The thr
 most of it: one NMOS unit moves a step by 0.21 degree and one PMOS unit by 0.20 degree at cold,
 RANGE 0, against 0.05 and 0.08 degree for their geometry. Units of twice the length and twice the
 width (four times the area, same W/L) cut the buffer's share from 0.537 and 0.378 to 0.221 and
-0.200 degree at cold (first-cut tank). They lowered the frequency by 1.3 to 1.9 % and cost about
-10 % of swing, which the revised tank can afford (447 mV at slow against 300 mV). The coupling MIM
-went from 600 fF to 2 pF to keep the divider near 0.9 against the larger gate, which slows the
-self-bias to about 58 ns, and enable to rail-to-rail outputs at slow went from 61 to 133 ns
-(startup bench, extracted ring).
+0.200 degree at cold (first-cut tank), and lowered the frequency by 1.3 to 1.9 %. On the revised
+tank with the extracted ring they were tried twice and taken out again. With a 2 pF coupling MIM
+(divider 0.9 against the larger gate) and the 26 kohm feedback resistor, the self-bias took about
+58 ns, and at fast the top code started only 93 ns after enable in the reverse bench, which then
+counted three forward codes. With 1.5 pF and 13 kohm the resistor loaded the tank more, and only
+two codes ended forward (reverse bench, fast, extracted). The buffers are the first-cut ones, and
+their share of the phase error stays open.
 
 ## Tail mismatch at cold in the high range
 
@@ -261,8 +263,10 @@ The first cut's tails gave 0.70 degree at cold, RANGE 1, where the cores run vol
 tail's current turns into swing and the varactors turn swing into frequency. Tails that follow the
 code cut this to 0.383. Units of 20u by 1u, with the bias diode at 8u by 1u, cut it to 0.133 (budget
 trial on the revised tank). The same units on the first-cut tank, behind the 2.5 kohm and 2 pF tail
-filter, slowed start-up at slow to 198.6 ns, since NTAIL carries four times the gate capacitance.
-On the revised tank, which starts faster, the filter MIM was kept (time constant about 13 ns).
+filter, slowed start-up at slow to 198.6 ns, and on the revised tank to 133 ns (startup bench,
+extracted ring). At enable the 100 uA reference has to slew NTAIL over about 6 pF, which takes more
+than 30 ns before the tails are on. The filter MIM was taken out, and the 32 tail gates (about
+4 pF) with the 2.5 kohm rppd give the filter a time constant near 10 ns.
 
 ## Mending the budget
 
@@ -282,8 +286,8 @@ slow RANGE 1.
 The coupling ratio is no lever. With all three changes the budget read 0.338, 0.406, 0.290 and
 0.358 degree, so RANGE 1 still misses 0.35 degree, and the largest terms left at cold, RANGE 1 are
 the buffer (0.235), the tail (0.206), the switching pair (0.175), the coupling pair (0.139) and the
-VTUNE varactor (0.127). The tail units and the buffers were taken. The six-unit pairs were not,
-since they change every pair of the drawn ring and cost about 1 % of frequency.
+VTUNE varactor (0.127). The tail units were taken. The buffers were not (above), and neither were the
+six-unit pairs, since they change every pair of the drawn ring and cost about 1 % of frequency.
 
 ## No start-up with aluminium's coefficient at slow
 
