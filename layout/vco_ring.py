@@ -293,6 +293,9 @@ TRUNKS = ["rp", "bp", "gcp", "sp", "CP", "gtp", "P", "N", "gtn", "CN", "sn", "gc
           "TAIL", "KICK", "SWR", "SWB", "BKR", "BKB", "VTW", "VCW", "VSS"]
 # heights of the link pins on the inner side edge
 SIDE_PINS = {"P": 1.5, "N": 3.0, "CN": 4.5, "CP": 6.0}
+# balancing M5 on the P side in um, lengths set from the extraction
+P_BALANCE = 170.0
+GTP_BALANCE = 114.0
 
 
 def draw_core(layout):
@@ -400,19 +403,31 @@ def draw_core(layout):
         sheet.square("v4", trunk_x[net], lane, 0.19)
         reach[net] = max(reach[net], lane + 0.2)
 
-    # N along the tail side to its trunk on narrow M5, like P's trunk on M4, so
-    # that both tank sides carry about the same wiring
+    # The P lane runs under its own MIMs and the N lane does not, so gtn sees more
+    # substrate. A second gtp lane below the N lane, from the trunk outwards, evens
+    # the two gate nets out.
+    lane_balance = lane_n - 2.0
+    sheet.box("m5", trunk_x["gtp"] - GTP_BALANCE, lane_balance - 0.3, trunk_x["gtp"] + 0.3, lane_balance + 0.3)
+    sheet.square("v4", trunk_x["gtp"], lane_balance, 0.19)
+
+    # N along the tail side to its trunk on narrow M5
     sheet.top_stack(bus / 2, bus / 2)
     sheet.hline("m5", bus / 2, trunk_x["N"], bus / 2, 0.4)
     sheet.square("v4", trunk_x["N"], bus / 2, 0.19)
+
+    # The N line outweighs P's longer bus and trunk, so P carries the same line under
+    # its bus from the trunk outwards. Its length evens out the extracted tank sides.
+    sheet.hline("m5", trunk_x["P"] - P_BALANCE, trunk_x["P"], bus_y, 0.4)
 
     # trunks down to the tail side, where they leave the core
     for net in TRUNKS:
         sheet.box("m4", trunk_x[net] - 0.2, 0.0, trunk_x[net] + 0.2, reach[net] + 0.15)
 
-    # link pins on the inner side edge
+    # link pins on the inner side edge, all drawn from the innermost of their trunks
+    # so that every ring link carries the same M3
+    pin_start = min(trunk_x[net] for net in SIDE_PINS)
     for net, pin_y in SIDE_PINS.items():
-        sheet.hline("m3", trunk_x[net], width, pin_y, 0.3)
+        sheet.hline("m3", pin_start, width, pin_y, 0.3)
         sheet.stack(trunk_x[net], pin_y, "m3", "m4")
 
     core = {"cell": cell, "width": width, "height": height, "trunk_x": trunk_x,
@@ -489,8 +504,10 @@ def draw_ring(layout):
     upper_branches = ["t%s%d" % (letter, index) for letter in "ba" for index in (6, 7, 8)]
     tails.channel(["VSS", "NTAIL"] + lower_branches + ["td", "tc", "tb", "ta"] + upper_branches
                   + ["TSEL1", "TSEL2", "TSEL3"])
+    # The lane beside the kick lane goes to the right end, as tc does below, so that
+    # no tail lane runs along a kick lane for its whole length.
     upper_base = tails.channel_top + 1.5
-    upper = {net: upper_base + index * LANE_PITCH for index, net in enumerate(GLOBAL_NETS + ["KA", "ta", "tb"])}
+    upper = {net: upper_base + index * LANE_PITCH for index, net in enumerate(GLOBAL_NETS + ["KA", "tb", "ta"])}
     jogs = [half - 2.0, half - 3.0]
     assert max(upper.values()) < jogs[-1] - 1.0, "gap too small"
 
@@ -549,9 +566,14 @@ def draw_ring(layout):
         sheet.stack(x, y, "m3", "m4")
         sheet.hline("m3", x, ends[net], y, 0.3)
 
-    # vertical ring links through the gap: D to A straight, B to C crossed
-    for source, target, pairs in (("D", "A", (("P", "CP"), ("N", "CN"))), ("B", "C", (("P", "CN"), ("N", "CP")))):
-        for (out_net, in_net), jog in zip(pairs, jogs):
+    # vertical ring links through the gap: D to A straight, B to C crossed. Both run
+    # on M4 down the CP and CN trunks of the core they feed and jog beside the core
+    # that drives them, so their lanes stand apart alike. D to A jogs in the strip
+    # below the lower lanes, where its two jogs do not overlap and share one height.
+    near_d = -half + 0.8
+    for source, target, pairs, heights in (("D", "A", (("P", "CP"), ("N", "CN")), (near_d, near_d)),
+                                           ("B", "C", (("P", "CN"), ("N", "CP")), jogs)):
+        for (out_net, in_net), jog in zip(pairs, heights):
             x0, y0 = where(source, trunk_x[out_net], 0.0)
             x1, y1 = where(target, trunk_x[in_net], 0.0)
             sheet.vline("m4", x0, y0, jog, 0.4)

@@ -16,14 +16,16 @@ The horizontal gap between the top and bottom cores holds the tail group: one ro
 
 Every terminal is taken up on Metal3 to a Metal2 track in the channel above its row, and the tracks run out to Metal4 trunks at the core's inner edge. Within a channel and among the trunks the P-side nets are mirrored on the N-side nets, so that each tank side sees the same neighbours. The trunks leave the core at its tail side, where Metal3 lanes in the gap carry the shared nets, or at its inner side edge for the ring links.
 
-Every ring link crosses a gap of the same width on Metal4, with its jogs on Metal3: A to B and C to D through the vertical gap, D to A and B to C through the horizontal one.
+Every ring link crosses a gap of the same width on Metal4, with its jogs on Metal3: A to B and C to D through the vertical gap, D to A and B to C through the horizontal one. The links through the horizontal gap run down the CP and CN trunks of the core they feed and jog beside the core that drives them, B to C above the upper lanes and D to A below the lower lanes, so that the two lanes of each link stand equally far apart. The four link pins on a core's inner side edge are all drawn from the innermost of their trunks, so that every link carries the same Metal3 there.
+
+The N bus reaches its trunk through a narrow Metal5 line along the tail side, which weighs more than the longer P bus and P trunk. The P bus therefore carries the same Metal5 line under it from its trunk outwards. The P gate lane runs under the P-side MIMs, which shield it from the substrate, so the P gate net carries a second Metal5 lane below the N gate lane. The lengths of both lines are set at the top of the script from the extracted netlist, so that each tank node and each VTUNE gate net extracts within about 0.4 fF of its N counterpart. They must be set again when the core's floorplan changes.
 
 | Layer | Use |
 |---|---|
 | Metal1, Metal2 | device terminals and gate bars, channel tracks |
 | Metal3 | drops to the tracks, lanes across the gap, link jogs |
 | Metal4 | trunks, risers, ring links across the gaps |
-| Metal5 | MIM bottom plates, frame gate lanes, N to its trunk |
+| Metal5 | MIM bottom plates, frame gate lanes, N to its trunk, balancing lines |
 | TopMetal1 | MIM top plates, tank buses |
 
 ## Ports
