@@ -499,10 +499,17 @@ def draw_ring(layout):
     probe_width = sum(mos_geometry(SIZES["tail"])[2] + 2 * TIE_GAP + 1.0 for _ in units) + 1.0
     tails = Row(sheet, -probe_width / 2, row_y, units, "VSS", "ptap1")
     tails.draw()
-    # the four tail nets side by side in the middle, so their drops and neighbours match
-    lower_branches = ["t%s%d" % (letter, index) for letter in "dc" for index in (6, 7, 8)]
-    upper_branches = ["t%s%d" % (letter, index) for letter in "ba" for index in (6, 7, 8)]
-    tails.channel(["VSS", "NTAIL"] + lower_branches + ["td", "tc", "tb", "ta"] + upper_branches
+    # Each core's tail net and branches are kept together, the tail net between its
+    # first branch and a VSS shield. Side by side, the tail nets of D, C, B and A
+    # would couple as a chain that the ring does not close, which skews the phases.
+    groups = []
+    for letter in "dcba":
+        branches = ["t%s%d" % (letter, index) for index in (6, 7, 8)]
+        if letter in "db":
+            groups.append(branches[::-1] + ["t" + letter])
+        else:
+            groups.append(["t" + letter] + branches)
+    tails.channel(["VSS", "NTAIL"] + groups[0] + ["VSS"] + groups[1] + ["VSS"] + groups[2] + ["VSS"] + groups[3]
                   + ["TSEL1", "TSEL2", "TSEL3"])
     # The lane beside the kick lane goes to the right end, as tc does below, so that
     # no tail lane runs along a kick lane for its whole length.
@@ -532,7 +539,7 @@ def draw_ring(layout):
 
     # tail channel: the tail lanes come down or up beyond the row's ends, clear of its drops
     ends = {"ta": tails.x - 3.0, "td": tails.x - 4.2, "tb": tails.right + 3.0, "tc": tails.right + 4.2}
-    for net, y in tails.tracks.items():
+    for net, y in tails.track_list:
         sheet.hline("m2", tails.x - 5.0, tails.right + 5.0, y, 0.3)
     for net, x in ends.items():
         lane = upper[net] if net in upper else lower[net]
@@ -544,7 +551,9 @@ def draw_ring(layout):
     sheet.vline("m4", vss_x, lower["VSS"], upper["VSS"], 0.4)
     for y in (lower["VSS"], upper["VSS"]):
         sheet.stack(vss_x, y, "m3", "m4")
-    sheet.stack(vss_x, tails.tracks["VSS"], "m2", "m4")
+    for net, y in tails.track_list:
+        if net == "VSS":
+            sheet.stack(vss_x, y, "m2", "m4")
     for port in ("NTAIL", "TSEL1", "TSEL2", "TSEL3"):
         sheet.label("m2", port, tails.x - 4.0, tails.tracks[port])
 

@@ -10,7 +10,7 @@ The cores sit in a 2 by 2 array, A and B on top, D and C below. B, D and C are m
 
 Inside the frame the device rows run from the tail side outwards: coupling pair, switching pair, bank switches with the kick devices, VTUNE varactors, VCOMP varactors and the gate and bias resistors. Pairs are drawn ABBA (M1 M2 M2 M1 M1 M2 M2 M1, the varactors P N N P P N N P) with a dummy at each end, whose terminals all sit on VSS or on the well's net. The bank, VCOMP and fixed MIMs stand in a column beside the rows.
 
-The horizontal gap between the top and bottom cores holds the tail group: one row of 32 units, ordered ABCDDCBA four times so that each core's units share one centroid. The three units of each core that the code switches are spread through the row, each followed by its drain switch. The tail lanes of B and C, which run to the right end of the row, lie next to the kick lanes, so that no tail lane runs along a kick lane for its whole length. The varactor well resistors and MIMs are on the right of the array.
+The horizontal gap between the top and bottom cores holds the tail group: one row of 32 units, ordered ABCDDCBA four times so that each core's units share one centroid. The three units of each core that the code switches are spread through the row, each followed by its drain switch. In the row's channel each core's tail net keeps to its own branches, with a VSS track between neighbouring cores, since tail nets side by side would couple the cores as a chain that the ring does not close. The tail lanes of B and C, which run to the right end of the row, lie next to the kick lanes, so that no tail lane runs along a kick lane for its whole length. The varactor well resistors and MIMs are on the right of the array.
 
 ## Wiring
 
