@@ -171,8 +171,18 @@ mismatch) against 0.07 degree on the schematic. With the wiring capacitance remo
 extracted netlist it gave 0.09 degree, so the wiring alone caused it. The trunk and track orders
 gave P-side and N-side nets different neighbours, and N ran on a wide TopMetal1 bar along the tail
 side. The trunks and channel tracks are now mirrored P to N, the frame gate lanes run side by side
-on Metal5 and N reaches its trunk on narrow Metal5. The worst step went to 0.84 degree. About
-9.5 fF more wiring remains on each N node than on P.
+on Metal5 and N reaches its trunk on narrow Metal5. The worst step went to 0.84 degree at fast and
+1.08 degree at cold in RANGE 1 (ring bench, extracted), with each N node still about 8 fF heavier
+than its P node and each gtn about 6 fF heavier than gtp.
+
+Three more causes were found in the extraction (a script that sums the capacitors on each net).
+The P bus now carries a 170 um Metal5 line like N's, and a second gtp lane runs beside the gtn
+lane, which brings every P and N pair within 0.4 fF. The D to A link ran its two long lines 0.8 um
+apart, which made core D about 2 fF heavier, and it now runs down A's trunks 6 um apart like the
+B to C link. The tail nets of D, C, B and A lay side by side in the tail channel and coupled about
+30 fF each to the next, with nothing closing the loop from A back to D, so each tail net now keeps
+to its own tracks with a VSS track between cores. The ring bench then gave 0.34 degree at cold and
+0.21 degree at fast in RANGE 1, and 0.21 degree at cold in RANGE 0 (extracted, no mismatch).
 
 ## Layout rules and extraction
 
