@@ -12,8 +12,9 @@ all: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# every configuration, on a fresh layout
+signoff: layout
+	status=0; for config in signoff/octavco.toml signoff/vco_ring.toml; do signoff run $$config || status=1; done; exit $$status
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
