@@ -299,6 +299,13 @@ the buffer (0.235), the tail (0.206), the switching pair (0.175), the coupling p
 VTUNE varactor (0.127). The tail units were taken. The buffers were not (above), and neither were the
 six-unit pairs, since they change every pair of the drawn ring and cost about 1 % of frequency.
 
+With the larger tail units and the drawn ring's P and N wiring balanced, the phase bench's eight
+fixed-seed samples in both ranges at every corner gave at most 1.846 degrees, at cold in RANGE 1,
+and at most 1.69, 1.42, 1.36 and 1.33 degrees in the other cold, slow, typical and fast cases
+(`signoff sim signoff/octavco.toml phase --corner C --samples 8 --at range_bit=0,1` on commit
+145dd48, extracted ring). Before the wiring was balanced the same cold, RANGE 1 samples reached
+2.151 degrees. The budget itself was not run again on the final circuits.
+
 ## No start-up with aluminium's coefficient at slow
 
 With the inductor's series resistance rising by +0.39 %/K from 27 C (ss, 1.08 V, 85 C, wcs), the
