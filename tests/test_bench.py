@@ -10,6 +10,8 @@ import pytest
 
 from octavco.bench import settle_time
 from octavco.measure import MeasureError
+from cases import make_cases as cases
+from cases.make_cases import falling_edge
 from helpers import case, case_record, parse_figures
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -76,20 +78,9 @@ def figures_of(done):
     return parse_figures(done.stdout)
 
 
-# startup records
-def falling_edge(k, n):
-    """Time of the nth falling VDD/2 crossing of OUTk; a change of swing there keeps the wave continuous."""
-    return (n + 0.5 + UNIFORM[k] / 360) * PERIOD
-
-
+# startup records, as tests/cases/make_cases.py writes them
 def startup(settle_times, periods=60):
-    """Outputs that swing 40 % to 60 % of VDD until their settle times, then rail to rail."""
-    time = sample_times(periods * PERIOD)
-    outputs = []
-    for k, settle in enumerate(settle_times):
-        values = wave(time, UNIFORM[k])
-        outputs.append(np.where(time < settle, small(values), values))
-    return time, outputs
+    return cases.startup(settle_times, periods)
 
 
 # settle time

@@ -46,23 +46,22 @@ missing.
 
 ## Results
 
-From `make crossings` on commit 23977c8, schematic.
+From `make crossings CROSSINGS_FLAGS="--jobs 2"` on commit 6ee2633, with the drawn ring as its
+extraction and the bias and buffers as schematics. Every crossing meets its rows.
 
 | Crossing | swing_mv | settle_ns | working_codes | phase_margin_deg | Verdict |
 |---|---|---|---|---|---|
-| cold | 354.8 | 85.5 | 4 | 87.0 | met |
-| fast_hot_low | 411.2 | 76.1 | 4 | 102.1 | met |
-| slow_best_passives | 398.0 | 78.6 | 4 | 88.6 | met |
-| fast_worst_passives | 407.4 | 72.5 | 4 | 112.7 | met |
-| slow_inductor_tc | 0.16 | none | 2 | 95.1 | tank_swing, startup_time and function missed |
+| cold | 485.7 | 64.2 | 4 | 87.0 | met |
+| fast_hot_low | 543.5 | 58.3 | 4 | 102.1 | met |
+| slow_best_passives | 541.7 | 65.2 | 4 | 88.6 | met |
+| fast_worst_passives | 536.0 | 50.7 | 4 | 112.7 | met |
+| slow_inductor_tc | 349.3 | 111.4 | 4 | 95.1 | met |
 
-With aluminium's coefficient at the slow corner the ring does not start in the lowest band. The
-tanks hold 0.16 mV of noise after 260 ns, RANGE 0, BAND 0 does not oscillate in the octaphase bench
-either, and RANGE 0, BAND 1 oscillates without rail-to-rail outputs, so only the two high-range
-codes work. The inductor's Q falls from 10 to about 8.2 at 85 C, and the first cut's small-signal
-loop gain at the slow corner in the lowest band was below 1.33 (a tail 25 % short did not start),
-so the 18 % loss of parallel resistance takes it below one. The fix belongs to the start-up margin
-of the revised tank: a switching pair sized for a loop gain of at least 1.33 in every code at slow
-with the inductor's own coefficient, or an inductor whose Q is held at 10 at 85 C.
+The slow corner with aluminium's coefficient on the inductor is the tightest case. Its Q falls
+from 10 to about 8.2 at 85 C, which takes the swing from about 470 mV at the slow corner to 349 mV and
+the start-up from 78 to 111 ns.
 
-The revised tank, with tails that follow the code, has not run the crossings yet.
+The first cut, on commit 23977c8 (schematic), missed this crossing: with aluminium's coefficient the
+ring did not start in the lowest band (0.16 mV of tank noise after 260 ns), and only the two
+high-range codes worked. The revised switching pair, which starts every code at slow with its own
+tail 25 % short, mended it.

@@ -141,7 +141,10 @@ varactor's C-V knee sits on VTUNE 0.6 V (KVCO 350 to 570 MHz/V there, against 13
 the other corners), and the lowest codes are still partly voltage limited, so the swing rises
 3.3 % for 50 mV. Tail units of L = 1u left it unchanged, a 30u varactor raised it (25 and 31 MHz/V
 in codes 00 and 10), and a 48u switching pair lowered it to 17.9 and 12.5 MHz/V but moves K by
-about 0.025 and gives back start-up margin. The row stays in signoff/pending with its figure.
+about 0.025 and gives back start-up margin. On the extracted ring with the final circuits the cold
+corner gives 20.5 MHz/V static and 31.9 MHz/V after the step in RANGE 0, BAND 0 (`signoff sim
+signoff/octavco.toml pushing --corner cold --at range_bit=0,1 --at band_bit=0,1` on commit 145dd48).
+With the larger buffers that were tried and taken out, the same case gave 10.1 and 25.8 MHz/V. The row stays in signoff/pending with its figure.
 
 ## VCOMP step spent in its first half
 
