@@ -4,94 +4,80 @@ This is an octa-phase LC VCO for the sub-harmonic receiver of a wireless microco
 identical NMOS LC cores form a ring, each coupled to the one before it through series coupling
 devices, and eight self-biased buffers give outputs 45 degrees apart from 0.90 to 1.22 GHz in two
 ranges. It runs from the 1.2 V supply (1.08 to 1.32 V) that the CPU and flash share, from -40 to
-85 C. Every circuit is transistor level on the IHP SG13G2 kit, and the inductors are a lumped model
-with Q = 10 at 1.1 GHz.
+85 C. Every circuit is transistor level on the IHP SG13G2 kit, the ring core is drawn and extracted,
+and the inductors are a lumped model with Q = 10 at 1.1 GHz.
 
 ```
                 VDD (centre taps)
-     L_A          L_B          L_C          L_D        lumped inductors
+     L_A          L_B          L_C          L_D        lumped inductors, outside the drawn core
       |            |            |            |
   +-[core A]--->[core B]--->[core C]--->[core D]--+
-  |   tail         tail         tail         tail  |
-  +-------------------- crossed <------------------+
-  vco_bias: IREF 100 uA -> diode -> rppd/cmim filter -> four 2 mA tails, EN, start-up kick
+  |   tail         tail         tail         tail  |   vco_ring (drawn): cores, banks, varactors,
+  +-------------------- crossed <------------------+   32 tail units of 0.25 mA
+  vco_bias: IREF 100 uA -> diode -> rppd filter -> tails (1.25 to 2 mA a core by code), EN, kick
   tank nodes -> 8 x vco_buffer -> OUT0..OUT7 (50 fF mixer gates)
-  RANGE, BAND -> bank drivers -> 2Ca and Ca switches in every core
+  RANGE, BAND -> bank drivers and tail unit decode -> 2Ca, Ca and tail switches in every core
   VTUNE, VCOMP -> varactor wells in every core
 ```
 
 ## Results
 
-Figures from the whole sign-off run of commit 88e4b14 (`.ci/run` on a clean clone), all on the
-schematic at the worst corner. doc/results.md has every row with its range over the corners and the
-tuning curves, and signoff/pending says why each open row is not met yet.
+Figures from the whole sign-off run of commit f9ea69c (`.ci/run` on a clean clone), at the worst
+corner. Every bench runs the drawn ring as its extraction, with the bias, buffers and inductors as
+schematics (signoff's own table calls that "on the schematic", since not every cell is drawn).
+doc/results.md has every row with its range over the corners, and signoff/pending says why each
+open row is not met.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| Low range, lowest frequency | at most 0.90 GHz | 0.867 GHz | fast | met |
-| Low range, highest frequency | at least 1.07 GHz | 1.108 GHz | slow | met |
-| High range, lowest frequency | at most 1.05 GHz | 0.935 GHz | fast | met |
-| High range, highest frequency | at least 1.22 GHz | 1.247 GHz | slow | met |
-| Overlap of the BAND sub-bands | at least 0 MHz | 175 MHz | slow | met |
-| VCOMP setting | 0, 0.6 or 1.2 V | 0 V at every corner | | record |
-| Phase steps under mismatch (8 samples) | at most 2 degrees | 2.26 degrees | cold, RANGE 0 | open |
-| Tank swing, lowest band | at least 300 mV | 321 mV | slow | met |
-| Enable to rail-to-rail outputs | at most 200 ns | 128 ns | slow | met |
-| Pushing at mid-band | at most 25 MHz/V | 47.9 MHz/V | cold, RANGE 1, BAND 0 | open |
-| Pushing, stretch | at most 10 MHz/V | 47.9 MHz/V | cold | stretch, missed |
-| Supply current | at most 20 mA | 9.57 mA | tt | met |
+| Low range, lowest frequency | at most 0.90 GHz | 0.894 GHz | fast | met |
+| Low range, highest frequency | at least 1.07 GHz | 1.091 GHz | tt | met |
+| High range, lowest frequency | at most 1.05 GHz | 0.961 GHz | slow | met |
+| High range, highest frequency | at least 1.22 GHz | 1.239 GHz | fast | met |
+| Overlap of the BAND sub-bands | at least 0 MHz | 126 MHz | slow | met |
+| VCOMP setting | 0, 0.6 or 1.2 V | 0.6, 0, 0.6 and 1.2 V at tt, slow, cold and fast | | record |
+| Phase steps under mismatch (8 samples) | at most 2 degrees | 1.846 degrees | cold, RANGE 1 | met |
+| Phase steps of the drawn ring, no mismatch | at most 2 degrees | 0.424 degree | cold, RANGE 1 | met |
+| Tank swing, lowest band | at least 300 mV | 468 mV | slow | met |
+| Enable to rail-to-rail outputs | at most 200 ns | 77 ns | slow | met |
+| Pushing at mid-band | at most 25 MHz/V | 20.5 MHz/V | cold, RANGE 0, BAND 0 | met |
+| Pushing, stretch | at most 10 MHz/V | 20.5 MHz/V | cold | stretch, missed |
+| Supply current | at most 20 mA | 9.83 mA | tt, lowest band | met |
 | Working codes, typical and every corner | 4 | 4 | all | met |
 | Buffer loop phase margin | at least 45 degrees | 87 degrees | cold | met |
 | Phase noise at 1 MHz (model) | at most -118 dBc/Hz | | | model not built |
 | Model against transistors | at most 1 % | | | model not built |
 | Reverse start ends forward (own row) | 4 codes | 4 | tt, fast | met |
-| Gate and drain-source voltage (own row) | at most 1.65 V | 1.28 V | fast | met |
-| Pushing after a fast supply step (own row) | at most 25 MHz/V | 58.9 MHz/V | cold, RANGE 1, BAND 0 | open |
+| Gate and drain-source voltage (own row) | at most 1.65 V | 1.36 V | fast | met |
+| Pushing after a fast supply step (own row) | at most 25 MHz/V | 31.9 MHz/V | cold, RANGE 0, BAND 0 | open |
 
-The verdict of that run was SIGNOFF OPEN: every failure is on signoff/pending. The layout of the
-core is not drawn yet, so no row has been judged on an extracted netlist.
-
-## Tuning
-
-Each code tunes over 25 to 30 % with VTUNE, so the two BAND sub-bands of a range overlap by 175 MHz
-or more, and KVCO averages 220 to 290 MHz/V over the VTUNE range. The table gives the frequency in
-GHz at both VTUNE ends for the VCOMP value that the tuning bench chose, from the same run of commit
-88e4b14 (schematic). The plan closes at every corner with VCOMP at 0 V. The tightest ends are the
-top of the high range at slow (1.247 GHz against 1.22, 2.2 % of margin) and the bottom of the low
-range at fast (0.867 GHz against 0.90, 3.7 %). VCOMP at 0.6 or 1.2 V lowers every code by 3 to 5 %,
-which the tuning bench also runs and prints.
-
-| RANGE, BAND | VTUNE | tt | slow | cold | fast |
-|---|---|---|---|---|---|
-| VCOMP | | 0 V | 0 V | 0 V | 0 V |
-| 0, 0 | 0.1 V | 1.0685 | 1.0490 | 1.0713 | 1.0858 |
-| 0, 0 | 1.1 V | 0.8516 | 0.8374 | 0.8372 | 0.8672 |
-| 0, 1 | 0.1 V | 1.1231 | 1.1077 | 1.1335 | 1.1367 |
-| 0, 1 | 1.1 V | 0.8859 | 0.8738 | 0.8732 | 0.8991 |
-| 1, 0 | 0.1 V | 1.1839 | 1.1724 | 1.2010 | 1.1936 |
-| 1, 0 | 1.1 V | 0.9245 | 0.9152 | 0.9142 | 0.9347 |
-| 1, 1 | 0.1 V | 1.2553 | 1.2471 | 1.2800 | 1.2608 |
-| 1, 1 | 1.1 V | 0.9677 | 0.9622 | 0.9605 | 0.9738 |
+The verdicts were SIGNOFF OPEN for signoff/octavco.toml, where every failure is on signoff/pending,
+and SIGNOFF PASS for signoff/vco_ring.toml (DRC, LVS, extraction, the ring row and the planted
+layout fault). Both planted faults were caught. vco_ring covers 0.474 mm2.
 
 ## Set-up
 
 ```
-make signoff    # the whole sign-off: signoff run signoff/octavco.toml
-make test       # the measurement tests (pytest)
+make signoff    # the whole sign-off: make layout, then signoff run on every configuration
+make test       # the measurement, bench, budget and layout-script tests (pytest)
 ```
 
-`bash .ci/run` installs what the project uses (Python packages and make), runs `make test`, and
+`bash .ci/run` installs what the project uses (make and the Python packages), checks that the
+machine's tools are there, runs `make test`, draws and extracts the ring with `make layout`, and
 then runs `signoff run` whole on every configuration in signoff/. The project needs:
 
 - `signoff`, the sign-off command on the machine. Its last line is the verdict, and only
   SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
   signoff/pending, which CI prints.
-- ngspice 45 with the OSDI models of the kit.
+- ngspice 45 with the kit's OSDI models, KLayout, Magic and Netgen.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 - Python 3 with numpy and pytest (requirements.txt).
 
-`make sim BENCH=octaphase CORNER=tt` runs one bench at one corner while designing, and
-`make results` writes doc/results.md from the last whole run.
+`make sim BENCH=octaphase CORNER=tt` runs one bench at one corner while designing. `make layout`
+draws build/gds/vco_ring.gds and writes the extracted netlist that every bench simulates,
+`make picture` redraws doc/vco_ring.png, `make phase-budget` builds the phase error budget,
+`make crossings` runs the crossings of doc/crossings.md, and `make results` writes doc/results.md
+from the last whole run.
 
 ## Ports
 
@@ -108,29 +94,89 @@ then runs `signoff run` whole on every configuration in signoff/. The project ne
 | OUT0 to OUT7 | output | CMOS | phase k times 45 degrees, each drives a 50 fF mixer gate |
 
 OUT0 is the buffered D-, OUT1 to OUT3 are A+, B+ and C+, OUT4 is D+, and OUT5 to OUT7 are A-, B-
-and C-. The rising edge of OUT(k+1) follows that of OUT(k) by an eighth of a period. VTUNE and
-VCOMP reach the varactor wells through 56 and 105 kohm with 40 and 20 pF to VDD, so the tuning
-port has a pole near 70 kHz that a PLL's loop filter must allow for.
+and C-. The rising edge of OUT(k+1) follows that of OUT(k) by an eighth of a period. VTUNE reaches
+the varactor wells through 56 kohm with 40 pF to VDD, so the tuning port has a pole near 70 kHz
+that a PLL's loop filter must allow for. VCOMP feeds a 64 kohm and 105 kohm divider (7 uA at
+1.2 V) with 20 pF to VDD.
+
+## Tail current
+
+The tail follows the code, so that every code stays current limited at 1.08 V. The specification
+asks for a 2 mA tail per core. We keep 2 mA only in the lowest band, which needs it for its swing at
+the slow corner, because with 2 mA the upper codes were voltage limited and their swing followed
+VDD, which gave 47.9 MHz/V of pushing at cold (doc/design_review.rst, case 11). Each core's tail is
+eight units of 0.25 mA, and vco_bias switches three of them with RANGE and BAND.
+
+| RANGE | BAND | Units on a core | Tail a core | Four tails |
+|---|---|---|---|---|
+| 0 | 0 | 8 | 2.0 mA | 8.0 mA |
+| 0 | 1 | 7 | 1.75 mA | 7.0 mA |
+| 1 | 0 | 6 | 1.5 mA | 6.0 mA |
+| 1 | 1 | 5 | 1.25 mA | 5.0 mA |
 
 ## Design
 
-Each core is a cross-coupled pair (48u) on a centre-tapped 9 nH inductor, with a series coupling
-device five times wider (240u) between each switching device and the tail. The coupling devices
-are driven by the previous core, so their current modulates the switching devices' current
-instead of adding to the tank, and their flicker noise stays out of the tank. This follows the
-reference paper on a multiband octa-phase LC VCO for SDR (sections II.1 and II.3). The ring closes
-from D back to A with the pair crossed.
+Each core is a cross-coupled pair (80u a side, as four units) on a centre-tapped 9 nH inductor, with
+a series coupling device five times wider (400u) between each switching device and the tail. The
+coupling devices are driven by the previous core, so their current modulates the switching
+devices' current instead of adding to the tank, and their flicker noise stays out of the tank. This
+follows the reference paper on a multiband octa-phase LC VCO for SDR (sections II.1 and II.3). The
+ring closes from D back to A with the pair crossed.
 
-Each tank has a 2Ca bank (1.2 pF, for RANGE) and a Ca bank (0.6 pF, for BAND) behind NMOS switches
-whose off terminals sit near VDD/2, a VTUNE varactor behind 18.8 pF and a VCOMP varactor behind 1.5
-pF. The varactors are thin-oxide PMOS devices whose gates are held at ground through 105 kohm of
-rppd, and whose wells follow VDD ripple through a MIM to VDD, so that gate and well move together.
-About 10 to 15 ns after enable, vco_bias kicks core A and then core C a quarter period later, which
-starts the ring in the forward order. The buffers are one inverter each, AC coupled through 600 fF
-and biased at their own trip point by rhigh.
+Each tank has a 2Ca bank (1.25 pF, for RANGE) and a Ca bank (0.6 pF, for BAND) behind NMOS switches
+whose off terminals sit near VDD/2, 0.62 pF a side of fixed MIM, a VTUNE varactor behind 14.4 pF
+and a VCOMP varactor behind 1.0 pF. One Ca step moves K = 1/f^2 by 0.08 to 0.09 (1/GHz^2), and
+VTUNE covers about 0.36 in K in the lowest band (tuning bench at tt, extracted ring). The varactors are thin-oxide PMOS devices whose gates
+are held at ground through 105 kohm of rppd, and whose wells follow VDD ripple through a MIM to
+VDD, so that gate and well move together. About 10 to 15 ns after enable, vco_bias kicks core A and
+then core C a quarter period later, which starts the ring in the forward order. The buffers are
+one inverter each, AC coupled through 600 fF and biased at their own trip point by rhigh.
 
-doc/design_review.rst keeps the review of the plan and doc/design_notes.md the failures met while
-designing. signoff/pending lists every row that is not met and every part not built yet.
+doc/design_review.rst keeps the review of the plan and of the first cut, doc/design_notes.md the
+failures met while designing and the phase error budget, doc/crossings.md the crossing runs, and
+doc/layout.md the drawn ring. signoff/pending lists every row that is not met and every part not
+built yet.
+
+## Layout
+
+![vco_ring](doc/vco_ring.png)
+
+vco_ring is drawn by layout/vco_ring.py from the kit's PCells: the four cores 2 by 2 with ring links
+of equal length, common-centroid pairs with end dummies, the 32 tail units as one common-centroid
+row in the centre, and the tank pins on the outer edge for the lumped inductors. It measures
+766.7 by 618.0 um (0.474 mm2, signoff's vco_ring.area_um2), most of it MIM. DRC finds no error and
+LVS matches 272 devices and 22 ports. Magic writes a device a finger, so `make layout` merges each
+unit's fingers back into one device (164 devices), which is the netlist that every bench runs. The
+bias, the buffers and the inductors are not drawn, and run as their schematics.
+
+## Tuning
+
+Each code tunes over 18 to 26 % with VTUNE, the two BAND sub-bands of a range overlap by
+126 MHz or more, and the tuning bench picks the VCOMP value with the widest margin to the range ends
+at each corner. The table gives the frequency in GHz at both VTUNE ends for that VCOMP, and KVCO at
+VTUNE 0.6 V from the points at 0.55 and 0.65 V, from the same run of commit f9ea69c (extracted
+ring). The tightest ends are the bottom of the low range at fast (0.894 GHz against 0.90, 0.7 %)
+and the top of the high range at fast (1.239 GHz against 1.22, 1.6 %). At cold the varactor's C-V
+step sits near VTUNE 0.6 V, so KVCO there is two to three times that of the other corners.
+
+| RANGE, BAND | VTUNE | tt | slow | cold | fast |
+|---|---|---|---|---|---|
+| VCOMP | | 0.6 V | 0 V | 0.6 V | 1.2 V |
+| 0, 0 | 0.1 V | 1.0411 | 1.0380 | 1.0452 | 1.0489 |
+| 0, 0 | 1.1 V | 0.8827 | 0.8787 | 0.8745 | 0.8941 |
+| 0, 1 | 0.1 V | 1.0910 | 1.0931 | 1.1012 | 1.0946 |
+| 0, 1 | 1.1 V | 0.9114 | 0.9117 | 0.9065 | 0.9198 |
+| 1, 0 | 0.1 V | 1.1677 | 1.1772 | 1.1868 | 1.1645 |
+| 1, 0 | 1.1 V | 0.9550 | 0.9614 | 0.9542 | 0.9590 |
+| 1, 1 | 0.1 V | 1.2507 | 1.2695 | 1.2808 | 1.2392 |
+| 1, 1 | 1.1 V | 0.9966 | 1.0105 | 1.0013 | 0.9956 |
+
+| RANGE, BAND | KVCO at 0.6 V, tt | slow | cold | fast |
+|---|---|---|---|---|
+| 0, 0 | 146 MHz/V | 147 MHz/V | 370 MHz/V | 114 MHz/V |
+| 0, 1 | 145 MHz/V | 156 MHz/V | 400 MHz/V | 105 MHz/V |
+| 1, 0 | 161 MHz/V | 183 MHz/V | 479 MHz/V | 111 MHz/V |
+| 1, 1 | 165 MHz/V | 206 MHz/V | 550 MHz/V | 107 MHz/V |
 
 ## Benches
 
@@ -139,23 +185,43 @@ All benches are ngspice decks run by `signoff` at the corners tt (1.2 V, 27 C), 
 slow and cold and best-case ones at fast. The supply has 0.2 ohm of source resistance, the
 controls 1 kohm with 100 ps edges, IREF comes from a current source on VDD with 1 Mohm beside it,
 and each output drives 50 fF. Frequency and phase come from the buffer outputs through the zero
-crossing measurement in octavco/measure.py.
+crossing measurement in octavco/measure.py, whose tests read the records in tests/cases.
+
+| Bench | What it runs | Rows |
+|---|---|---|
+| octaphase | every code from enable, VTUNE 0.6 V | function_typical, function, supply_current |
+| tuning | every code at VTUNE 0.1 and 1.1 V for each VCOMP, then 0.55 and 0.65 V at the chosen VCOMP | the range rows, band_overlap, vcomp_setting |
+| phase | VTUNE 0.6 V, BAND 1, each range, eight fixed-seed mismatch samples | phase_spacing |
+| startup | slow, RANGE 0, BAND 0, VTUNE 1.1 V, VCOMP 1.2 V, from enable | tank_swing, startup_time |
+| pushing | VDD - 25 mV, + 25 mV, and a 50 mV step, each code | pushing, pushing_stretch, ripple_pushing |
+| buffer_loop | one buffer, loop gain from two AC runs | buffer_stability |
+| reverse | every code from enable after a reverse-order kick, tt and fast | reverse_start |
+| stress | every code at fast, VTUNE 0.1 V | terminal_voltage |
+| ring | the whole VCO with the drawn ring, no mismatch, VTUNE 0.6 V, BAND 1 | ring_phase_spacing (signoff/vco_ring.toml) |
+
+The planted faults are tail_decode (the tail decode wired to the bank switch lines, caught on
+tank_swing) and switch_side (one switching unit's source drawn to the wrong side of its pair,
+caught by LVS).
 
 ### Run time
 
-One ngspice process runs on one thread. The wall time of each run below is from the same whole
-run of commit 88e4b14 on an 8-core machine, where up to 12 ngspice processes shared the cores, so
-a run alone is faster. The whole run, tests included, took 27 minutes and 187 core-minutes of user
-time, which would take about 95 minutes on two cores.
+One ngspice process runs on one thread. The whole `.ci/run` of commit f9ea69c on a clean clone
+took 49 minutes on an 8-core machine and 313 core-minutes of user time (GNU time), against the
+30 minutes that CI aims at, so it would take about two and a half hours on two cores. A crossing
+run of two ngspice processes shared the machine for its first 35 minutes. The table gives the wall
+minutes of each run from its folder's file times in that run, where signoff kept up to 18 ngspice
+processes on the 8 cores, so a run alone takes about half as long. The user time of each bench
+alone was not measured.
 
 | Bench | Runs a sign-off | Minutes a run | What a run holds |
 |---|---|---|---|
-| octaphase | 4 | 4.8 | four codes, 150 ns each from enable |
-| tuning | 4 | 11.4 | three ngspice processes, one for each VCOMP value, with eight points of 48 ns each |
-| phase | 64 | 1.2 | one mismatch sample, 65 ns from a kick |
-| pushing | 16 | 2.1 | three supplies, 70 ns each |
-| reverse | 2 | 3.7 | four codes, 110 ns each from enable |
-| startup | 1 | 1.7 | 260 ns from enable |
-| stress | 1 | 1.6 | 60 ns from a kick |
+| tuning | 4 | 25 | three ngspice processes, one for each VCOMP value, with eight points of 48 ns each, then eight KVCO points |
+| phase | 64 | 2.1 | one mismatch sample, 65 ns from a kick |
+| pushing | 16 | 3.5 | three supplies, 70 ns each |
+| octaphase | 4 | 7.2 | four codes, 150 ns each from enable |
+| reverse | 2 | 5.3 | four codes, 110 ns each from enable |
+| stress | 1 | 6.2 | four codes, 42 ns each from a kick |
+| startup | 1 | 3.3 | 260 ns from enable |
 | buffer_loop | 4 | below 0.1 | two AC sweeps |
-| fault short_tail | 1 | 1.2 | the startup bench on the patched copy |
+| ring (vco_ring) | 6 | 1.1 | 65 ns from a kick, no mismatch |
+| fault tail_decode | 1 | 1.8 | the startup bench on the patched copy |

@@ -316,3 +316,13 @@ first cut did not start in the lowest band (`make crossings`, schematic of commi
 from 10 to about 8.2, and the first cut's loop gain there was below 1.33. The revised tank starts
 with its tail 25 % short, which is a loop gain of at least 1.33, so the loss of 18 % of parallel
 resistance leaves it above one.
+
+## Sign-off over its 30 minutes
+
+The whole `.ci/run` of commit f9ea69c took 49 minutes on eight cores and 313 core-minutes of user
+time, against the 187 core-minutes of the first cut and the 30 minutes that CI aims at. The
+extracted ring runs at about 1.3 times the schematic's CPU, the stress bench now runs four codes,
+the tuning bench adds eight KVCO points a corner, and signoff/vco_ring.toml adds its checks and six
+ring runs. The phase bench (64 runs), the tuning bench (four corners of three processes each) and
+the pushing bench (16 runs) hold most of the time, so their records are where CI can be shortened.
+On a two-core machine the same run would take about two and a half hours, over CI's 120 minutes.
