@@ -32,14 +32,14 @@ xkp P KICK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2     ; about 80 mV into the tan
 xkn N VSS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 * 2Ca bank unit, in for RANGE 0
-xcrp P rp cap_cmim w=28.9u l=28.9u          ; 1.25 pF, K(2Ca) near 0.20
+xcrp P rp cap_cmim w=28.9u l=28.9u          ; 1.25 pF, K(2Ca) near 0.19, the gap between the range tops
 xcrn N rn cap_cmim w=28.9u l=28.9u
 xsr rp SWR rn VSS sg13_lv_nmos w=120u l=0.13u ng=24   ; 8 ohm on, Q above 30 with 2Ca
 xrrp rp BKR VSS rppd w=0.5u l=40u           ; 21 kohm off-state bias
 xrrn rn BKR VSS rppd w=0.5u l=40u
 
 * Ca bank unit, in for BAND 0
-xcbp P bp cap_cmim w=20u l=20u              ; 0.6 pF, K(Ca) near 0.10
+xcbp P bp cap_cmim w=20u l=20u              ; 0.6 pF, K(Ca) 0.08 to 0.09
 xcbn N bn cap_cmim w=20u l=20u
 xsb bp SWB bn VSS sg13_lv_nmos w=60u l=0.13u ng=12    ; same Q as the 2Ca unit
 xrbp bp BKB VSS rppd w=0.5u l=40u
