@@ -84,6 +84,12 @@ def read_circuits(folder):
             ("vco_bias.spice", "vco_ring.spice", "vco_buffer.spice", "vco_inductor.spice", "octavco.spice")}
 
 
+def ngspice_trouble(text):
+    """Lines of an ngspice log that void its run, since ngspice can exit 0 after them."""
+    return [line for line in text.splitlines()
+            if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+
+
 def run(folder, deck, timeout=1800):
     """Write and run one deck in its own folder; a failed or erroring run raises."""
     folder = Path(folder)
@@ -101,8 +107,7 @@ def run(folder, deck, timeout=1800):
         code = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                               env=environment, timeout=timeout).returncode
     text = (folder / "run.log").read_text()
-    trouble = [line for line in text.splitlines()
-               if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+    trouble = ngspice_trouble(text)
     if code != 0 or trouble:
         raise RuntimeError(f"ngspice failed in {folder} (exit {code}): {trouble[:2]}")
     done.write_text("")

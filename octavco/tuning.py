@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from octavco.decks import ngspice_trouble
 from octavco.measure import MeasureError, load_record, measure_phases, select_outputs
 
 VCOMP_VALUES = (0.0, 0.6, 1.2)
@@ -79,8 +80,7 @@ def simulate(folder, decks):
         code = process.wait()
         log.close()
         text = Path(log.name).read_text()
-        trouble = [line for line in text.splitlines()
-                   if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+        trouble = ngspice_trouble(text)
         if code != 0 or trouble:
             failed.append(f"{deck.name} (exit {code}): {trouble[:2]}")
     if failed:

@@ -5,7 +5,7 @@ import math
 import pytest
 
 from octavco.budget import GROUPS, Part, offset_circuits, offset_device, step_variance
-from octavco.decks import ROOT, read_circuits
+from octavco.decks import ROOT, ngspice_trouble, read_circuits
 
 
 def test_threshold_source_is_one_sigma_of_the_unit():
@@ -66,3 +66,9 @@ def test_step_variance_of_rotated_patterns():
     change = [1.0, -1.0, 0, 0, 0, 0, 0, 0]
     assert step_variance(change, units=1, positions=8) == pytest.approx(2.0)
     assert step_variance(change, units=4, positions=4) == pytest.approx(4.0)
+
+
+def test_ngspice_trouble_finds_the_lines_that_void_a_run():
+    log = "Circuit: x\nError: no such vector v(out9)\ndoTask: Timestep too small\nNo. of Data Rows : 10\n"
+    assert ngspice_trouble(log) == ["Error: no such vector v(out9)", "doTask: Timestep too small"]
+    assert ngspice_trouble("Circuit: x\nNo. of Data Rows : 10\n") == []

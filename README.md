@@ -126,7 +126,8 @@ ring closes from D back to A with the pair crossed.
 Each tank has a 2Ca bank (1.25 pF, for RANGE) and a Ca bank (0.6 pF, for BAND) behind NMOS switches
 whose off terminals sit near VDD/2, 0.62 pF a side of fixed MIM, a VTUNE varactor behind 14.4 pF
 and a VCOMP varactor behind 1.0 pF. One Ca step moves K = 1/f^2 by 0.08 to 0.09 (1/GHz^2), and
-VTUNE covers about 0.36 in K in the lowest band (tuning bench at tt, extracted ring). The varactors are thin-oxide PMOS devices whose gates
+VTUNE covers about 0.36 in K in the lowest band (tuning bench at tt in the sign-off run of commit
+f9ea69c, extracted ring). The varactors are thin-oxide PMOS devices whose gates
 are held at ground through 105 kohm of rppd, and whose wells follow VDD ripple through a MIM to
 VDD, so that gate and well move together. About 10 to 15 ns after enable, vco_bias kicks core A and
 then core C a quarter period later, which starts the ring in the forward order. The buffers are
@@ -144,8 +145,9 @@ built yet.
 vco_ring is drawn by layout/vco_ring.py from the kit's PCells: the four cores 2 by 2 with ring links
 of equal length, common-centroid pairs with end dummies, the 32 tail units as one common-centroid
 row in the centre, and the tank pins on the outer edge for the lumped inductors. It measures
-766.7 by 618.0 um (0.474 mm2, signoff's vco_ring.area_um2), most of it MIM. DRC finds no error and
-LVS matches 272 devices and 22 ports. Magic writes a device a finger, so `make layout` merges each
+766.7 by 618.0 um (0.474 mm2, signoff's vco_ring.area_um2), most of it MIM. In the sign-off run of
+commit f9ea69c, DRC found no error, LVS matched 272 devices and 22 ports, and Magic extracted
+10.6 pF of wiring. Magic writes a device a finger, so `make layout` merges each
 unit's fingers back into one device (164 devices), which is the netlist that every bench runs. The
 bias, the buffers and the inductors are not drawn, and run as their schematics.
 

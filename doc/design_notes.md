@@ -198,7 +198,8 @@ to its own tracks with a VSS track between cores. The ring bench then gave 0.34 
   schematic's CPU. Each unit's fingers are merged back into one device (164 devices), which runs in
   1.2 to 1.3 times the schematic's CPU and keeps one mismatch draw a unit as in the schematic.
 - The stress bench probed core nodes as v(xdut.xring.xa.sp), which a flat extracted netlist does
-  not have. It now probes the flat names (xa_sp).
+  not have. It now probes the flat names (xa_sp), so it runs on the drawn ring's extraction only,
+  and `signoff sim ... stress --schematic` fails.
 - `signoff extract` refuses a layout that does not match its schematic, so the planted layout fault
   stopped the build instead of failing LVS. `make layout` now leaves the netlist out in that case
   and says so, and LVS catches the fault.
