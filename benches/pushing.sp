@@ -4,9 +4,13 @@ Pushing: frequency against supply at mid-band, static and after a fast step
 .include circuits/octavco.spice
 .include benches/fixture.spice
 .include benches/kick.spice
-.param supply_step=-0.025 supply_jump=0 jump_ns=37
+.param supply_step=-0.025 supply_jump=0 jump_ns=25
 .param en_initial=1 enable_ns=0 kick_ns=1 kick_current=3m kick_order=1 kick_step=110p
 .param range_bit=1 band_bit=1 vtune=0.6 vcomp=0
+
+* Pushing is a difference of two frequencies 1 MHz apart, so this bench keeps
+* reltol 1e-4: at the sign-off's 3e-4 it read 10 % low at cold, RANGE 0, BAND 0.
+.options reltol=1e-4
 
 .control
 set num_threads=1
@@ -15,22 +19,23 @@ set wr_vecnames
 save v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
 
 * VDD - 25 mV
-tran 5p 70n 33n 10p
+tran 5p 58n 30n 10p
 wrdata pushing_low v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
 destroy all
 
 * VDD + 25 mV, its own operating point
 alterparam supply_step = 0.025
 reset
-tran 5p 70n 33n 10p
+tran 5p 58n 30n 10p
 wrdata pushing_high v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
 destroy all
 
-* VDD - 25 mV stepped to + 25 mV at 37 ns, faster than the varactor bias can follow
+* VDD - 25 mV stepped to + 25 mV at 25 ns, faster than the varactor bias can
+* follow; all three runs are read from 31 to 58 ns, 6 to 33 ns after the step
 alterparam supply_step = -0.025
 alterparam supply_jump = 0.05
 reset
-tran 5p 70n 33n 10p
+tran 5p 58n 30n 10p
 wrdata pushing_step v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
 .endc
 .end

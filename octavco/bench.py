@@ -144,7 +144,7 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path, default=None, help="records (default: $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, default=None, help="supply in volts (default: $SIGNOFF_VDD)")
     parser.add_argument("--enable-ns", type=float, default=2.0, help="time of the enable edge")
-    parser.add_argument("--window-ns", type=float, nargs=2, default=(43.0, 70.0), help="pushing window")
+    parser.add_argument("--window-ns", type=float, nargs=2, default=(31.0, 58.0), help="pushing window")
     arguments = parser.parse_args(argv)
 
     try:

@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
-OPTIONS = "method=gear reltol=1e-4"
+OPTIONS = "method=gear reltol=3e-4"
 JOBS = 3
 
 

@@ -1,4 +1,5 @@
-"""Tuning bench: each code at both VTUNE ends for every VCOMP value, the VCOMP that fits the ranges best, and KVCO there."""
+"""Tuning bench: the range ends for every VCOMP value, the VCOMP that fits them best, and there every code at
+both VTUNE ends and KVCO."""
 
 import os
 import subprocess
@@ -11,8 +12,17 @@ from octavco.measure import MeasureError, load_record, measure_phases, select_ou
 VCOMP_VALUES = (0.0, 0.6, 1.2)
 VTUNE_ENDS = (0.1, 1.1)
 KVCO_POINTS = (0.55, 0.65)
-PROCESSES = 3
+PROCESSES = 4
 CODES = ((0, 0), (0, 1), (1, 0), (1, 1))
+
+# Frequency falls as VTUNE rises and BAND 1 lies above BAND 0, so each range
+# ends at its BAND 0 code at the top of VTUNE and its BAND 1 code at the foot.
+RANGE_ENDS = {"low_min_ghz": ((0, 0), 1.1), "low_max_ghz": ((0, 1), 0.1),
+              "high_min_ghz": ((1, 0), 1.1), "high_max_ghz": ((1, 1), 0.1)}
+
+# A point settles within 20 ns of its kick, to 0.2 MHz of its frequency at 48 ns
+# (extracted ring, slow, cold and fast). Ten periods then give the frequency.
+CYCLES = 10
 
 # range ends of the specification, GHz
 LOW_BOTTOM, LOW_TOP = 0.90, 1.07
@@ -43,7 +53,7 @@ alterparam range_bit = {range_bit}
 alterparam band_bit = {band_bit}
 alterparam vtune = {vtune}
 reset
-tran 5p 48n 20n 10p
+tran 5p 36n 20n 10p
 wrdata {record} v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
 destroy all
 """
@@ -87,25 +97,24 @@ def simulate(folder, decks):
         raise MeasureError(f"ngspice failed: {'; '.join(failed)}; see the logs in {folder}")
 
 
-def frequencies(folder, vdd, vcomp, vtunes=VTUNE_ENDS):
-    """{(code, vtune): GHz} at one VCOMP value."""
+def frequencies(folder, vdd, vcomp, points):
+    """{(code, vtune): GHz} of the (code, vtune) points at one VCOMP value."""
     found = {}
-    for code in CODES:
-        for vtune in vtunes:
-            name = record_name(vcomp, code, vtune)
-            time, signals = load_record(folder / name)
-            try:
-                result = measure_phases(time, select_outputs(signals), vdd)
-            except MeasureError as error:
-                raise MeasureError(f"RANGE,BAND {code[0]}{code[1]}, VTUNE {vtune:g} V, VCOMP {vcomp:g} V: {error}")
-            found[code, vtune] = result.frequency_hz / 1e9
+    for code, vtune in points:
+        name = record_name(vcomp, code, vtune)
+        time, signals = load_record(folder / name)
+        try:
+            result = measure_phases(time, select_outputs(signals), vdd, CYCLES)
+        except MeasureError as error:
+            raise MeasureError(f"RANGE,BAND {code[0]}{code[1]}, VTUNE {vtune:g} V, VCOMP {vcomp:g} V: {error}")
+        found[code, vtune] = result.frequency_hz / 1e9
     return found
 
 
 def ranges(found):
-    """Range ends and the least overlap of the two BAND sub-bands within a range."""
+    """Range ends and the least overlap of the two BAND sub-bands within a range, from the VTUNE ends."""
     def span(range_bit):
-        values = [f for (code, _), f in found.items() if code[0] == range_bit]
+        values = [f for (code, vtune), f in found.items() if code[0] == range_bit and vtune in VTUNE_ENDS]
         return min(values), max(values)
 
     def overlap(range_bit):
@@ -123,17 +132,26 @@ def kvco(found):
     return {code: 1000 * abs(found[code, low] - found[code, high]) / (high - low) for code in CODES}
 
 
-def worst_margin(figures):
-    """Smallest relative margin to the range ends, negative where one is missed.
+def end_margin(found):
+    """Smallest relative margin of the four range ends, from their points alone, negative where one is missed."""
+    return min((LOW_BOTTOM - found[RANGE_ENDS["low_min_ghz"]]) / LOW_BOTTOM,
+               (found[RANGE_ENDS["low_max_ghz"]] - LOW_TOP) / LOW_TOP,
+               (HIGH_BOTTOM - found[RANGE_ENDS["high_min_ghz"]]) / HIGH_BOTTOM,
+               (found[RANGE_ENDS["high_max_ghz"]] - HIGH_TOP) / HIGH_TOP)
 
-    The overlap counts as a share of the frequency where the two ranges meet, so that
-    every term is relative.
-    """
-    return min((LOW_BOTTOM - figures["low_min_ghz"]) / LOW_BOTTOM,
-               (figures["low_max_ghz"] - LOW_TOP) / LOW_TOP,
-               (HIGH_BOTTOM - figures["high_min_ghz"]) / HIGH_BOTTOM,
-               (figures["high_max_ghz"] - HIGH_TOP) / HIGH_TOP,
-               figures["overlap_mhz"] / (1000 * HIGH_BOTTOM))
+
+def choose(table):
+    """The VCOMP value of {vcomp: {(code, vtune): GHz}} whose range ends hold the widest margin."""
+    return max(table, key=lambda vcomp: end_margin(table[vcomp]))
+
+
+def check_ends(found):
+    """Stop where a range end lies at another point than RANGE_ENDS, since the VCOMP choice read those points."""
+    figures = ranges(found)
+    for name, point in RANGE_ENDS.items():
+        if found[point] != figures[name]:
+            raise MeasureError(f"{name} is {figures[name]:.4f} GHz, not at RANGE,BAND {point[0][0]}{point[0][1]} and "
+                               f"VTUNE {point[1]:g} V ({found[point]:.4f} GHz), so VCOMP was chosen on the wrong points")
 
 
 def main():
@@ -147,26 +165,31 @@ def main():
     root = Path(__file__).resolve().parent.parent
 
     try:
-        ends = [(code, vtune) for code in CODES for vtune in VTUNE_ENDS]
+        # the four range ends at each VCOMP value, and the VCOMP with the widest margin
+        ends = list(RANGE_ENDS.values())
         simulate(folder, [(f"tuning_{vcomp:g}", deck_text(corner, vcomp, ends, header, netlist, root))
                           for vcomp in VCOMP_VALUES])
-        table = {vcomp: frequencies(folder, vdd, vcomp) for vcomp in VCOMP_VALUES}
+        table = {vcomp: frequencies(folder, vdd, vcomp, ends) for vcomp in VCOMP_VALUES}
+        chosen = choose(table)
 
-        # KVCO points at the chosen VCOMP only, which keeps the run short
-        chosen = max(VCOMP_VALUES, key=lambda vcomp: worst_margin(ranges(table[vcomp])))
-        middle = [(code, vtune) for code in CODES for vtune in KVCO_POINTS]
-        simulate(folder, [(f"kvco_{k}", deck_text(corner, chosen, points, header, netlist, root))
-                          for k, points in enumerate(share(middle))])
-        slopes = kvco(frequencies(folder, vdd, chosen, KVCO_POINTS))
+        # there, the other VTUNE end of each code and the KVCO points
+        rest = [(code, vtune) for code in CODES for vtune in VTUNE_ENDS if (code, vtune) not in ends]
+        rest += [(code, vtune) for code in CODES for vtune in KVCO_POINTS]
+        simulate(folder, [(f"chosen_{k}", deck_text(corner, chosen, points, header, netlist, root))
+                          for k, points in enumerate(share(rest))])
+        table[chosen] |= frequencies(folder, vdd, chosen, rest)
+        check_ends(table[chosen])
+        slopes = kvco(table[chosen])
     except MeasureError as error:
         print(f"octavco.tuning: {error}", file=sys.stderr)
         return 2
 
-    # every point, GHz
+    # every point, GHz, with a dash where a VCOMP value ran only the range ends
     print(f"tuning at {corner}: VCOMP V, RANGE BAND, GHz at VTUNE " + " and ".join(f"{v:g} V" for v in VTUNE_ENDS))
     for vcomp, found in table.items():
         for code in CODES:
-            print(f"  {vcomp:g}  {code[0]}{code[1]}  " + "  ".join(f"{found[code, v]:.4f}" for v in VTUNE_ENDS))
+            cells = (f"{found[code, v]:.4f}" if (code, v) in found else "   -  " for v in VTUNE_ENDS)
+            print(f"  {vcomp:g}  {code[0]}{code[1]}  " + "  ".join(cells))
 
     # chosen VCOMP and its figures
     for name, value in ranges(table[chosen]).items():

@@ -7,7 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from octavco.tuning import CODES, KVCO_POINTS, VTUNE_ENDS, deck_text, kvco, ranges, share, worst_margin
+from octavco.measure import MeasureError
+from octavco.tuning import (CODES, KVCO_POINTS, RANGE_ENDS, VTUNE_ENDS, check_ends, choose, deck_text, end_margin, kvco,
+                             ranges, share)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -43,35 +45,49 @@ def test_least_overlap_of_the_sub_bands(found, overlap_mhz):
     assert ranges(found)["overlap_mhz"] == pytest.approx(overlap_mhz, abs=1e-6)
 
 
-# margin
-ENDS = {"low_min_ghz": 0.90, "low_max_ghz": 1.07, "high_min_ghz": 1.05, "high_max_ghz": 1.22}
+# margin of the range ends and the choice of VCOMP
+LIMITS = {"low_min_ghz": 0.90, "low_max_ghz": 1.07, "high_min_ghz": 1.05, "high_max_ghz": 1.22}
 BELOW = ("low_min_ghz", "high_min_ghz")
 
 
-def reaching(margin, overlap_mhz=100):
-    """Figures that pass every range end by the relative margin."""
-    figures = {name: end * (1 - margin if name in BELOW else 1 + margin) for name, end in ENDS.items()}
-    figures["overlap_mhz"] = overlap_mhz
-    return figures
+def ends(margin, **missed):
+    """{(code, vtune): GHz} of the four range ends, each past its limit by the relative margin, or by missed[name]."""
+    found = {}
+    for name, point in RANGE_ENDS.items():
+        past = missed.get(name, margin)
+        found[point] = LIMITS[name] * (1 - past if name in BELOW else 1 + past)
+    return found
 
 
 def test_margin_when_every_end_is_met():
-    assert worst_margin(reaching(0.05)) == pytest.approx(0.05)
+    assert end_margin(ends(0.05)) == pytest.approx(0.05)
 
 
-@pytest.mark.parametrize("name", list(ENDS))
+@pytest.mark.parametrize("name", list(LIMITS))
 def test_missed_end_gives_negative_margin(name):
-    figures = reaching(0.05)
-    figures[name] = reaching(-0.02)[name]
-    assert worst_margin(figures) == pytest.approx(-0.02)
+    assert end_margin(ends(0.05, **{name: -0.02})) == pytest.approx(-0.02)
 
 
-def test_gap_between_sub_bands_gives_negative_margin():
-    assert worst_margin(reaching(0.05, overlap_mhz=-5)) < 0
+@pytest.mark.parametrize("order", [(0.0, 0.6, 1.2), (1.2, 0.6, 0.0)])
+def test_choice_takes_the_widest_margin_in_either_order(order):
+    margins = {0.0: 0.01, 0.6: 0.03, 1.2: -0.01}
+    table = {vcomp: ends(margins[vcomp]) for vcomp in order}
+    assert choose(table) == 0.6
 
 
-def test_small_overlap_counts_as_a_share_of_frequency():
-    assert worst_margin(reaching(0.05, overlap_mhz=21)) == pytest.approx(0.02)
+def test_choice_weighs_the_worst_end_not_the_sum():
+    table = {0.0: ends(0.10, low_min_ghz=0.001), 0.6: ends(0.02)}
+    assert choose(table) == 0.6
+
+
+def test_end_check_passes_where_the_ends_lie_at_their_points():
+    check_ends(table((0.95, 0.88), (1.08, 0.93), (1.14, 1.03), (1.24, 1.10)))
+
+
+def test_end_check_stops_where_an_end_moved():
+    # BAND 1 of the low range reaches below BAND 0 at the top of VTUNE
+    with pytest.raises(MeasureError, match="low_min_ghz"):
+        check_ends(table((0.95, 0.88), (1.08, 0.87), (1.14, 1.03), (1.24, 1.10)))
 
 
 # KVCO at mid-band
@@ -106,7 +122,7 @@ def test_kvco_needs_both_points():
 def test_points_shared_out_once_each(count):
     points = list(range(count))
     runs = share(points)
-    assert 1 <= len(runs) <= 3
+    assert 1 <= len(runs) <= 4
     assert all(runs)
     assert sorted(p for run in runs for p in run) == points
 

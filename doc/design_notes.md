@@ -327,3 +327,30 @@ the tuning bench adds eight KVCO points a corner, and signoff/vco_ring.toml adds
 ring runs. The phase bench (64 runs), the tuning bench (four corners of three processes each) and
 the pushing bench (16 runs) hold most of the time, so their records are where CI can be shortened.
 On a two-core machine the same run would take about two and a half hours, over CI's 120 minutes.
+
+The records were then cut to what their figures need, and the tolerance loosened where trials
+showed that the figures hold. Each trial below ran the extracted ring outside CI, as ngspice on a
+deck that signoff wrote or as `signoff sim`, with its CPU from GNU time.
+
+| Change | Trial | CPU before, after | Figure before, after |
+|---|---|---|---|
+| reltol 1e-4 to 3e-4 | phase, tt, RANGE 0, sample 1 | 57.6 s, 32.3 s | 0.851, 0.855 degree |
+| reltol 1e-4 to 3e-4 | tuning point 11 at VTUNE 0.1 V, fast | 82.5 s, 52.2 s | 1.23924, 1.23843 GHz |
+| reltol 1e-4 to 3e-4 | tuning point 01 at VTUNE 0.1 V, cold | 58.8 s, 31.8 s | 1.10121, 1.10039 GHz |
+| reltol 1e-4 to 3e-4 | pushing, cold, the four codes | 523 s, 414 s | 20.87, 18.88 MHz/V in RANGE 0, BAND 0 |
+| reltol 1e-3 with a 20 ps step | phase, tt, RANGE 0, sample 1 | 57.6 s, 27.8 s | 0.851, 0.905 degree |
+| phase record from 25 to 50 ns, not 37 to 65 ns | same phase run, read both ways | | 0.851, 0.854 degree (cold, RANGE 1: 1.846, 1.865) |
+| tuning points 36 ns, ten periods from 20 ns, not 48 ns and twenty | slow, cold and fast points, read both ways | | within 0.2 MHz |
+
+reltol 3e-4 moves a frequency by at most 0.07 % and a step error by at most 0.005 degree, so the
+tuning, phase and every other bench take it. Pushing does not: it is the difference of two
+frequencies about 1 MHz apart, and at 3e-4 it read 10 % low, so benches/pushing.sp keeps reltol
+1e-4 in a line of its own. A 1e-3 tolerance, or a 20 ps step, moved the step error by 0.05 degree
+and the frequency by 0.4 %, and was not taken. The tuning bench now chooses VCOMP from the four
+range ends alone (each range's BAND 0 code at VTUNE 1.1 V and BAND 1 code at 0.1 V), whose margins
+bind, and runs the other four VTUNE ends and the KVCO points only at the VCOMP it chose: 24 points
+of 36 ns a corner, not 32 of 48 ns. It stops if a range end turns out to lie at another point,
+since the choice read those four. The pushing bench steps the supply at 25 ns, not 37 ns, and
+reads all three runs from 31 to 58 ns, 6 to 33 ns after the step as before; a trial that read the
+static runs over an earlier window than the step run moved ripple pushing by 2 MHz/V at tt, since
+the frequency still drifts by about 0.1 MHz over those windows, so the three windows stay equal.
