@@ -155,7 +155,8 @@ bias, the buffers and the inductors are not drawn, and run as their schematics.
 
 Each code tunes over 18 to 26 % with VTUNE, the two BAND sub-bands of a range overlap by
 126 MHz or more, and the tuning bench picks the VCOMP value with the widest margin to the range ends
-at each corner. The table gives the frequency in GHz at both VTUNE ends for that VCOMP, and KVCO at
+at each corner, from the four points where the ranges end (each range's BAND 0 code at VTUNE 1.1 V
+and its BAND 1 code at 0.1 V). The table gives the frequency in GHz at both VTUNE ends for that VCOMP, and KVCO at
 VTUNE 0.6 V from the points at 0.55 and 0.65 V, from the same run of commit f9ea69c (extracted
 ring). The tightest ends are the bottom of the low range at fast (0.894 GHz against 0.90, 0.7 %)
 and the top of the high range at fast (1.239 GHz against 1.22, 1.6 %). At cold the varactor's C-V
@@ -192,7 +193,7 @@ crossing measurement in octavco/measure.py, whose tests read the records in test
 | Bench | What it runs | Rows |
 |---|---|---|
 | octaphase | every code from enable, VTUNE 0.6 V | function_typical, function, supply_current |
-| tuning | every code at VTUNE 0.1 and 1.1 V for each VCOMP, then 0.55 and 0.65 V at the chosen VCOMP | the range rows, band_overlap, vcomp_setting |
+| tuning | the four range ends for each VCOMP, then at the chosen VCOMP the other VTUNE ends and 0.55 and 0.65 V | the range rows, band_overlap, vcomp_setting |
 | phase | VTUNE 0.6 V, BAND 1, each range, eight fixed-seed mismatch samples | phase_spacing |
 | startup | slow, RANGE 0, BAND 0, VTUNE 1.1 V, VCOMP 1.2 V, from enable | tank_swing, startup_time |
 | pushing | VDD - 25 mV, + 25 mV, and a 50 mV step, each code | pushing, pushing_stretch, ripple_pushing |
@@ -207,23 +208,24 @@ caught by LVS).
 
 ### Run time
 
-One ngspice process runs on one thread. The whole `.ci/run` of commit f9ea69c on a clean clone
-took 49 minutes on an 8-core machine and 313 core-minutes of user time (GNU time), against the
-30 minutes that CI aims at, so it would take about two and a half hours on two cores. A crossing
-run of two ngspice processes shared the machine for its first 35 minutes. The table gives the wall
-minutes of each run from its folder's file times in that run, where signoff kept up to 18 ngspice
-processes on the 8 cores, so a run alone takes about half as long. The user time of each bench
-alone was not measured.
+One ngspice process runs on one thread. The table gives the CPU (user time, from GNU time) of
+`signoff sim CONFIG BENCH --corner C`, run alone at one corner on commit c9eeb74 with the extracted
+ring, which also counts signoff's own work and its capacitance extraction of vco_ring, and the runs
+that the whole sign-off makes of each bench. The corners differ: a tuning run took 9.1
+core-minutes at tt and 10.5 at fast. The benches at the other corners were not timed alone.
 
-| Bench | Runs a sign-off | Minutes a run | What a run holds |
-|---|---|---|---|
-| tuning | 4 | 25 | three ngspice processes, one for each VCOMP value, with eight points of 48 ns each, then eight KVCO points |
-| phase | 64 | 2.1 | one mismatch sample, 65 ns from a kick |
-| pushing | 16 | 3.5 | three supplies, 70 ns each |
-| octaphase | 4 | 7.2 | four codes, 150 ns each from enable |
-| reverse | 2 | 5.3 | four codes, 110 ns each from enable |
-| stress | 1 | 6.2 | four codes, 42 ns each from a kick |
-| startup | 1 | 3.3 | 260 ns from enable |
-| buffer_loop | 4 | below 0.1 | two AC sweeps |
-| ring (vco_ring) | 6 | 1.1 | 65 ns from a kick, no mismatch |
-| fault tail_decode | 1 | 1.8 | the startup bench on the patched copy |
+| Bench | Runs a sign-off | Timed at | Core-minutes there | What a run holds |
+|---|---|---|---|---|
+| tuning | 4 | tt, fast | 9.1 and 10.5 a run | the four range ends at each VCOMP value (three processes), then twelve points at the chosen one (four processes), 36 ns each from a kick |
+| phase | 64 | tt | 7.0 for 16 runs | one mismatch sample, 50 ns from a kick |
+| pushing | 16 | cold | 8.7 for 4 runs | three supplies, 58 ns each from a kick, at reltol 1e-4 |
+| octaphase | 4 | tt | 4.6 | four codes, 150 ns each from enable |
+| reverse | 2 | tt | 3.4 | four codes, 110 ns each from enable |
+| stress | 1 | fast | 3.3 | four codes, 42 ns each from a kick |
+| startup | 1 | slow | 2.1 | 260 ns from enable |
+| buffer_loop | 4 | tt | below 0.1 | two AC sweeps |
+| ring (vco_ring) | 6 | tt | 1.0 for 2 runs | 50 ns from a kick, no mismatch |
+| fault tail_decode | 1 | | | the startup bench on the patched copy |
+
+doc/design_notes.md (Sign-off over its 30 minutes) gives the trials that shortened these runs and
+what each moved.

@@ -308,7 +308,34 @@ fixed-seed samples in both ranges at every corner gave at most 1.846 degrees, at
 and at most 1.69, 1.42, 1.36 and 1.33 degrees in the other cold, slow, typical and fast cases
 (`signoff sim signoff/octavco.toml phase --corner C --samples 8 --at range_bit=0,1` on commit
 145dd48, extracted ring). Before the wiring was balanced the same cold, RANGE 1 samples reached
-2.151 degrees. The budget itself was not run again on the final circuits.
+2.151 degrees.
+
+The budget was then run again on the final circuits (`make phase-budget BUDGET_FLAGS="--tail-units 7 5
+--jobs 7"` on commit c9eeb74, schematic, 50 ns records):
+
+| Group | cold, RANGE 0 | cold, RANGE 1 | slow, RANGE 0 | slow, RANGE 1 |
+|---|---|---|---|---|
+| switching pair | 0.051 | 0.084 | 0.080 | 0.121 |
+| coupling pair | 0.164 | 0.193 | 0.177 | 0.234 |
+| tail | 0.321 | 0.415 | 0.118 | 0.204 |
+| VTUNE varactor | 0.095 | 0.115 | 0.089 | 0.134 |
+| VCOMP varactor | 0.017 | 0.021 | 0.018 | 0.027 |
+| bank switch | 0.022 | 0.017 | 0.019 | 0.020 |
+| MIM | 0.089 | 0.019 | 0.088 | 0.026 |
+| buffer | 0.431 | 0.456 | 0.385 | 0.415 |
+| total | 0.580 | 0.662 | 0.465 | 0.551 |
+| nominal worst step error | 0.009 | 0.034 | 0.008 | 0.066 |
+| frequency, GHz | 0.9689 | 1.0917 | 0.9536 | 1.0688 |
+
+It misses the architecture's 0.35 degree in all four cases, and the row stays in signoff/pending
+as phase_budget:sigma. The buffers are the first-cut ones (0.43 and 0.46 at cold), as above. The
+tail term is near three times the 0.115 and 0.133 of the trial with the same units. That trial ran
+at 0.887 and 0.970 GHz; the final schematic runs at 0.969 and 1.092 GHz, since its fixed
+capacitance was lowered for the wiring that extraction adds, so the budget is read higher on the
+varactor's C-V curve than the extracted ring, where the phase bench runs at 0.94 and 1.04 GHz. Which
+of the two moves the tail term was not run apart. A budget on the extracted ring needs the offsets
+written into the merged netlist, and is not built. The phase_spacing row on the extracted ring
+(1.846 degrees worst of 64 samples) stands as measured.
 
 ## No start-up with aluminium's coefficient at slow
 
