@@ -22,7 +22,7 @@ and the inductors are a lumped model with Q = 10 at 1.1 GHz.
 
 ## Results
 
-Figures from the whole sign-off run of commit f9ea69c (`.ci/run` on a clean clone), at the worst
+Figures from the whole sign-off run of commit bb4c153 (`.ci/run` on a clean clone), at the worst
 corner. Every bench runs the drawn ring as its extraction, with the bias, buffers and inductors as
 schematics (signoff's own table calls that "on the schematic", since not every cell is drawn).
 doc/results.md has every row with its range over the corners, and signoff/pending says why each
@@ -31,17 +31,17 @@ open row is not met.
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
 | Low range, lowest frequency | at most 0.90 GHz | 0.894 GHz | fast | met |
-| Low range, highest frequency | at least 1.07 GHz | 1.091 GHz | tt | met |
+| Low range, highest frequency | at least 1.07 GHz | 1.090 GHz | tt | met |
 | High range, lowest frequency | at most 1.05 GHz | 0.961 GHz | slow | met |
-| High range, highest frequency | at least 1.22 GHz | 1.239 GHz | fast | met |
+| High range, highest frequency | at least 1.22 GHz | 1.238 GHz | fast | met |
 | Overlap of the BAND sub-bands | at least 0 MHz | 126 MHz | slow | met |
 | VCOMP setting | 0, 0.6 or 1.2 V | 0.6, 0, 0.6 and 1.2 V at tt, slow, cold and fast | | record |
-| Phase steps under mismatch (8 samples) | at most 2 degrees | 1.846 degrees | cold, RANGE 1 | met |
-| Phase steps of the drawn ring, no mismatch | at most 2 degrees | 0.424 degree | cold, RANGE 1 | met |
+| Phase steps under mismatch (8 samples) | at most 2 degrees | 1.855 degrees | cold, RANGE 1 | met |
+| Phase steps of the drawn ring, no mismatch | at most 2 degrees | 0.425 degree | cold, RANGE 1 | met |
 | Tank swing, lowest band | at least 300 mV | 468 mV | slow | met |
 | Enable to rail-to-rail outputs | at most 200 ns | 77 ns | slow | met |
-| Pushing at mid-band | at most 25 MHz/V | 20.5 MHz/V | cold, RANGE 0, BAND 0 | met |
-| Pushing, stretch | at most 10 MHz/V | 20.5 MHz/V | cold | stretch, missed |
+| Pushing at mid-band | at most 25 MHz/V | 20.9 MHz/V | cold, RANGE 0, BAND 0 | met |
+| Pushing, stretch | at most 10 MHz/V | 20.9 MHz/V | cold | stretch, missed |
 | Supply current | at most 20 mA | 9.83 mA | tt, lowest band | met |
 | Working codes, typical and every corner | 4 | 4 | all | met |
 | Buffer loop phase margin | at least 45 degrees | 87 degrees | cold | met |
@@ -49,7 +49,7 @@ open row is not met.
 | Model against transistors | at most 1 % | | | model not built |
 | Reverse start ends forward (own row) | 4 codes | 4 | tt, fast | met |
 | Gate and drain-source voltage (own row) | at most 1.65 V | 1.36 V | fast | met |
-| Pushing after a fast supply step (own row) | at most 25 MHz/V | 31.9 MHz/V | cold, RANGE 0, BAND 0 | open |
+| Pushing after a fast supply step (own row) | at most 25 MHz/V | 32.3 MHz/V | cold, RANGE 0, BAND 0 | open |
 
 The verdicts were SIGNOFF OPEN for signoff/octavco.toml, where every failure is on signoff/pending,
 and SIGNOFF PASS for signoff/vco_ring.toml (DRC, LVS, extraction, the ring row and the planted
@@ -127,7 +127,7 @@ Each tank has a 2Ca bank (1.25 pF, for RANGE) and a Ca bank (0.6 pF, for BAND) b
 whose off terminals sit near VDD/2, 0.62 pF a side of fixed MIM, a VTUNE varactor behind 14.4 pF
 and a VCOMP varactor behind 1.0 pF. One Ca step moves K = 1/f^2 by 0.08 to 0.09 (1/GHz^2), and
 VTUNE covers about 0.36 in K in the lowest band (tuning bench at tt in the sign-off run of commit
-f9ea69c, extracted ring). The varactors are thin-oxide PMOS devices whose gates
+bb4c153, extracted ring). The varactors are thin-oxide PMOS devices whose gates
 are held at ground through 105 kohm of rppd, and whose wells follow VDD ripple through a MIM to
 VDD, so that gate and well move together. About 10 to 15 ns after enable, vco_bias kicks core A and
 then core C a quarter period later, which starts the ring in the forward order. The buffers are
@@ -146,7 +146,7 @@ vco_ring is drawn by layout/vco_ring.py from the kit's PCells: the four cores 2 
 of equal length, common-centroid pairs with end dummies, the 32 tail units as one common-centroid
 row in the centre, and the tank pins on the outer edge for the lumped inductors. It measures
 766.7 by 618.0 um (0.474 mm2, signoff's vco_ring.area_um2), most of it MIM. In the sign-off run of
-commit f9ea69c, DRC found no error, LVS matched 272 devices and 22 ports, and Magic extracted
+commit bb4c153, DRC found no error, LVS matched 272 devices and 22 ports, and Magic extracted
 10.6 pF of wiring. Magic writes a device a finger, so `make layout` merges each
 unit's fingers back into one device (164 devices), which is the netlist that every bench runs. The
 bias, the buffers and the inductors are not drawn, and run as their schematics.
@@ -154,32 +154,32 @@ bias, the buffers and the inductors are not drawn, and run as their schematics.
 ## Tuning
 
 Each code tunes over 18 to 26 % with VTUNE, the two BAND sub-bands of a range overlap by
-126 MHz or more, and the tuning bench picks the VCOMP value with the widest margin to the range ends
+125 MHz or more, and the tuning bench picks the VCOMP value with the widest margin to the range ends
 at each corner, from the four points where the ranges end (each range's BAND 0 code at VTUNE 1.1 V
-and its BAND 1 code at 0.1 V). The table gives the frequency in GHz at both VTUNE ends for that VCOMP, and KVCO at
-VTUNE 0.6 V from the points at 0.55 and 0.65 V, from the same run of commit f9ea69c (extracted
+and its BAND 1 code at 0.1 V). The table gives the frequency in GHz at both VTUNE ends for that
+VCOMP, and KVCO at VTUNE 0.6 V from the points at 0.55 and 0.65 V, from the same run of commit bb4c153 (extracted
 ring). The tightest ends are the bottom of the low range at fast (0.894 GHz against 0.90, 0.7 %)
-and the top of the high range at fast (1.239 GHz against 1.22, 1.6 %). At cold the varactor's C-V
+and the top of the high range at fast (1.238 GHz against 1.22, 1.5 %). At cold the varactor's C-V
 step sits near VTUNE 0.6 V, so KVCO there is two to three times that of the other corners.
 
 | RANGE, BAND | VTUNE | tt | slow | cold | fast |
 |---|---|---|---|---|---|
 | VCOMP | | 0.6 V | 0 V | 0.6 V | 1.2 V |
-| 0, 0 | 0.1 V | 1.0411 | 1.0380 | 1.0452 | 1.0489 |
-| 0, 0 | 1.1 V | 0.8827 | 0.8787 | 0.8745 | 0.8941 |
-| 0, 1 | 0.1 V | 1.0910 | 1.0931 | 1.1012 | 1.0946 |
-| 0, 1 | 1.1 V | 0.9114 | 0.9117 | 0.9065 | 0.9198 |
-| 1, 0 | 0.1 V | 1.1677 | 1.1772 | 1.1868 | 1.1645 |
-| 1, 0 | 1.1 V | 0.9550 | 0.9614 | 0.9542 | 0.9590 |
-| 1, 1 | 0.1 V | 1.2507 | 1.2695 | 1.2808 | 1.2392 |
-| 1, 1 | 1.1 V | 0.9966 | 1.0105 | 1.0013 | 0.9956 |
+| 0, 0 | 0.1 V | 1.0404 | 1.0375 | 1.0445 | 1.0482 |
+| 0, 0 | 1.1 V | 0.8826 | 0.8787 | 0.8746 | 0.8939 |
+| 0, 1 | 0.1 V | 1.0903 | 1.0926 | 1.1003 | 1.0938 |
+| 0, 1 | 1.1 V | 0.9113 | 0.9117 | 0.9065 | 0.9195 |
+| 1, 0 | 0.1 V | 1.1668 | 1.1763 | 1.1856 | 1.1636 |
+| 1, 0 | 1.1 V | 0.9549 | 0.9614 | 0.9542 | 0.9587 |
+| 1, 1 | 0.1 V | 1.2497 | 1.2683 | 1.2795 | 1.2383 |
+| 1, 1 | 1.1 V | 0.9965 | 1.0105 | 1.0013 | 0.9953 |
 
 | RANGE, BAND | KVCO at 0.6 V, tt | slow | cold | fast |
 |---|---|---|---|---|
-| 0, 0 | 146 MHz/V | 147 MHz/V | 370 MHz/V | 114 MHz/V |
-| 0, 1 | 145 MHz/V | 156 MHz/V | 400 MHz/V | 105 MHz/V |
-| 1, 0 | 161 MHz/V | 183 MHz/V | 479 MHz/V | 111 MHz/V |
-| 1, 1 | 165 MHz/V | 206 MHz/V | 550 MHz/V | 107 MHz/V |
+| 0, 0 | 146 MHz/V | 147 MHz/V | 367 MHz/V | 114 MHz/V |
+| 0, 1 | 145 MHz/V | 156 MHz/V | 397 MHz/V | 105 MHz/V |
+| 1, 0 | 161 MHz/V | 183 MHz/V | 475 MHz/V | 110 MHz/V |
+| 1, 1 | 165 MHz/V | 206 MHz/V | 545 MHz/V | 106 MHz/V |
 
 ## Benches
 
@@ -227,5 +227,7 @@ core-minutes at tt and 10.5 at fast. The benches at the other corners were not t
 | ring (vco_ring) | 6 | tt | 1.0 for 2 runs | 50 ns from a kick, no mismatch |
 | fault tail_decode | 1 | | | the startup bench on the patched copy |
 
-doc/design_notes.md (Sign-off over its 30 minutes) gives the trials that shortened these runs and
-what each moved.
+The whole `.ci/run` of commit bb4c153 on a clean clone took 21.7 minutes on eight cores and 144
+core-minutes of user time (GNU time), of which signoff's spec check of signoff/octavco.toml took
+18.7 minutes. doc/design_notes.md (Sign-off over its 30 minutes) gives the trials that shortened
+these runs and what each moved.

@@ -381,3 +381,8 @@ since the choice read those four. The pushing bench steps the supply at 25 ns, n
 reads all three runs from 31 to 58 ns, 6 to 33 ns after the step as before; a trial that read the
 static runs over an earlier window than the step run moved ripple pushing by 2 MHz/V at tt, since
 the frequency still drifts by about 0.1 MHz over those windows, so the three windows stay equal.
+
+With these changes the whole `.ci/run` of commit bb4c153 on a clean clone took 21.7 minutes on
+eight cores and 144 core-minutes of user time (GNU time). The octaphase bench (four codes of
+150 ns in one run) and the reverse bench come last in signoff's order of rows, so their runs at
+fast set the end of the spec check.
