@@ -1,0 +1,149 @@
+"""Equations of the octa-phase VCO model, in SI units."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+
+
+@dataclass(frozen=True)
+class Tank:
+    inductance: float          # differential, P to N
+    series_resistance: float   # differential, both inductor halves
+    capacitance: float         # differential, P to N, averaged over a cycle
+    conductance: float         # differential parallel loss of the devices on the tank, inductor excluded
+
+
+# tank
+
+def natural_frequency(tank):
+    """f_n = 1 / (2 pi sqrt(L C))"""
+    return 1 / (2 * math.pi * math.sqrt(tank.inductance * tank.capacitance))
+
+
+def inductor_q(tank, frequency):
+    """Q = 2 pi f L / Rs"""
+    return 2 * math.pi * frequency * tank.inductance / tank.series_resistance
+
+
+def resonance(tank):
+    """f0 = f_n (1 - 1 / (2 Q^2)), Q the inductor's Q at f_n"""
+    # The series resistance pulls f0 down by 0.5 to 0.8 % in our tanks, most of
+    # the model's allowance against the transistors, so it is always applied.
+    natural = natural_frequency(tank)
+    return natural * (1 - 1 / (2 * inductor_q(tank, natural) ** 2))
+
+
+def parallel_resistance(tank, frequency):
+    """Rp = 1 / (G + Rs / (Rs^2 + (2 pi f L)^2))"""
+    reactance = 2 * math.pi * frequency * tank.inductance
+    resistance = tank.series_resistance
+    return 1 / (tank.conductance + resistance / (resistance ** 2 + reactance ** 2))
+
+
+def loaded_q(tank, frequency):
+    """Q_L = Rp / (2 pi f L)"""
+    return parallel_resistance(tank, frequency) / (2 * math.pi * frequency * tank.inductance)
+
+
+# amplitude
+
+def current_limited_amplitude(tail_current, parallel_resistance):
+    """A = (4 / pi) I (Rp / 2), peak differential"""
+    return 4 / math.pi * tail_current * parallel_resistance / 2
+
+
+def amplitude(tail_current, parallel_resistance, headroom):
+    """A = min((4 / pi) I (Rp / 2), headroom)"""
+    return min(current_limited_amplitude(tail_current, parallel_resistance), headroom)
+
+
+def cycle_average(voltages, capacitances, amplitude, points=64):
+    """C = sum C(|A cos theta|) cos^2 theta / sum cos^2 theta over one cycle"""
+    voltages = np.asarray(voltages, dtype=float)
+    capacitances = np.asarray(capacitances, dtype=float)
+    if voltages.ndim != 1 or voltages.size == 0 or voltages.shape != capacitances.shape:
+        raise ValueError("C-V table is empty or its columns differ in length")
+    if not (np.isfinite(voltages).all() and np.isfinite(capacitances).all()):
+        raise ValueError("C-V table holds a value that is not finite")
+    if voltages[0] != 0 or (np.diff(voltages) <= 0).any():
+        raise ValueError("C-V table voltages must start at 0 V and rise")
+    if not 0 <= amplitude <= voltages[-1]:
+        raise ValueError(f"amplitude {amplitude} V lies beyond the C-V table, which ends at {voltages[-1]} V")
+
+    theta = 2 * np.pi * np.arange(points) / points
+    weight = np.cos(theta) ** 2
+    values = np.interp(np.abs(amplitude * np.cos(theta)), voltages, capacitances)
+    return float(np.sum(values * weight) / np.sum(weight))
+
+
+# coupling
+
+def coupling_shift(frequency, q, phi):
+    """f = f0 (1 - tan(phi) / (2 Q))"""
+    return frequency * (1 - math.tan(phi) / (2 * q))
+
+
+def coupling_phase(strength, step=math.pi / 4):
+    """phi = -arg(1 + m e^{-j step}) = atan(m sin(step) / (1 + m cos(step)))"""
+    return math.atan2(strength * math.sin(step), 1 + strength * math.cos(step))
+
+
+def coupling_slope(strength, step=math.pi / 4):
+    """d(phi)/d(step) = (m cos(step) + m^2) / (1 + 2 m cos(step) + m^2)"""
+    cosine = math.cos(step)
+    return (strength * cosine + strength ** 2) / (1 + 2 * strength * cosine + strength ** 2)
+
+
+def step_errors_deg(detuning, q, phi, slope):
+    """delta_k = 2 Q cos^2(phi) (eps_k - mean(eps)) / slope, in degrees"""
+    detuning = np.asarray(detuning, dtype=float)
+    return np.degrees(2 * q * math.cos(phi) ** 2 * (detuning - detuning.mean()) / slope)
+
+
+# supply
+
+def pushing(frequency, capacitance, dc_damplitude, damplitude_dvdd, dc_dvdd):
+    """df/dVDD = -f / (2 C) (dC/dA dA/dVDD + dC/dVDD)"""
+    return -frequency / (2 * capacitance) * (dc_damplitude * damplitude_dvdd + dc_dvdd)
+
+
+# noise
+
+def signal_power(amplitude, parallel_resistance):
+    """Ps = (A^2 / 2) / Rp"""
+    return amplitude ** 2 / 2 / parallel_resistance
+
+
+def leeson(offset, frequency, q, noise_factor, power, flicker_corner, temperature):
+    """L = 10 log10[(2 F k T / Ps) (1 + (f0 / (2 Q df))^2) (1 + fc / df)], dBc/Hz"""
+    floor = 2 * noise_factor * BOLTZMANN * temperature / power
+    return 10 * np.log10(floor * (1 + (frequency / (2 * q * offset)) ** 2) * (1 + flicker_corner / offset))
+
+
+def gate_noise_density(resistance, capacitance, offset, temperature):
+    """S_v = 4 k T R / (1 + (2 pi df R C)^2), V^2/Hz"""
+    return 4 * BOLTZMANN * temperature * resistance / (1 + (2 * np.pi * offset * resistance * capacitance) ** 2)
+
+
+def fm_noise(offset, gain, density):
+    """L = 10 log10(K^2 S_v / (2 df^2)), dBc/Hz"""
+    return 10 * np.log10(gain ** 2 * density / (2 * offset ** 2))
+
+
+def add_dbc(*levels):
+    """L = 10 log10(sum of 10^(L_i / 10))"""
+    return 10 * math.log10(sum(10 ** (level / 10) for level in levels))
+
+
+def worst(points):
+    """(key, value) of max over points"""
+    if not points:
+        raise ValueError("no points to take the worst of")
+    for key, value in points.items():
+        if not math.isfinite(value):
+            raise ValueError(f"point {key!r} is not finite: {value}")
+    key = max(points, key=points.get)
+    return key, points[key]

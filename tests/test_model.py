@@ -1,0 +1,193 @@
+"""Tests of the model's equations against hand numbers."""
+
+import math
+
+import pytest
+
+from octavco.model import (Tank, add_dbc, amplitude, current_limited_amplitude, cycle_average, coupling_phase,
+                           coupling_shift, coupling_slope, fm_noise, gate_noise_density, inductor_q, leeson,
+                           loaded_q, natural_frequency, parallel_resistance, pushing, resonance, signal_power,
+                           step_errors_deg, worst)
+
+# 9 nH and 2.9 pF, Rs for Q = 10 at f_n, no device loss
+# sqrt(L C) = sqrt(9e-9 * 2.9e-12) = 1.6155e-10 s, f_n = 1 / (2 pi 1.6155e-10) = 985.1 MHz
+# 2 pi f_n L = sqrt(L / C) = 55.71 ohm, so Rs = 5.571 ohm
+TANK = Tank(inductance=9e-9, series_resistance=5.571, capacitance=2.9e-12, conductance=0.0)
+
+# pytest.approx also accepts anything within 1e-12 unless abs is given, which
+# would pass any picofarad or noise density, so those comparisons set abs=0.
+
+
+# tank
+def test_natural_frequency_and_the_pull_of_the_series_resistance():
+    assert natural_frequency(TANK) == pytest.approx(985.1e6, rel=1e-4)
+    assert inductor_q(TANK, 985.1e6) == pytest.approx(10, rel=1e-3)
+    # 985.1 MHz (1 - 1 / (2 * 10^2)) = 980.2 MHz
+    assert resonance(TANK) == pytest.approx(980.2e6, rel=1e-4)
+
+
+def test_parallel_resistance_and_loaded_q():
+    # Rs (1 + Q^2) = 5.571 * 101 = 562.7 ohm, Q_L = 562.7 / 55.71 = 10.1
+    assert parallel_resistance(TANK, 985.1e6) == pytest.approx(562.7, rel=1e-3)
+    assert loaded_q(TANK, 985.1e6) == pytest.approx(10.1, rel=1e-3)
+
+    # 2 kohm of device loss beside it: 1 / (1 / 2000 + 1 / 562.7) = 439.1 ohm
+    lossy = Tank(9e-9, 5.571, 2.9e-12, 1 / 2000)
+    assert parallel_resistance(lossy, 985.1e6) == pytest.approx(439.1, rel=1e-3)
+
+
+def test_leeson_against_a_hand_calculation():
+    # Ps = 0.5^2 / 2 / 562.7 = 222.2 uW
+    # 2 F k T / Ps = 2 * 2 * 1.381e-23 * 300 / 222.2e-6 = 7.458e-17
+    # 1 + (985.1 MHz / (2 * 10 * 1 MHz))^2 = 2427, 1 + 100 kHz / 1 MHz = 1.1
+    # 10 log10(7.458e-17 * 2427 * 1.1) = 10 log10(1.991e-13) = -127.01 dBc/Hz
+    power = signal_power(0.5, parallel_resistance(TANK, 985.1e6))
+    assert power == pytest.approx(222.2e-6, rel=1e-3, abs=0)
+    level = leeson(offset=1e6, frequency=985.1e6, q=10, noise_factor=2, power=power, flicker_corner=100e3,
+                   temperature=300)
+    assert level == pytest.approx(-127.01, abs=0.1)
+
+
+# amplitude
+def test_amplitude_is_current_limited_below_the_headroom():
+    # (4 / pi) 2 mA * 600 ohm / 2 = 0.7639 V
+    assert current_limited_amplitude(2e-3, 600) == pytest.approx(0.7639, rel=1e-4)
+    assert amplitude(2e-3, 600, headroom=1.0) == pytest.approx(0.7639, rel=1e-4)
+
+
+def test_amplitude_takes_the_headroom_where_it_binds():
+    assert amplitude(2e-3, 600, headroom=0.6) == 0.6
+
+
+# cycle average
+def test_cycle_average_of_a_constant_table():
+    assert cycle_average([0, 0.5, 1.0], [2e-12, 2e-12, 2e-12], 0.8) == pytest.approx(2e-12, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("swing", [0.3, 0.8, 1.0])
+def test_cycle_average_of_a_table_linear_in_the_magnitude(swing):
+    # C = c0 + c1 |v| gives c0 + c1 A (integral of |cos|^3) / (integral of cos^2)
+    # over a cycle, that is c0 + c1 A (8 / 3) / pi
+    expected = 1e-12 + 1e-12 * swing * 8 / (3 * math.pi)
+    assert cycle_average([0, 1.0], [1e-12, 2e-12], swing) == pytest.approx(expected, rel=1e-5, abs=0)
+
+
+def test_cycle_average_refuses_an_amplitude_beyond_the_table():
+    with pytest.raises(ValueError):
+        cycle_average([0, 0.5], [1e-12, 2e-12], 0.51)
+
+
+@pytest.mark.parametrize("voltages, capacitances", [
+    ([], []),
+    ([0, math.nan, 1.0], [1e-12, 1e-12, 1e-12]),
+    ([0, 0.5, 1.0], [1e-12, math.nan, 1e-12]),
+    ([0, 0.5, 1.0], [1e-12, math.inf, 1e-12]),
+    ([0, 1.0, 0.5], [1e-12, 1e-12, 1e-12]),
+    ([0, 0.5, 0.5, 1.0], [1e-12, 1e-12, 1e-12, 1e-12]),
+    ([0.1, 0.5, 1.0], [1e-12, 1e-12, 1e-12]),
+    ([0, 0.5, 1.0], [1e-12, 1e-12]),
+])
+def test_cycle_average_refuses_a_garbled_table(voltages, capacitances):
+    with pytest.raises(ValueError):
+        cycle_average(voltages, capacitances, 0.4)
+
+
+# coupling
+def test_coupling_phase_and_slope_for_equal_parts():
+    # 1 + e^{-j pi/4} has the angle -pi/8, and the slope is (cos + 1) / (2 + 2 cos) = 1/2
+    assert coupling_phase(1.0) == pytest.approx(math.pi / 8, rel=1e-12)
+    assert coupling_slope(1.0) == pytest.approx(0.5, rel=1e-12)
+
+
+def test_coupling_slope_matches_a_central_difference():
+    step = 1e-5
+    difference = (coupling_phase(0.5, math.pi / 4 + step) - coupling_phase(0.5, math.pi / 4 - step)) / (2 * step)
+    assert coupling_slope(0.5) == pytest.approx(difference, rel=1e-6)
+
+
+def test_coupling_shift_against_a_hand_number():
+    # tan(phi) = 0.2, Q = 10: 1 GHz (1 - 0.2 / 20) = 0.99 GHz
+    assert coupling_shift(1e9, 10, math.atan(0.2)) == pytest.approx(0.99e9, rel=1e-12)
+
+
+def test_forward_rotation_lowers_the_frequency_and_reverse_raises_it():
+    forward = coupling_phase(0.5)
+    reverse = coupling_phase(0.5, -math.pi / 4)
+    assert forward > 0 > reverse
+    assert coupling_shift(1e9, 10, forward) < 1e9 < coupling_shift(1e9, 10, reverse)
+
+
+# step errors
+def test_step_errors_sum_to_zero():
+    errors = step_errors_deg([0.004, -0.002, 0.001, 0.0], q=10, phi=0.3, slope=0.4)
+    assert sum(errors) == pytest.approx(0, abs=1e-12)
+    assert max(abs(errors)) > 0.1
+
+
+def test_step_errors_vanish_for_equal_detunings():
+    errors = step_errors_deg([0.003] * 4, q=10, phi=0.3, slope=0.4)
+    assert max(abs(errors)) == pytest.approx(0, abs=1e-12)
+
+
+def test_step_errors_against_hand_numbers():
+    # eps - mean = (0.003, -0.001, -0.001, -0.001), 2 Q / slope = 2 * 10 / 0.5 = 40
+    # 0.12 rad = 6.875 degrees and -0.04 rad = -2.292 degrees
+    errors = step_errors_deg([0.004, 0, 0, 0], q=10, phi=0, slope=0.5)
+    assert list(errors) == pytest.approx([6.875, -2.292, -2.292, -2.292], abs=1e-3)
+
+    # cos^2(pi/6) = 0.75
+    tilted = step_errors_deg([0.004, 0, 0, 0], q=10, phi=math.pi / 6, slope=0.5)
+    assert list(tilted) == pytest.approx([0.75 * 6.875, -0.75 * 2.292, -0.75 * 2.292, -0.75 * 2.292], abs=1e-3)
+
+
+def test_step_errors_scale_with_q_over_slope():
+    detuning = [0.004, -0.002, 0.001, 0.0]
+    base = step_errors_deg(detuning, q=10, phi=0.3, slope=0.4)
+    assert list(step_errors_deg(detuning, q=20, phi=0.3, slope=0.4)) == pytest.approx(list(2 * base), rel=1e-12)
+    assert list(step_errors_deg(detuning, q=10, phi=0.3, slope=0.8)) == pytest.approx(list(base / 2), rel=1e-12)
+    assert list(step_errors_deg(detuning, q=20, phi=0.3, slope=0.8)) == pytest.approx(list(base), rel=1e-12)
+
+
+# pushing
+def test_pushing_against_hand_numbers():
+    # dC/dA dA/dVDD + dC/dVDD = -0.2 pF/V * 0.5 + 0.05 pF/V = -0.05 pF/V
+    # -1 GHz / (2 * 3 pF) * -0.05 pF/V = +8.333 MHz/V
+    assert pushing(1e9, 3e-12, -0.2e-12, 0.5, 0.05e-12) == pytest.approx(8.333e6, rel=1e-4)
+
+
+# gate resistor noise
+def test_gate_noise_density_against_hand_numbers():
+    # 4 k T R = 4 * 1.381e-23 * 300 * 105e3 = 1.740e-15 V^2/Hz
+    # 2 pi df R C = 2 pi * 1e6 * 105e3 * 14.4e-12 = 9.500, so 1.740e-15 / (1 + 90.25) = 1.907e-17
+    assert gate_noise_density(105e3, 14.4e-12, 1e6, 300) == pytest.approx(1.907e-17, rel=1e-3, abs=0)
+    assert gate_noise_density(105e3, 14.4e-12, 1e-3, 300) == pytest.approx(1.740e-15, rel=1e-3, abs=0)
+
+
+def test_fm_noise_against_hand_numbers():
+    # (150 MHz/V)^2 * 1.907e-17 / (2 * (1 MHz)^2) = 2.145e-13, -126.69 dBc/Hz
+    assert fm_noise(1e6, 150e6, 1.907e-17) == pytest.approx(-126.69, abs=0.01)
+    # 10 times the offset is 20 dB lower
+    assert fm_noise(10e6, 150e6, 1.907e-17) == pytest.approx(-146.69, abs=0.01)
+
+
+def test_add_dbc():
+    assert add_dbc(-120, -120) + 120 == pytest.approx(3.01, abs=0.005)
+    assert add_dbc(-120, -140) == pytest.approx(-119.957, abs=0.001)
+
+
+# worst point
+@pytest.mark.parametrize("points", [
+    {"tt": 1.0, "slow": 3.0, "cold": 2.0},
+    {"cold": 2.0, "slow": 3.0, "tt": 1.0},
+    {"slow": 3.0, "tt": 1.0, "cold": 2.0},
+    {"cold": 2.0, "tt": 1.0, "slow": 3.0},
+])
+def test_worst_picks_the_largest_value(points):
+    assert worst(points) == ("slow", 3.0)
+
+
+@pytest.mark.parametrize("points", [{}, {"tt": 1.0, "slow": math.nan}, {"tt": math.nan, "slow": 1.0},
+                                    {"tt": 1.0, "fast": math.inf}])
+def test_worst_refuses_empty_and_values_that_are_not_finite(points):
+    with pytest.raises(ValueError):
+        worst(points)
