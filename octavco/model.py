@@ -60,8 +60,12 @@ def amplitude(tail_current, parallel_resistance, headroom):
     return min(current_limited_amplitude(tail_current, parallel_resistance), headroom)
 
 
-def cycle_average(voltages, capacitances, amplitude, points=64):
-    """C = sum C(|A cos theta|) cos^2 theta / sum cos^2 theta over one cycle"""
+def cycle_average(voltages, capacitances, amplitude, points=720):
+    """C = sum C(|A sin theta|) cos^2 theta / sum cos^2 theta over one cycle
+
+    A varactor's charge moves with dv/dt, which is A cos theta for v = A sin theta, so
+    the capacitance near the zero crossing counts most.
+    """
     voltages = np.asarray(voltages, dtype=float)
     capacitances = np.asarray(capacitances, dtype=float)
     if voltages.ndim != 1 or voltages.size == 0 or voltages.shape != capacitances.shape:
@@ -75,7 +79,7 @@ def cycle_average(voltages, capacitances, amplitude, points=64):
 
     theta = 2 * np.pi * np.arange(points) / points
     weight = np.cos(theta) ** 2
-    values = np.interp(np.abs(amplitude * np.cos(theta)), voltages, capacitances)
+    values = np.interp(np.abs(amplitude * np.sin(theta)), voltages, capacitances)
     return float(np.sum(values * weight) / np.sum(weight))
 
 

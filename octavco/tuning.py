@@ -76,21 +76,25 @@ def share(points, processes=PROCESSES):
 
 
 def simulate(folder, decks):
-    """Each (name, text) deck in its own ngspice process, side by side, each on one thread."""
+    """Each (name, text) deck in its own ngspice process, side by side, each on one thread.
+
+    ngspice's notes on stderr can land inside a line that the deck echoes, so the
+    two streams go to NAME.log and NAME.err, and both are searched for trouble.
+    """
     runs = []
     for name, text in decks:
         deck = folder / f"{name}.sp"
         deck.write_text(text)
-        log = open(folder / f"{name}.log", "w")
-        runs.append((deck, log, subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                                                 stderr=subprocess.STDOUT, text=True)))
+        out, err = open(folder / f"{name}.log", "w"), open(folder / f"{name}.err", "w")
+        runs.append((deck, out, err, subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                                                      stderr=err, text=True)))
 
     failed = []
-    for deck, log, process in runs:
+    for deck, out, err, process in runs:
         code = process.wait()
-        log.close()
-        text = Path(log.name).read_text()
-        trouble = ngspice_trouble(text)
+        out.close()
+        err.close()
+        trouble = ngspice_trouble(Path(out.name).read_text() + "\n" + Path(err.name).read_text())
         if code != 0 or trouble:
             failed.append(f"{deck.name} (exit {code}): {trouble[:2]}")
     if failed:

@@ -66,9 +66,9 @@ def test_cycle_average_of_a_constant_table():
 
 @pytest.mark.parametrize("swing", [0.3, 0.8, 1.0])
 def test_cycle_average_of_a_table_linear_in_the_magnitude(swing):
-    # C = c0 + c1 |v| gives c0 + c1 A (integral of |cos|^3) / (integral of cos^2)
-    # over a cycle, that is c0 + c1 A (8 / 3) / pi
-    expected = 1e-12 + 1e-12 * swing * 8 / (3 * math.pi)
+    # C = c0 + c1 |v| with v = A sin theta gives c0 + c1 A (integral of |sin| cos^2)
+    # / (integral of cos^2) over a cycle, that is c0 + c1 A (4 / 3) / pi
+    expected = 1e-12 + 1e-12 * swing * 4 / (3 * math.pi)
     assert cycle_average([0, 1.0], [1e-12, 2e-12], swing) == pytest.approx(expected, rel=1e-5, abs=0)
 
 

@@ -126,8 +126,57 @@ def cases():
         "bad/inf.data": good + "3e-12 inf\n",
         "bad/time_repeats.data": good + "2e-12 1.2\n",
         "bad/time_falls.data": good + "1e-12 1.2\n",
+
+        # the model bench's logs and core currents
+        **model_cases(),
     }
     return records
+
+
+NOISE_LOG = """Circuit: * model tank at tt
+ac_main 0 -0.00417 3.5966E-12
+ac_main 0.1 -0.00301 3.5801E-12
+flicker_begin
+frequency = 1.000000e+06
+onoise_n.xdut.xring.xxa_xm1a.nsg13_lv_nmos = 3.0e-09
+onoise_n.xdut.xring.xxa_xm1a.nsg13_lv_nmos_flicker = 2.0e-09
+onoise_n.xdut.xring.xxa_xm1a.nsg13_lv_nmos_idid = 1.0e-09
+onoise_n.xdut.xring.xb_xm3c.nsg13_lv_nmos_flicker = 1.0e-09
+onoise_n.xdut.xring.xb_xm3c.nsg13_lv_nmos_idid = 1.0e-09
+onoise_n.xdut.xring.xxta1.nsg13_lv_nmos_flicker = 5.0e-08
+onoise_n.xdut.xring.xxta1.nsg13_lv_nmos_idid = 1.0e-10
+onoise_r.xdut.xla.rp = 4.0e-10
+flicker_end
+"""
+
+
+def core_currents(lag_deg, angles=32, peak=2e-3):
+    """Drawn currents of the four cores whose injected current lags each tank's voltage by lag_deg, hard limited."""
+    lines = [" v-sweep " + " ".join(f"i(v.xdut.xl{t}.vs{s})" for t in "abcd" for s in "pn")]
+    for n in range(angles):
+        angle = 2 * np.pi * n / angles
+        row = [f"{angle:.10e}"]
+        for k in range(4):
+            injected = np.tanh(4 * np.cos(angle - (k + 1) * np.pi / 4 - np.radians(lag_deg)))
+            drawn = -peak * injected / np.tanh(4)
+            row += [f"{max(drawn, 0):.10e}", f"{max(-drawn, 0):.10e}"]
+        lines.append(" ".join(row))
+    return "\n".join(lines) + "\n"
+
+
+def model_cases():
+    return {
+        "model/noise_block.data": NOISE_LOG,
+        "model/noise_unclosed.data": NOISE_LOG.replace("flicker_end\n", ""),
+        "model/noise_garbled.data": NOISE_LOG.replace("= 2.0e-09", "= 2.0x-09"),
+        "model/ac_short_line.data": NOISE_LOG.replace("ac_main 0.1 -0.00301 3.5801E-12", "ac_main 0.1 -0.00301"),
+        "model/ac_garbled.data": NOISE_LOG.replace("3.5801E-12", "3.58O1E-12"),
+        "model/ac_nan.data": NOISE_LOG.replace("3.5801E-12", "nan"),
+        "model/core_lag_10.data": core_currents(10),
+        "model/core_lead_10.data": core_currents(-10),
+        "model/core_short.data": "\n".join(core_currents(10).splitlines()[:20]) + "\n",
+        "model/core_garbled.data": core_currents(10).replace("e-03", "e-0x", 1),
+    }
 
 
 def main(argv):

@@ -1,0 +1,610 @@
+"""Model bench: the tank of each model point from .op, .ac and .noise of the extracted ring, the model's
+frequency and phase noise from it, and a transient at mid-band in every code to hold the model to."""
+
+import csv
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from octavco import model
+from octavco.measure import MeasureError, load_record, measure_phases, select_outputs
+from octavco.tuning import deck_text, frequencies, simulate
+
+# mid-band in every code, and the lowest band
+POINTS = (((0, 0), 0.6), ((0, 1), 0.6), ((1, 0), 0.6), ((1, 1), 0.6), ((0, 0), 1.1))
+VCOMP = 0.0
+OFFSETS = tuple(round(0.1 * k, 1) for k in range(11))
+KVCO_OFFSETS = tuple(round(0.2 * k, 1) for k in range(6))
+ANGLES = 32
+AC_FREQUENCY = 1e9
+PUSH_STEP = 0.025
+KVCO_STEP = 0.05
+FLICKER_HZ = 1e6
+OFFSETS_HZ = (1e4, 3e4, 1e5, 3e5, 1e6, 3e6, 1e7)
+TANKS = "abcd"
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Each tank is held at its own DC level through a 1 H feed, which is open at
+# the AC frequency, so that .op and .ac see the ring at any point of a cycle.
+FEED = """
+.subckt tank_feed_{tank} P N CT
+vfp fp CT dc {{feed_{tank}/2}}
+lfp fp P 1
+vfn fn CT dc {{-feed_{tank}/2}}
+lfn fn N 1
+cp P 0 25f
+cn N 0 25f
+.ends tank_feed_{tank}
+"""
+
+# For the core currents each tank is driven at its point of one cycle, as set by
+# the node angle, which a DC sweep carries through the cycle so that every step
+# starts from the last one.
+DRIVE = """
+.subckt tank_drive_{tank} P N CT
+bfp fp CT v = {{amplitude}}/2*cos(v(angle) - {order}*pi/4)
+vsp fp P dc 0
+bfn fn CT v = -{{amplitude}}/2*cos(v(angle) - {order}*pi/4)
+vsn fn N dc 0
+cp P 0 25f
+cn N 0 25f
+.ends tank_drive_{tank}
+"""
+
+HEAD = """* {title}
+.include {header}
+.include {netlist}
+.include {top}
+.include {root}/benches/fixture.spice
+.param supply_step=0 supply_jump=0 jump_ns=1000
+.param en_initial=1 enable_ns=0
+.param range_bit={range_bit} band_bit={band_bit} vtune={vtune} vcomp={vcomp}
+.param feed_a=0 feed_b=0 feed_c=0 feed_d=0
+
+* iback takes the reference back out of IREF when the tails must be off
+iback iref vdd dc 0
+vnoisein nin 0 dc 0 ac 1
+rnoisein nin 0 1k
+iinject xdut.ap xdut.an dc 0 ac 1
+{gates}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+"""
+
+@dataclass(frozen=True)
+class Point:
+    code: tuple
+    vtune: float
+
+    @property
+    def name(self):
+        return f"{self.code[0]}{self.code[1]}_{self.vtune:g}"
+
+    @property
+    def mid_band(self):
+        return self.vtune == 0.6
+
+
+def inductor():
+    """Differential inductance and series resistance of circuits/vco_inductor.spice at its defaults."""
+    text = (ROOT / "circuits/vco_inductor.spice").read_text()
+    found = re.search(r"^\.param\s+lside=(\S+)\s+qdesign=(\S+)\s+fdesign=(\S+)", text, re.MULTILINE)
+    if not found:
+        raise MeasureError("circuits/vco_inductor.spice has no '.param lside= qdesign= fdesign=' line")
+    side, q, frequency = (number(word) for word in found.groups())
+    return 2 * side, 2 * 2 * math.pi * frequency * side / q
+
+
+def number(word):
+    """A SPICE number with its scale suffix."""
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    found = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?[a-zA-Z]*", word.lower())
+    if not found:
+        raise MeasureError(f"{word!r} is not a SPICE number")
+    return float(found[1]) * scales.get(found[2] or "", 1.0)
+
+
+def gate_network():
+    """Resistance and coupling capacitance of one VTUNE varactor gate, from vco_core in circuits/vco_ring.spice.
+
+    The rppd sheet resistance and the MIM density are the kit's typical values, so this part of the
+    estimate does not follow the corner.
+    """
+    text = (ROOT / "circuits/vco_ring.spice").read_text()
+    resistor = re.search(r"^xrtp\s+\S+\s+\S+\s+\S+\s+rppd\s+w=(\S+)\s+l=(\S+)", text, re.MULTILINE)
+    mims = re.findall(r"^xctp\d*\s+P\s+gtp\s+cap_cmim\s+w=(\S+)\s+l=(\S+)", text, re.MULTILINE)
+    if not resistor or not mims:
+        raise MeasureError("circuits/vco_ring.spice has no xrtp rppd gate resistor or no xctp MIMs")
+    squares = number(resistor[2]) / number(resistor[1])
+    area_um2 = sum(number(w) * number(l) * 1e12 for w, l in mims)
+    return RPPD_OHM_PER_SQUARE * squares, MIM_F_PER_UM2 * area_um2
+
+
+RPPD_OHM_PER_SQUARE = 260.0
+MIM_F_PER_UM2 = 1.5e-15
+
+
+def tagged(text, tag, fields, where):
+    """Rows of numbers from the log lines that start with tag, each with exactly `fields` numbers after it."""
+    rows = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != tag:
+            continue
+        if len(words) != fields + 1:
+            raise MeasureError(f"{where}: a '{tag}' line has {len(words) - 1} fields, not {fields}: {line.strip()!r}")
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise MeasureError(f"{where}: a '{tag}' line holds a field that is not a number: {line.strip()!r}") from None
+        if not all(map(math.isfinite, values)):
+            raise MeasureError(f"{where}: a '{tag}' line holds NaN or infinity: {line.strip()!r}")
+        rows.append(values)
+    if not rows:
+        raise MeasureError(f"{where}: no '{tag}' line, so the analysis did not run to its end")
+    return rows
+
+
+def block(text, begin, end, where):
+    """{name: value} of the 'name = value' lines between two echo markers."""
+    if begin not in text or end not in text:
+        raise MeasureError(f"{where}: no {begin} ... {end} block, so the noise analysis did not run")
+    values = {}
+    for line in text.split(begin, 1)[1].split(end, 1)[0].splitlines():
+        found = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if not found:
+            continue
+        try:
+            values[found[1].lower()] = float(found[2])
+        except ValueError:
+            raise MeasureError(f"{where}: {found[1]} has no number: {line.strip()!r}") from None
+    if not values:
+        raise MeasureError(f"{where}: the {begin} block holds no values")
+    return values
+
+
+# decks
+
+def replaced_top(folder, kind, template):
+    """circuits/octavco.spice with each tank inductor replaced by a subcircuit of ours, written into the run folder."""
+    text = (ROOT / "circuits/octavco.spice").read_text()
+    for tank in TANKS:
+        text, count = re.subn(rf"^(xl{tank}\s+\S+\s+\S+\s+\S+\s+)vco_inductor\b", rf"\1tank_{kind}_{tank}", text,
+                              flags=re.MULTILINE)
+        if count != 1:
+            raise MeasureError(f"circuits/octavco.spice has no single xl{tank} vco_inductor line to replace")
+    path = folder / f"octavco_{kind}s.spice"
+    path.write_text(text + "".join(template.format(tank=tank, order=order) for order, tank in enumerate(TANKS, 1)))
+    return path
+
+
+# The varactor gates sit behind MIMs with their DC at VSS, so a DC level on the
+# tank never reaches them. Each gate gets a 1 H feed of its own, which carries
+# the share of the tank's level that its MIM passes at the AC frequency.
+GATES = (("t", "gt"), ("c", "gc"))
+
+
+# The buffer inputs sit behind 600 fF at their own trip point. Their feeds start
+# open (1 Tohm), the trip point is read, and then each feed holds its input at
+# the trip point plus its share of the tank level, so that the inverters are not
+# left at their high-gain point, where their Miller capacitance is largest.
+BUFFERS = {"a": (1, 5), "b": (2, 6), "c": (3, 7), "d": (4, 0)}
+
+
+def gate_feeds():
+    lines = ["", "* varactor gate feeds"]
+    for tank in TANKS:
+        for kind, net in GATES:
+            for side in "pn":
+                name = f"g{kind}{tank}{side}"
+                lines += [f"v{name} {name} 0 dc 0", f"l{name} {name} xdut.xring.x{tank}_{net}{side} 1"]
+    lines += ["", "* buffer input feeds"]
+    for buffer in range(8):
+        lines += [f"vbuffer{buffer} bf{buffer} 0 dc 0", f"rbuffer{buffer} bf{buffer} bg{buffer} 1e12",
+                  f"lbuffer{buffer} bg{buffer} xdut.xbuf{buffer}.gate 1"]
+    return "\n".join(lines) + "\n"
+
+
+def head(title, point, top, header, netlist):
+    return HEAD.format(title=title, header=header, netlist=netlist, top=top, root=ROOT, range_bit=point.code[0],
+                       band_bit=point.code[1], vtune=f"{point.vtune:g}", vcomp=f"{VCOMP:g}", gates=gate_feeds())
+
+
+def feeds(voltages):
+    """alter lines that hold tank k at the differential DC level voltages[k]."""
+    return "".join(f"alter v.xdut.xl{tank}.vfp dc = {volts / 2:.6g}\nalter v.xdut.xl{tank}.vfn dc = {-volts / 2:.6g}\n"
+                   for tank, volts in zip(TANKS, voltages))
+
+
+def offsets(table, highest):
+    """The table's tank levels up to highest."""
+    return tuple(offset for offset in table if offset <= highest + 1e-9)
+
+
+def walk_down(levels):
+    """Operating points back down a table to 0 V, since one step from its top can fail to converge."""
+    return "".join(feeds([offset] * 4) + gate_levels(offset) + "op\ndestroy all\n" for offset in reversed(levels[:-1]))
+
+
+def gate_levels(offset):
+    """alter lines that put each varactor gate at its MIM's share of the tank level."""
+    lines = [f"let half = {offset / 2:.6g}"]
+    for kind, _ in GATES:
+        lines += [f"let level_p = half*$share_{kind}", f"let level_n = -half*$share_{kind}"]
+        lines += [f"alter vg{kind}{tank}{side} dc = $&level_{side}" for tank in TANKS for side in "pn"]
+    for tank, (positive, negative) in BUFFERS.items():
+        for buffer, sign in ((positive, ""), (negative, "-")):
+            lines += [f"let level = $trip_{buffer} {sign or '+'} half*$share_b", f"alter vbuffer{buffer} dc = $&level"]
+    return "\n".join(lines) + "\n"
+
+
+def tank_run(tag, offset):
+    return feeds([offset] * 4) + gate_levels(offset) + f"""op
+let tail = -(i(v.xdut.xla.vfp) + i(v.xdut.xla.vfn))
+let source = v(xdut.xring.xa_sp)
+echo "op_{tag} {offset:g} $&tail $&source"
+ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
+let y = 1/(v(xdut.an) - v(xdut.ap))
+let g = real(y)
+let c = imag(y)/(2*pi*{AC_FREQUENCY:g})
+echo "ac_{tag} {offset:g} $&g $&c"
+destroy all
+"""
+
+
+def tail_deck(corner, point, top, header, netlist):
+    """The tail current of core A at the quiescent point, and the passive loss with every tail off."""
+    text = head(f"model tail at {corner}, RANGE,BAND {point.code[0]}{point.code[1]}, VTUNE {point.vtune:g} V",
+                point, top, header, netlist)
+    return text + f"""op
+let tail = -(i(v.xdut.xla.vfp) + i(v.xdut.xla.vfn))
+echo "tail_current $&tail"
+alter iback dc = 100u
+op
+ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
+let g = real(1/(v(xdut.an) - v(xdut.ap)))
+echo "tail_loss $&g"
+.endc
+.end
+"""
+
+
+def table_top(tail, loss):
+    """Highest tank level a C-V table needs: 1.2 times the swing that the tail drives into the device loss and
+    the inductor's at 1.3 GHz, above every range, and at most 1 V.
+
+    Operating points far beyond the swing can fail to converge (cold, RANGE,BAND 11 at 0.9 V),
+    so the tables stop where the swing cannot reach.
+    """
+    inductance, series_resistance = inductor()
+    omega = 2 * math.pi * 1.3e9
+    resistance = 1 / (loss + series_resistance / (series_resistance ** 2 + (omega * inductance) ** 2))
+    return min(1.0, math.ceil(10 * 1.2 * model.current_limited_amplitude(tail, resistance)) / 10)
+
+
+def tank_deck(corner, point, top, header, netlist, highest):
+    """C-V tables at VTUNE and beside it, the quiescent noise, the passive loss and the tail at VDD +- 25 mV."""
+    text = head(f"model tank at {corner}, RANGE,BAND {point.code[0]}{point.code[1]}, VTUNE {point.vtune:g} V",
+                point, top, header, netlist)
+
+    # each MIM's share of the tank swing at its varactor gate
+    text += f"""op
+ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
+let ratio_t = real(v(xdut.xring.xa_gtp)/v(xdut.ap))
+let ratio_c = real(v(xdut.xring.xa_gcp)/v(xdut.ap))
+let ratio_b = real(v(xdut.xbuf1.gate)/v(xdut.ap))
+echo "shares $&ratio_t $&ratio_c $&ratio_b"
+set share_t = "$&ratio_t"
+set share_c = "$&ratio_c"
+set share_b = "$&ratio_b"
+setplot op1
+""" + "".join(f"""let trip = v(xdut.xbuf{buffer}.gate)
+set trip_{buffer} = "$&trip"
+alter rbuffer{buffer} = 1e-3
+""" for buffer in range(8)) + """destroy all
+"""
+
+    # capacitance against the tank's differential level
+    main, beside = offsets(OFFSETS, highest), offsets(KVCO_OFFSETS, highest)
+    text += "".join(tank_run("main", offset) for offset in main) + walk_down(main)
+    for tag, vtune in (("low", point.vtune - KVCO_STEP), ("high", point.vtune + KVCO_STEP)):
+        text += f"alter vtune dc = {vtune:g}\n" + "".join(tank_run(tag, offset) for offset in beside) + walk_down(beside)
+    text += f"alter vtune dc = {point.vtune:g}\n" + feeds([0] * 4) + gate_levels(0)
+
+    # noise at the tank and at core A's switching sources
+    text += f"""noise v(xdut.an, xdut.ap) vnoisein lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g} 1
+setplot noise1
+echo "noise_port $&onoise_spectrum"
+destroy all
+noise v(xdut.an, xdut.ap) vnoisein lin 1 {FLICKER_HZ:g} {FLICKER_HZ:g} 1
+setplot noise1
+echo "flicker_begin"
+print all
+echo "flicker_end"
+destroy all
+"""
+
+    # passive loss with every tail off
+    text += f"""alter iback dc = 100u
+op
+ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
+let y = 1/(v(xdut.an) - v(xdut.ap))
+let g = real(y)
+let c = imag(y)/(2*pi*{AC_FREQUENCY:g})
+echo "loss $&g $&c"
+destroy all
+"""
+
+    # tail and stack at the two supplies, each its own operating point
+    for step in (-PUSH_STEP, PUSH_STEP):
+        text += f"""alterparam supply_step = {step:g}
+reset
+op
+let tail = -(i(v.xdut.xla.vfp) + i(v.xdut.xla.vfn))
+let source = v(xdut.xring.xa_sp)
+echo "supply {step:g} $&tail $&source"
+destroy all
+"""
+    return text + ".endc\n.end\n"
+
+
+def core_deck(corner, point, amplitude, top, header, netlist):
+    """Every tank driven through one cycle of the model's amplitude in the forward order, with the core currents."""
+    text = head(f"model cores at {corner}, RANGE,BAND {point.code[0]}{point.code[1]}, VTUNE {point.vtune:g} V, "
+                f"{1000 * amplitude:.0f} mV", point, top, header, netlist)
+    text = text.replace("\n.control\n", f"""
+.global angle
+.param amplitude={amplitude:.6g}
+vangle angle 0 dc 0
+
+.control
+""", 1)
+    senses = " ".join(f"i(v.xdut.xl{tank}.vs{side})" for tank in TANKS for side in "pn")
+    step = 2 * math.pi / ANGLES
+    return text + f"""dc vangle 0 {2 * math.pi - step / 2:.6f} {step:.6f}
+wrdata core_{point.name} {senses}
+.endc
+.end
+"""
+
+
+# reading
+
+def read_tank(folder, point, highest):
+    where = folder / f"tank_{point.name}.log"
+    text = where.read_text(errors="replace")
+
+    def table(tag, offsets):
+        rows = tagged(text, f"ac_{tag}", 3, where)
+        if [row[0] for row in rows] != list(offsets):
+            raise MeasureError(f"{where}: the ac_{tag} lines hold the offsets {[row[0] for row in rows]}, not {list(offsets)}")
+        return [row[2] for row in rows], rows[0][1]
+
+    voltages, kvco_voltages = offsets(OFFSETS, highest), offsets(KVCO_OFFSETS, highest)
+    capacitances, quiescent_g = table("main", voltages)
+    operating = tagged(text, "op_main", 3, where)[0]
+    supplies = {row[0]: row[1:] for row in tagged(text, "supply", 3, where)}
+    if set(supplies) != {-PUSH_STEP, PUSH_STEP}:
+        raise MeasureError(f"{where}: the supply lines hold the steps {sorted(supplies)}, not -+{PUSH_STEP}")
+    return {
+        "voltages": voltages,
+        "kvco_voltages": kvco_voltages,
+        "capacitances": capacitances,
+        "quiescent": (quiescent_g, capacitances[0]),
+        "low": table("low", kvco_voltages)[0],
+        "high": table("high", kvco_voltages)[0],
+        "tail": operating[1],
+        "source": operating[2],
+        "loss": tagged(text, "loss", 2, where)[0][0],
+        "port_noise": tagged(text, "noise_port", 1, where)[0][0],
+        "supplies": supplies,
+        "flicker": flicker_corner(block(text, "flicker_begin", "flicker_end", where)),
+    }
+
+
+def read_cores(path):
+    """(angle, differential current drawn by each core) over one cycle."""
+    try:
+        lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"{path}: no core currents: {error}") from None
+    if not lines or len(lines[0]) != 9 or lines[0][0].lower() != "v-sweep":
+        raise MeasureError(f"{path}: the header is not the sweep and eight currents")
+    rows = []
+    for words in lines[1:]:
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}: a row holds a field that is not a number") from None
+        if len(values) != 9 or not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}: a row is not nine finite numbers")
+        rows.append([values[0]] + [values[1 + 2 * k] - values[2 + 2 * k] for k in range(4)])
+    if len(rows) != ANGLES:
+        raise MeasureError(f"{path}: {len(rows)} angles, not {ANGLES}")
+    return rows
+
+
+# model
+
+def flicker_corner(values):
+    """fc = f (flicker / channel thermal noise) of the switching and coupling devices at the tank port, at f.
+
+    Flicker noise falls as 1/f and channel noise is white, so their ratio at one
+    offset frequency gives the corner. Each device's parts reach the port through
+    the same transfer, which drops out of the ratio.
+    """
+    mos = re.compile(r"onoise_n\.xdut\.xring\.xx?[a-d]_xm[1-4][a-d]\.nsg13_lv_nmos_(flicker|idid)$")
+    parts = {"flicker": 0.0, "idid": 0.0}
+    for name, density in values.items():
+        found = mos.match(name)
+        if found:
+            parts[found[1]] += density ** 2
+    if parts["idid"] <= 0:
+        raise MeasureError("the flicker noise block holds no channel noise of a switching or coupling device")
+    return FLICKER_HZ * parts["flicker"] / parts["idid"]
+
+
+def core_phase(rows, amplitude):
+    """Mean lag of each core's current behind its own tank voltage, from the fundamental over one cycle."""
+    lags = []
+    for k in range(4):
+        current = sum(row[1 + k] * complex(math.cos(row[0]), -math.sin(row[0])) for row in rows) * 2 / len(rows)
+        voltage = amplitude * complex(math.cos((k + 1) * math.pi / 4), -math.sin((k + 1) * math.pi / 4))
+        lags.append(-math.atan2((-current / voltage).imag, (-current / voltage).real))
+    return sum(lags) / 4, lags
+
+
+def strength(phi, step=math.pi / 4):
+    """Coupled share m that gives phi in model.coupling_phase."""
+    return math.tan(phi) / (math.sin(step) - math.tan(phi) * math.cos(step))
+
+
+def solve(data, vdd, temperature, inductance, series_resistance):
+    """Amplitude, tank and resonance of one point, with the amplitude and the averaged capacitance agreeing."""
+    headroom = 2 * (vdd - data["source"])
+    swing = 0.3
+    for _ in range(40):
+        capacitance = model.cycle_average(data["voltages"], data["capacitances"], swing)
+        tank = model.Tank(inductance, series_resistance, capacitance, data["loss"])
+        resonance = model.resonance(tank)
+        resistance = model.parallel_resistance(tank, resonance)
+        swing = model.amplitude(data["tail"], resistance, headroom)
+    return {"tank": tank, "f0": resonance, "rp": resistance, "amplitude": swing, "headroom": headroom}
+
+
+def noise_factor(data, inductance, series_resistance, temperature):
+    """F = (device noise at the tank + the inductor's) / (noise of the tank loss), at the AC frequency."""
+    omega = 2 * math.pi * AC_FREQUENCY
+    g, c = data["quiescent"]
+    devices = data["port_noise"] ** 2 * (g ** 2 + (omega * c) ** 2)
+    inductor_g = series_resistance / (series_resistance ** 2 + (omega * inductance) ** 2)
+    thermal = 4 * model.BOLTZMANN * temperature
+    return (devices + thermal * inductor_g) / (thermal * (inductor_g + data["loss"]))
+
+
+def evaluate(corner, point, data, rows, vdd, temperature):
+    """Every model figure of one point."""
+    inductance, series_resistance = inductor()
+    solved = solve(data, vdd, temperature, inductance, series_resistance)
+    swing, tank = solved["amplitude"], solved["tank"]
+    phi, lags = core_phase(rows, swing)
+    q = model.loaded_q(tank, solved["f0"])
+    frequency = model.coupling_shift(solved["f0"], q, phi)
+
+    def tuned(capacitances):
+        average = model.cycle_average(data["kvco_voltages"], capacitances, swing)
+        shifted = model.Tank(inductance, series_resistance, average, data["loss"])
+        return model.coupling_shift(model.resonance(shifted), q, phi)
+
+    gain = abs(tuned(data["high"]) - tuned(data["low"])) / (2 * KVCO_STEP)
+
+    # pushing through the amplitude
+    def swing_at(step):
+        tail, source = data["supplies"][step]
+        return model.amplitude(tail, solved["rp"], 2 * (vdd + step - source))
+    damplitude = (swing_at(PUSH_STEP) - swing_at(-PUSH_STEP)) / (2 * PUSH_STEP)
+    delta = 0.01
+    dcapacitance = (model.cycle_average(data["voltages"], data["capacitances"], swing + delta)
+                    - model.cycle_average(data["voltages"], data["capacitances"], swing - delta)) / (2 * delta)
+    pushing = model.pushing(frequency, tank.capacitance, dcapacitance, damplitude, 0.0)
+
+    # phase noise, Leeson and the FM noise of both varactor gate resistors
+    factor = noise_factor(data, inductance, series_resistance, temperature)
+    corner_hz = data["flicker"]
+    power = model.signal_power(swing, solved["rp"])
+    resistance, coupling = gate_network()
+    noise = {}
+    for offset in OFFSETS_HZ:
+        leeson = model.leeson(offset, frequency, q, factor, power, corner_hz, temperature)
+        gate = 2 * model.gate_noise_density(resistance, coupling, offset, temperature)
+        noise[offset] = model.add_dbc(float(leeson), float(model.fm_noise(offset, gain / 2, gate)))
+
+    # step error for one tank 1 % heavy
+    slope = model.coupling_slope(strength(phi))
+    steps = model.step_errors_deg([-0.005, 0, 0, 0], q, phi, slope)
+
+    return {"f0": solved["f0"], "frequency": frequency, "capacitance": tank.capacitance, "q": q, "amplitude": swing,
+            "headroom": solved["headroom"], "tail": data["tail"], "phi": phi, "lags": lags, "gain": gain,
+            "pushing": pushing, "factor": factor, "flicker": corner_hz, "noise": noise,
+            "step_error": max(abs(step) for step in steps)}
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
+        temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"octavco.model_bench: {missing.args[0]} is not set; run it through signoff", file=sys.stderr)
+        return 2
+
+    points = [Point(code, vtune) for code, vtune in POINTS]
+    middle = [(point.code, point.vtune) for point in points if point.mid_band]
+    try:
+        top = replaced_top(folder, "feed", FEED)
+        drives = replaced_top(folder, "drive", DRIVE)
+        simulate(folder, [(f"tail_{point.name}", tail_deck(corner, point, top, header, netlist)) for point in points])
+        highest = {}
+        for point in points:
+            where = folder / f"tail_{point.name}.log"
+            text = where.read_text(errors="replace")
+            highest[point] = table_top(tagged(text, "tail_current", 1, where)[0][0], tagged(text, "tail_loss", 1, where)[0][0])
+        simulate(folder, [(f"tank_{point.name}", tank_deck(corner, point, top, header, netlist, highest[point]))
+                          for point in points]
+                 + [(f"transient_{code[0]}{code[1]}", deck_text(corner, VCOMP, [(code, vtune)], header, netlist, ROOT))
+                    for code, vtune in middle])
+        tanks = {point: read_tank(folder, point, highest[point]) for point in points}
+        inductance, series_resistance = inductor()
+        swings = {point: solve(tanks[point], vdd, temperature, inductance, series_resistance)["amplitude"]
+                  for point in points}
+        simulate(folder, [(f"core_{point.name}", core_deck(corner, point, swings[point], drives, header, netlist))
+                          for point in points])
+        results = {point: evaluate(corner, point, tanks[point], read_cores(folder / f"core_{point.name}"), vdd, temperature)
+                   for point in points}
+        measured = frequencies(folder, vdd, VCOMP, middle)
+    except (MeasureError, ValueError) as error:
+        print(f"octavco.model_bench: {error}", file=sys.stderr)
+        return 2
+
+    # every point
+    print(f"model at {corner}, VCOMP {VCOMP:g} V; the phase noise is an estimate (Leeson, with .noise at the "
+          "quiescent point), since ngspice has no periodic noise analysis")
+    print("  RANGE BAND VTUNE  C pF    Q     A mV  tail mA  phi deg  f0 GHz   f GHz    transient GHz  error %"
+          "  KVCO MHz/V  pushing MHz/V  F     fc kHz  step deg/%  L(1 MHz) dBc/Hz")
+    errors = {}
+    for point, result in results.items():
+        transient = measured.get((point.code, point.vtune))
+        error = 100 * (result["frequency"] / (transient * 1e9) - 1) if transient else None
+        if error is not None:
+            errors[point.name] = abs(error)
+        print(f"  {point.code[0]}     {point.code[1]}    {point.vtune:<4g}  {1e12 * result['capacitance']:.4f}  "
+              f"{result['q']:.2f}  {1000 * result['amplitude']:4.0f}  {1000 * result['tail']:.3f}    "
+              f"{math.degrees(result['phi']):6.2f}   {result['f0'] / 1e9:.4f}   {result['frequency'] / 1e9:.4f}   "
+              + (f"{transient:.4f}         {error:+.2f}" if transient else "  -                -   ")
+              + f"    {result['gain'] / 1e6:7.1f}     {result['pushing'] / 1e6:7.2f}       {result['factor']:.2f}  "
+              f"{result['flicker'] / 1e3:6.0f}  {result['step_error']:.3f}       {result['noise'][1e6]:.1f}")
+
+    with open(folder / "model_points.csv", "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["corner", "range_bit", "band_bit", "vtune", "offset_hz", "pn_dbc"])
+        for point, result in results.items():
+            for offset, level in result["noise"].items():
+                writer.writerow([corner, point.code[0], point.code[1], f"{point.vtune:g}", f"{offset:g}", f"{level:.2f}"])
+
+    worst_noise = model.worst({point.name: result["noise"][1e6] for point, result in results.items()})
+    worst_error = model.worst(errors)
+    print(f"worst phase noise at 1 MHz: RANGE,BAND,VTUNE {worst_noise[0]}; worst model error: {worst_error[0]}")
+    print(f"pn_1mhz_dbc = {worst_noise[1]:.2f}")
+    print(f"freq_error_pct = {worst_error[1]:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -386,3 +386,50 @@ With these changes the whole `.ci/run` of commit bb4c153 on a clean clone took 2
 eight cores and 144 core-minutes of user time (GNU time). The octaphase bench (four codes of
 150 ns in one run) and the reverse bench come last in signoff's order of rows, so their runs at
 fast set the end of the spec check.
+
+## Model against the transistors
+
+The model bench (octavco/model_bench.py) reads each model point's tank from the extracted ring. It
+holds every tank at a DC differential level through 1 H feeds, which are open at 1 GHz, and takes
+.op and .ac at each level. Because the tank's DC level never crosses a MIM, each varactor gate and
+each buffer input gets a feed of its own that carries its MIM's share of the level (0.78 for the
+VTUNE varactors, 0.50 for the VCOMP varactors and 0.83 for the buffers at tt). The core's phase
+comes from a DC sweep that drives all four tanks through one cycle of the model's amplitude in the
+forward order. We then read the fundamental of each core's current against its own tank voltage.
+Every figure below is the model against the bench's own 36 ns transient at VTUNE 0.6 V, RANGE 0,
+BAND 0, where the error is largest (`signoff sim signoff/octavco.toml model --corner C`,
+extracted ring).
+
+| Attempt | tt | cold | KVCO at tt, model against tuning bench |
+|---|---|---|---|
+| levels on the tank nodes only | -1.48 % | | 66 against 146 MHz/V |
+| and the varactor gates fed their share | -1.16 % | | 105 against 146 MHz/V |
+| and the coupling phase from 32 points a cycle, not 8 | -1.27 % | | 105 against 146 MHz/V |
+| and the buffer inputs held off their high-gain point | -1.10 % | -1.69 % | 106 against 146 MHz/V |
+
+The model runs low in every code and at every corner. The error is largest in the lowest code and
+smallest in the top one (-0.59 % at tt). It also reads KVCO about 30 % low. Both point to a
+cycle-averaged capacitance that is still too large and too flat. The quasi-static pieces are the
+likely cause. The core's phase (-10.5 degrees, so the ring runs 1.3 % above the tank's resonance)
+leaves out the charge on the switching sources, whose capacitance is set by the wide coupling
+devices. Each gate's share is also taken at the quiescent point, not over the cycle. The row
+model_agreement stays in signoff/pending with its figure.
+
+Some operating points far beyond the swing failed to converge: cold, RANGE,BAND 11 at a tank level
+of 0.9 V, and one step straight from the top of a table back to 0 V. The tables therefore stop at
+1.2 times the swing that the tail can drive into the loss at 1.3 GHz, and walk back down in steps.
+
+## Phase noise estimate
+
+The Leeson corner is taken as the 1/f corner of the switching and coupling devices at the tank
+port. It is their flicker noise over their channel noise at 1 MHz, times 1 MHz, which gives 6 to
+9 MHz at tt and 7 to 10 MHz at cold for these L = 0.13 um devices. So the flicker term adds 8 to
+10 dB at 1 MHz, and the estimate reads -110.3 dBc/Hz at tt and -110.9 dBc/Hz at cold, against the
+specification's -118. Without that term the white-noise part alone is about -122 dBc/Hz at tt,
+RANGE 0, BAND 0. The reading is pessimistic, because it treats all of the devices' flicker noise
+as converted into phase noise. A tank with a symmetric waveform converts much less, and ngspice has
+no periodic noise analysis to tell how much. The FM noise of the 105 kohm gate resistors through the
+model's KVCO adds little at tt. The noise factor F, from .noise at the quiescent point against the
+tank loss, is 5.5 to 6.7. The row phase_noise stays in signoff/pending with its figure. Longer
+switching and coupling devices would lower the corner, but they move every tank and start-up row.
+That was not tried.
