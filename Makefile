@@ -5,7 +5,7 @@ BENCH ?= octaphase
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all test signoff sim pending results clean layout picture phase-budget crossings
+.PHONY: all test signoff sim pending results clean layout picture phase-budget crossings datasheet
 
 all: test signoff
 
@@ -35,6 +35,12 @@ crossings:
 
 results:
 	$(PYTHON) -m octavco.report
+
+# curves of doc/datasheet.md from the last whole run
+RUN ?= build/signoff/octavco
+
+datasheet:
+	$(PYTHON) -m octavco.datasheet $(RUN)
 
 # drawn ring, from the kit's PCells
 KLAYOUT ?= klayout
