@@ -194,6 +194,7 @@ crossing measurement in octavco/measure.py, whose tests read the records in test
 |---|---|---|
 | octaphase | every code from enable, VTUNE 0.6 V | function_typical, function, supply_current |
 | tuning | the four range ends for each VCOMP, then at the chosen VCOMP the other VTUNE ends and 0.55 and 0.65 V | the range rows, band_overlap, vcomp_setting |
+| model | .op, .ac and .noise of the tanks, a DC sweep of the cores, the Python model, and a 36 ns transient at VTUNE 0.6 V in every code | phase_noise, model_agreement |
 | phase | VTUNE 0.6 V, BAND 1, each range, eight fixed-seed mismatch samples | phase_spacing |
 | startup | slow, RANGE 0, BAND 0, VTUNE 1.1 V, VCOMP 1.2 V, from enable | tank_swing, startup_time |
 | pushing | VDD - 25 mV, + 25 mV, and a 50 mV step, each code | pushing, pushing_stretch, ripple_pushing |
