@@ -45,8 +45,8 @@ open row is not met.
 | Supply current | at most 20 mA | 9.83 mA | tt, lowest band | met |
 | Working codes, typical and every corner | 4 | 4 | all | met |
 | Buffer loop phase margin | at least 45 degrees | 87 degrees | cold | met |
-| Phase noise at 1 MHz (model) | at most -118 dBc/Hz | | | model not built |
-| Model against transistors | at most 1 % | | | model not built |
+| Phase noise at 1 MHz (model estimate, run of 88202e1) | at most -118 dBc/Hz | -109.6 dBc/Hz | slow, RANGE 1, BAND 1 | open |
+| Model against transistors (run of 88202e1) | at most 1 % | 1.70 % | cold, RANGE 0, BAND 0 | open |
 | Reverse start ends forward (own row) | 4 codes | 4 | tt, fast | met |
 | Gate and drain-source voltage (own row) | at most 1.65 V | 1.36 V | fast | met |
 | Pushing after a fast supply step (own row) | at most 25 MHz/V | 32.3 MHz/V | cold, RANGE 0, BAND 0 | open |
@@ -76,8 +76,8 @@ then runs `signoff run` whole on every configuration in signoff/. The project ne
 `make sim BENCH=octaphase CORNER=tt` runs one bench at one corner while designing. `make layout`
 draws build/gds/vco_ring.gds and writes the extracted netlist that every bench simulates,
 `make picture` redraws doc/vco_ring.png, `make phase-budget` builds the phase error budget,
-`make crossings` runs the crossings of doc/crossings.md, and `make results` writes doc/results.md
-from the last whole run.
+`make crossings` runs the crossings of doc/crossings.md, `make results` writes doc/results.md
+from the last whole run, and `make datasheet` redraws the curves of doc/datasheet.md from it.
 
 ## Ports
 
@@ -230,5 +230,8 @@ core-minutes at tt and 10.5 at fast. The benches at the other corners were not t
 
 The whole `.ci/run` of commit bb4c153 on a clean clone took 21.7 minutes on eight cores and 144
 core-minutes of user time (GNU time), of which signoff's spec check of signoff/octavco.toml took
-18.7 minutes. doc/design_notes.md (Sign-off over its 30 minutes) gives the trials that shortened
+18.7 minutes. With the model bench added, the run of commit 88202e1 took 25.0 minutes and 169
+core-minutes, and the spec check 22.0 minutes. The model bench runs once a corner, with up to nine
+ngspice processes, in about 2 minutes at each corner alone (`signoff sim`, commit 43f5e6f, 4.2 to
+8.9 core-minutes). doc/design_notes.md (Sign-off over its 30 minutes) gives the trials that shortened
 these runs and what each moved.

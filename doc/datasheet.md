@@ -84,11 +84,12 @@ drawn. The result is the worst over the corners.
 | Buffer loop phase margin | at least 45 degrees | 86.97 degrees | cold | met |
 | Reverse start ends in forward order (2) | 4 codes | 4 | tt and fast | met |
 | Largest device terminal voltage (2) | at most 1.65 V | 1.362 V | fast | met |
-| Phase noise at 1 MHz, estimate (model) | at most -118 dBc/Hz | | | not measured, model not built |
-| Model against transistors, mid-band frequency | at most 1 % | | | not measured, model not built |
+| Phase noise at 1 MHz, estimate (model) (3) | at most -118 dBc/Hz | -109.6 dBc/Hz | slow, RANGE 1, BAND 1 | missed, open |
+| Model against transistors, mid-band frequency (3) | at most 1 % | 1.70 % | cold, RANGE 0, BAND 0 | missed, open |
 
 (1) From the sign-off run of signoff/vco_ring.toml at the same commit, whose verdict was SIGNOFF
-PASS. (2) A row of the project's own beside the specification's.
+PASS. (2) A row of the project's own beside the specification's. (3) From the model bench in the
+sign-off run of commit 88202e1 on a clean clone, whose other rows read as in the table.
 
 The verdict for signoff/octavco.toml was SIGNOFF OPEN, with every failure listed in signoff/pending.
 
@@ -184,19 +185,27 @@ The worst case, cold at 1 MHz, has beta = 0.32, where the narrowband form still 
 
 ## Phase noise (estimate)
 
-The phase noise is a Leeson-form estimate of the Python model, with its parameters from .noise
-and the tank at each corner, because ngspice has no periodic noise analysis. The model is not
-built yet, so this section holds no figure. Once the model bench runs in sign-off, `make datasheet`
-draws the worst point at each corner against offset into phase_noise.png, which goes here, and the
-table below takes the estimate at 1 MHz, against the specification's -118 dBc/Hz.
+The phase noise is a Leeson-form estimate of the Python model (octavco/model.py), because ngspice
+has no periodic noise analysis. The model bench takes F from .noise at the quiescent point against
+the tank loss, the signal power from the model's own amplitude, and the corner fc from the flicker
+over the channel noise of the switching and coupling devices at 1 MHz. It adds the FM noise of the
+105 kohm varactor gate resistors through the model's KVCO. Taking the devices' own 1/f corner
+(6 to 10 MHz) as Leeson's fc is pessimistic, and it adds 8 to 10 dB at 1 MHz. The figures come
+from the model bench in the sign-off run of commit 88202e1 (extracted ring, VCOMP 0 V).
 
-| Point | tt | slow | cold | fast |
+![phase noise](phase_noise.png)
+
+| Point, L at 1 MHz in dBc/Hz | tt | slow | cold | fast |
 |---|---|---|---|---|
-| RANGE 0, BAND 0, VTUNE 1.1 V (lowest band) | not run | not run | not run | not run |
-| RANGE 0, BAND 0, VTUNE 0.6 V | not run | not run | not run | not run |
-| RANGE 0, BAND 1, VTUNE 0.6 V | not run | not run | not run | not run |
-| RANGE 1, BAND 0, VTUNE 0.6 V | not run | not run | not run | not run |
-| RANGE 1, BAND 1, VTUNE 0.6 V | not run | not run | not run | not run |
+| RANGE 0, BAND 0, VTUNE 1.1 V (lowest band) | -112.7 | -111.3 | -113.3 | -114.5 |
+| RANGE 0, BAND 0, VTUNE 0.6 V | -111.7 | -110.4 | -112.0 | -113.6 |
+| RANGE 0, BAND 1, VTUNE 0.6 V | -111.3 | -110.1 | -111.6 | -113.0 |
+| RANGE 1, BAND 0, VTUNE 0.6 V | -110.9 | -110.0 | -111.4 | -112.5 |
+| RANGE 1, BAND 1, VTUNE 0.6 V | -110.4 | -109.6 | -110.9 | -111.8 |
+
+Every point misses the specification's -118 dBc/Hz. The model's frequency also runs 0.9 to 1.7 %
+below the transistors' own transient at mid-band, against the 1 % that the agreement row allows.
+Both rows stay in signoff/pending, and doc/design_notes.md gives the attempts so far.
 
 ## Area
 
@@ -232,5 +241,4 @@ placed around the tank pins on the ring's outer edges.
 
 The four inductors, vco_bias and the eight buffers are not drawn. The inductors run as a lumped
 model with a constant Q of 10, and the bias and buffers as schematics with estimated wire loads.
-The Python model, and with it the phase noise estimate and the model's agreement row, is not built
-yet.
+The Python model is built, but neither of its rows is met yet.

@@ -424,8 +424,9 @@ of 0.9 V, and one step straight from the top of a table back to 0 V. The tables 
 The Leeson corner is taken as the 1/f corner of the switching and coupling devices at the tank
 port. It is their flicker noise over their channel noise at 1 MHz, times 1 MHz, which gives 6 to
 9 MHz at tt and 7 to 10 MHz at cold for these L = 0.13 um devices. So the flicker term adds 8 to
-10 dB at 1 MHz, and the estimate reads -110.3 dBc/Hz at tt and -110.9 dBc/Hz at cold, against the
-specification's -118. Without that term the white-noise part alone is about -122 dBc/Hz at tt,
+10 dB at 1 MHz. In the sign-off run of commit 88202e1 the estimate reads -110.4, -109.6, -110.9 and
+-111.8 dBc/Hz at tt, slow, cold and fast, worst in RANGE 1, BAND 1, against the specification's
+-118. The same run puts the model 1.10, 0.89, 1.70 and 1.16 % below the transistors. Without that term the white-noise part alone is about -122 dBc/Hz at tt,
 RANGE 0, BAND 0. The reading is pessimistic, because it treats all of the devices' flicker noise
 as converted into phase noise. A tank with a symmetric waveform converts much less, and ngspice has
 no periodic noise analysis to tell how much. The FM noise of the 105 kohm gate resistors through the
