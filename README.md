@@ -160,7 +160,10 @@ and its BAND 1 code at 0.1 V). The table gives the frequency in GHz at both VTUN
 VCOMP, and KVCO at VTUNE 0.6 V from the points at 0.55 and 0.65 V, from the same run of commit bb4c153 (extracted
 ring). The tightest ends are the bottom of the low range at fast (0.894 GHz against 0.90, 0.7 %)
 and the top of the high range at fast (1.238 GHz against 1.22, 1.5 %). At cold the varactor's C-V
-step sits near VTUNE 0.6 V, so KVCO there is two to three times that of the other corners.
+step sits near VTUNE 0.6 V, so KVCO there is two to three times that of the other corners. The
+tuning is far from linear at every corner. Most of it happens below VTUNE 0.55 V, and above
+0.65 V the slope falls to tens of MHz/V (doc/datasheet.md, same run), which a PLL's loop design
+must allow for.
 
 | RANGE, BAND | VTUNE | tt | slow | cold | fast |
 |---|---|---|---|---|---|
