@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from octavco import model
-from octavco.measure import MeasureError, load_record, measure_phases, select_outputs
+from octavco.measure import MeasureError
 from octavco.tuning import deck_text, frequencies, simulate
 
 # mid-band in every code, and the lowest band
@@ -244,18 +244,22 @@ def gate_levels(offset):
     return "\n".join(lines) + "\n"
 
 
+def admittance(echo):
+    """The AC point at the tank port, then an echo of its conductance and capacitance."""
+    return f"""ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
+let y = 1/(v(xdut.an) - v(xdut.ap))
+let g = real(y)
+let c = imag(y)/(2*pi*{AC_FREQUENCY:g})
+echo "{echo} $&g $&c"
+"""
+
+
 def tank_run(tag, offset):
     return feeds([offset] * 4) + gate_levels(offset) + f"""op
 let tail = -(i(v.xdut.xla.vfp) + i(v.xdut.xla.vfn))
 let source = v(xdut.xring.xa_sp)
 echo "op_{tag} {offset:g} $&tail $&source"
-ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
-let y = 1/(v(xdut.an) - v(xdut.ap))
-let g = real(y)
-let c = imag(y)/(2*pi*{AC_FREQUENCY:g})
-echo "ac_{tag} {offset:g} $&g $&c"
-destroy all
-"""
+""" + admittance(f"ac_{tag} {offset:g}") + "destroy all\n"
 
 
 def tail_deck(corner, point, top, header, netlist):
@@ -331,15 +335,7 @@ destroy all
 """
 
     # passive loss with every tail off
-    text += f"""alter iback dc = 100u
-op
-ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
-let y = 1/(v(xdut.an) - v(xdut.ap))
-let g = real(y)
-let c = imag(y)/(2*pi*{AC_FREQUENCY:g})
-echo "loss $&g $&c"
-destroy all
-"""
+    text += "alter iback dc = 100u\nop\n" + admittance("loss") + "destroy all\n"
 
     # tail and stack at the two supplies, each its own operating point
     for step in (-PUSH_STEP, PUSH_STEP):
@@ -465,7 +461,7 @@ def strength(phi, step=math.pi / 4):
     return math.tan(phi) / (math.sin(step) - math.tan(phi) * math.cos(step))
 
 
-def solve(data, vdd, temperature, inductance, series_resistance):
+def solve(data, vdd, inductance, series_resistance):
     """Amplitude, tank and resonance of one point, with the amplitude and the averaged capacitance agreeing."""
     headroom = 2 * (vdd - data["source"])
     swing = 0.3
@@ -488,10 +484,9 @@ def noise_factor(data, inductance, series_resistance, temperature):
     return (devices + thermal * inductor_g) / (thermal * (inductor_g + data["loss"]))
 
 
-def evaluate(corner, point, data, rows, vdd, temperature):
+def evaluate(data, solved, rows, vdd, temperature):
     """Every model figure of one point."""
     inductance, series_resistance = inductor()
-    solved = solve(data, vdd, temperature, inductance, series_resistance)
     swing, tank = solved["amplitude"], solved["tank"]
     phi, lags = core_phase(rows, swing)
     q = model.loaded_q(tank, solved["f0"])
@@ -562,12 +557,11 @@ def main():
                     for code, vtune in middle])
         tanks = {point: read_tank(folder, point, highest[point]) for point in points}
         inductance, series_resistance = inductor()
-        swings = {point: solve(tanks[point], vdd, temperature, inductance, series_resistance)["amplitude"]
-                  for point in points}
-        simulate(folder, [(f"core_{point.name}", core_deck(corner, point, swings[point], drives, header, netlist))
-                          for point in points])
-        results = {point: evaluate(corner, point, tanks[point], read_cores(folder / f"core_{point.name}"), vdd, temperature)
-                   for point in points}
+        solved = {point: solve(tanks[point], vdd, inductance, series_resistance) for point in points}
+        simulate(folder, [(f"core_{point.name}", core_deck(corner, point, solved[point]["amplitude"], drives, header,
+                                                           netlist)) for point in points])
+        results = {point: evaluate(tanks[point], solved[point], read_cores(folder / f"core_{point.name}"), vdd,
+                                   temperature) for point in points}
         measured = frequencies(folder, vdd, VCOMP, middle)
     except (MeasureError, ValueError) as error:
         print(f"octavco.model_bench: {error}", file=sys.stderr)

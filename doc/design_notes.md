@@ -434,3 +434,13 @@ model's KVCO adds little at tt. The noise factor F, from .noise at the quiescent
 tank loss, is 5.5 to 6.7. The row phase_noise stays in signoff/pending with its figure. Longer
 switching and coupling devices would lower the corner, but they move every tank and start-up row.
 That was not tried.
+
+## Model bench faults met while building it
+
+The first cycle average weighted C(A cos theta) by cos^2 theta, which counts the capacitance at
+the peaks of the swing. A varactor's charge moves with dv/dt, so it now weights C(A sin theta) by
+cos^2 theta, and the zero crossing counts most. ngspice's notes on stderr landed inside a line that
+the deck echoed ("supply -0.025 Note: Starting dynamic gmin stepping"), and the reader refused it.
+The bench's ngspice runs now keep stderr in a file of their own, and both files are searched for
+errors. A first try at per-run CPU time from ngspice's `rusage` was dropped, because this build
+reports wall time there (two runs sharing one core each read twice the time).
