@@ -83,6 +83,25 @@ def cycle_average(voltages, capacitances, amplitude, points=720):
     return float(np.sum(values * weight) / np.sum(weight))
 
 
+def phase_weighted(angles, values, phase):
+    """X = sum X(theta) sin^2(theta - phase) / sum sin^2(theta - phase), for a tank at A cos(theta - phase)
+
+    A capacitance's charge moves with dv/dt, and a noise current's phase kick goes with
+    the impulse sensitivity, and both follow sin(theta - phase) for a sine on the tank.
+    """
+    angles = np.asarray(angles, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if angles.ndim != 1 or angles.size < 4 or angles.shape != values.shape:
+        raise ValueError("a cycle needs at least four angles, each with one value")
+    if not (np.isfinite(angles).all() and np.isfinite(values).all()):
+        raise ValueError("a cycle holds a value that is not finite")
+    steps = np.diff(angles)
+    if angles[0] != 0 or not np.allclose(steps, 2 * np.pi / angles.size, rtol=1e-4, atol=0):
+        raise ValueError("a cycle's angles must start at 0 and step evenly through 2 pi")
+    weight = np.sin(angles - phase) ** 2
+    return float(np.sum(values * weight) / np.sum(weight))
+
+
 # coupling
 
 def coupling_shift(frequency, q, phi):

@@ -23,6 +23,8 @@ AC_FREQUENCY = 1e9
 PUSH_STEP = 0.025
 KVCO_STEP = 0.05
 FLICKER_HZ = 1e6
+GATES_PER_RING = 8
+TANK_A_PHASE = math.pi / 4
 OFFSETS_HZ = (1e4, 3e4, 1e5, 3e5, 1e6, 3e6, 1e7)
 TANKS = "abcd"
 
@@ -39,20 +41,6 @@ lfn fn N 1
 cp P 0 25f
 cn N 0 25f
 .ends tank_feed_{tank}
-"""
-
-# For the core currents each tank is driven at its point of one cycle, as set by
-# the node angle, which a DC sweep carries through the cycle so that every step
-# starts from the last one.
-DRIVE = """
-.subckt tank_drive_{tank} P N CT
-bfp fp CT v = {{amplitude}}/2*cos(v(angle) - {order}*pi/4)
-vsp fp P dc 0
-bfn fn CT v = -{{amplitude}}/2*cos(v(angle) - {order}*pi/4)
-vsn fn N dc 0
-cp P 0 25f
-cn N 0 25f
-.ends tank_drive_{tank}
 """
 
 HEAD = """* {title}
@@ -216,10 +204,24 @@ def head(title, point, top, header, netlist):
                        band_bit=point.code[1], vtune=f"{point.vtune:g}", vcomp=f"{VCOMP:g}", gates=gate_feeds())
 
 
-def feeds(voltages):
-    """alter lines that hold tank k at the differential DC level voltages[k]."""
-    return "".join(f"alter v.xdut.xl{tank}.vfp dc = {volts / 2:.6g}\nalter v.xdut.xl{tank}.vfn dc = {-volts / 2:.6g}\n"
-                   for tank, volts in zip(TANKS, voltages))
+def tank_levels(levels):
+    """alter lines that hold tank k at the differential DC level levels[k], with its varactor gates and buffer
+    inputs at their shares of it."""
+    lines = []
+    for tank, volts in zip(TANKS, levels):
+        half = volts / 2
+        lines += [f"alter v.xdut.xl{tank}.vfp dc = {half:.6g}", f"alter v.xdut.xl{tank}.vfn dc = {-half:.6g}"]
+        for kind, _ in GATES:
+            for side, level in (("p", half), ("n", -half)):
+                lines += [f"let level = {level:.6g}*$share_{kind}", f"alter vg{kind}{tank}{side} dc = $&level"]
+        for buffer, level in zip(BUFFERS[tank], (half, -half)):
+            lines += [f"let level = $trip_{buffer} + {level:.6g}*$share_b", f"alter vbuffer{buffer} dc = $&level"]
+    return "\n".join(lines) + "\n"
+
+
+def ring_levels(amplitude, angle):
+    """Tank levels at one angle of a cycle in the forward order, tank k at A cos(angle - (k + 1) pi / 4)."""
+    return [amplitude * math.cos(angle - order * math.pi / 4) for order in range(1, 5)]
 
 
 def offsets(table, highest):
@@ -229,19 +231,7 @@ def offsets(table, highest):
 
 def walk_down(levels):
     """Operating points back down a table to 0 V, since one step from its top can fail to converge."""
-    return "".join(feeds([offset] * 4) + gate_levels(offset) + "op\ndestroy all\n" for offset in reversed(levels[:-1]))
-
-
-def gate_levels(offset):
-    """alter lines that put each varactor gate at its MIM's share of the tank level."""
-    lines = [f"let half = {offset / 2:.6g}"]
-    for kind, _ in GATES:
-        lines += [f"let level_p = half*$share_{kind}", f"let level_n = -half*$share_{kind}"]
-        lines += [f"alter vg{kind}{tank}{side} dc = $&level_{side}" for tank in TANKS for side in "pn"]
-    for tank, (positive, negative) in BUFFERS.items():
-        for buffer, sign in ((positive, ""), (negative, "-")):
-            lines += [f"let level = $trip_{buffer} {sign or '+'} half*$share_b", f"alter vbuffer{buffer} dc = $&level"]
-    return "\n".join(lines) + "\n"
+    return "".join(tank_levels([offset] * 4) + "op\ndestroy all\n" for offset in reversed(levels[:-1]))
 
 
 def admittance(echo):
@@ -255,7 +245,7 @@ echo "{echo} $&g $&c"
 
 
 def tank_run(tag, offset):
-    return feeds([offset] * 4) + gate_levels(offset) + f"""op
+    return tank_levels([offset] * 4) + f"""op
 let tail = -(i(v.xdut.xla.vfp) + i(v.xdut.xla.vfn))
 let source = v(xdut.xring.xa_sp)
 echo "op_{tag} {offset:g} $&tail $&source"
@@ -292,13 +282,9 @@ def table_top(tail, loss):
     return min(1.0, math.ceil(10 * 1.2 * model.current_limited_amplitude(tail, resistance)) / 10)
 
 
-def tank_deck(corner, point, top, header, netlist, highest):
-    """C-V tables at VTUNE and beside it, the quiescent noise, the passive loss and the tail at VDD +- 25 mV."""
-    text = head(f"model tank at {corner}, RANGE,BAND {point.code[0]}{point.code[1]}, VTUNE {point.vtune:g} V",
-                point, top, header, netlist)
-
-    # each MIM's share of the tank swing at its varactor gate
-    text += f"""op
+def shares():
+    """Each MIM's share of the tank swing at its varactor gate and buffer input, and the buffers' trip points."""
+    return f"""op
 ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
 let ratio_t = real(v(xdut.xring.xa_gtp)/v(xdut.ap))
 let ratio_c = real(v(xdut.xring.xa_gcp)/v(xdut.ap))
@@ -314,19 +300,23 @@ alter rbuffer{buffer} = 1e-3
 """ for buffer in range(8)) + """destroy all
 """
 
+
+def tank_deck(corner, point, top, header, netlist, highest):
+    """C-V tables at VTUNE and beside it, the flicker corner, the passive loss and the tail at VDD +- 25 mV."""
+    text = head(f"model tank at {corner}, RANGE,BAND {point.code[0]}{point.code[1]}, VTUNE {point.vtune:g} V",
+                point, top, header, netlist)
+
+    text += shares()
+
     # capacitance against the tank's differential level
     main, beside = offsets(OFFSETS, highest), offsets(KVCO_OFFSETS, highest)
     text += "".join(tank_run("main", offset) for offset in main) + walk_down(main)
     for tag, vtune in (("low", point.vtune - KVCO_STEP), ("high", point.vtune + KVCO_STEP)):
         text += f"alter vtune dc = {vtune:g}\n" + "".join(tank_run(tag, offset) for offset in beside) + walk_down(beside)
-    text += f"alter vtune dc = {point.vtune:g}\n" + feeds([0] * 4) + gate_levels(0)
+    text += f"alter vtune dc = {point.vtune:g}\n" + tank_levels([0] * 4)
 
-    # noise at the tank and at core A's switching sources
-    text += f"""noise v(xdut.an, xdut.ap) vnoisein lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g} 1
-setplot noise1
-echo "noise_port $&onoise_spectrum"
-destroy all
-noise v(xdut.an, xdut.ap) vnoisein lin 1 {FLICKER_HZ:g} {FLICKER_HZ:g} 1
+    # flicker against channel noise at the quiescent point
+    text += f"""noise v(xdut.an, xdut.ap) vnoisein lin 1 {FLICKER_HZ:g} {FLICKER_HZ:g} 1
 setplot noise1
 echo "flicker_begin"
 print all
@@ -350,24 +340,28 @@ destroy all
     return text + ".endc\n.end\n"
 
 
-def core_deck(corner, point, amplitude, top, header, netlist):
-    """Every tank driven through one cycle of the model's amplitude in the forward order, with the core currents."""
-    text = head(f"model cores at {corner}, RANGE,BAND {point.code[0]}{point.code[1]}, VTUNE {point.vtune:g} V, "
-                f"{1000 * amplitude:.0f} mV", point, top, header, netlist)
-    text = text.replace("\n.control\n", f"""
-.global angle
-.param amplitude={amplitude:.6g}
-vangle angle 0 dc 0
+def cycle_deck(corner, point, amplitude, top, header, netlist):
+    """Every tank held through one cycle of the model's amplitude in the forward order: the core currents,
+    tank A's admittance and its noise at each angle."""
+    text = head(f"model cycle at {corner}, RANGE,BAND {point.code[0]}{point.code[1]}, VTUNE {point.vtune:g} V, "
+                f"{1000 * amplitude:.0f} mV", point, top, header, netlist) + shares()
 
-.control
-""", 1)
-    senses = " ".join(f"i(v.xdut.xl{tank}.vs{side})" for tank in TANKS for side in "pn")
-    step = 2 * math.pi / ANGLES
-    return text + f"""dc vangle 0 {2 * math.pi - step / 2:.6f} {step:.6f}
-wrdata core_{point.name} {senses}
-.endc
-.end
+    # up to the amplitude in steps, then round the cycle, each angle starting from the last
+    text += "".join(tank_levels(ring_levels(amplitude * step / 4, 0)) + "op\ndestroy all\n" for step in range(1, 4))
+    for angle in cycle_angles():
+        text += tank_levels(ring_levels(amplitude, angle)) + "op\n"
+        text += "".join(f"let core_{tank} = i(v.xdut.xl{tank}.vfn) - i(v.xdut.xl{tank}.vfp)\n" for tank in TANKS)
+        text += f'echo "cycle_core {angle:.6f} $&core_a $&core_b $&core_c $&core_d"\n'
+        text += admittance(f"cycle_ac {angle:.6f}") + f"""noise v(xdut.an, xdut.ap) vnoisein lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g} 1
+setplot noise1
+echo "cycle_noise {angle:.6f} $&onoise_spectrum"
+destroy all
 """
+    return text + ".endc\n.end\n"
+
+
+def cycle_angles():
+    return [2 * math.pi * n / ANGLES for n in range(ANGLES)]
 
 
 # reading
@@ -383,7 +377,7 @@ def read_tank(folder, point, highest):
         return [row[2] for row in rows], rows[0][1]
 
     voltages, kvco_voltages = offsets(OFFSETS, highest), offsets(KVCO_OFFSETS, highest)
-    capacitances, quiescent_g = table("main", voltages)
+    capacitances = table("main", voltages)[0]
     operating = tagged(text, "op_main", 3, where)[0]
     supplies = {row[0]: row[1:] for row in tagged(text, "supply", 3, where)}
     if set(supplies) != {-PUSH_STEP, PUSH_STEP}:
@@ -392,38 +386,37 @@ def read_tank(folder, point, highest):
         "voltages": voltages,
         "kvco_voltages": kvco_voltages,
         "capacitances": capacitances,
-        "quiescent": (quiescent_g, capacitances[0]),
         "low": table("low", kvco_voltages)[0],
         "high": table("high", kvco_voltages)[0],
         "tail": operating[1],
         "source": operating[2],
         "loss": tagged(text, "loss", 2, where)[0][0],
-        "port_noise": tagged(text, "noise_port", 1, where)[0][0],
         "supplies": supplies,
         "flicker": flicker_corner(block(text, "flicker_begin", "flicker_end", where)),
     }
 
 
-def read_cores(path):
-    """(angle, differential current drawn by each core) over one cycle."""
+def read_cycle(folder, point):
+    """Angles, drawn core currents, tank A's conductance and capacitance, and its noise over one cycle."""
+    where = folder / f"cycle_{point.name}.log"
     try:
-        lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
+        text = where.read_text(errors="replace")
     except OSError as error:
-        raise MeasureError(f"{path}: no core currents: {error}") from None
-    if not lines or len(lines[0]) != 9 or lines[0][0].lower() != "v-sweep":
-        raise MeasureError(f"{path}: the header is not the sweep and eight currents")
-    rows = []
-    for words in lines[1:]:
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path}: a row holds a field that is not a number") from None
-        if len(values) != 9 or not all(map(math.isfinite, values)):
-            raise MeasureError(f"{path}: a row is not nine finite numbers")
-        rows.append([values[0]] + [values[1 + 2 * k] - values[2 + 2 * k] for k in range(4)])
-    if len(rows) != ANGLES:
-        raise MeasureError(f"{path}: {len(rows)} angles, not {ANGLES}")
-    return rows
+        raise MeasureError(f"{where}: no cycle record: {error}") from None
+    columns = {tag: tagged(text, tag, fields, where) for tag, fields in
+               (("cycle_core", 5), ("cycle_ac", 3), ("cycle_noise", 2))}
+    expected = cycle_angles()
+    for tag, rows in columns.items():
+        angles = [row[0] for row in rows]
+        if len(angles) != ANGLES or any(abs(angle - want) > 1e-5 for angle, want in zip(angles, expected)):
+            raise MeasureError(f"{where}: the {tag} lines hold {len(angles)} angles, not the {ANGLES} of one cycle")
+    return {
+        "angles": expected,
+        "cores": [row[:5] for row in columns["cycle_core"]],
+        "conductances": [row[1] for row in columns["cycle_ac"]],
+        "capacitances": [row[2] for row in columns["cycle_ac"]],
+        "noise": [row[1] for row in columns["cycle_noise"]],
+    }
 
 
 # model
@@ -462,7 +455,7 @@ def strength(phi, step=math.pi / 4):
 
 
 def solve(data, vdd, inductance, series_resistance):
-    """Amplitude, tank and resonance of one point, with the amplitude and the averaged capacitance agreeing."""
+    """Amplitude of one point, with the amplitude and the table's averaged capacitance agreeing."""
     headroom = 2 * (vdd - data["source"])
     swing = 0.3
     for _ in range(40):
@@ -471,26 +464,40 @@ def solve(data, vdd, inductance, series_resistance):
         resonance = model.resonance(tank)
         resistance = model.parallel_resistance(tank, resonance)
         swing = model.amplitude(data["tail"], resistance, headroom)
-    return {"tank": tank, "f0": resonance, "rp": resistance, "amplitude": swing, "headroom": headroom}
+    return {"amplitude": swing, "headroom": headroom}
 
 
-def noise_factor(data, inductance, series_resistance, temperature):
-    """F = (device noise at the tank + the inductor's) / (noise of the tank loss), at the AC frequency."""
+def noise_factor(data, cycle, inductance, series_resistance, temperature):
+    """F = (device noise at the tank + the inductor's) / (noise of the tank loss), at the AC frequency.
+
+    The device noise is each angle's port noise turned into a current by the port's admittance
+    there, weighted over the cycle as its phase kicks are.
+    """
     omega = 2 * math.pi * AC_FREQUENCY
-    g, c = data["quiescent"]
-    devices = data["port_noise"] ** 2 * (g ** 2 + (omega * c) ** 2)
+    currents = [density ** 2 * (g ** 2 + (omega * c) ** 2)
+                for density, g, c in zip(cycle["noise"], cycle["conductances"], cycle["capacitances"])]
+    devices = model.phase_weighted(cycle["angles"], currents, TANK_A_PHASE)
     inductor_g = series_resistance / (series_resistance ** 2 + (omega * inductance) ** 2)
     thermal = 4 * model.BOLTZMANN * temperature
     return (devices + thermal * inductor_g) / (thermal * (inductor_g + data["loss"]))
 
 
-def evaluate(data, solved, rows, vdd, temperature):
-    """Every model figure of one point."""
+def evaluate(data, solved, cycle, vdd, temperature):
+    """Every model figure of one point.
+
+    The amplitude comes from the C-V table at equal tank levels, and the cycle is then run at it.
+    The capacitance of the resonance is the cycle's, since the coupling devices' gates follow the
+    neighbouring tank, 45 degrees away, and not tank A.
+    """
     inductance, series_resistance = inductor()
-    swing, tank = solved["amplitude"], solved["tank"]
-    phi, lags = core_phase(rows, swing)
-    q = model.loaded_q(tank, solved["f0"])
-    frequency = model.coupling_shift(solved["f0"], q, phi)
+    swing = solved["amplitude"]
+    capacitance = model.phase_weighted(cycle["angles"], cycle["capacitances"], TANK_A_PHASE)
+    tank = model.Tank(inductance, series_resistance, capacitance, data["loss"])
+    resonance = model.resonance(tank)
+    resistance = model.parallel_resistance(tank, resonance)
+    phi, lags = core_phase(cycle["cores"], swing)
+    q = model.loaded_q(tank, resonance)
+    frequency = model.coupling_shift(resonance, q, phi)
 
     def tuned(capacitances):
         average = model.cycle_average(data["kvco_voltages"], capacitances, swing)
@@ -502,29 +509,33 @@ def evaluate(data, solved, rows, vdd, temperature):
     # pushing through the amplitude
     def swing_at(step):
         tail, source = data["supplies"][step]
-        return model.amplitude(tail, solved["rp"], 2 * (vdd + step - source))
+        return model.amplitude(tail, resistance, 2 * (vdd + step - source))
     damplitude = (swing_at(PUSH_STEP) - swing_at(-PUSH_STEP)) / (2 * PUSH_STEP)
     delta = 0.01
     dcapacitance = (model.cycle_average(data["voltages"], data["capacitances"], swing + delta)
                     - model.cycle_average(data["voltages"], data["capacitances"], swing - delta)) / (2 * delta)
     pushing = model.pushing(frequency, tank.capacitance, dcapacitance, damplitude, 0.0)
 
-    # phase noise, Leeson and the FM noise of both varactor gate resistors
-    factor = noise_factor(data, inductance, series_resistance, temperature)
+    # phase noise, Leeson and the FM noise of the VTUNE varactor gate resistors
+    factor = noise_factor(data, cycle, inductance, series_resistance, temperature)
     corner_hz = data["flicker"]
-    power = model.signal_power(swing, solved["rp"])
-    resistance, coupling = gate_network()
+    power = model.signal_power(swing, resistance)
+    gate_resistance, coupling = gate_network()
     noise = {}
     for offset in OFFSETS_HZ:
         leeson = model.leeson(offset, frequency, q, factor, power, corner_hz, temperature)
-        gate = 2 * model.gate_noise_density(resistance, coupling, offset, temperature)
-        noise[offset] = model.add_dbc(float(leeson), float(model.fm_noise(offset, gain / 2, gate)))
+
+        # Each of the ring's eight varactors has a gate resistor of its own, so each
+        # moves an eighth of KVCO and their noise adds in power.
+        gate = GATES_PER_RING * model.gate_noise_density(gate_resistance, coupling, offset, temperature)
+        fm = model.fm_noise(offset, gain / GATES_PER_RING, gate)
+        noise[offset] = model.add_dbc(float(leeson), float(fm))
 
     # step error for one tank 1 % heavy
     slope = model.coupling_slope(strength(phi))
     steps = model.step_errors_deg([-0.005, 0, 0, 0], q, phi, slope)
 
-    return {"f0": solved["f0"], "frequency": frequency, "capacitance": tank.capacitance, "q": q, "amplitude": swing,
+    return {"f0": resonance, "frequency": frequency, "capacitance": capacitance, "q": q, "amplitude": swing,
             "headroom": solved["headroom"], "tail": data["tail"], "phi": phi, "lags": lags, "gain": gain,
             "pushing": pushing, "factor": factor, "flicker": corner_hz, "noise": noise,
             "step_error": max(abs(step) for step in steps)}
@@ -544,7 +555,6 @@ def main():
     middle = [(point.code, point.vtune) for point in points if point.mid_band]
     try:
         top = replaced_top(folder, "feed", FEED)
-        drives = replaced_top(folder, "drive", DRIVE)
         simulate(folder, [(f"tail_{point.name}", tail_deck(corner, point, top, header, netlist)) for point in points])
         highest = {}
         for point in points:
@@ -558,18 +568,18 @@ def main():
         tanks = {point: read_tank(folder, point, highest[point]) for point in points}
         inductance, series_resistance = inductor()
         solved = {point: solve(tanks[point], vdd, inductance, series_resistance) for point in points}
-        simulate(folder, [(f"core_{point.name}", core_deck(corner, point, solved[point]["amplitude"], drives, header,
-                                                           netlist)) for point in points])
-        results = {point: evaluate(tanks[point], solved[point], read_cores(folder / f"core_{point.name}"), vdd,
-                                   temperature) for point in points}
+        simulate(folder, [(f"cycle_{point.name}", cycle_deck(corner, point, solved[point]["amplitude"], top, header,
+                                                             netlist)) for point in points])
+        results = {point: evaluate(tanks[point], solved[point], read_cycle(folder, point), vdd, temperature)
+                   for point in points}
         measured = frequencies(folder, vdd, VCOMP, middle)
     except (MeasureError, ValueError) as error:
         print(f"octavco.model_bench: {error}", file=sys.stderr)
         return 2
 
     # every point
-    print(f"model at {corner}, VCOMP {VCOMP:g} V; the phase noise is an estimate (Leeson, with .noise at the "
-          "quiescent point), since ngspice has no periodic noise analysis")
+    print(f"model at {corner}, VCOMP {VCOMP:g} V; the phase noise is an estimate (Leeson, with .noise at each "
+          "angle of a held cycle), since ngspice has no periodic noise analysis")
     print("  RANGE BAND VTUNE  C pF    Q     A mV  tail mA  phi deg  f0 GHz   f GHz    transient GHz  error %"
           "  KVCO MHz/V  pushing MHz/V  F     fc kHz  step deg/%  L(1 MHz) dBc/Hz")
     errors = {}

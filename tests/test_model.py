@@ -6,7 +6,8 @@ import pytest
 
 from octavco.model import (Tank, add_dbc, amplitude, current_limited_amplitude, cycle_average, coupling_phase,
                            coupling_shift, coupling_slope, fm_noise, gate_noise_density, inductor_q, leeson,
-                           loaded_q, natural_frequency, parallel_resistance, pushing, resonance, signal_power,
+                           loaded_q, natural_frequency, parallel_resistance, phase_weighted, pushing, resonance,
+                           signal_power,
                            step_errors_deg, worst)
 
 # 9 nH and 2.9 pF, Rs for Q = 10 at f_n, no device loss
@@ -90,6 +91,34 @@ def test_cycle_average_refuses_an_amplitude_beyond_the_table():
 def test_cycle_average_refuses_a_garbled_table(voltages, capacitances):
     with pytest.raises(ValueError):
         cycle_average(voltages, capacitances, 0.4)
+
+
+
+# weighting over a held cycle
+ANGLES = [2 * math.pi * n / 32 for n in range(32)]
+
+
+@pytest.mark.parametrize("phase, expected", [(math.pi / 4, 3.4e-12), (3 * math.pi / 4, 3.6e-12)])
+def test_phase_weighted_counts_the_tank_zero_crossings(phase, expected):
+    # c0 + c2 cos(2 (theta - pi/4)) weighted by sin^2(theta - phase): c0 - c2/2 in phase, c0 + c2/2 a quarter off
+    values = [3.5e-12 + 0.2e-12 * math.cos(2 * (angle - math.pi / 4)) for angle in ANGLES]
+    assert phase_weighted(ANGLES, values, phase) == pytest.approx(expected, rel=1e-9)
+
+
+def test_phase_weighted_of_a_constant():
+    assert phase_weighted(ANGLES, [2e-22] * 32, 0.3) == pytest.approx(2e-22, rel=1e-12)
+
+
+@pytest.mark.parametrize("angles, values", [
+    (ANGLES[:3], [1.0] * 3),
+    (ANGLES, [1.0] * 31),
+    (ANGLES[1:] + [2 * math.pi], [1.0] * 32),
+    (ANGLES[:16] + ANGLES[17:] + [2 * math.pi], [1.0] * 32),
+    (ANGLES, [1.0] * 31 + [math.nan]),
+])
+def test_phase_weighted_refuses_a_garbled_cycle(angles, values):
+    with pytest.raises(ValueError):
+        phase_weighted(angles, values, 0.0)
 
 
 # coupling

@@ -6,7 +6,9 @@ from pathlib import Path
 import pytest
 
 from octavco.measure import MeasureError
-from octavco.model_bench import ANGLES, block, core_phase, flicker_corner, read_cores, tagged
+from octavco.model import phase_weighted
+from octavco.model_bench import (ANGLES, TANK_A_PHASE, Point, block, core_phase, flicker_corner, read_cycle,
+                                    tagged)
 
 CASES = Path(__file__).resolve().parent / "cases" / "model"
 
@@ -57,25 +59,39 @@ def test_garbled_noise_block_stops_the_bench(name, complaint):
         block(text(name), "flicker_begin", "flicker_end", name)
 
 
-# core currents
-@pytest.mark.parametrize("name, lag_deg", [("core_lag_10.data", 10), ("core_lead_10.data", -10)])
-def test_core_phase_keeps_the_sign_of_the_lag(name, lag_deg):
-    rows = read_cores(CASES / name)
-    assert len(rows) == ANGLES
-    phi, lags = core_phase(rows, 0.5)
+# one held cycle
+def cycle(tmp_path, name):
+    (tmp_path / "cycle_00_0.6.log").write_text(text(name))
+    return read_cycle(tmp_path, Point((0, 0), 0.6))
+
+
+@pytest.mark.parametrize("name, lag_deg", [("cycle_lag_10.data", 10), ("cycle_lead_10.data", -10)])
+def test_core_phase_keeps_the_sign_of_the_lag(tmp_path, name, lag_deg):
+    held = cycle(tmp_path, name)
+    assert len(held["cores"]) == ANGLES
+    phi, lags = core_phase(held["cores"], 0.5)
     assert math.degrees(phi) == pytest.approx(lag_deg, abs=0.01)
     assert [math.degrees(lag) for lag in lags] == pytest.approx([lag_deg] * 4, abs=0.01)
 
 
+def test_cycle_capacitance_is_weighted_by_tank_a_phase(tmp_path):
+    # 3.5 pF + 0.2 pF cos(2 (theta - pi/4)) gives 3.4 pF weighted by sin^2(theta - pi/4)
+    held = cycle(tmp_path, "cycle_lag_10.data")
+    capacitance = phase_weighted(held["angles"], held["capacitances"], TANK_A_PHASE)
+    assert capacitance == pytest.approx(3.4e-12, rel=1e-6)
+    assert held["conductances"] == [-2e-3] * ANGLES
+    assert held["noise"][8] == pytest.approx(9e-10, rel=1e-6)
+
+
 @pytest.mark.parametrize("name, complaint", [
-    ("core_short.data", f"19 angles, not {ANGLES}"),
-    ("core_garbled.data", "not a number"),
+    ("cycle_short.data", f"hold 20 angles, not the {ANGLES}"),
+    ("cycle_garbled.data", "not a number"),
 ])
-def test_garbled_core_record_stops_the_bench(name, complaint):
+def test_garbled_cycle_record_stops_the_bench(tmp_path, name, complaint):
     with pytest.raises(MeasureError, match=complaint):
-        read_cores(CASES / name)
+        cycle(tmp_path, name)
 
 
-def test_missing_core_record_stops_the_bench(tmp_path):
-    with pytest.raises(MeasureError, match="no core currents"):
-        read_cores(tmp_path / "core_00_0.6")
+def test_missing_cycle_record_stops_the_bench(tmp_path):
+    with pytest.raises(MeasureError, match="no cycle record"):
+        read_cycle(tmp_path, Point((0, 0), 0.6))

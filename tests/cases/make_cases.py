@@ -127,7 +127,7 @@ def cases():
         "bad/time_repeats.data": good + "2e-12 1.2\n",
         "bad/time_falls.data": good + "1e-12 1.2\n",
 
-        # the model bench's logs and core currents
+        # the model bench's logs
         **model_cases(),
     }
     return records
@@ -150,17 +150,18 @@ flicker_end
 """
 
 
-def core_currents(lag_deg, angles=32, peak=2e-3):
-    """Drawn currents of the four cores whose injected current lags each tank's voltage by lag_deg, hard limited."""
-    lines = [" v-sweep " + " ".join(f"i(v.xdut.xl{t}.vs{s})" for t in "abcd" for s in "pn")]
+def cycle_log(lag_deg, angles=32, peak=2e-3):
+    """Cycle lines of four cores whose drawn current lags each tank's voltage by lag_deg, hard limited, with tank A's
+    capacitance 3.5 pF + 0.2 pF cos(2 (theta - pi / 4)) and a noise density that follows its own angle."""
+    lines = ["Circuit: * model cycle at tt"]
     for n in range(angles):
         angle = 2 * np.pi * n / angles
-        row = [f"{angle:.10e}"]
-        for k in range(4):
-            injected = np.tanh(4 * np.cos(angle - (k + 1) * np.pi / 4 - np.radians(lag_deg)))
-            drawn = -peak * injected / np.tanh(4)
-            row += [f"{max(drawn, 0):.10e}", f"{max(-drawn, 0):.10e}"]
-        lines.append(" ".join(row))
+        drawn = [-peak * np.tanh(4 * np.cos(angle - (k + 1) * np.pi / 4 - np.radians(lag_deg))) / np.tanh(4)
+                 for k in range(4)]
+        capacitance = 3.5e-12 + 0.2e-12 * np.cos(2 * (angle - np.pi / 4))
+        lines.append(f"cycle_core {angle:.6f} " + " ".join(f"{value:.10e}" for value in drawn))
+        lines.append(f"cycle_ac {angle:.6f} -2.0e-03 {capacitance:.10e}")
+        lines.append(f"cycle_noise {angle:.6f} {6e-10 * (1 + 0.5 * np.sin(angle)):.10e}")
     return "\n".join(lines) + "\n"
 
 
@@ -172,10 +173,10 @@ def model_cases():
         "model/ac_short_line.data": NOISE_LOG.replace("ac_main 0.1 -0.00301 3.5801E-12", "ac_main 0.1 -0.00301"),
         "model/ac_garbled.data": NOISE_LOG.replace("3.5801E-12", "3.58O1E-12"),
         "model/ac_nan.data": NOISE_LOG.replace("3.5801E-12", "nan"),
-        "model/core_lag_10.data": core_currents(10),
-        "model/core_lead_10.data": core_currents(-10),
-        "model/core_short.data": "\n".join(core_currents(10).splitlines()[:20]) + "\n",
-        "model/core_garbled.data": core_currents(10).replace("e-03", "e-0x", 1),
+        "model/cycle_lag_10.data": cycle_log(10),
+        "model/cycle_lead_10.data": cycle_log(-10),
+        "model/cycle_short.data": "\n".join(cycle_log(10).splitlines()[:60]) + "\n",
+        "model/cycle_garbled.data": cycle_log(10).replace("e-03", "e-0x", 1),
     }
 
 
