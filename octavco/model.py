@@ -102,6 +102,49 @@ def phase_weighted(angles, values, phase):
     return float(np.sum(values * weight) / np.sum(weight))
 
 
+
+def upconverted_share(angles, flicker, white, phase):
+    """S_flicker / S_white = 4 sum_k [mean over theta of sin(theta - phase) i_k(theta)]^2 / i_w^2
+
+    i_k is source k's flicker current at the tank, signed by the side that it enters, and i_w^2
+    the white current noise weighted as phase_weighted does. A source that is on for a whole
+    cycle, or for two mirrored halves, averages out and adds no 1/f^3 noise.
+    """
+    if not flicker:
+        raise ValueError("no flicker sources to upconvert")
+    if not (math.isfinite(white) and white > 0):
+        raise ValueError(f"white current noise {white} is not positive")
+    angles = np.asarray(angles, dtype=float)
+    weight = np.sin(angles - phase)
+    total = 0.0
+    for currents in flicker:
+        currents = np.asarray(currents, dtype=float)
+        if currents.shape != angles.shape or not np.isfinite(currents).all():
+            raise ValueError("a flicker source does not hold one finite value for each angle")
+        total += float(np.mean(weight * currents)) ** 2
+    return 4 * total / white
+
+
+
+def in_phase_fundamental(angles, flicker, phase):
+    """S_I = sum_k [2 mean over theta of cos(theta - phase) i_k(theta)]^2
+
+    The part of the flicker currents that lands on the tank's fundamental in phase with
+    its voltage, so that it moves the amplitude rather than the phase.
+    """
+    if not flicker:
+        raise ValueError("no flicker sources")
+    angles = np.asarray(angles, dtype=float)
+    weight = np.cos(angles - phase)
+    total = 0.0
+    for currents in flicker:
+        currents = np.asarray(currents, dtype=float)
+        if currents.shape != angles.shape or not np.isfinite(currents).all():
+            raise ValueError("a flicker source does not hold one finite value for each angle")
+        total += (2 * float(np.mean(weight * currents))) ** 2
+    return total
+
+
 # coupling
 
 def coupling_shift(frequency, q, phi):

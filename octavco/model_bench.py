@@ -28,6 +28,11 @@ TANK_A_PHASE = math.pi / 4
 OFFSETS_HZ = (1e4, 3e4, 1e5, 3e5, 1e6, 3e6, 1e7)
 TANKS = "abcd"
 
+# Core A's switching (1, 2) and coupling (3, 4) devices, with the tank side that each
+# drives. The four units of a kind share their nets, so unit a stands for all four.
+CORE_DEVICES = tuple((f"xdut.xring.xxa_xm{kind}a", 1 if kind in (1, 3) else -1) for kind in range(1, 5))
+UNITS = 4
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # Each tank is held at its own DC level through a 1 H feed, which is open at
@@ -63,6 +68,10 @@ iinject xdut.ap xdut.an dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* Every op, ac and noise run starts its operating point over, and some held
+* points failed to converge with a planted fault; 1 pS on every node mends them.
+option rshunt=1e12
 """
 
 @dataclass(frozen=True)
@@ -355,9 +364,16 @@ def cycle_deck(corner, point, amplitude, top, header, netlist):
         text += admittance(f"cycle_ac {angle:.6f}") + f"""noise v(xdut.an, xdut.ap) vnoisein lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g} 1
 setplot noise1
 echo "cycle_noise {angle:.6f} $&onoise_spectrum"
+echo "devices_begin {angle:.6f}"
+print {' '.join(device_noise('flicker') + device_noise('idid'))}
+echo "devices_end {angle:.6f}"
 destroy all
 """
     return text + ".endc\n.end\n"
+
+
+def device_noise(part):
+    return [f"onoise_n.{name}.nsg13_lv_nmos_{part}" for name, _ in CORE_DEVICES]
 
 
 def cycle_angles():
@@ -410,8 +426,24 @@ def read_cycle(folder, point):
         angles = [row[0] for row in rows]
         if len(angles) != ANGLES or any(abs(angle - want) > 1e-5 for angle, want in zip(angles, expected)):
             raise MeasureError(f"{where}: the {tag} lines hold {len(angles)} angles, not the {ANGLES} of one cycle")
+
+    # Each core A device's channel noise at the port, and its flicker over channel noise
+    # at FLICKER_HZ. The kit's flicker noise falls as 1/f (EFO = 1), so the ratio at
+    # the AC frequency scales down to FLICKER_HZ.
+    white, ratios = [], []
+    for angle in expected:
+        at = f"{angle:.6f}"
+        port = block(text, f"devices_begin {at}", f"devices_end {at}", where)
+        missing = [name for name in device_noise("flicker") + device_noise("idid") if name not in port]
+        if missing:
+            raise MeasureError(f"{where}: no {missing[0]} at angle {at}")
+        white.append([port[name] for name in device_noise("idid")])
+        ratios.append([(port[flicker] / port[channel]) ** 2 * AC_FREQUENCY / FLICKER_HZ if port[channel] > 0 else 0.0
+                       for flicker, channel in zip(device_noise("flicker"), device_noise("idid"))])
     return {
         "angles": expected,
+        "white": white,
+        "ratios": ratios,
         "cores": [row[:5] for row in columns["cycle_core"]],
         "conductances": [row[1] for row in columns["cycle_ac"]],
         "capacitances": [row[2] for row in columns["cycle_ac"]],
@@ -467,19 +499,38 @@ def solve(data, vdd, inductance, series_resistance):
     return {"amplitude": swing, "headroom": headroom}
 
 
-def noise_factor(data, cycle, inductance, series_resistance, temperature):
-    """F = (device noise at the tank + the inductor's) / (noise of the tank loss), at the AC frequency.
-
-    The device noise is each angle's port noise turned into a current by the port's admittance
-    there, weighted over the cycle as its phase kicks are.
-    """
+def port_admittances(cycle):
+    """|Y|^2 of tank A's port at each angle, at the AC frequency."""
     omega = 2 * math.pi * AC_FREQUENCY
-    currents = [density ** 2 * (g ** 2 + (omega * c) ** 2)
-                for density, g, c in zip(cycle["noise"], cycle["conductances"], cycle["capacitances"])]
+    return [g ** 2 + (omega * c) ** 2 for g, c in zip(cycle["conductances"], cycle["capacitances"])]
+
+
+def white_noise(cycle, inductance, series_resistance, temperature):
+    """White current noise at tank A, the inductor's and each angle's port noise turned into a current by the
+    port's admittance there, weighted over the cycle as its phase kicks are."""
+    omega = 2 * math.pi * AC_FREQUENCY
+    currents = [density ** 2 * admittance for density, admittance in zip(cycle["noise"], port_admittances(cycle))]
     devices = model.phase_weighted(cycle["angles"], currents, TANK_A_PHASE)
     inductor_g = series_resistance / (series_resistance ** 2 + (omega * inductance) ** 2)
-    thermal = 4 * model.BOLTZMANN * temperature
-    return (devices + thermal * inductor_g) / (thermal * (inductor_g + data["loss"]))
+    return devices + 4 * model.BOLTZMANN * temperature * inductor_g
+
+
+def noise_factor(white, data, inductance, series_resistance, temperature):
+    """F = white current noise / (noise of the tank loss and the inductor's), at the AC frequency."""
+    omega = 2 * math.pi * AC_FREQUENCY
+    inductor_g = series_resistance / (series_resistance ** 2 + (omega * inductance) ** 2)
+    return white / (4 * model.BOLTZMANN * temperature * (inductor_g + data["loss"]))
+
+
+def flicker_sources(cycle):
+    """Flicker current at tank A's port at FLICKER_HZ of each of core A's switching and coupling units over one
+    cycle, its channel noise there times its own flicker ratio, signed by the side it drives."""
+    flicker = []
+    for index, (_, side) in enumerate(CORE_DEVICES):
+        currents = [side * math.sqrt(devices[index] ** 2 * admittance * ratios[index])
+                    for devices, ratios, admittance in zip(cycle["white"], cycle["ratios"], port_admittances(cycle))]
+        flicker += [currents] * UNITS
+    return flicker
 
 
 def evaluate(data, solved, cycle, vdd, temperature):
@@ -516,9 +567,17 @@ def evaluate(data, solved, cycle, vdd, temperature):
                     - model.cycle_average(data["voltages"], data["capacitances"], swing - delta)) / (2 * delta)
     pushing = model.pushing(frequency, tank.capacitance, dcapacitance, damplitude, 0.0)
 
-    # phase noise, Leeson and the FM noise of the VTUNE varactor gate resistors
-    factor = noise_factor(data, cycle, inductance, series_resistance, temperature)
-    corner_hz = data["flicker"]
+    # phase noise: Leeson, the gate resistors' FM noise, and flicker noise through the swing
+    white = white_noise(cycle, inductance, series_resistance, temperature)
+    factor = noise_factor(white, data, inductance, series_resistance, temperature)
+    flicker = flicker_sources(cycle)
+    corner_hz = FLICKER_HZ * model.upconverted_share(cycle["angles"], flicker, white, TANK_A_PHASE)
+
+    # The in-phase part of the flicker current moves the swing, A = I Rp, and the
+    # varactors turn that into frequency. The ring's frequency is the mean of its
+    # four tanks', whose noise is their own, so a quarter of each tank's reaches it.
+    swing_noise = model.in_phase_fundamental(cycle["angles"], flicker, TANK_A_PHASE) * resistance ** 2 / len(TANKS)
+    swing_gain = -frequency / (2 * capacitance) * dcapacitance
     power = model.signal_power(swing, resistance)
     gate_resistance, coupling = gate_network()
     noise = {}
@@ -529,7 +588,8 @@ def evaluate(data, solved, cycle, vdd, temperature):
         # moves an eighth of KVCO and their noise adds in power.
         gate = GATES_PER_RING * model.gate_noise_density(gate_resistance, coupling, offset, temperature)
         fm = model.fm_noise(offset, gain / GATES_PER_RING, gate)
-        noise[offset] = model.add_dbc(float(leeson), float(fm))
+        conversion = model.fm_noise(offset, swing_gain, swing_noise * FLICKER_HZ / offset)
+        noise[offset] = model.add_dbc(float(leeson), float(fm), float(conversion))
 
     # step error for one tank 1 % heavy
     slope = model.coupling_slope(strength(phi))
@@ -537,7 +597,8 @@ def evaluate(data, solved, cycle, vdd, temperature):
 
     return {"f0": resonance, "frequency": frequency, "capacitance": capacitance, "q": q, "amplitude": swing,
             "headroom": solved["headroom"], "tail": data["tail"], "phi": phi, "lags": lags, "gain": gain,
-            "pushing": pushing, "factor": factor, "flicker": corner_hz, "noise": noise,
+            "pushing": pushing, "factor": factor, "flicker": corner_hz, "device_flicker": data["flicker"],
+            "noise": noise,
             "step_error": max(abs(step) for step in steps)}
 
 
@@ -579,9 +640,10 @@ def main():
 
     # every point
     print(f"model at {corner}, VCOMP {VCOMP:g} V; the phase noise is an estimate (Leeson, with .noise at each "
-          "angle of a held cycle), since ngspice has no periodic noise analysis")
+          "angle of a held cycle and fc from the flicker noise that the cycle upconverts), since ngspice has no "
+          "periodic noise analysis")
     print("  RANGE BAND VTUNE  C pF    Q     A mV  tail mA  phi deg  f0 GHz   f GHz    transient GHz  error %"
-          "  KVCO MHz/V  pushing MHz/V  F     fc kHz  step deg/%  L(1 MHz) dBc/Hz")
+          "  KVCO MHz/V  pushing MHz/V  F     fc kHz  device fc kHz  step deg/%  L(1 MHz) dBc/Hz")
     errors = {}
     for point, result in results.items():
         transient = measured.get((point.code, point.vtune))
@@ -593,7 +655,8 @@ def main():
               f"{math.degrees(result['phi']):6.2f}   {result['f0'] / 1e9:.4f}   {result['frequency'] / 1e9:.4f}   "
               + (f"{transient:.4f}         {error:+.2f}" if transient else "  -                -   ")
               + f"    {result['gain'] / 1e6:7.1f}     {result['pushing'] / 1e6:7.2f}       {result['factor']:.2f}  "
-              f"{result['flicker'] / 1e3:6.0f}  {result['step_error']:.3f}       {result['noise'][1e6]:.1f}")
+              f"{result['flicker'] / 1e3:6.0f}  {result['device_flicker'] / 1e3:6.0f}         "
+              f"{result['step_error']:.3f}       {result['noise'][1e6]:.1f}")
 
     with open(folder / "model_points.csv", "w", newline="") as stream:
         writer = csv.writer(stream)

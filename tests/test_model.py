@@ -5,9 +5,10 @@ import math
 import pytest
 
 from octavco.model import (Tank, add_dbc, amplitude, current_limited_amplitude, cycle_average, coupling_phase,
+                           in_phase_fundamental,
                            coupling_shift, coupling_slope, fm_noise, gate_noise_density, inductor_q, leeson,
                            loaded_q, natural_frequency, parallel_resistance, phase_weighted, pushing, resonance,
-                           signal_power,
+                           signal_power, upconverted_share,
                            step_errors_deg, worst)
 
 # 9 nH and 2.9 pF, Rs for Q = 10 at f_n, no device loss
@@ -119,6 +120,55 @@ def test_phase_weighted_of_a_constant():
 def test_phase_weighted_refuses_a_garbled_cycle(angles, values):
     with pytest.raises(ValueError):
         phase_weighted(angles, values, 0.0)
+
+
+
+# flicker noise upconverted over a held cycle
+FINE = [2 * math.pi * n / 720 for n in range(720)]
+
+
+def test_upconverted_share_of_a_source_modulated_with_the_phase_kick():
+    # sqrt(4e-22) (1 + 0.2 sin(theta - pi/4)) against 1e-22 of white noise: 4 (0.1 sqrt(4e-22))^2 / 1e-22
+    currents = [2e-11 * (1 + 0.2 * math.sin(angle - math.pi / 4)) for angle in FINE]
+    assert upconverted_share(FINE, [currents], 1e-22, math.pi / 4) == pytest.approx(0.16, rel=1e-9)
+
+
+def test_upconverted_share_vanishes_for_sources_symmetric_about_the_peaks():
+    always = [1e-11] * 720
+    crest = [1e-11 * abs(math.cos(angle - math.pi / 4)) for angle in FINE]
+    assert upconverted_share(FINE, [always, crest], 1e-22, math.pi / 4) == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("lag_deg", [10, -10])
+def test_upconverted_share_of_a_half_cycle_window_that_lags(lag_deg):
+    # on where cos(theta - pi/4 - lag) > 0: mean of sin(theta - pi/4) over it is sin(lag) / pi
+    lag = math.radians(lag_deg)
+    angles = [2 * math.pi * n / 7200 for n in range(7200)]
+    window = [1e-11 if math.cos(angle - math.pi / 4 - lag) > 0 else 0.0 for angle in angles]
+    expected = 4 * (1e-11 * math.sin(lag) / math.pi) ** 2 / 1e-22
+    assert upconverted_share(angles, [window], 1e-22, math.pi / 4) == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("flicker, white", [([], 1e-22), ([[1e-11] * 720], 0.0), ([[1e-11] * 719], 1e-22),
+                                            ([[math.nan] * 720], 1e-22)])
+def test_upconverted_share_refuses_garbled_sources(flicker, white):
+    with pytest.raises(ValueError):
+        upconverted_share(FINE, flicker, white, 0.0)
+
+
+
+def test_in_phase_fundamental_takes_the_part_in_phase_with_the_tank():
+    # 3e-11 cos(theta - pi/4) is a fundamental of 3e-11; 4e-11 sin(theta - pi/4) adds nothing
+    in_phase = [3e-11 * math.cos(angle - math.pi / 4) for angle in FINE]
+    quadrature = [4e-11 * math.sin(angle - math.pi / 4) for angle in FINE]
+    assert in_phase_fundamental(FINE, [in_phase, quadrature], math.pi / 4) == pytest.approx(9e-22, rel=1e-9)
+    assert in_phase_fundamental(FINE, [quadrature], math.pi / 4) == pytest.approx(0, abs=1e-30)
+
+
+@pytest.mark.parametrize("flicker", [[], [[1e-11] * 719], [[math.inf] * 720]])
+def test_in_phase_fundamental_refuses_garbled_sources(flicker):
+    with pytest.raises(ValueError):
+        in_phase_fundamental(FINE, flicker, 0.0)
 
 
 # coupling

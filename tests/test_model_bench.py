@@ -83,9 +83,17 @@ def test_cycle_capacitance_is_weighted_by_tank_a_phase(tmp_path):
     assert held["noise"][8] == pytest.approx(9e-10, rel=1e-6)
 
 
+def test_cycle_flicker_ratio_scales_down_to_the_flicker_frequency(tmp_path):
+    # (1e-12 / k e-10)^2 at 1 GHz is (1e-4 / k^2) 1000 at 1 MHz
+    held = cycle(tmp_path, "cycle_lag_10.data")
+    assert held["white"][5] == pytest.approx([1e-10, 2e-10, 3e-10, 4e-10], rel=1e-9)
+    assert held["ratios"][5] == pytest.approx([0.1 / kind ** 2 for kind in range(1, 5)], rel=1e-9)
+
+
 @pytest.mark.parametrize("name, complaint", [
     ("cycle_short.data", f"hold 20 angles, not the {ANGLES}"),
     ("cycle_garbled.data", "not a number"),
+    ("cycle_no_device.data", "no onoise_n.xdut.xring.xxa_xm3a.nsg13_lv_nmos_idid at angle 0.000000"),
 ])
 def test_garbled_cycle_record_stops_the_bench(tmp_path, name, complaint):
     with pytest.raises(MeasureError, match=complaint):

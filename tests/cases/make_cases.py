@@ -152,7 +152,8 @@ flicker_end
 
 def cycle_log(lag_deg, angles=32, peak=2e-3):
     """Cycle lines of four cores whose drawn current lags each tank's voltage by lag_deg, hard limited, with tank A's
-    capacitance 3.5 pF + 0.2 pF cos(2 (theta - pi / 4)) and a noise density that follows its own angle."""
+    capacitance 3.5 pF + 0.2 pF cos(2 (theta - pi / 4)), a noise density that follows its own angle, and core A's
+    devices at 1e-12 V/rtHz of flicker noise against k e-10 of channel noise for device k."""
     lines = ["Circuit: * model cycle at tt"]
     for n in range(angles):
         angle = 2 * np.pi * n / angles
@@ -162,6 +163,10 @@ def cycle_log(lag_deg, angles=32, peak=2e-3):
         lines.append(f"cycle_core {angle:.6f} " + " ".join(f"{value:.10e}" for value in drawn))
         lines.append(f"cycle_ac {angle:.6f} -2.0e-03 {capacitance:.10e}")
         lines.append(f"cycle_noise {angle:.6f} {6e-10 * (1 + 0.5 * np.sin(angle)):.10e}")
+        lines.append(f"devices_begin {angle:.6f}")
+        lines += [f"onoise_n.xdut.xring.xxa_xm{kind}a.nsg13_lv_nmos_flicker = 1.000000e-12" for kind in range(1, 5)]
+        lines += [f"onoise_n.xdut.xring.xxa_xm{kind}a.nsg13_lv_nmos_idid = {kind}.000000e-10" for kind in range(1, 5)]
+        lines.append(f"devices_end {angle:.6f}")
     return "\n".join(lines) + "\n"
 
 
@@ -175,8 +180,9 @@ def model_cases():
         "model/ac_nan.data": NOISE_LOG.replace("3.5801E-12", "nan"),
         "model/cycle_lag_10.data": cycle_log(10),
         "model/cycle_lead_10.data": cycle_log(-10),
-        "model/cycle_short.data": "\n".join(cycle_log(10).splitlines()[:60]) + "\n",
+        "model/cycle_short.data": cycle_log(10).split(f"cycle_core {2 * np.pi * 20 / 32:.6f}")[0],
         "model/cycle_garbled.data": cycle_log(10).replace("e-03", "e-0x", 1),
+        "model/cycle_no_device.data": cycle_log(10).replace("onoise_n.xdut.xring.xxa_xm3a.nsg13_lv_nmos_idid = 3", "x = 3", 1),
     }
 
 
