@@ -5,7 +5,7 @@ BENCH ?= octaphase
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all test signoff sim pending results clean layout picture phase-budget crossings datasheet
+.PHONY: all test signoff sim pending results clean layout picture phase-budget crossings datasheet varactor-q
 
 all: test signoff
 
@@ -35,6 +35,15 @@ crossings:
 
 results:
 	$(PYTHON) -m octavco.report
+
+# varactor C and Q at 1 GHz, quasi-static against the kit's NQS model (rfmode=1)
+VARACTOR_Q := build/varactor_q
+
+varactor-q:
+	mkdir -p $(VARACTOR_Q)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(VARACTOR_Q)/
+	sed "s#PDK_ROOT#$(PDK_ROOT)#" benches/varactor_q.sp > $(VARACTOR_Q)/varactor_q.sp
+	cd $(VARACTOR_Q) && PDK=ihp-sg13g2 ngspice -b varactor_q.sp
 
 # curves of doc/datasheet.md from the last whole run
 RUN ?= build/signoff/octavco

@@ -174,4 +174,25 @@ case was recomputed before the plan changed, and no limit of the specification w
        model_agreement allows.
      - medium
      - The model's tank keeps the inductor's series resistance.
-     - Row model_agreement at every corner (the model is listed in signoff/pending).
+     - Row model_agreement at every corner.
+   * - 21. Typical, RANGE 0, BAND 0. With all four tanks held at the same level the model read
+       3.53 pF and ran 1.1 % low (1.7 % at cold), because the wide coupling devices' gates follow
+       the neighbouring tank, which is 45 degrees away in the ring.
+     - medium
+     - The model holds the four tanks through one cycle in the forward order and weights tank A's
+       capacitance by sin^2 of its phase (3.45 pF, 0.02 % low).
+     - Row model_agreement at every corner.
+   * - 22. Slow, RANGE 1, BAND 1. Taking the devices' own 1/f corner (6 to 10 MHz) as Leeson's fc
+       gave -109.6 dBc/Hz. It counts flicker noise that a symmetric cycle does not turn into phase
+       noise.
+     - medium
+     - fc comes from the DC part of each switching and coupling unit's effective impulse
+       sensitivity over the held cycle (66 to 181 kHz).
+     - Row phase_noise at every corner, and the planted fault gate_resistor.
+   * - 23. Typical, RANGE 0, BAND 0, VTUNE 0.6 V. With the kit's NQS model (rfmode=1) on its 40
+       varactors the extracted ring does not oscillate, since each 42u/2u VTUNE unit has a Q of
+       1.5 at 1 GHz (14000 quasi-static). Every bench runs the quasi-static model.
+     - high
+     - None yet. The tank must be planned again around varactors that keep their Q at 1 GHz, such
+       as short units of the kit's accumulation-mode varicap.
+     - make varactor-q, and tank:varactor_nqs in signoff/pending.

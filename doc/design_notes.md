@@ -393,12 +393,9 @@ The model bench (octavco/model_bench.py) reads each model point's tank from the 
 holds every tank at a DC differential level through 1 H feeds, which are open at 1 GHz, and takes
 .op and .ac at each level. Because the tank's DC level never crosses a MIM, each varactor gate and
 each buffer input gets a feed of its own that carries its MIM's share of the level (0.78 for the
-VTUNE varactors, 0.50 for the VCOMP varactors and 0.83 for the buffers at tt). The core's phase
-comes from a DC sweep that drives all four tanks through one cycle of the model's amplitude in the
-forward order. We then read the fundamental of each core's current against its own tank voltage.
-Every figure below is the model against the bench's own 36 ns transient at VTUNE 0.6 V, RANGE 0,
-BAND 0, where the error is largest (`signoff sim signoff/octavco.toml model --corner C`,
-extracted ring).
+VTUNE varactors, 0.50 for the VCOMP varactors and 0.83 for the buffers at tt). Every figure below
+is the model against the bench's own 36 ns transient at VTUNE 0.6 V, RANGE 0, BAND 0
+(`signoff sim signoff/octavco.toml model --corner C`, extracted ring).
 
 | Attempt | tt | cold | KVCO at tt, model against tuning bench |
 |---|---|---|---|
@@ -406,14 +403,19 @@ extracted ring).
 | and the varactor gates fed their share | -1.16 % | | 105 against 146 MHz/V |
 | and the coupling phase from 32 points a cycle, not 8 | -1.27 % | | 105 against 146 MHz/V |
 | and the buffer inputs held off their high-gain point | -1.10 % | -1.69 % | 106 against 146 MHz/V |
+| all four tanks held through one cycle in the forward order | -0.02 % | -0.59 % | 106 against 146 MHz/V |
 
-The model runs low in every code and at every corner. The error is largest in the lowest code and
-smallest in the top one (-0.59 % at tt). It also reads KVCO about 30 % low. Both point to a
-cycle-averaged capacitance that is still too large and too flat. The quasi-static pieces are the
-likely cause. The core's phase (-10.5 degrees, so the ring runs 1.3 % above the tank's resonance)
-leaves out the charge on the switching sources, whose capacitance is set by the wide coupling
-devices. Each gate's share is also taken at the quiescent point, not over the cycle. The row
-model_agreement stays in signoff/pending with its figure.
+The first four attempts held all four tanks at the same level. The coupling devices' gates, which
+are wide and load the tank as much as a bank capacitor, then sit where the neighbouring tank would
+be if it were in phase. In the ring that tank is 45 degrees away. The last attempt holds the four
+tanks at A cos(theta - k pi/4) for 32 angles of one cycle and reads tank A's capacitance at each,
+weighted by sin^2 of tank A's own phase. At tt, RANGE 0, BAND 0 the capacitance fell from 3.526 to
+3.451 pF, and the model moved from 1.10 % low to 0.02 % low. The same cycle gives the core
+currents for the coupling phase, so the DC sweep of driven tanks was dropped. In the runs of
+commit 324d7ac the worst error is 0.59, 0.66, 0.59 and 0.60 % at tt, slow, cold and fast
+(`signoff sim signoff/octavco.toml model --corner C`, extracted ring). The model now runs up to
+0.6 % high in the top code and low in the lowest, so what is left is not one sign. KVCO still comes
+from the C-V tables at equal levels and reads about 30 % low.
 
 Some operating points far beyond the swing failed to converge: cold, RANGE,BAND 11 at a tank level
 of 0.9 V, and one step straight from the top of a table back to 0 V. The tables therefore stop at
@@ -421,19 +423,60 @@ of 0.9 V, and one step straight from the top of a table back to 0 V. The tables 
 
 ## Phase noise estimate
 
-The Leeson corner is taken as the 1/f corner of the switching and coupling devices at the tank
-port. It is their flicker noise over their channel noise at 1 MHz, times 1 MHz, which gives 6 to
-9 MHz at tt and 7 to 10 MHz at cold for these L = 0.13 um devices. So the flicker term adds 8 to
-10 dB at 1 MHz. In the sign-off run of commit 88202e1 the estimate reads -110.4, -109.6, -110.9 and
--111.8 dBc/Hz at tt, slow, cold and fast, worst in RANGE 1, BAND 1, against the specification's
--118. The same run puts the model 1.10, 0.89, 1.70 and 1.16 % below the transistors. Without that term the white-noise part alone is about -122 dBc/Hz at tt,
-RANGE 0, BAND 0. The reading is pessimistic, because it treats all of the devices' flicker noise
-as converted into phase noise. A tank with a symmetric waveform converts much less, and ngspice has
-no periodic noise analysis to tell how much. The FM noise of the 105 kohm gate resistors through the
-model's KVCO adds little at tt. The noise factor F, from .noise at the quiescent point against the
-tank loss, is 5.5 to 6.7. The row phase_noise stays in signoff/pending with its figure. Longer
-switching and coupling devices would lower the corner, but they move every tank and start-up row.
-That was not tried.
+The estimate is Leeson's form. The noise factor F comes from .noise of tank A at each of the 32
+held angles. Each angle's port noise is turned into a current by the port's admittance there and
+weighted by sin^2 of the tank's phase, which is how a current impulse moves the phase of a sine.
+This reads 0.3 to 0.5 dB below the quiescent figure, which had every device at its balanced point.
+
+The Leeson corner fc was first the 1/f corner of the switching and coupling devices themselves,
+6 to 10 MHz for these L = 0.13 um devices. That treats all of their flicker noise as phase noise
+and gave -109.6 dBc/Hz at slow in the sign-off run of commit 88202e1. A device's flicker noise only
+becomes phase noise through the DC part of its effective impulse sensitivity, as in "A General
+Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee), section on the upconversion of
+1/f noise. The bench now reads each switching and coupling unit's channel noise at the port at each
+angle, with the unit's own flicker-to-channel ratio, and sums the square of the mean of
+sin(theta - pi/4) times its flicker current over the cycle. The ratio of that sum to the white
+noise gives fc. It is 66 to 181 kHz, set mostly by the coupling phase of about -10 degrees, which
+moves each switching unit's conduction window off the tank's peak. The kit's lv flicker noise
+falls exactly as 1/f (EFO = 1 in its PSP cards, and the ratio at 1 GHz times 1000 equals the ratio
+at 1 MHz to four digits in one trial), so a single .noise at 1 GHz serves for both.
+
+Two more terms are added in power. The FM noise of the eight VTUNE gate resistors moves an eighth
+of KVCO each (the first bench used half of KVCO for two gates, four times too much). The in-phase
+part of the flicker current moves the swing, and the C-V table's slope turns that into frequency.
+Both are below -130 dBc/Hz. Left out are the tail's and the bias's flicker noise. By hand, the
+tail's eight 20u/1u units move the swing by about 6e-8 of the tail per root hertz, which gives
+about -150 dBc/Hz through the varactors. Their share of the commutated noise is about 10 % of the
+switching units' from their area, a few hundredths of a decibel.
+
+In the runs of commit 324d7ac the estimate reads -118.76, -118.05, COLD and FAST dBc/Hz at tt,
+slow, cold and fast, worst in RANGE 1, BAND 1, against the specification's -118. The margin at slow
+is 0.05 dB, which is far below the estimate's own uncertainty. Of the device noise at the tank, 60
+to 67 % is the induced gate noise of the VTUNE varactors (PSP's igig), because a 2 um channel
+near threshold is a poor capacitor at 1 GHz. The quasi-static model that every bench runs counts
+that noise but not the loss that goes with it (next section). With the VTUNE units at L = 0.5 um
+and the same area, the tank's noise voltage fell by 3.1 dB in the lowest code and 3.8 dB in the top
+one (one .noise at tt, RANGE,BAND 00 and 11, outside CI).
+
+## Varactor loss outside the quasi-static model
+
+The kit's MOS models run quasi-static unless an instance sets rfmode=1, which selects the PSP
+model with non-quasi-static charge. `make varactor-q` reads the capacitance and Q of a few
+varactors at 1 GHz (tt). The ring's VTUNE unit (42u/2u, four fingers) has a Q near 14000 in the
+quasi-static model and 1.5 to 3.3 in the NQS one, where its capacitance at VTUNE 0.6 V drops from
+972 to 546 fF. The channel's transit time at 2 um is about 2 ns, twice the period. With L = 0.5 um
+and 2 um fingers the Q is 4 to 15, and at 0.13 um it is about 100 but the capacitance changes by
+only 45 %. The kit's accumulation-mode varicap (sg13_hv_svaricap) has a Q of 235 to 372 as a
+single short unit and about 2 to 4 as its widest unit (Nx = 10), so it must be built from many
+small units.
+
+A 60 ns transient of the extracted ring at tt, RANGE 0, BAND 0, VTUNE 0.6 V, with rfmode=1 added to
+its 40 varactor instances and nothing else changed, does not oscillate. The kick's 50 mV of swing
+dies away by 40 ns, where the same deck without rfmode swings 600 mV (run by hand outside signoff,
+on the extracted netlist of the sign-off run of commit 88202e1). Every row of the sign-off is
+judged on the quasi-static models, so none of them sees this. The tank must be planned again
+around varactors that keep their Q at 1 GHz, and that moves every tank, tuning, pushing and phase
+row. Until then the item stands in signoff/pending as tank:varactor_nqs.
 
 ## Model bench faults met while building it
 
@@ -444,3 +487,8 @@ the deck echoed ("supply -0.025 Note: Starting dynamic gmin stepping"), and the 
 The bench's ngspice runs now keep stderr in a file of their own, and both files are searched for
 errors. A first try at per-run CPU time from ngspice's `rusage` was dropped, because this build
 reports wall time there (two runs sharing one core each read twice the time).
+
+With the planted gate resistor fault, one held operating point of the cycle (tt, RANGE 0, BAND 1)
+failed to converge. Every op, ac and noise run in ngspice starts its operating point over, with
+gmin and source stepping, and this one ran out of both. The model bench's held decks now put
+1 pS on every node (rshunt = 1e12), and the same point then converged.
