@@ -70,8 +70,10 @@ def test_core_phase_keeps_the_sign_of_the_lag(tmp_path, name, lag_deg):
     held = cycle(tmp_path, name)
     assert len(held["cores"]) == ANGLES
     phi, lags = core_phase(held["cores"], 0.5)
-    assert math.degrees(phi) == pytest.approx(lag_deg, abs=0.01)
-    assert [math.degrees(lag) for lag in lags] == pytest.approx([lag_deg] * 4, abs=0.01)
+
+    # 16 angles alias the limited current's 15th and 17th harmonics, 0.07 degree here
+    assert math.degrees(phi) == pytest.approx(lag_deg, abs=0.1)
+    assert [math.degrees(lag) for lag in lags] == pytest.approx([lag_deg] * 4, abs=0.1)
 
 
 def test_cycle_capacitance_is_weighted_by_tank_a_phase(tmp_path):
@@ -80,7 +82,7 @@ def test_cycle_capacitance_is_weighted_by_tank_a_phase(tmp_path):
     capacitance = phase_weighted(held["angles"], held["capacitances"], TANK_A_PHASE)
     assert capacitance == pytest.approx(3.4e-12, rel=1e-6)
     assert held["conductances"] == [-2e-3] * ANGLES
-    assert held["noise"][8] == pytest.approx(9e-10, rel=1e-6)
+    assert held["noise"][4] == pytest.approx(9e-10, rel=1e-6)
 
 
 def test_cycle_flicker_ratio_scales_down_to_the_flicker_frequency(tmp_path):
@@ -91,7 +93,7 @@ def test_cycle_flicker_ratio_scales_down_to_the_flicker_frequency(tmp_path):
 
 
 @pytest.mark.parametrize("name, complaint", [
-    ("cycle_short.data", f"hold 20 angles, not the {ANGLES}"),
+    ("cycle_short.data", f"hold 10 angles, not the {ANGLES}"),
     ("cycle_garbled.data", "not a number"),
     ("cycle_no_device.data", "no onoise_n.xdut.xring.xxa_xm3a.nsg13_lv_nmos_idid at angle 0.000000"),
 ])

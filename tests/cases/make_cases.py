@@ -150,7 +150,7 @@ flicker_end
 """
 
 
-def cycle_log(lag_deg, angles=32, peak=2e-3):
+def cycle_log(lag_deg, angles=16, peak=2e-3):
     """Cycle lines of four cores whose drawn current lags each tank's voltage by lag_deg, hard limited, with tank A's
     capacitance 3.5 pF + 0.2 pF cos(2 (theta - pi / 4)), a noise density that follows its own angle, and core A's
     devices at 1e-12 V/rtHz of flicker noise against k e-10 of channel noise for device k."""
@@ -180,7 +180,7 @@ def model_cases():
         "model/ac_nan.data": NOISE_LOG.replace("3.5801E-12", "nan"),
         "model/cycle_lag_10.data": cycle_log(10),
         "model/cycle_lead_10.data": cycle_log(-10),
-        "model/cycle_short.data": cycle_log(10).split(f"cycle_core {2 * np.pi * 20 / 32:.6f}")[0],
+        "model/cycle_short.data": cycle_log(10).split(f"cycle_core {2 * np.pi * 10 / 16:.6f}")[0],
         "model/cycle_garbled.data": cycle_log(10).replace("e-03", "e-0x", 1),
         "model/cycle_no_device.data": cycle_log(10).replace("onoise_n.xdut.xring.xxa_xm3a.nsg13_lv_nmos_idid = 3", "x = 3", 1),
     }
