@@ -411,11 +411,16 @@ be if it were in phase. In the ring that tank is 45 degrees away. The last attem
 tanks at A cos(theta - k pi/4) for 32 angles of one cycle and reads tank A's capacitance at each,
 weighted by sin^2 of tank A's own phase. At tt, RANGE 0, BAND 0 the capacitance fell from 3.526 to
 3.451 pF, and the model moved from 1.10 % low to 0.02 % low. The same cycle gives the core
-currents for the coupling phase, so the DC sweep of driven tanks was dropped. In the runs of
-commit 324d7ac the worst error is 0.59, 0.66, 0.59 and 0.60 % at tt, slow, cold and fast
-(`signoff sim signoff/octavco.toml model --corner C`, extracted ring). The model now runs up to
-0.6 % high in the top code and low in the lowest, so what is left is not one sign. KVCO still comes
-from the C-V tables at equal levels and reads about 30 % low.
+currents for the coupling phase, so the DC sweep of driven tanks was dropped. In the sign-off run
+of commit 6571afd on a clean clone the worst error is 0.59, 0.66, 0.59 and 0.60 % at tt, slow,
+cold and fast (extracted ring). The model now runs up to 0.66 % high in the top code and up to
+0.59 % low in the lowest, so what is left is not one sign. KVCO still comes from the C-V tables
+at equal levels and reads about 30 % low.
+
+That run took 32.7 minutes, over the 30 that CI aims at, and the held cycles were most of the
+model bench's time. Every other angle of its records, read again through the bench's code, moves
+the frequency by at most 0.03 % and the phase noise by at most 0.06 dB (slow, RANGE 1, BAND 1:
+-118.046 against -118.045 dBc/Hz). The cycle now holds 16 angles.
 
 Some operating points far beyond the swing failed to converge: cold, RANGE,BAND 11 at a tank level
 of 0.9 V, and one step straight from the top of a table back to 0 V. The tables therefore stop at
@@ -436,7 +441,7 @@ Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee), section on 
 1/f noise. The bench now reads each switching and coupling unit's channel noise at the port at each
 angle, with the unit's own flicker-to-channel ratio, and sums the square of the mean of
 sin(theta - pi/4) times its flicker current over the cycle. The ratio of that sum to the white
-noise gives fc. It is 66 to 181 kHz, set mostly by the coupling phase of about -10 degrees, which
+noise gives fc. It is 69 to 220 kHz, set mostly by the coupling phase of about -10 degrees, which
 moves each switching unit's conduction window off the tank's peak. The kit's lv flicker noise
 falls exactly as 1/f (EFO = 1 in its PSP cards, and the ratio at 1 GHz times 1000 equals the ratio
 at 1 MHz to four digits in one trial), so a single .noise at 1 GHz serves for both.
@@ -444,13 +449,14 @@ at 1 MHz to four digits in one trial), so a single .noise at 1 GHz serves for bo
 Two more terms are added in power. The FM noise of the eight VTUNE gate resistors moves an eighth
 of KVCO each (the first bench used half of KVCO for two gates, four times too much). The in-phase
 part of the flicker current moves the swing, and the C-V table's slope turns that into frequency.
-Both are below -130 dBc/Hz. Left out are the tail's and the bias's flicker noise. By hand, the
+Read again from the records of the sign-off run of commit 6571afd, the first is -129.9 dBc/Hz at
+worst (cold, RANGE 1, BAND 1, where KVCO is 331 MHz/V) and the second -143.5 dBc/Hz. Left out are the tail's and the bias's flicker noise. By hand, the
 tail's eight 20u/1u units move the swing by about 6e-8 of the tail per root hertz, which gives
 about -150 dBc/Hz through the varactors. Their share of the commutated noise is about 10 % of the
 switching units' from their area, a few hundredths of a decibel.
 
-In the runs of commit 324d7ac the estimate reads -118.76, -118.05, COLD and FAST dBc/Hz at tt,
-slow, cold and fast, worst in RANGE 1, BAND 1, against the specification's -118. The margin at slow
+In the sign-off run of commit 6571afd the estimate reads -118.76, -118.05, -119.79 and -120.36
+dBc/Hz at tt, slow, cold and fast, worst in RANGE 1, BAND 1, against the specification's -118. The margin at slow
 is 0.05 dB, which is far below the estimate's own uncertainty. Of the device noise at the tank, 60
 to 67 % is the induced gate noise of the VTUNE varactors (PSP's igig), because a 2 um channel
 near threshold is a poor capacitor at 1 GHz. The quasi-static model that every bench runs counts
@@ -491,4 +497,6 @@ reports wall time there (two runs sharing one core each read twice the time).
 With the planted gate resistor fault, one held operating point of the cycle (tt, RANGE 0, BAND 1)
 failed to converge. Every op, ac and noise run in ngspice starts its operating point over, with
 gmin and source stepping, and this one ran out of both. The model bench's held decks now put
-1 pS on every node (rshunt = 1e12), and the same point then converged.
+1 pS on every node (rshunt = 1e12), and the same point then converged. In the sign-off run of commit 6571afd the planted fault
+read -117.16, -116.40, -118.27 and -118.77 dBc/Hz at tt, slow, cold and fast, so phase_noise
+failed at tt and slow, while the model stayed within 0.6 % of the transistors.
