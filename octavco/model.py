@@ -103,6 +103,19 @@ def phase_weighted(angles, values, phase):
 
 
 
+def cycle_means(angles, flicker, weight):
+    """m_k = mean over theta of weight(theta) i_k(theta), for each flicker source k"""
+    if not flicker:
+        raise ValueError("no flicker sources")
+    means = []
+    for currents in flicker:
+        currents = np.asarray(currents, dtype=float)
+        if currents.shape != weight.shape or not np.isfinite(currents).all():
+            raise ValueError("a flicker source does not hold one finite value for each angle")
+        means.append(float(np.mean(weight * currents)))
+    return means
+
+
 def upconverted_share(angles, flicker, white, phase):
     """S_flicker / S_white = 4 sum_k [mean over theta of sin(theta - phase) i_k(theta)]^2 / i_w^2
 
@@ -110,20 +123,10 @@ def upconverted_share(angles, flicker, white, phase):
     the white current noise weighted as phase_weighted does. A source that is on for a whole
     cycle, or for two mirrored halves, averages out and adds no 1/f^3 noise.
     """
-    if not flicker:
-        raise ValueError("no flicker sources to upconvert")
     if not (math.isfinite(white) and white > 0):
         raise ValueError(f"white current noise {white} is not positive")
-    angles = np.asarray(angles, dtype=float)
-    weight = np.sin(angles - phase)
-    total = 0.0
-    for currents in flicker:
-        currents = np.asarray(currents, dtype=float)
-        if currents.shape != angles.shape or not np.isfinite(currents).all():
-            raise ValueError("a flicker source does not hold one finite value for each angle")
-        total += float(np.mean(weight * currents)) ** 2
-    return 4 * total / white
-
+    means = cycle_means(angles, flicker, np.sin(np.asarray(angles, dtype=float) - phase))
+    return 4 * sum(mean ** 2 for mean in means) / white
 
 
 def in_phase_fundamental(angles, flicker, phase):
@@ -132,17 +135,8 @@ def in_phase_fundamental(angles, flicker, phase):
     The part of the flicker currents that lands on the tank's fundamental in phase with
     its voltage, so that it moves the amplitude rather than the phase.
     """
-    if not flicker:
-        raise ValueError("no flicker sources")
-    angles = np.asarray(angles, dtype=float)
-    weight = np.cos(angles - phase)
-    total = 0.0
-    for currents in flicker:
-        currents = np.asarray(currents, dtype=float)
-        if currents.shape != angles.shape or not np.isfinite(currents).all():
-            raise ValueError("a flicker source does not hold one finite value for each angle")
-        total += (2 * float(np.mean(weight * currents))) ** 2
-    return total
+    means = cycle_means(angles, flicker, np.cos(np.asarray(angles, dtype=float) - phase))
+    return sum((2 * mean) ** 2 for mean in means)
 
 
 # coupling
