@@ -58,7 +58,7 @@ given at the four sign-off corners.
 
 ## Results
 
-Every figure in this document comes from the whole sign-off run of commit bb4c153 on a clean clone
+Every figure in this document comes from the whole sign-off run of commit 75c9e35 on a clean clone
 (`.ci/run`), read from that run's table and values (build/signoff/octavco/spec/table.md and
 values.csv) and from doc/results.md, unless a row says otherwise. The benches ran the ring as its
 extraction, with vco_bias and vco_buffer as schematics and the inductors as their lumped model
@@ -84,14 +84,22 @@ drawn. The result is the worst over the corners.
 | Buffer loop phase margin | at least 45 degrees | 86.97 degrees | cold | met |
 | Reverse start ends in forward order (2) | 4 codes | 4 | tt and fast | met |
 | Largest device terminal voltage (2) | at most 1.65 V | 1.362 V | fast | met |
-| Phase noise at 1 MHz, estimate (model) (3) | at most -118 dBc/Hz | -109.6 dBc/Hz | slow, RANGE 1, BAND 1 | missed, open |
-| Model against transistors, mid-band frequency (3) | at most 1 % | 1.70 % | cold, RANGE 0, BAND 0 | missed, open |
+| Phase noise at 1 MHz, estimate (model) | at most -118 dBc/Hz | -118.05 dBc/Hz | slow, RANGE 1, BAND 1 | met, by 0.05 dB |
+| Phase noise at 1 MHz, stretch (model) | at most -125 dBc/Hz | -118.05 dBc/Hz | slow, RANGE 1, BAND 1 | missed (stretch) |
+| Model against transistors, mid-band frequency | at most 1 % | 0.671 % | slow, RANGE 1, BAND 1 | met |
 
 (1) From the sign-off run of signoff/vco_ring.toml at the same commit, whose verdict was SIGNOFF
-PASS. (2) A row of the project's own beside the specification's. (3) From the model bench in the
-sign-off run of commit 88202e1 on a clean clone, whose other rows read as in the table.
+PASS. (2) A row of the project's own beside the specification's.
 
 The verdict for signoff/octavco.toml was SIGNOFF OPEN, with every failure listed in signoff/pending.
+
+Every row is judged on the kit's quasi-static MOS models, and that hides a fault of the tank.
+With the kit's NQS model (rfmode=1), each 42u/2u VTUNE varactor unit has a Q of about 1.5 at 1 GHz
+instead of 14000, and its capacitance at VTUNE 0.6 V falls from 972 to 546 fF (`make
+varactor-q`, tt). A 60 ns transient of the extracted ring at tt, RANGE 0, BAND 0, VTUNE 0.6 V with
+rfmode=1 on its 40 varactors, run by hand outside signoff, does not oscillate. Until the tank is
+planned again around varactors that keep their Q at 1 GHz, the figures in this document describe
+the quasi-static design only.
 
 ## VCOMP setting
 
@@ -123,7 +131,7 @@ The supply current is the octaphase bench's mean over 120 to 150 ns of a run fro
 ![tuning](tuning.png)
 
 The curve gives the frequency against VTUNE in every code at each corner, at the VCOMP chosen
-there. It comes from the tuning bench's records of the sign-off run of commit bb4c153 (extracted
+there. It comes from the tuning bench's records of the sign-off run of commit 75c9e35 (extracted
 ring, schematic bias and buffers), measured again by `make datasheet` over the last ten periods of
 each record. The lines join the four points that the bench runs in each code (VTUNE 0.1, 0.55,
 0.65 and 1.1 V), so the shape between them is not measured.
@@ -186,31 +194,37 @@ The worst case, cold at 1 MHz, has beta = 0.32, where the narrowband form still 
 ## Phase noise (estimate)
 
 The phase noise is a Leeson-form estimate of the Python model (octavco/model.py), because ngspice
-has no periodic noise analysis. The model bench takes F from .noise at the quiescent point against
-the tank loss, the signal power from the model's own amplitude, and the corner fc from the flicker
-over the channel noise of the switching and coupling devices at 1 MHz. It adds the FM noise of the
-105 kohm varactor gate resistors through the model's KVCO. Taking the devices' own 1/f corner
-(6 to 10 MHz) as Leeson's fc is pessimistic, and it adds 8 to 10 dB at 1 MHz. The figures come
-from the model bench in the sign-off run of commit 88202e1 (extracted ring, VCOMP 0 V).
+has no periodic noise analysis. The model bench holds the four tanks of the extracted ring through
+16 angles of one cycle of the model's own amplitude and runs .noise at each. F is the device noise
+at the tank, weighted over the cycle as a current impulse moves the phase of a sine, against the
+tank loss. The corner fc is the part of the switching and coupling devices' flicker noise that the
+cycle turns into phase noise, from the DC part of their effective impulse sensitivity (69 to
+232 kHz), not the devices' own 1/f corner of 6 to 10 MHz. The FM noise of the 105 kohm varactor
+gate resistors through KVCO and the flicker noise that moves the swing are added, and both stay
+below -129 dBc/Hz. The figures come from the model bench in the sign-off run of commit 75c9e35
+(extracted ring, VCOMP 0 V).
 
 ![phase noise](phase_noise.png)
 
 | Point, L at 1 MHz in dBc/Hz | tt | slow | cold | fast |
 |---|---|---|---|---|
-| RANGE 0, BAND 0, VTUNE 1.1 V (lowest band) | -112.7 | -111.3 | -113.3 | -114.5 |
-| RANGE 0, BAND 0, VTUNE 0.6 V | -111.7 | -110.4 | -112.0 | -113.6 |
-| RANGE 0, BAND 1, VTUNE 0.6 V | -111.3 | -110.1 | -111.6 | -113.0 |
-| RANGE 1, BAND 0, VTUNE 0.6 V | -110.9 | -110.0 | -111.4 | -112.5 |
-| RANGE 1, BAND 1, VTUNE 0.6 V | -110.4 | -109.6 | -110.9 | -111.8 |
+| RANGE 0, BAND 0, VTUNE 1.1 V (lowest band) | -122.3 | -121.1 | -123.2 | -124.1 |
+| RANGE 0, BAND 0, VTUNE 0.6 V | -121.4 | -120.3 | -121.9 | -123.2 |
+| RANGE 0, BAND 1, VTUNE 0.6 V | -120.6 | -119.6 | -121.3 | -122.4 |
+| RANGE 1, BAND 0, VTUNE 0.6 V | -119.8 | -118.9 | -120.6 | -121.5 |
+| RANGE 1, BAND 1, VTUNE 0.6 V | -118.8 | -118.0 | -119.8 | -120.3 |
 
-Every point misses the specification's -118 dBc/Hz. The model's frequency also runs 0.9 to 1.7 %
-below the transistors' own transient at mid-band, against the 1 % that the agreement row allows.
-Both rows stay in signoff/pending, and doc/design_notes.md gives the attempts so far.
+The worst point reads -118.05 dBc/Hz before rounding.
+
+Every point meets the specification's -118 dBc/Hz, but the worst one, slow in RANGE 1, BAND 1,
+does so by only 0.05 dB, far less than the estimate's own uncertainty. Of the device noise at the
+tank, 60 to 67 % is the channel noise of the VTUNE varactors, which the quasi-static model counts
+without the loss that goes with it, so the estimate is optimistic (see Results).
 
 ## Area
 
 vco_ring measures 766.7 by 618.0 um, 0.474 mm2 (signoff's vco_ring.area_um2 of 473,821 um2 in the
-sign-off run of signoff/vco_ring.toml at commit bb4c153), most of it MIM. The rest of the IP is not
+sign-off run of signoff/vco_ring.toml at commit 75c9e35), most of it MIM. The rest of the IP is not
 drawn, so its area is an estimate.
 
 We sized each inductor as the kit's centre-tapped octagon (inductor3) on TopMetal2, with 10 um wide
@@ -241,4 +255,4 @@ placed around the tank pins on the ring's outer edges.
 
 The four inductors, vco_bias and the eight buffers are not drawn. The inductors run as a lumped
 model with a constant Q of 10, and the bias and buffers as schematics with estimated wire loads.
-The Python model is built, but neither of its rows is met yet.
+The Python model's two rows are met on the quasi-static models.
