@@ -11,7 +11,7 @@ from pathlib import Path
 
 from octavco import model
 from octavco.measure import MeasureError
-from octavco.tuning import deck_text, frequencies, simulate
+from octavco.tuning import PROCESSES, deck_text, frequencies, simulate
 
 # mid-band in every code, and the lowest band
 POINTS = (((0, 0), 0.6), ((0, 1), 0.6), ((1, 0), 0.6), ((1, 1), 0.6), ((0, 0), 1.1))
@@ -602,6 +602,12 @@ def evaluate(data, solved, cycle, vdd, temperature):
             "step_error": max(abs(step) for step in steps)}
 
 
+def run(folder, decks):
+    """The decks, at most PROCESSES at a time, since signoff runs other benches beside this one."""
+    for start in range(0, len(decks), PROCESSES):
+        simulate(folder, decks[start:start + PROCESSES])
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -616,20 +622,20 @@ def main():
     middle = [(point.code, point.vtune) for point in points if point.mid_band]
     try:
         top = replaced_top(folder, "feed", FEED)
-        simulate(folder, [(f"tail_{point.name}", tail_deck(corner, point, top, header, netlist)) for point in points])
+        run(folder, [(f"tail_{point.name}", tail_deck(corner, point, top, header, netlist)) for point in points])
         highest = {}
         for point in points:
             where = folder / f"tail_{point.name}.log"
             text = where.read_text(errors="replace")
             highest[point] = table_top(tagged(text, "tail_current", 1, where)[0][0], tagged(text, "tail_loss", 1, where)[0][0])
-        simulate(folder, [(f"tank_{point.name}", tank_deck(corner, point, top, header, netlist, highest[point]))
+        run(folder, [(f"tank_{point.name}", tank_deck(corner, point, top, header, netlist, highest[point]))
                           for point in points]
                  + [(f"transient_{code[0]}{code[1]}", deck_text(corner, VCOMP, [(code, vtune)], header, netlist, ROOT))
                     for code, vtune in middle])
         tanks = {point: read_tank(folder, point, highest[point]) for point in points}
         inductance, series_resistance = inductor()
         solved = {point: solve(tanks[point], vdd, inductance, series_resistance) for point in points}
-        simulate(folder, [(f"cycle_{point.name}", cycle_deck(corner, point, solved[point]["amplitude"], top, header,
+        run(folder, [(f"cycle_{point.name}", cycle_deck(corner, point, solved[point]["amplitude"], top, header,
                                                              netlist)) for point in points])
         results = {point: evaluate(tanks[point], solved[point], read_cycle(folder, point), vdd, temperature)
                    for point in points}
