@@ -22,7 +22,7 @@ and the inductors are a lumped model with Q = 10 at 1.1 GHz.
 
 ## Results
 
-Figures from the whole sign-off run of commit 75c9e35 (`.ci/run` on a clean clone), at the worst
+Figures from the whole sign-off run of commit 4ae12d3 (`.ci/run` on a clean clone), at the worst
 corner. Every bench runs the drawn ring as its extraction, with the bias, buffers and inductors as
 schematics (signoff's own table calls that "on the schematic", since not every cell is drawn).
 doc/results.md has every row with its range over the corners, and signoff/pending says why each
@@ -252,7 +252,9 @@ these runs and what each moved.
 
 The run of commit 75c9e35, with the held cycle in the model bench and the planted fault
 gate_resistor, took 35.4 minutes on eight cores and 253 core-minutes, over the 30 minutes that CI
-aims at. Its spec check of signoff/octavco.toml took 29.1 minutes and its faults 4.6. With eight
+aims at. Its spec check of signoff/octavco.toml took 29.1 minutes and its faults 4.6. With the
+model bench held to four processes at a time, the run of commit 4ae12d3 took 33.4 minutes and 236
+core-minutes, the spec check 27.3 minutes and the faults 4.4, still over 30. With eight
 ngspice processes at once each run is several times slower than alone (a held cycle took about
 30 s alone and 3.5 minutes in the sign-off), so the core-minutes of a whole run are larger than the
 sum of this table.

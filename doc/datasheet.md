@@ -58,7 +58,7 @@ given at the four sign-off corners.
 
 ## Results
 
-Every figure in this document comes from the whole sign-off run of commit 75c9e35 on a clean clone
+Every figure in this document comes from the whole sign-off run of commit 4ae12d3 on a clean clone
 (`.ci/run`), read from that run's table and values (build/signoff/octavco/spec/table.md and
 values.csv) and from doc/results.md, unless a row says otherwise. The benches ran the ring as its
 extraction, with vco_bias and vco_buffer as schematics and the inductors as their lumped model
@@ -131,7 +131,7 @@ The supply current is the octaphase bench's mean over 120 to 150 ns of a run fro
 ![tuning](tuning.png)
 
 The curve gives the frequency against VTUNE in every code at each corner, at the VCOMP chosen
-there. It comes from the tuning bench's records of the sign-off run of commit 75c9e35 (extracted
+there. It comes from the tuning bench's records of the sign-off run of commit 4ae12d3 (extracted
 ring, schematic bias and buffers), measured again by `make datasheet` over the last ten periods of
 each record. The lines join the four points that the bench runs in each code (VTUNE 0.1, 0.55,
 0.65 and 1.1 V), so the shape between them is not measured.
@@ -201,7 +201,7 @@ tank loss. The corner fc is the part of the switching and coupling devices' flic
 cycle turns into phase noise, from the DC part of their effective impulse sensitivity (69 to
 232 kHz), not the devices' own 1/f corner of 6 to 10 MHz. The FM noise of the 105 kohm varactor
 gate resistors through KVCO and the flicker noise that moves the swing are added, and both stay
-below -129 dBc/Hz. The figures come from the model bench in the sign-off run of commit 75c9e35
+below -129 dBc/Hz. The figures come from the model bench in the sign-off run of commit 4ae12d3
 (extracted ring, VCOMP 0 V).
 
 ![phase noise](phase_noise.png)
@@ -224,7 +224,7 @@ without the loss that goes with it, so the estimate is optimistic (see Results).
 ## Area
 
 vco_ring measures 766.7 by 618.0 um, 0.474 mm2 (signoff's vco_ring.area_um2 of 473,821 um2 in the
-sign-off run of signoff/vco_ring.toml at commit 75c9e35), most of it MIM. The rest of the IP is not
+sign-off run of signoff/vco_ring.toml at commit 4ae12d3), most of it MIM. The rest of the IP is not
 drawn, so its area is an estimate.
 
 We sized each inductor as the kit's centre-tapped octagon (inductor3) on TopMetal2, with 10 um wide

@@ -422,7 +422,9 @@ model bench's time. Every other angle of its records, read again through the ben
 the frequency by at most 0.03 % and the phase noise by at most 0.06 dB (slow, RANGE 1, BAND 1:
 -118.046 against -118.045 dBc/Hz). The cycle now holds 16 angles. In the sign-off run of commit
 75c9e35, at 16 angles, the worst error is 0.671 % (slow, RANGE 1, BAND 1) and the worst phase noise
--118.05 dBc/Hz (same point). That run took 35.4 minutes, still over 30.
+-118.05 dBc/Hz (same point). That run took 35.4 minutes, still over 30. The run of commit 4ae12d3,
+with the model bench held to four ngspice processes at a time, gave the same figures in 33.4
+minutes.
 
 Some operating points far beyond the swing failed to converge: cold, RANGE,BAND 11 at a tank level
 of 0.9 V, and one step straight from the top of a table back to 0 V. The tables therefore stop at
