@@ -201,7 +201,8 @@ tank loss. The corner fc is the part of the switching and coupling devices' flic
 cycle turns into phase noise, from the DC part of their effective impulse sensitivity (69 to
 232 kHz), not the devices' own 1/f corner of 6 to 10 MHz. The FM noise of the 105 kohm varactor
 gate resistors through KVCO and the flicker noise that moves the swing are added, and both stay
-below -129 dBc/Hz. The figures come from the model bench in the sign-off run of commit 4ae12d3
+below -129 dBc/Hz (read again by hand from the model records of the sign-off run of commit
+6571afd, where the cycle still held 32 angles). The figures come from the model bench in the sign-off run of commit 4ae12d3
 (extracted ring, VCOMP 0 V).
 
 ![phase noise](phase_noise.png)

@@ -503,4 +503,7 @@ failed to converge. Every op, ac and noise run in ngspice starts its operating p
 gmin and source stepping, and this one ran out of both. The model bench's held decks now put
 1 pS on every node (rshunt = 1e12), and the same point then converged. In the sign-off run of commit 6571afd the planted fault
 read -117.16, -116.40, -118.27 and -118.77 dBc/Hz at tt, slow, cold and fast, so phase_noise
-failed at tt and slow, while the model stayed within 0.6 % of the transistors.
+failed at tt and slow, while the model stayed within 0.6 % of the transistors. The fault's
+resistors are 2.2 um long, not 2 um, because the kit's rppd cell with one bend draws a leg of at
+least 0.5 um: at 2 um it drew 2.18 um, and LVS refused the layout against the 2 um schematic, so
+the first try of the fault gave no netlist at all.
