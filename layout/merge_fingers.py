@@ -6,6 +6,7 @@ import sys
 from collections import defaultdict
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 GEOMETRY = ("w", "l", "ad", "as", "pd", "ps", "ng")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
@@ -171,12 +172,73 @@ def merged_units(group, targets):
     return lines
 
 
+def numbered(name):
+    """(stem, number) of an instance name that ends in digits, else None."""
+    found = re.fullmatch(r"(.*?)(\d+)", name)
+    return (found[1], int(found[2])) if found else None
+
+
+def nqs_unit(words):
+    """The nets and parameters of a kit MOS instance with rfmode=1 and no m=, else None."""
+    if (len(words) > 5 and words[0][0] in "xX" and words[5].lower() in KIT_MOS and "rfmode=1" in words[6:]
+            and numbered(words[0]) and not any(word.lower().startswith("m=") for word in words[6:])):
+        return tuple(word.lower() for word in words[1:])
+    return None
+
+
+def parallel_units(text):
+    """The netlist with each run of NQS kit MOS instances that differ only in their consecutive numbers
+    (a varactor's units) written as the first of them with m=N.
+
+    The kit's MOS cell hands m to its device as a multiplier, so without mismatch this is the same
+    circuit with an Nth of the NQS nodes (an .ac of 20 varactor units against one with m=20 gives the
+    same C and Q). With mismatch it is not, since the kit draws a length error once an instance,
+    whatever its m. separate_units writes the units out again."""
+    lines, run, key = [], [], None
+
+    def flush():
+        if run:
+            lines.append(run[0] if len(run) == 1 else f"{run[0]} m={len(run)}")
+
+    for line in text.splitlines():
+        words = line.split()
+        same = nqs_unit(words)
+        if same is not None and same == key:
+            stem, first = numbered(run[0].split()[0])
+            if numbered(words[0]) == (stem, first + len(run)):
+                run.append(line)
+                continue
+        flush()
+        run, key = ([line], same) if same is not None else ([], None)
+        if same is None:
+            lines.append(line)
+    flush()
+    return "\n".join(lines) + "\n"
+
+
+def separate_units(text):
+    """parallel_units undone: each NQS kit MOS instance with m=N as N instances numbered on from its own."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        counts = [word for word in words[6:] if word.lower().startswith("m=")]
+        if (len(words) > 5 and words[0][0] in "xX" and words[5].lower() in KIT_MOS and "rfmode=1" in words[6:]
+                and len(counts) == 1 and numbered(words[0])):
+            stem, first = numbered(words[0])
+            rest = [word for word in words[1:] if not word.lower().startswith("m=")]
+            lines += [" ".join([f"{stem}{first + k}", *rest]) for k in range(int(number(counts[0][2:])))]
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("extracted")
     parser.add_argument("schematic")
     parser.add_argument("output")
     parser.add_argument("--top", default="vco_ring")
+    parser.add_argument("--parallel", help="also write the netlist with each varactor's units as one instance with m=N")
     arguments = parser.parse_args(argv)
     with open(arguments.extracted) as handle:
         extracted = handle.read()
@@ -191,6 +253,9 @@ def main(argv=None):
         print(f"merge_fingers: left as drawn: {note}", file=sys.stderr)
     with open(arguments.output, "w") as handle:
         handle.write(text)
+    if arguments.parallel:
+        with open(arguments.parallel, "w") as handle:
+            handle.write(parallel_units(text))
     return 0
 
 

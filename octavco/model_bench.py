@@ -12,7 +12,7 @@ from pathlib import Path
 from octavco import model
 from octavco.measure import MeasureError
 from octavco.tuning import PROCESSES, deck_text, frequencies, simulate
-from layout.merge_fingers import logical_lines
+from layout.merge_fingers import logical_lines, parallel_units
 
 # mid-band in every code, and the lowest band
 POINTS = (((0, 0), 0.6), ((0, 1), 0.6), ((1, 0), 0.6), ((1, 1), 0.6), ((0, 0), 1.1))
@@ -177,36 +177,6 @@ def simulated_netlist(path, folder):
     flat = Path(folder) / "cells_flat.spice"
     flat.write_text(rest + "\n" + ring)
     return str(flat)
-
-
-KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-
-
-def parallel_units(text):
-    """The netlist with each run of NQS kit MOS instances (the varactor units) that differ only in their names
-    written as the first of them with m=N. The kit's MOS cell hands m to its device as a multiplier, so this is the same circuit (an
-    .ac of 20 varactor units against one with m=20 gives the same C and Q), with a twentieth of the NQS nodes."""
-    lines, run, key = [], [], None
-
-    def flush():
-        if run:
-            lines.append(run[0] if len(run) == 1 else f"{run[0]} m={len(run)}")
-
-    for line in text.splitlines():
-        words = line.split()
-        same = None
-        if (len(words) > 5 and words[0][0] in "xX" and words[5].lower() in KIT_MOS and "rfmode=1" in words[6:]
-                and not any(word.lower().startswith("m=") for word in words[6:])):
-            same = tuple(word.lower() for word in words[1:])
-        if same is not None and same == key:
-            run.append(line)
-            continue
-        flush()
-        run, key = ([line], same) if same is not None else ([], None)
-        if same is None:
-            lines.append(line)
-    flush()
-    return "\n".join(lines) + "\n"
 
 
 def collapsed_netlist(path, folder):
@@ -848,7 +818,7 @@ def model_run(folder, corner, vdd, temperature, header, netlist, points, transie
     """{point: evaluate()} of each point, with the (code, vtune) transients of the bench run beside the tank decks."""
     winding_p, winding_n = winding_capacitance()
     top = replaced_top(folder, "feed", FEED, winding_p=winding_p, winding_n=winding_n)
-    transistors, netlist = netlist, collapsed_netlist(netlist, folder)
+    netlist = collapsed_netlist(netlist, folder)
     run(folder, [(f"tail_{point.name}", tail_deck(corner, point, top, header, netlist)) for point in points],
         processes)
     highest = {}
@@ -858,7 +828,7 @@ def model_run(folder, corner, vdd, temperature, header, netlist, points, transie
         highest[point] = table_top(tagged(text, "tail_current", 2, where)[0][0], tagged(text, "tail_loss", 2, where)[0][0])
     run(folder, [(f"tank_{point.name}", tank_deck(corner, point, top, header, netlist, highest[point]))
                  for point in points]
-        + [(f"transient_{code[0]}{code[1]}", deck_text(corner, VCOMP, [(code, vtune)], header, transistors, ROOT))
+        + [(f"transient_{code[0]}{code[1]}", deck_text(corner, VCOMP, [(code, vtune)], header, netlist, ROOT))
            for code, vtune in transients], processes)
     tanks = {point: read_tank(folder, point, highest[point]) for point in points}
     inductance, series_resistance = inductor()

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from layout.merge_fingers import parallel_units
 from octavco import model, model_bench
 from octavco.decks import MODELS, ROOT, bench_deck, header, locked_corners, read_circuits, run
 from octavco.measure import PHASES, MeasureError, load_record, rising_crossings, select_outputs
@@ -211,7 +212,7 @@ def main(argv=None):
                                            len(model_bench.TANKS))
 
         # two seeds, side by side, each varactor's units as one instance with m=20, the same circuit
-        parallel = circuits | {"vco_ring.spice": model_bench.parallel_units(ring)}
+        parallel = circuits | {"vco_ring.spice": parallel_units(ring)}
         decks = transient_decks(parallel, corner, sigma, args.stop_ns)
         with ThreadPoolExecutor(max_workers=len(SEEDS)) as pool:
             runs = {seed: pool.submit(run, folder / f"seed_{seed}", deck, TIMEOUT_S) for seed, deck in decks.items()}

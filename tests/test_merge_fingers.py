@@ -2,7 +2,7 @@
 
 import pytest
 
-from layout.merge_fingers import MergeError, merge
+from layout.merge_fingers import MergeError, merge, parallel_units, separate_units
 
 SCHEMATIC = """* two units and a tail
 .subckt half P N TAIL VSS
@@ -116,3 +116,37 @@ def test_schematic_parameter_replaces_magic_one():
     assert [word for word in found["Xxvp1"] if word.startswith("rfmode")] == ["rfmode=1"]
     assert [word for word in found["Xxvn1"] if word.startswith("rfmode")] == ["rfmode=0"]
 
+
+def test_parallel_units_fold_only_identical_nqs_units():
+    text = "\n".join([
+        "* ring",
+        "Xa_v1 vtw a_gtp vtw vtw sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1",
+        "Xa_v2 vtw a_gtp vtw vtw sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1",
+        "Xa_v3 vtw a_gtp vtw vtw sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1",
+        "Xa_v4 vtw a_gtn vtw vtw sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1",
+        "Xa_v5 vtw a_gtn vtw vtw sg13_lv_pmos w=80u l=0.22u ng=16 rfmode=1",
+        "Xa_m1 ap an a_sp vss sg13_lv_nmos w=20u l=0.13u ng=10",
+        "Xa_m2 ap an a_sp vss sg13_lv_nmos w=20u l=0.13u ng=10",
+        "Xa_v6 vtw a_gtp vtw vtw sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1 m=2",
+        "Xa_v7 vtw a_gtp vtw vtw sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1 m=2",
+    ])
+    given = text.splitlines()
+    assert parallel_units(text).splitlines() == [given[0], given[1] + " m=3", *given[4:]]
+
+
+def test_parallel_units_need_consecutive_numbers():
+    text = "\n".join([
+        "Xa_v1 vtw a_gtp vtw vtw sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1",
+        "Xa_v3 vtw a_gtp vtw vtw sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1",
+        "Xb_v4 vtw a_gtp vtw vtw sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1",
+    ])
+    assert parallel_units(text) == text + "\n"
+
+
+def test_separate_units_undo_parallel_units():
+    units = [f"Xa_xvtp{k} vtw a_gtp vtw vtw sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1" for k in range(1, 21)]
+    text = "\n".join(["* ring", *units, "Xa_m1 ap an a_sp vss sg13_lv_nmos w=20u l=0.13u ng=10 m=2", ""])
+    folded = parallel_units(text)
+    assert folded.splitlines()[1] == units[0] + " m=20"
+    assert len(folded.splitlines()) == 3
+    assert separate_units(folded) == text

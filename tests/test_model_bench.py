@@ -353,21 +353,3 @@ def test_gate_lines_give_each_kind_of_each_point():
     assert len(lines) == 4
     assert lines[2].split() == ["1", "1", "0.6", "VTUNE", "416", "21.61", "25.00", "15.3", "20.00", "-136.0"]
     assert lines[3].split()[3:5] == ["VCOMP", "208"]
-
-
-def test_parallel_units_fold_only_identical_nqs_units():
-    from octavco.model_bench import parallel_units
-    text = "\n".join([
-        "* ring",
-        "Xa_v1 vtw a_gtp vtw vtw sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1",
-        "Xa_v2 vtw a_gtp vtw vtw sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1",
-        "Xa_v3 vtw a_gtp vtw vtw sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1",
-        "Xa_v4 vtw a_gtn vtw vtw sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1",
-        "Xa_v5 vtw a_gtn vtw vtw sg13_lv_pmos w=80u l=0.22u ng=16 rfmode=1",
-        "Xa_m1 ap an a_sp vss sg13_lv_nmos w=20u l=0.13u ng=10",
-        "Xa_m2 ap an a_sp vss sg13_lv_nmos w=20u l=0.13u ng=10",
-        "Xa_v6 vtw a_gtp vtw vtw sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1 m=2",
-        "Xa_v7 vtw a_gtp vtw vtw sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1 m=2",
-    ])
-    given = text.splitlines()
-    assert parallel_units(text).splitlines() == [given[0], given[1] + " m=3", *given[4:]]
