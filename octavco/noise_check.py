@@ -169,12 +169,12 @@ def model_point(folder, corner, ring, circuits):
     return results[POINT]
 
 
-def transient_decks(circuits, corner, sigma, stop_ns):
+def transient_decks(circuits, corner, sigma, stop_ns, seeds=SEEDS):
     params = {"range_bit": POINT.code[0], "band_bit": POINT.code[1], "vtune": f"{POINT.vtune:g}",
               "vcomp": f"{model_bench.VCOMP:g}", "noise_hold": f"{HOLD:g}", "noise_sigma": f"{sigma:.6g}",
               "start_ns": f"{SETTLE_NS / 2:g}", "stop_ns": f"{stop_ns:g}"}
     return {seed: bench_deck("noise_check.sp", circuits, f"* noise check, seed {seed}", corner,
-                             params | {"noise_seed": seed}) for seed in SEEDS}
+                             params | {"noise_seed": seed}) for seed in seeds}
 
 
 def common_phase(folder, vdd):
@@ -190,6 +190,7 @@ def main(argv=None):
     parser.add_argument("--gain-db", type=float, default=20,
                         help="injected noise above the tank's own, to lift the random walk over the timing error")
     parser.add_argument("--out", type=Path, default=ROOT / "build/noise_check")
+    parser.add_argument("--seeds", type=int, nargs=2, default=SEEDS, help="the two runs' noise seeds")
     args = parser.parse_args(argv)
 
     try:
@@ -213,12 +214,12 @@ def main(argv=None):
 
         # two seeds, side by side, each varactor's units as one instance with m=20, the same circuit
         parallel = circuits | {"vco_ring.spice": parallel_units(ring)}
-        decks = transient_decks(parallel, corner, sigma, args.stop_ns)
-        with ThreadPoolExecutor(max_workers=len(SEEDS)) as pool:
+        decks = transient_decks(parallel, corner, sigma, args.stop_ns, args.seeds)
+        with ThreadPoolExecutor(max_workers=len(args.seeds)) as pool:
             runs = {seed: pool.submit(run, folder / f"seed_{seed}", deck, TIMEOUT_S) for seed, deck in decks.items()}
             for future in runs.values():
                 future.result()
-        edges = [common_phase(folder / f"seed_{seed}", corner.vdd) for seed in SEEDS]
+        edges = [common_phase(folder / f"seed_{seed}", corner.vdd) for seed in args.seeds]
 
         # accumulated jitter between the two seeds' common phase
         period, difference = seed_difference(*edges)
