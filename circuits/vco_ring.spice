@@ -32,16 +32,16 @@ xkp P KICK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2     ; about 80 mV into the tan
 xkn N VSS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 * 2Ca bank unit, in for RANGE 0
-xcrp P rp cap_cmim w=33.8u l=33.8u          ; 1.71 pF, shares the low range's shortfall between fast and slow
-xcrn N rn cap_cmim w=33.8u l=33.8u
+xcrp P rp cap_cmim w=34.1u l=34.1u          ; 1.74 pF, leaves the low range's top at slow 0.9 % above 1.07 GHz
+xcrn N rn cap_cmim w=34.1u l=34.1u
 xsr rp SWR rn VSS sg13_lv_nmos w=120u l=0.13u ng=24   ; 8 ohm on, Q above 30 with 2Ca
 xrrp rp BKR VSS rppd w=0.5u l=40u           ; 21 kohm off-state bias
 xrrn rn BKR VSS rppd w=0.5u l=40u
 
 * Ca bank unit, in for BAND 0
-xcbp P bp cap_cmim w=23.9u l=23.9u          ; 0.86 pF, half of 2Ca
-xcbn N bn cap_cmim w=23.9u l=23.9u
-xsb bp SWB bn VSS sg13_lv_nmos w=60u l=0.13u ng=12    ; same Q as the 2Ca unit
+xcbp P bp cap_cmim w=28u l=28u              ; 1.18 pF, two thirds of 2Ca, which takes the lowest code below 0.90 GHz at fast
+xcbn N bn cap_cmim w=28u l=28u
+xsb bp SWB bn VSS sg13_lv_nmos w=60u l=0.13u ng=12    ; Q near 17 with Ca, since a wider switch's off capacitance takes from the low range's top
 xrbp bp BKB VSS rppd w=0.5u l=40u
 xrbn bn BKB VSS rppd w=0.5u l=40u
 

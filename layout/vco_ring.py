@@ -18,8 +18,8 @@ SIZES = {
     "res_well_tune": dict(pcell="rppd", w=0.5, l=245, b=5),
     "res_well_comp": dict(pcell="rppd", w=0.5, l=122, b=3),
     "res_well_divider": dict(pcell="rppd", w=0.5, l=200, b=5),
-    "mim_range": 33.8,
-    "mim_band": 23.9,
+    "mim_range": 34.1,
+    "mim_band": 28.0,
     "mim_tune": 49,
     "mim_comp": 16.3,
     "mim_well_tune": 54.3,
@@ -122,9 +122,11 @@ def mos_geometry(size):
 class Row:
     """Devices side by side, with a channel of M2 tracks above them."""
 
-    def __init__(self, sheet, x, y, units, tie_net, tie_kind, links=()):
+    def __init__(self, sheet, x, y, units, tie_net, tie_kind, links=(), down=()):
         self.sheet = sheet
         self.links = {net: [] for net in links}
+        self.down = down
+        self.downs = []
         self.x = x
         self.y = y
         self.units = units
@@ -231,6 +233,8 @@ class Row:
         for (end_x, end_y), net in zip(ends, nets):
             if net in self.links:
                 self.links[net].append((end_x, end_y))
+            elif net in self.down:
+                self.downs.append((end_x, end_y, net))
             else:
                 self.drops.append((end_x, end_y, net))
         self.top = max(self.top, self.y + 0.61 + outline.top + 0.1)
@@ -249,13 +253,13 @@ class Row:
                 self.sheet.vline("m2", x0, y0, bottom, 0.3)
             self.sheet.hline("m2", x0, x1, bottom, 0.3)
 
-    def channel(self, order):
+    def channel(self, order, pitch=TRACK_PITCH):
         """Place the M2 tracks above the row bottom up in the given order, a net
         possibly twice, and drop M3 from every terminal to its net's lowest track."""
         used = {net for _, _, net in self.drops}
         assert used <= set(order), "no track for %s" % sorted(used - set(order))
         base = self.top + 0.8
-        self.track_list = [(net, base + i * TRACK_PITCH) for i, net in enumerate(order)]
+        self.track_list = [(net, base + i * pitch) for i, net in enumerate(order)]
         self.tracks = {}
         for net, y in self.track_list:
             self.tracks.setdefault(net, y)
@@ -266,7 +270,7 @@ class Row:
             sheet.square("v2", x, y, 0.19)
             sheet.square("v2", x, track, 0.19)
             sheet.square("m2", x, y, 0.4)
-        self.channel_top = base + len(order) * TRACK_PITCH
+        self.channel_top = base + (len(order) - 1) * pitch + TRACK_PITCH
         return self.tracks
 
 
@@ -364,7 +368,14 @@ SWITCH_TRACKS = ["VSS", "sp", "P", "N", "sn", "VSS"]
 BANK_TRACKS = ["VSS", "P", "rp", "bp", "SWR", "KICK", "SWB", "bn", "rn", "N", "VSS"]
 TUNE_TRACKS = ["VTW", "gtp", "gtn", "VTW"]
 COMP_TRACKS = ["VCW", "gcp", "gcn", "VCW"]
-RESISTOR_TRACKS = ["VSS", "gtp", "gcp", "rp", "bp", "BKR", "BKB", "bn", "rn", "gcn", "gtn", "VSS"]
+RESISTOR_TRACKS = ["VSS", "gcp", "rp", "bp", "BKR", "BKB", "bn", "rn", "gcn", "VSS"]
+# The varactor rows space their tracks wider. At the routing pitch the gate tracks
+# took more capacitance than the units themselves, and gtp to gtn counts twice.
+GATE_PITCH = 1.8
+# The VTUNE gate nets stay in the core. Their tracks run left to M5 spines beside
+# the N-side columns, and their gate resistors drop to the top varactor row.
+TUNE_GATES = ("gtp", "gtn")
+COMP_GATES = ("gcp", "gcn")
 
 # column of bank and VCOMP MIMs: size key, top plate, bottom plate
 MIM_COLUMN = [
@@ -376,14 +387,16 @@ MIM_COLUMN = [
 COUPLING_MIMS = 6
 FRAME_DEPTH = 2
 # trunks from the core's inner edge inwards, the P side mirrored on the N side
-# about the middle of the zone, so that each tank-side net sees the same neighbours
-TRUNKS = ["rp", "bp", "gcp", "sp", "CP", "gtp", "P", "N", "gtn", "CN", "sn", "gcn", "bn", "rn",
+# about the middle of the zone, so that each tank-side net sees the same neighbours.
+# The slots beside P and N stay empty.
+TRUNKS = ["rp", "bp", "gcp", "sp", "CP", None, "P", "N", None, "CN", "sn", "gcn", "bn", "rn",
           "TAIL", "KICK", "SWR", "SWB", "BKR", "BKB", "VTW", "VCW", "VSS"]
 # heights of the link pins on the inner side edge
 SIDE_PINS = {"P": 1.5, "N": 3.0, "CN": 4.5, "CP": 6.0}
 # balancing M5 in um, lengths set from the extraction
-N_BALANCE = 132.0
-GTP_BALANCE = 124.0
+N_BALANCE = 101.0
+GTN_BALANCE = 100.0
+GCP_BALANCE = 8.0
 
 
 def draw_core(layout):
@@ -393,22 +406,28 @@ def draw_core(layout):
     step = frame + MIM_GAP
     bus = TM1_WIDTH
 
-    # device rows, bottom up from the tail side
-    rows_x = bus + 2.0 + FRAME_DEPTH * step - MIM_GAP + 6.0
+    # device rows, bottom up from the tail side, the VTUNE varactor next to the resistors
+    frame_inner = bus + 2.0 + FRAME_DEPTH * step - MIM_GAP
+    spine = {"gtn": frame_inner + 1.0, "gtp": frame_inner + MIM_GAP + 1.0}
+    rows_x = spine["gtp"] + 3.0
     y = 10.0
     rows = []
-    plan = [(COUPLE_ROW, COUPLE_TRACKS, "VSS", "ptap1"),
-            (SWITCH_ROW, SWITCH_TRACKS, "VSS", "ptap1"),
-            (BANK_ROW, BANK_TRACKS, "VSS", "ptap1")]
-    plan += [(units, TUNE_TRACKS, "VTW", "ntap1") for units in TUNE_ROWS]
-    plan += [(units, COMP_TRACKS, "VCW", "ntap1") for units in COMP_ROWS]
-    plan += [(RESISTOR_ROW, RESISTOR_TRACKS, None, None)]
-    for units, tracks, tie_net, tie_kind in plan:
-        row = Row(sheet, rows_x, y, units, tie_net, tie_kind, RESISTOR_LINKS if tie_kind is None else ())
+    plan = [(COUPLE_ROW, COUPLE_TRACKS, "VSS", "ptap1", TRACK_PITCH),
+            (SWITCH_ROW, SWITCH_TRACKS, "VSS", "ptap1", TRACK_PITCH),
+            (BANK_ROW, BANK_TRACKS, "VSS", "ptap1", TRACK_PITCH)]
+    plan += [(units, COMP_TRACKS, "VCW", "ntap1", GATE_PITCH) for units in COMP_ROWS]
+    plan += [(units, TUNE_TRACKS, "VTW", "ntap1", GATE_PITCH) for units in TUNE_ROWS]
+    plan += [(RESISTOR_ROW, RESISTOR_TRACKS, None, None, TRACK_PITCH)]
+    for units, tracks, tie_net, tie_kind, pitch in plan:
+        resistors = tie_kind is None
+        row = Row(sheet, rows_x, y, units, tie_net, tie_kind, RESISTOR_LINKS if resistors else (),
+                  TUNE_GATES if resistors else ())
         row.draw()
-        row.channel(tracks)
+        row.channel(tracks, pitch)
         rows.append(row)
         y = row.channel_top + 3.0
+    tune_rows = [row for row in rows if row.tie_net == "VTW"]
+    resistor_row = rows[-1]
     rows_right = max(row.right for row in rows)
     inner_top = y
 
@@ -437,18 +456,38 @@ def draw_core(layout):
     # trunk zone
     zone = max(frame_right, max(outline[2] for outline, _, _ in mims)) + 4.0
     width = zone + len(TRUNKS) * TRUNK_PITCH + 1.0
-    trunk_x = {net: width - 1.0 - index * TRUNK_PITCH for index, net in enumerate(TRUNKS)}
-    reach = {net: 0.0 for net in TRUNKS}
+    trunk_x = {net: width - 1.0 - index * TRUNK_PITCH for index, net in enumerate(TRUNKS) if net}
+    reach = {net: 0.0 for net in trunk_x}
+    floor = {net: 0.0 for net in trunk_x}
+    floor.update({net: height for net in COMP_GATES})
+    # The VCOMP gate tracks all run out to the farther of the two trunks, so that gcp
+    # and gcn carry the same M2.
+    comp_end = max(trunk_x[net] for net in COMP_GATES)
+    ends = {net: comp_end if net in COMP_GATES else x for net, x in trunk_x.items()}
 
     def land(net, y, low):
         sheet.stack(trunk_x[net], y, low, "m4")
         reach[net] = max(reach[net], y)
+        floor[net] = min(floor[net], y)
 
-    # channel tracks run out to their trunks
+    # channel tracks run out to their trunks, the VTUNE gate tracks to their spines
     for row in rows:
         for net, track in row.track_list:
-            sheet.hline("m2", row.x - 0.5, trunk_x[net], track, 0.3)
-            land(net, track, "m2")
+            if net in TUNE_GATES:
+                end = max(x for x, _, drop in row.drops if drop in TUNE_GATES)
+                sheet.hline("m2", spine[net], end, track, 0.3)
+                sheet.stack(spine[net], track, "m2", "m5")
+            else:
+                sheet.hline("m2", row.x - 0.5, ends[net], track, 0.3)
+                land(net, track, "m2")
+
+    # gate resistors down to the top varactor row's tracks
+    for x, y, net in resistor_row.downs:
+        track = tune_rows[-1].tracks[net]
+        sheet.box("m3", x - 0.1, track - 0.15, x + 0.1, y + 0.15)
+        sheet.square("v2", x, y, 0.19)
+        sheet.square("v2", x, track, 0.19)
+        sheet.square("m2", x, y, 0.4)
 
     # MIM column: bottom plates on M5 tabs, top plates on TM1 straps
     for outline, top_net, bottom_net in mims:
@@ -457,6 +496,7 @@ def draw_core(layout):
         for offset in (1.5, 2.5):
             sheet.square("v4", trunk_x[bottom_net], y0 + offset, 0.19)
         reach[bottom_net] = max(reach[bottom_net], y0 + 3.0)
+        floor[bottom_net] = min(floor[bottom_net], y0 + 1.0)
         strap = y1 - 1.0 - bus / 2
         sheet.hline("tm1", x1 - 6.0, trunk_x[top_net], strap, bus)
         sheet.top_stack(trunk_x[top_net], strap)
@@ -485,24 +525,16 @@ def draw_core(layout):
         sheet.box("m5", line[0][0] + 20.0, line[0][1] + 1.0, line[0][0] + 23.0, line[-1][3] - 1.0)
     sheet.box("m5", left[0][0][0] + 20.0, left[0][0][1] + 20.0, left[-1][0][0] + 23.0, left[0][0][1] + 23.0)
 
-    # gate lanes of both arms side by side on M5 under the top row, so gtp and gtn match
-    lane_p = row_y - 1.5
-    lane_n = lane_p - 2.0
-    tab_x = left[0][-1][0] + 20.0
-    sheet.box("m5", tab_x, lane_p - 0.3, tab_x + 3.0, row_y + 1.0)
-    sheet.box("m5", tab_x, column_top - 1.0, tab_x + 3.0, lane_n + 0.3)
-    for net, lane in (("gtp", lane_p), ("gtn", lane_n)):
-        sheet.box("m5", tab_x, lane - 0.3, trunk_x[net] + 0.3, lane + 0.3)
-        sheet.square("v4", trunk_x[net], lane, 0.19)
-        reach[net] = max(reach[net], lane + 0.2)
-
-    # The P lane runs under its own MIMs and the N lane does not, so gtn sees more
-    # substrate. A second gtp lane below the N lane, from the trunk outwards, evens
-    # the two gate nets out.
-    lane_balance = lane_n - 2.0
-    assert trunk_x["gtp"] - GTP_BALANCE > tab_x + 4.0, "gtp balancing lane reaches the gtn tab"
-    sheet.box("m5", trunk_x["gtp"] - GTP_BALANCE, lane_balance - 0.3, trunk_x["gtp"] + 0.3, lane_balance + 0.3)
-    sheet.square("v4", trunk_x["gtp"], lane_balance, 0.19)
+    # VTUNE gate spines on M5: gtn joins the inner N-side column, gtp runs up to the P-side row
+    tracks = {net: [row.tracks[net] for row in tune_rows] for net in TUNE_GATES}
+    lowest = tracks["gtn"][0]
+    assert any(y0 + 1.0 < lowest < y1 - 1.0 for _, y0, _, y1 in left[-1]), "lowest gtn track beside no N-side MIM"
+    sheet.box("m5", frame_inner - 1.0, lowest - 0.3, spine["gtn"], lowest + 0.3)
+    # The gtp spine is the longer, so the gtn spine goes on below its lowest track,
+    # beside its own MIMs, to even out the two gate nets.
+    sheet.vline("m5", spine["gtn"], lowest - GTN_BALANCE, tracks["gtn"][-1], 0.6)
+    assert any(x0 < spine["gtp"] - 0.3 < x1 - 0.6 for x0, _, x1, _ in top[0]), "gtp spine under no P-side MIM"
+    sheet.box("m5", spine["gtp"] - 0.3, tracks["gtp"][0] - 0.3, spine["gtp"] + 0.3, row_y + 1.0)
 
     # N along the tail side to its trunk on narrow M5
     sheet.top_stack(bus / 2, bus / 2)
@@ -514,9 +546,11 @@ def draw_core(layout):
     assert N_BALANCE < column_top, "N balancing line longer than the N bus"
     sheet.vline("m5", bus / 2, bus / 2, bus / 2 + N_BALANCE, 0.4)
 
-    # trunks down to the tail side, where they leave the core
-    for net in TRUNKS:
-        sheet.box("m4", trunk_x[net] - 0.2, 0.0, trunk_x[net] + 0.2, reach[net] + 0.15)
+    # trunks down to the tail side, where they leave the core. The VCOMP gates stay
+    # inside, and gcp's trunk reaches below its lowest track to even out the two.
+    floor["gcp"] -= GCP_BALANCE
+    for net in trunk_x:
+        sheet.box("m4", trunk_x[net] - 0.2, floor[net] - 0.15, trunk_x[net] + 0.2, reach[net] + 0.15)
 
     # link pins on the inner side edge, all drawn from the innermost of their trunks
     # so that every ring link carries the same M3

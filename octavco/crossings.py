@@ -136,8 +136,9 @@ def main(argv=None):
     chosen = [c for c in crossings() if not arguments.only or c.name in arguments.only]
     circuits = read_circuits(ROOT / "circuits")
 
-    # The drawn ring runs as its extraction, as in sign-off, so `make layout` must come first.
-    extracted = ROOT / "build/extracted/vco_ring_merged.spice"
+    # The drawn ring runs as its extraction with each varactor's units folded, as in sign-off,
+    # so `make layout` must come first.
+    extracted = ROOT / "build/extracted/vco_ring_parallel.spice"
     if not extracted.exists():
         print(f"octavco.crossings: {extracted} is missing; run `make layout` first", file=sys.stderr)
         return 2

@@ -394,6 +394,24 @@ every transient deck. The record cuts that came with the NQS tank (24 ns tuning 
 18 ns in the pushing bench) were too short in two benches: the pushing and phase records held 17
 periods where the measurement needs 21 at the lowest frequency, and they are now 52 and 48 ns.
 
+The sign-off netlist now folds the varactor units in the same way. `make layout` writes
+build/extracted/vco_ring_parallel.spice beside the merged extraction, with each run of identical,
+consecutively numbered NQS units on one gate net written as its first unit with m=20, and every
+bench of signoff/octavco.toml simulates it. Without mismatch this is the same circuit. The pushing
+bench at cold (`signoff sim signoff/octavco.toml pushing --corner cold`, extracted, commit 8940510)
+read exactly the figures of the sign-off run of 88b45c4, 10.984 MHz/V of pushing and 17.417 MHz/V of
+ripple pushing, in 9.0 core-minutes against 28.3.
+
+With mismatch it is not. The kit's MOS cell scales the threshold and mobility offsets with
+1/sqrt(m W L), but draws the length and width offsets (2 nm and 4 nm) once an instance, whatever
+its m. A folded varactor then has about 4.5 times the length error of its 20 units, which at 0.24u
+is 0.8 % of its capacitance. The phase bench on the folded netlist read step errors of 2.52 to 6.59
+degrees over the 16 samples at tt, against 0.638 to 2.099 with one instance a unit. The phase
+bench, the only one with mismatch samples, is therefore a command bench (octavco/unit_bench.py) that
+writes each folded instance out again as its 20 units, with their own names, and runs
+benches/phase.sp on that. At tt its 16 samples read the same step error to the last digit as the
+deck bench on the merged extraction (0.638 to 2.099 degrees, commit 8940510).
+
 ## Model against the transistors
 
 The model bench (octavco/model_bench.py) reads each model point's tank from the extracted ring. It
@@ -576,6 +594,71 @@ Closing them needs about 10 % more V at the same A, for example from gate nets d
 their capacitance (a VTW track between the gtp and gtn tracks, and shorter M5 lanes), which the
 next layout pass has to take on.
 
+## Gate nets drawn again
+
+Each VTUNE gate net of the drawn ring carried 584 fF (`make layout` on commit 8940510, extracted
+layout, core A), and 103 fF of it went to the other side's gate net, which counts twice for the
+tank's differential mode. The varactor rows had their gate tracks at the routing pitch of 0.8 um
+between a well track and the other gate's track, running past the MIM column to trunks at the core's
+inner edge, and the VTUNE gate nets then went on through Metal5 lanes of about 290 um. In a scratch
+extraction of one row, its tracks took about 40 fF a gate net against 28 fF in its four units.
+
+The varactor channels now have a pitch of 1.8 um. The VTUNE gate nets lost their trunks and lanes:
+their tracks end at each row's last unit and run the other way, to two Metal5 spines beside the
+N-side column, and the VTUNE rows moved above the VCOMP rows, so that the gate resistors drop
+straight to the top row's tracks (Layout of vco_ring, Wiring). Capacitance of each gate net in core
+A, summed over every capacitor that Magic extracts on it (build/magic/vco_ring.spice from `make
+layout`, extracted layout, before on commit 8940510, after on the present layout, fF):
+
+| Gate net | Well | Substrate | Other gate | Own tank node | Other nets | Total |
+|---|---|---|---|---|---|---|
+| VTUNE gtp, before | 220.78 | 194.45 | 103.25 | 38.74 | 26.74 | 583.96 |
+| VTUNE gtp, after | 156.60 | 170.84 | 19.16 | 22.69 | 0.30 | 369.59 |
+| VCOMP gcp, before | 221.67 | 47.20 | 87.02 | 2.09 | 59.14 | 417.12 |
+| VCOMP gcp, after | 165.09 | 78.93 | 30.49 | 4.21 | 37.14 | 315.86 |
+
+After the change the N-side nets read within 0.3 fF of these (Layout of vco_ring, Wiring). The total
+falls by 37 %, short of the half we aimed at. Leaving out the capacitance to the own tank node,
+which sits across the coupling MIMs, and counting the other gate twice, the load at the gate falls
+from 648 to 366 fF, by 44 %. Most of what is left does not depend on the wiring. A scratch Magic
+extraction of one unit drawn alone by the script's row code, with the options of `signoff extract`,
+read 7.06 fF (6.06 fF to the well), so the 20 units take about 141 fF. The six coupling MIMs' bottom
+plates give about 140 fF to the substrate by Magic's Metal5 area and fringe coefficients, not
+extracted alone. A pitch of 2.3 um took only 4 fF more off each VTUNE gate in a scratch extraction
+of the core alone. Dropping each unit's Metal2 gate bar would save 0.43 fF a unit, but the
+extraction holds no resistance and would not show the gate resistance that this adds, so the bar
+stays. The tank nodes fell from 313.14 to 304.96 fF.
+
+The tuning bench on the new extraction (`signoff sim signoff/octavco.toml tuning --corner C`,
+extracted ring with the other cells as schematic, GHz), first with the old bank and then with the
+bank centred again:
+
+| Bank (2Ca, Ca) | Corner | VCOMP | Low bottom | Low top | High bottom | High top | Overlap |
+|---|---|---|---|---|---|---|---|
+| 33.8u, 23.9u | slow | 0 V | 0.8823 | 1.0844 | 1.0102 | 1.3530 | 70.2 MHz |
+| 33.8u, 23.9u | fast | 1.2 V | 0.9105 | 1.1061 | 1.0144 | 1.3283 | 85.3 MHz |
+| 34.1u, 28u | tt | 0 V | 0.8748 | 1.0938 | 0.9851 | 1.3443 | 52.4 MHz |
+| 34.1u, 28u | slow | 0 V | 0.8578 | 1.0795 | 0.9782 | 1.3514 | 40.4 MHz |
+| 34.1u, 28u | cold | 0 V | 0.8584 | 1.0853 | 0.9769 | 1.3640 | 46.8 MHz |
+| 34.1u, 28u | fast | 1.2 V | 0.8896 | 1.1020 | 0.9888 | 1.3267 | 61.5 MHz |
+
+The limits are at most 0.90, at least 1.07, at most 1.05, at least 1.22 GHz and an overlap above
+zero. With the old bank the low range's top at slow rose from 1.0588 GHz (Low range too narrow on
+the extracted NQS tank) to 1.0844 GHz, but the lowest code's bottom at fast rose to 0.9105 GHz. To
+centre the bank we took each code's 1/f^2 from these two runs as linear in the bank's MIM area. The
+low range's top (RANGE 0, BAND 1) holds only 2Ca, which may grow by at most 7.6 % before it reaches
+1.07 GHz at slow, while the lowest code at fast needs 2.3 % more 1/f^2 from 2Ca and Ca together. Ca
+costs the low top nothing but narrows the band overlap, so we grew 2Ca by 1.8 % and Ca by 37 %
+(34.1u and 28u), which the sums put at 1.0810 GHz top at slow, 0.8921 GHz bottom at fast and 43 MHz
+least overlap. The bench then read 1.0795, 0.8896 and 40.4 MHz, so every range row holds at all four
+corners, with 0.89 % margin on the low top at slow and 1.16 % on the lowest code at fast. Ca is now
+two thirds of 2Ca, while its switch keeps half the 2Ca switch's width, so the BAND unit's Q falls to
+about three quarters of the RANGE unit's. The ring holds 172709 um2 of MIM, under MIM.gR's 174800
+um2, and measures 901.5 by 814.0 um, up from 894.9 by 757.2 um. DRC and LVS pass (`signoff run
+signoff/vco_ring.toml --only drc,lvs`). No other bench has run on this layout yet, so the swing,
+start-up, phase, pushing and phase noise figures of the last sign-off run belong to the ring before
+it.
+
 ## NQS model on the other devices
 
 With rfmode=1 on the switching, coupling, bank and kick devices as well (72 more NQS instances), the
@@ -646,8 +729,8 @@ now writes each run of identical varactor units on one gate net as the first uni
 its own decks (octavco.model_bench.parallel_units). The kit's MOS cell passes m to its device as
 a multiplier, so this is the same circuit. An .ac at 1 GHz and tt of 20 separate 80u/0.24u units
 and of one unit with m=20 both read 4.1709704963 pF and a Q of 21.7377 (run by hand). The
-transistor transients that model_agreement compares with run the extracted netlist as it is, one
-instance a unit, and so does every other bench.
+transistor transients that model_agreement compares with first ran the extracted netlist as it
+was, one instance a unit. They now run the folded netlist of the sign-off, below.
 
 ## Noise check of the model
 
