@@ -748,7 +748,13 @@ the transient at 1.0959 GHz, with Q 7.14, 365 mV of swing and a coupling phase o
 Over 986 periods from 100 to 1000 ns, referred to the tank's own noise, the model's white part
 read -127.61 dBc/Hz at 1 MHz and the transient -129.74 dBc/Hz, with a statistical spread of
 0.82 dB (one sigma). The difference of 2.14 dB misses the 2 dB aim by 0.14 dB, on the side where
-the model is the more pessimistic, and stands in signoff/pending.
+the model is the more pessimistic.
+
+A second pair of seeds (`python3 -m octavco.noise_check --seeds 303 404` on commit 33a7cdf, the same
+extraction) read -127.61 dBc/Hz for the model and -130.49 for the transient, a difference of 2.88
+dB with the same 0.82 dB spread, in 79 core-minutes. The two pairs put the model 2.5 dB above the
+transient, so the model's white part is pessimistic by more than the 2 dB aim, and the item stands in
+signoff/pending. Which part of the model holds the excess was not run apart.
 
 ## Gate resistor fault no longer caught on phase_noise
 
