@@ -8,6 +8,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from layout.merge_fingers import logical_lines, parallel_units
 from octavco.decks import ROOT, bench_deck, locked_corners, read_circuits, run_all
 from octavco.measure import MeasureError, load_record, measure_phases, select_outputs
 
@@ -172,6 +173,16 @@ def offset_circuits(circuits, group, run, sigmas):
     return circuits, units
 
 
+def folded(circuits):
+    """The circuits with each run of identical NQS varactor units in vco_ring.spice as one instance with m=N.
+
+    No run of the budget draws statistical mismatch, so this is the same circuit
+    with a twentieth of the NQS nodes. An offset unit differs from its neighbours
+    in its gate net or its size, so it stays an instance of its own."""
+    ring = "\n".join(logical_lines(circuits["vco_ring.spice"]))
+    return dict(circuits) | {"vco_ring.spice": parallel_units(ring)}
+
+
 def steps(folder, vdd):
     time, signals = load_record(folder / "phase_record")
     result = measure_phases(time, select_outputs(signals), vdd)
@@ -191,7 +202,8 @@ def plan(circuits, corners, ranges, out, groups=GROUPS, tail_units=None):
         for range_bit in ranges:
             condition = out / f"{corner.name}_range{range_bit}"
             params = {"range_bit": range_bit, "band_bit": 1, "vtune": 0.6}
-            jobs.append((condition / "nominal", bench_deck("phase.sp", circuits, f"{TITLE}, nominal", corner, params)))
+            jobs.append((condition / "nominal", bench_deck("phase.sp", folded(circuits), f"{TITLE}, nominal", corner,
+                                                           params)))
             for group in groups:
                 for index, parts in enumerate(group.runs):
                     edited, units = offset_circuits(circuits, group, parts, group.sigmas)
@@ -199,7 +211,7 @@ def plan(circuits, corners, ranges, out, groups=GROUPS, tail_units=None):
                         units = tail_units[range_bit]
                     folder = condition / run_name(group, index)
                     title = f"{TITLE}, {group.name} run {index}"
-                    jobs.append((folder, bench_deck("phase.sp", edited, title, corner, params)))
+                    jobs.append((folder, bench_deck("phase.sp", folded(edited), title, corner, params)))
                     entries.append((corner, range_bit, group, index, units, folder))
     return jobs, entries
 

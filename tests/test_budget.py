@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from octavco.budget import GROUPS, Part, offset_circuits, offset_device, step_variance
+from octavco.budget import GROUPS, Part, folded, offset_circuits, offset_device, step_variance
 from octavco.decks import ROOT, ngspice_trouble, read_circuits
 
 
@@ -50,7 +50,7 @@ def test_every_group_finds_its_units_in_the_design():
             assert edited != circuits
             units[group.name] = count
     assert units == {"switching pair": 4, "coupling pair": 4, "tail": 5, "VTUNE varactor": 20, "VCOMP varactor": 20,
-                     "bank switch": 1, "MIM": 6, "buffer": 3}
+                     "bank switch": 1, "MIM": 6, "buffer": 6}
 
 
 def test_only_core_a_uses_the_offset_core():
@@ -59,6 +59,34 @@ def test_only_core_a_uses_the_offset_core():
     edited, _ = offset_circuits(circuits, group, group.runs[0], 1)
     users = [line.split()[0] for line in edited["vco_ring.spice"].splitlines() if line.startswith("x") and line.endswith("vco_core_offset")]
     assert users == ["xa"]
+
+
+def test_folding_keeps_the_offset_varactor_unit_apart():
+    circuits = read_circuits(ROOT / "circuits")
+    group = next(g for g in GROUPS if g.name == "VTUNE varactor")
+    for parts in group.runs:
+        edited, units = offset_circuits(circuits, group, parts, 10)
+        ring = folded(edited)["vco_ring.spice"]
+        units_a = [line for line in ring.splitlines() if line.startswith("xvtp")]
+        assert units == 20
+        assert units_a[0].startswith("xvtp1 VTW gtp VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1 m=20")
+        assert units_a[1].startswith("xvtp1 ") and "m=" not in units_a[1]
+        assert units_a[1] != units_a[0].removesuffix(" m=20")
+        assert units_a[2].startswith("xvtp2 ") and units_a[2].endswith(" m=19")
+        assert len(units_a) == 3
+
+
+def test_folding_leaves_every_other_device_alone():
+    circuits = read_circuits(ROOT / "circuits")
+    ring = folded(circuits)["vco_ring.spice"]
+    devices = [line.split()[0] for line in ring.splitlines() if line and line[0] in "xXvV"]
+    original = [line.split()[0] for line in circuits["vco_ring.spice"].splitlines() if line and line[0] in "xXvV"]
+    assert [name for name in original if not name.startswith(("xvt", "xvc"))] == \
+        [name for name in devices if not name.startswith(("xvt", "xvc"))]
+    assert sorted(name for name in devices if name.startswith(("xvt", "xvc"))) == \
+        ["xvcn1", "xvcp1", "xvtn1", "xvtp1"]
+    assert ";" not in ring
+    assert folded(circuits)["vco_buffer.spice"] == circuits["vco_buffer.spice"]
 
 
 def test_step_variance_of_rotated_patterns():

@@ -337,6 +337,171 @@ of the two moves the tail term was not run apart. A budget on the extracted ring
 written into the merged netlist, and is not built. The phase_spacing row on the extracted ring
 (1.846 degrees worst of 64 samples) stands as measured.
 
+## Phase error budget on the NQS tank
+
+The budget was built again on the NQS tank at slow and cold in both ranges, VTUNE 0.6 V, BAND 1,
+with the tail units that each range uses (`python3 -m octavco.budget --tail-units 7 5 --jobs 4`,
+schematic). No run of the budget draws statistical mismatch, so octavco/budget.py now writes each
+varactor's 20 units as one instance with m=20, as the sign-off netlist does for its runs without
+mismatch. An offset unit differs from the others in its gate net or its size, so it stays an
+instance of its own and the rest of its varactor becomes one instance with m=19. A whole budget
+then takes 33 core-minutes, 8.6 minutes on four cores. At cold, RANGE 1, the nominal run and the
+VTUNE varactor's geometry run with every unit as an instance of its own gave the same frequency
+within 10 kHz, the same steps within 0.001 degree and the same 0.628 degree for the group's
+geometry, at 3.4 times the CPU time a run (schematic, the budget's decks without the folding).
+
+Step sigma in degrees, schematic, first-cut buffers, on the ring of commit 8940510 and on the ring
+of commit 5f9802e, whose bank changed (`python3 -m octavco.budget --tail-units 7 5`, and
+`--circuits` with a copy of the present circuits and the first-cut buffer for the second):
+
+| Group | cold, RANGE 0 | cold, RANGE 1 | slow, RANGE 0 | slow, RANGE 1 |
+|---|---|---|---|---|
+| switching pair | 0.135, 0.138 | 0.196, 0.196 | 0.178, 0.180 | 0.175, 0.175 |
+| coupling pair | 0.168, 0.169 | 0.243, 0.243 | 0.229, 0.231 | 0.299, 0.299 |
+| tail | 0.228, 0.225 | 0.354, 0.354 | 0.081, 0.079 | 0.157, 0.157 |
+| VTUNE varactor | 0.405, 0.404 | 0.643, 0.643 | 0.475, 0.479 | 0.695, 0.695 |
+| VCOMP varactor | 0.004, 0.004 | 0.007, 0.007 | 0.005, 0.005 | 0.007, 0.007 |
+| bank switch | 0.021, 0.021 | 0.016, 0.016 | 0.014, 0.014 | 0.019, 0.020 |
+| MIM | 0.113, 0.114 | 0.045, 0.045 | 0.136, 0.138 | 0.052, 0.052 |
+| buffer | 0.596, 0.602 | 0.561, 0.561 | 0.458, 0.460 | 0.495, 0.495 |
+| total | 0.795, 0.798 | 0.976, 0.976 | 0.739, 0.743 | 0.936, 0.936 |
+| nominal worst step error | 0.043, 0.041 | 0.085, 0.087 | 0.011, 0.014 | 0.101, 0.103 |
+| frequency, GHz | 0.9379, 0.9350 | 1.1018, 1.1018 | 0.9284, 0.9257 | 1.0907, 1.0907 |
+
+The VTUNE varactor is now the largest group, and nearly all of it is the length offset. Its
+threshold run gives 0.02 to 0.05 degree and its geometry run 0.40 to 0.70. The kit draws 2 nm of
+length a unit at any size, which is 0.83 % of a 0.24u unit, and at VTUNE 0.6 V the varactor sits on
+the steep part of its step (KVCO 290 to 480 MHz/V at cold in the results). The quasi-static tank's
+budget gave this group 0.09 to 0.13 degree. Neither the buffers nor the tails reach this term.
+With no buffer and no tail term at all, cold RANGE 1 would still read 0.72 degree, and the switching
+and coupling pairs alone give 0.31 there, so the architecture's 0.35 degree can't be met by the
+buffers and tails on this tank. The budget agrees with the phase bench. A sigma of 0.98 degree puts
+the worst of 64 steps near 2.5 degrees, and the extracted ring read 2.775.
+
+A trial with each VTUNE varactor as 40 units of 40u (the same area, twice the instances) took the
+group to 0.282, 0.461, 0.322 and 0.492 degree (cold RANGE 0, cold RANGE 1, slow RANGE 0, slow
+RANGE 1, schematic, `--groups vtune`), the 1/sqrt(2) that the per-instance offset predicts. It was
+not taken, since the varactors are drawn in vco_ring and their unit count is traded against CPU time
+and Q.
+
+The per-run figures show where the buffer's share comes from. At cold, RANGE 0, one NMOS unit's
+threshold offset moved a step by 0.172 degree and one PMOS unit's by 0.151 degree, against 0.043
+and 0.062 for their geometry. At slow the PMOS geometry run reached 0.10 to 0.11 degree a unit, most
+of it the 2 nm length offset on 0.13u. The coupling divider matters little. A 900 fF coupling MIM
+in place of 600 fF on the largest trial changed the buffer's share by 1 to 2 %. So the units grew in
+area at the same W/L, and the coupling MIM went down to 400 fF to take back some of the load.
+
+Each trial below is a copy of the circuits under /tmp/phase/trials with one buffer change, run with
+`python3 -m octavco.budget --circuits /tmp/phase/trials/NAME --tail-units 7 5 --groups buffer`
+(schematic, ring of commit 8940510 unless marked). The frequency change is that of the budget's
+nominal run at cold against the first-cut buffers on the same ring.
+
+| Trial | NMOS units | PMOS units | coupling MIM | buffer, cold R0, cold R1, slow R0, slow R1 | frequency change, cold R0, R1 |
+|---|---|---|---|---|---|
+| first cut | 3 of 5u/0.13u | 3 of 8u/0.13u | 600 fF | 0.596, 0.561, 0.458, 0.495 | |
+| twice the area | 3 of 7u/0.18u | 3 of 11.2u/0.18u | 600 fF | 0.374, 0.395, 0.250, 0.272 | -0.53 %, -0.78 % |
+| the same in six units a side | 6 of 3.5u/0.18u | 6 of 5.6u/0.18u | 600 fF | 0.373, 0.387, 0.237, 0.254 | -0.63 %, -0.90 % |
+| the same with 400 fF, ring of 5f9802e (taken) | 6 of 3.5u/0.18u | 6 of 5.6u/0.18u | 400 fF | 0.386, 0.399, 0.241, 0.260 | -0.51 %, -0.74 % |
+| three times the area | 3 of 8.5u/0.22u | 3 of 13.6u/0.22u | 600 fF | 0.285, 0.304, 0.196, 0.211 | -0.94 %, -1.34 % |
+| the same in six units a side | 6 of 4.25u/0.22u | 6 of 6.8u/0.22u | 600 fF | 0.285, 0.297, 0.179, 0.190 | -1.04 %, -1.47 % |
+| the same with 400 fF | 6 of 4.25u/0.22u | 6 of 6.8u/0.22u | 400 fF | 0.293, 0.309, 0.183, 0.195 | -0.85 %, -1.21 % |
+| larger PMOS | 3 of 7u/0.18u | 3 of 16u/0.26u | 600 fF | 0.346, 0.365, 0.210, 0.229 | -0.97 %, -1.34 % |
+| larger PMOS and NMOS | 3 of 8.5u/0.22u | 3 of 16u/0.26u | 600 fF | 0.273, 0.289, 0.180, 0.194 | -1.16 %, -1.62 % |
+| four times the area | 3 of 10u/0.26u | 3 of 16u/0.26u | 600 fF | 0.233, 0.247, 0.168, 0.180 | -1.32 %, -1.86 % |
+| the same with 900 fF | 3 of 10u/0.26u | 3 of 16u/0.26u | 900 fF | 0.230, 0.242, 0.165, 0.177 | -1.52 %, -2.14 % |
+
+Trials that were not taken:
+
+- Four times the area, with 600 or 900 fF, costs 1.3 to 2.1 % of frequency, more than the low range's top has to spare.
+- Three times the area in six units with 400 fF gave 0.29 to 0.31 degree at cold but lowered the frequency at VTUNE 0.1 V, RANGE 0, BAND 1, slow by 0.75 %, from 1.0780 to 1.0699 GHz (phase bench deck at VTUNE 0.1 V, schematic, ring of 5f9802e). Commit 5f9802e left that corner 0.9 % above 1.07 GHz on the extracted ring, so this buffer would leave about 0.15 %.
+- A larger PMOS alone left the NMOS threshold term at 0.27 to 0.29 degree at cold, for the load of three times the area.
+- Larger PMOS and NMOS units matched three times the area in six units for more load.
+- Three units a side against six gave the same threshold terms, and the PMOS length offset 1.4 times larger, for the same gate area.
+
+The buffers taken are six units a side of 3.5u/0.18u (NMOS) and 5.6u/0.18u (PMOS), 1.9 times the
+first cut's gate area at the same W/L, behind a 400 fF coupling MIM. At VTUNE 0.1 V, RANGE 0,
+BAND 1, slow, they lower the frequency by 0.45 %, from 1.0780 to 1.0732 GHz (phase bench deck,
+schematic, ring of 5f9802e). The tuning bench at slow on the extracted ring, below, leaves that
+corner 0.46 % above 1.07 GHz with them.
+
+The divider falls below the architecture's 0.9, and the outputs still switch rail to rail where the
+swing is smallest. Phase bench deck, schematic, ring of 5f9802e, tank node A+ and buffer 1:
+
+| Point | Buffers | tank amplitude, mV | gate amplitude, mV | divider | output low, high, V |
+|---|---|---|---|---|---|
+| cold, RANGE 0, BAND 1, VTUNE 0.6 V | first cut | 223.2 | 202.9 | 0.909 | 0.001, 1.076 |
+| | taken | 216.5 | 164.4 | 0.760 | 0.000, 1.076 |
+| cold, RANGE 0, BAND 0, VTUNE 1.1 V, VCOMP 1.2 V | first cut | 189.8 | 173.5 | 0.914 | 0.006, 1.068 |
+| | taken | 185.6 | 141.0 | 0.760 | 0.004, 1.070 |
+| slow, RANGE 0, BAND 0, VTUNE 1.1 V, VCOMP 1.2 V | first cut | 173.6 | 153.8 | 0.886 | 0.012, 1.062 |
+| | taken | 170.5 | 123.1 | 0.722 | 0.019, 1.038 |
+
+The tails were tried in copies of the ring and the bias with every unit and the bias diode scaled
+together, so the mirror ratio stays 1:2.5 (`--groups tail`, schematic, ring of 8940510). Start-up
+is the startup bench deck at slow on the schematic, with the varactor units folded.
+
+| Tail unit, bias diode | tail, cold R0, cold R1, slow R0, slow R1 | enable to rail-to-rail outputs, slow |
+|---|---|---|
+| 20u/1u ng=4, 8u/1u ng=2 (drawn) | 0.228, 0.354, 0.081, 0.157 | 83.0 ns |
+| 28u/1.4u ng=4, 11.2u/1.4u ng=2 | 0.170, 0.267, 0.059, 0.115 | 155.8 ns |
+| 40u/2u ng=8, 16u/2u ng=4 | 0.121, 0.191, 0.042, 0.082 | not 20 rail-to-rail cycles within the 260 ns record |
+
+The tail units of 40u by 2u failed start-up. The 100 uA reference then has to slew four times the
+tail gate capacitance at enable, which is the likely cause, though it was not run apart. The units
+of 28u by 1.4u meet the startup row's 200 ns but not the architecture's 120 ns, so the tails are
+left as drawn. Either size needs a faster way to charge NTAIL at enable before it can be taken.
+
+Step sigma in degrees with the buffers taken (`python3 -m octavco.budget --tail-units 7 5`,
+schematic, ring of 5f9802e):
+
+| Group | cold, RANGE 0 | cold, RANGE 1 | slow, RANGE 0 | slow, RANGE 1 |
+|---|---|---|---|---|
+| switching pair | 0.151 | 0.191 | 0.188 | 0.174 |
+| coupling pair | 0.174 | 0.253 | 0.239 | 0.306 |
+| tail | 0.185 | 0.316 | 0.070 | 0.138 |
+| VTUNE varactor | 0.402 | 0.630 | 0.481 | 0.690 |
+| VCOMP varactor | 0.004 | 0.006 | 0.005 | 0.007 |
+| bank switch | 0.014 | 0.016 | 0.009 | 0.020 |
+| MIM | 0.112 | 0.045 | 0.139 | 0.052 |
+| buffer | 0.386 | 0.399 | 0.241 | 0.260 |
+| total | 0.641 | 0.871 | 0.638 | 0.830 |
+| nominal worst step error | 0.013 | 0.098 | 0.016 | 0.109 |
+| frequency, GHz | 0.9302 | 1.0937 | 0.9218 | 1.0846 |
+
+It misses the architecture's 0.35 degree in all four cases, and phase_budget:sigma stays open.
+Against the first-cut buffers on the same ring the totals fell from 0.798, 0.976, 0.743 and 0.936
+degree. The buffer is now below the VTUNE varactor in every case and near the coupling pair and the
+tail. The tail term at cold fell from 0.225 and 0.354 to 0.185 and 0.316 with no change to the tails.
+Its cause was not run apart. With the larger buffers the tanks run 0.5 % lower in frequency and
+about 3 % lower in swing.
+
+The buffers were run on the sign-off benches with the extracted ring (`signoff sim
+signoff/octavco.toml BENCH --corner C --out /tmp/phase/sim_BENCH_C`), each bench at its worst
+corner:
+
+| Bench and corner | first-cut buffers | buffers taken | limit |
+|---|---|---|---|
+| reverse, fast | 4 codes end forward | 4 codes end forward | 4 |
+| startup, slow, enable to rail-to-rail outputs | 97.2 ns | 102.4 ns | at most 200 ns |
+| startup, slow, least tank swing | 382.9 mV | 376.5 mV | at least 300 mV |
+| buffer_loop, fast, phase margin | 111.4 degrees | 121.8 degrees | at least 45 degrees |
+| buffer_loop, cold, phase margin | 87.0 degrees | 101.8 degrees | at least 45 degrees |
+| phase, cold, RANGE 1, 8 samples, worst step error | 2.668 degrees | 2.209 degrees | at most 2 degrees |
+| the same, samples above 2 degrees | 4 of 8 | 3 of 8 | |
+| the same, steps above 2 degrees | 6 of 64 | 3 of 64 | |
+| the same, RMS step error of the 64 steps | 1.187 degrees | 1.040 degrees | |
+| the same, frequency, GHz | 1.1464 to 1.1504 | 1.1383 to 1.1422 | |
+
+The phase row is `signoff sim signoff/octavco.toml phase --corner cold --samples 8 --at
+range_bit=1`, with the same seeds in both columns. The first-cut column ran from a copy of the
+project with the first-cut buffer, on the same extraction. The RMS step error holds the extracted
+ring's own asymmetry as well as the mismatch, so it reads above the schematic budget. The phase row
+still misses 2 degrees at cold, RANGE 1, as the budget predicts.
+
+The tuning bench at slow with these buffers (`signoff sim signoff/octavco.toml tuning --corner
+slow`, extracted ring) reads a low range top of 1.0749 GHz, 0.46 % above 1.07 GHz, and the other
+corners of the tuning bench were not run with them. The reverse bench at tt was not run either.
+
 ## No start-up with aluminium's coefficient at slow
 
 With the inductor's series resistance rising by +0.39 %/K from 27 C (ss, 1.08 V, 85 C, wcs), the
