@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -25,6 +26,15 @@ class Corner:
     cap: str = "typ"
     hbt: str = "typ"
     params: dict = field(default_factory=dict, hash=False)
+
+
+def signoff_environment(program, *names):
+    """The SIGNOFF_<NAME> values that a command bench runs on, or None once it has said which is missing."""
+    try:
+        return [os.environ[f"SIGNOFF_{name}"] for name in names]
+    except KeyError as missing:
+        print(f"{program}: {missing.args[0]} is not set; run it through signoff", file=sys.stderr)
+        return None
 
 
 def locked_corners():

@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from octavco import model
+from octavco.decks import signoff_environment
 from octavco.measure import MeasureError
 from octavco.tuning import PROCESSES, deck_text, frequencies, simulate
 from layout.merge_fingers import logical_lines, parallel_units
@@ -869,14 +870,11 @@ def gate_lines(results):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
-        temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"octavco.model_bench: {missing.args[0]} is not set; run it through signoff", file=sys.stderr)
+    given = signoff_environment("octavco.model_bench", "DIR", "CORNER", "VDD", "TEMP", "HEADER", "NETLIST")
+    if given is None:
         return 2
+    folder, corner, vdd, temperature, header, netlist = given
+    folder, vdd, temperature = Path(folder), float(vdd), float(temperature) + 273.15
 
     points = [Point(code, vtune) for code, vtune in POINTS]
     middle = [(point.code, point.vtune) for point in points if point.mid_band]

@@ -1,12 +1,11 @@
 """Tuning bench: the range ends for the VCOMP values that a search visits, the VCOMP that fits them best, and
 there every code on a VTUNE grid with its KVCO."""
 
-import os
 import subprocess
 import sys
 from pathlib import Path
 
-from octavco.decks import ngspice_trouble
+from octavco.decks import ngspice_trouble, signoff_environment
 from octavco.measure import MeasureError, load_record, measure_phases, select_outputs
 
 VCOMP_VALUES = (0.0, 0.6, 1.2)
@@ -202,13 +201,11 @@ def check_ends(found):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"octavco.tuning: {missing.args[0]} is not set; run it through signoff", file=sys.stderr)
+    given = signoff_environment("octavco.tuning", "DIR", "CORNER", "VDD", "HEADER", "NETLIST")
+    if given is None:
         return 2
+    folder, corner, vdd, header, netlist = given
+    folder, vdd = Path(folder), float(vdd)
     root = Path(__file__).resolve().parent.parent
 
     try:

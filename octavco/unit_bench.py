@@ -11,6 +11,7 @@ from pathlib import Path
 
 from layout.merge_fingers import separate_units
 from octavco import bench
+from octavco.decks import signoff_environment
 from octavco.measure import MeasureError
 from octavco.tuning import simulate
 
@@ -43,13 +44,11 @@ def main(argv=None):
         print("usage: python3 -m octavco.unit_bench BENCH, with benches/BENCH.sp", file=sys.stderr)
         return 2
     name = arguments[0]
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = os.environ["SIGNOFF_VDD"]
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"octavco.unit_bench: {missing.args[0]} is not set; run it through signoff", file=sys.stderr)
+    given = signoff_environment("octavco.unit_bench", "DIR", "VDD", "HEADER", "NETLIST")
+    if given is None:
         return 2
+    folder, vdd, header, netlist = given
+    folder = Path(folder)
 
     cells = folder / "cells_units.spice"
     cells.write_text(separate_units(Path(netlist).read_text()))

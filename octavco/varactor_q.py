@@ -1,11 +1,11 @@
 """Varactor bench: C and Q at 1 GHz of the ring's own varactor units over VTUNE 0.1 to 1.1 V."""
 
-import os
 import re
 import sys
 from pathlib import Path
 
 from layout.merge_fingers import logical_lines
+from octavco.decks import signoff_environment
 from octavco.measure import MeasureError
 from octavco.tuning import simulate
 
@@ -110,13 +110,11 @@ def least_q(found, table):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        corner = os.environ["SIGNOFF_CORNER"]
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"octavco.varactor_q: {missing.args[0]} is not set; run it through signoff", file=sys.stderr)
+    given = signoff_environment("octavco.varactor_q", "DIR", "CORNER", "HEADER", "NETLIST")
+    if given is None:
         return 2
+    folder, corner, header, netlist = given
+    folder = Path(folder)
 
     try:
         found = units(Path(netlist).read_text())

@@ -391,8 +391,8 @@ of it the 2 nm length offset on 0.13u. The coupling divider matters little. A 90
 in place of 600 fF on the largest trial changed the buffer's share by 1 to 2 %. So the units grew in
 area at the same W/L, and the coupling MIM went down to 400 fF to take back some of the load.
 
-Each trial below is a copy of the circuits under /tmp/phase/trials with one buffer change, run with
-`python3 -m octavco.budget --circuits /tmp/phase/trials/NAME --tail-units 7 5 --groups buffer`
+Each trial below is a copy of the circuits under build/trials with one buffer change, run with
+`python3 -m octavco.budget --circuits build/trials/NAME --tail-units 7 5 --groups buffer`
 (schematic, ring of commit 8940510 unless marked). The frequency change is that of the budget's
 nominal run at cold against the first-cut buffers on the same ring.
 
@@ -476,7 +476,7 @@ Its cause was not run apart. With the larger buffers the tanks run 0.5 % lower i
 about 3 % lower in swing.
 
 The buffers were run on the sign-off benches with the extracted ring (`signoff sim
-signoff/octavco.toml BENCH --corner C --out /tmp/phase/sim_BENCH_C`), each bench at its worst
+signoff/octavco.toml BENCH --corner C`), each bench at its worst
 corner:
 
 | Bench and corner | first-cut buffers | buffers taken | limit |
