@@ -147,7 +147,7 @@ devices' current instead of adding to the tank, and their flicker noise stays ou
 follows the reference paper on a multiband octa-phase LC VCO for SDR (sections II.1 and II.3). The
 ring closes from D back to A with the pair crossed.
 
-Each tank has a 2Ca bank (1.71 pF, for RANGE) and a Ca bank (0.86 pF, for BAND) behind NMOS
+Each tank has a 2Ca bank (1.74 pF, for RANGE) and a Ca bank (1.18 pF, for BAND) behind NMOS
 switches whose off terminals sit near VDD/2, a VTUNE varactor behind 21.6 pF of MIM and a VCOMP
 varactor behind 0.4 pF. Each varactor is 20 separate instances of one unit, an lv PMOS of 80u by
 0.24u in 16 fingers with rfmode=1, since the kit's RF card adds its parasitic resistances once an
@@ -158,7 +158,12 @@ chains, and the wells follow VDD ripple through a MIM to VDD, so that gate and w
 doc/design_notes.md (Tank planned on quasi-static varactors, Varactors of short units) tells why
 the first tank was planned again. About 10 to 15 ns after enable, vco_bias kicks core A and
 then core C a quarter period later, which starts the ring in the forward order. The buffers are
-one inverter each, AC coupled through 600 fF and biased at their own trip point by rhigh.
+one inverter each, AC coupled through 400 fF and biased at their own trip point by rhigh. Each
+side of the inverter is six units of 0.18u length, 1.9 times the first cut's gate area, for delay
+matching. Their coupling divider is 0.72 to 0.76, below the 0.9 that the plan asked for, since a
+larger MIM loads the tank and barely helps the matching, and the outputs still switch rail to rail
+with 123 mV at the gate at slow in the lowest band (doc/design_notes.md, Phase error budget on the
+NQS tank).
 
 doc/design_review.rst keeps the review of the plan and of the first cut, doc/design_notes.md the
 failures met while designing and the phase error budget, doc/crossings.md the crossing runs, and

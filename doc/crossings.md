@@ -46,8 +46,31 @@ missing.
 
 ## Results
 
-From `make crossings CROSSINGS_FLAGS="--jobs 2"` on commit 6ee2633, with the drawn ring as its
-extraction and the bias and buffers as schematics. Every crossing meets its rows.
+From `make crossings CROSSINGS_FLAGS="--jobs 3"` on commit f7569d3, the NQS tank with the drawn ring
+as its extraction (each varactor's units folded, the same circuit without mismatch) and the bias and
+buffers as schematics.
+
+| Crossing | swing_mv | settle_ns | working_codes | phase_margin_deg | Verdict |
+|---|---|---|---|---|---|
+| cold | 402.6 | 76.5 | 4 | 101.8 | met |
+| fast_hot_low | 456.8 | 72.7 | 4 | 113.4 | met |
+| slow_best_passives | 445.9 | 79.2 | 4 | 96.4 | met |
+| fast_worst_passives | 461.5 | 61.8 | 4 | 133.2 | met |
+| slow_inductor_tc | 267.1 | 183.3 | 1 | 106.8 | missed |
+
+The slow corner with aluminium's coefficient on the inductor misses two rows on the NQS tank. The
+lowest band swings 267 mV against the 300 mV of tank_swing, and its outputs still switch rail to
+rail at 183 ns. In octaphase only the top code works. RANGE 0, BAND 0 had 13 full periods where
+the measurement needs 21, and in codes 01 and 10 the outputs did not switch rail to rail. The
+varactors' NQS loss lowers the tank's Q, and with the inductor's Q near 8.2 at 85 C the swing falls
+further. The buffers now divide their input to about 0.72 at slow, against 0.89 for the first cut,
+so the smaller swing at their gates is the likely cause of the two codes that did not switch rail
+to rail. The crossing was not run with the first-cut buffers to tell the two apart.
+The specification defines the inductor by its Q of 10 at 1.1 GHz, so this case is the project's own
+margin test, and it stands in signoff/pending as crossings:slow_inductor_tc. It was not mended.
+
+On the quasi-static tank (commit 6ee2633, same command with `--jobs 2`) every crossing met its
+rows:
 
 | Crossing | swing_mv | settle_ns | working_codes | phase_margin_deg | Verdict |
 |---|---|---|---|---|---|
