@@ -759,6 +759,20 @@ Closing them needs about 10 % more V at the same A, for example from gate nets d
 their capacitance (a VTW track between the gtp and gtn tracks, and shorter M5 lanes), which the
 next layout pass has to take on.
 
+## Phase spacing with a second seed
+
+The sign-off draws eight mismatch samples a case. To see how far those eight stand for the
+population, the phase bench ran 64 samples of another seed at cold, RANGE 1, where the row is worst
+(`signoff sim signoff/octavco.toml phase --corner cold --samples 64 --at range_bit=1 --seed 1001`
+on commit f7569d3, extracted ring, taken buffers, 155 core-minutes). The step error of the samples
+ran from 0.497 to 3.844 degrees with a median of 1.565, and 14 of the 64 were above 2 degrees. The
+sign-off's own eight samples at cold, RANGE 1 with the same buffers read at most 2.209 degrees with
+three above 2 (Phase error budget on the NQS tank). On the quasi-static tank the same kind of run
+gave 2.914 degrees and 8 of 64 above 2. The worst step is 4.4 times the budget's sigma of 0.87
+degree at this point, where the worst of 512 Gaussian steps would lie near 3 sigma, so the
+schematic budget reads low against the extracted ring. Which terms the extraction adds was not run
+apart.
+
 ## Gate nets drawn again
 
 Each VTUNE gate net of the drawn ring carried 584 fF (`make layout` on commit 8940510, extracted
