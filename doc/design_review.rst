@@ -216,16 +216,21 @@ case was recomputed before the plan changed, and no limit of the specification w
      - The VTUNE gate resistors are 420 kohm and the VCOMP ones 210 kohm, and the VTUNE well filter
        is 257 kohm with 40 pF, so that the gates and the well keep one time constant (10 us).
        The model adds the gate resistors' FM noise at every corner.
-     - Row phase_noise, whose model prints fm_gate at every corner. The planted fault
-       gate_resistor is no longer caught on the NQS tank and is a listed miss in signoff/pending.
+     - Row gate_fm_noise (-135 dBc/Hz at 1 MHz, model bench, every corner), which catches the
+       planted fault gate_resistor_fm. The same patch judged on phase_noise (gate_resistor) is no
+       longer caught on the NQS tank and is a listed miss in signoff/pending.
    * - 26. Cold, RANGE 1, with a mismatch seed other than the sign-off's: 2.914 degrees worst of
        64 samples, 8 above 2, sigma 0.54 degree, while the sign-off's 8 samples passed at 1.855.
        The buffers' drive mismatch moves their delay into 50 fF (1 ps is 0.43 degree at 1.2 GHz).
      - high
-     - Open. The phase error budget is still the one of the quasi-static tank (0.66 degree at cold,
-       RANGE 1), and the buffers and tails have not been resized for matching.
-     - Row phase_spacing at every corner; phase_budget:sigma and the second-seed run in
-       signoff/pending.
+     - Open. The budget was built again on the NQS tank, and the buffers are now six units a side
+       at 1.9 times the first cut's gate area behind 400 fF, which took their share at cold,
+       RANGE 1 from 0.56 to 0.40 degree. The budget still reads 0.87 degree there, since the VTUNE
+       varactor's 2 nm length offset a unit gives 0.63. Tails of a larger area slowed start-up and
+       were not taken.
+     - Row phase_spacing at every corner, phase_budget:sigma in signoff/pending, and the second-seed
+       run on the NQS tank (3.844 degrees worst of 64 samples, 14 above 2; doc/design_notes.md,
+       Phase spacing with a second seed).
    * - 27. The model's phase noise was one tank's Leeson figure without the varactors' loss, and met
        its row by 0.05 dB. The four tanks' noise is their own and the coupling phase lowers their
        effective Q.
@@ -238,7 +243,16 @@ case was recomputed before the plan changed, and no limit of the specification w
    * - 28. CI time. The drawn first tank's whole run took 34 minutes and 240 core-minutes on eight
        cores, and the NQS units add their nodes to every transient.
      - medium
-     - KLU in every transient deck, records from a kick where the row allows, and the model bench's
-       own decks with each varactor's identical units as one instance with m=20. The transient
-       benches run the extraction as it is, one instance a unit.
+     - KLU in every transient deck, records from a kick where the row allows, and each varactor's
+       identical units as one instance with m=20 in every run without mismatch. The phase bench
+       writes the units out again, since the kit draws its length offset once an instance. The
+       run of commit 31cef53 took 54.4 minutes, and ci:time stays in signoff/pending.
      - The README's run-time table and the timed `.ci/run`.
+   * - 29. Slow corner with aluminium's coefficient on the inductor (Q near 8.2 at 85 C) on the NQS
+       tank with the larger buffers: 267 mV of swing in the lowest band, and in codes 01 and 10 the
+       outputs do not switch rail to rail. The buffers divide their input to 0.72 at slow, below the
+       plan's 0.9.
+     - medium
+     - Open. The specification defines the inductor by its Q of 10, and the locked slow corner
+       passes with 376.5 mV, but the case shows how little swing the buffers have to spare.
+     - `make crossings` (doc/crossings.md), and crossings:slow_inductor_tc in signoff/pending.

@@ -24,7 +24,7 @@ every figure below.
 
 ## Results
 
-Figures from the whole sign-off run of commit 88b45c4 (`.ci/run` on a clean clone), at the worst
+Figures from the whole sign-off run of commit 31cef53 (`.ci/run` on a clean clone), at the worst
 corner. Every bench runs the drawn ring as its extraction, with the varactor units on the kit's NQS
 model and the bias, buffers and inductors as schematics (signoff's own table calls that "on the
 schematic", since not every cell is drawn). doc/results.md has every row with its range over the
@@ -32,41 +32,42 @@ corners and the tuning table, and signoff/pending says why each open row is not 
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| Low range, lowest frequency | at most 0.90 GHz | 0.898 GHz | fast | met |
-| Low range, highest frequency | at least 1.07 GHz | 1.0588 GHz (1.0642 at cold) | slow | missed, open |
-| High range, lowest frequency | at most 1.05 GHz | 0.998 GHz | fast | met |
-| High range, highest frequency | at least 1.22 GHz | 1.286 GHz | fast | met |
-| Overlap of the BAND sub-bands | at least 0 MHz | 64.5 MHz | slow | met |
+| Low range, lowest frequency | at most 0.90 GHz | 0.8865 GHz | fast | met |
+| Low range, highest frequency | at least 1.07 GHz | 1.0749 GHz | slow | met |
+| High range, lowest frequency | at most 1.05 GHz | 0.9845 GHz | fast | met |
+| High range, highest frequency | at least 1.22 GHz | 1.3181 GHz | fast | met |
+| Overlap of the BAND sub-bands | at least 0 MHz | 40.2 MHz | slow | met |
 | VCOMP setting | 0, 0.6 or 1.2 V | 0, 0, 0 and 1.2 V at tt, slow, cold and fast | | record |
-| Phase steps under mismatch (16 samples a corner) | at most 2 degrees | 2.775 degrees, 8 of 64 samples above 2 | cold, RANGE 1 | missed, open |
-| Phase steps of the drawn ring, no mismatch (1) | at most 2 degrees | 0.469 degree | cold, RANGE 1 | met |
-| Tank swing, lowest band | at least 300 mV | 411.7 mV | slow | met |
-| Enable to rail-to-rail outputs | at most 200 ns | 88.0 ns | slow | met |
-| Pushing at mid-band | at most 25 MHz/V | 10.98 MHz/V | cold, RANGE 0, BAND 0 | met |
-| Pushing, stretch | at most 10 MHz/V | 10.98 MHz/V | cold, RANGE 0, BAND 0 | stretch, missed |
-| Supply current | at most 20 mA | 9.91 mA | tt, lowest band | met |
+| Phase steps under mismatch (16 samples a corner) | at most 2 degrees | 2.209 degrees, 3 of 64 samples above 2 | cold, RANGE 1 | missed, open |
+| Phase steps of the drawn ring, no mismatch (1) | at most 2 degrees | 0.502 degree | cold, RANGE 1 | met |
+| Tank swing, lowest band | at least 300 mV | 376.5 mV | slow | met |
+| Enable to rail-to-rail outputs | at most 200 ns | 102.4 ns | slow | met |
+| Pushing at mid-band | at most 25 MHz/V | 10.60 MHz/V | cold, RANGE 0, BAND 0 | met |
+| Pushing, stretch | at most 10 MHz/V | 10.60 MHz/V | cold, RANGE 0, BAND 0 | stretch, missed |
+| Supply current | at most 20 mA | 10.75 mA | tt, lowest band | met |
 | Working codes, typical and every corner | 4 | 4 | all | met |
-| Buffer loop phase margin | at least 45 degrees | 87.0 degrees | cold | met |
-| Phase noise at 1 MHz (model estimate) | at most -118 dBc/Hz | -126.31 dBc/Hz | slow, RANGE 1, BAND 1 | met |
-| Phase noise, stretch | at most -125 dBc/Hz | -126.31 dBc/Hz | slow, RANGE 1, BAND 1 | stretch, met |
+| Buffer loop phase margin | at least 45 degrees | 101.8 degrees | cold | met |
+| Phase noise at 1 MHz (model estimate) | at most -118 dBc/Hz | -125.90 dBc/Hz | slow, RANGE 1, BAND 1 | met |
+| Phase noise, stretch | at most -125 dBc/Hz | -125.90 dBc/Hz | slow, RANGE 1, BAND 1 | stretch, met |
 | Model against transistors, mid-band | at most 1 % | 0.83 % | slow, RANGE 1, BAND 1 | met |
 | Reverse start ends forward (own row) | 4 codes | 4 | tt, fast | met |
 | Gate and drain-source voltage (own row) | at most 1.65 V | 1.340 V | fast | met |
-| Pushing after a fast supply step (own row) | at most 25 MHz/V | 17.42 MHz/V | cold, RANGE 0, BAND 0 | met |
+| Pushing after a fast supply step (own row) | at most 25 MHz/V | 14.81 MHz/V | cold, RANGE 0, BAND 0 | met |
+| Gate resistors' FM noise at 1 MHz, model (own row) | at most -135 dBc/Hz | -137.86 dBc/Hz | cold, RANGE 1, BAND 1 | met |
 | Least varactor Q at 1 GHz, NQS model (own row) | at least 20 | 21.52 | fast | met |
 
 (1) From the run of signoff/vco_ring.toml in the same `.ci/run`.
 
 The verdicts were SIGNOFF PASS for signoff/vco_ring.toml (DRC, LVS, extraction, the ring row and
-the planted layout fault) and SIGNOFF FAIL for signoff/octavco.toml. Its spec check was OPEN, with
-the two missed rows on signoff/pending, and its faults check failed because the planted fault
-gate_resistor no longer moved phase_noise past -118 dBc/Hz. With the ring's phase noise from its
-four tanks the design reads -126.3 dBc/Hz, and the fault's 4.6 kohm gate resistors bring it to
--121.9 dBc/Hz at worst (cold), a 4.4 dB loss that the binding row does not see. Signoff judges no
-stretch row in a fault run, so the fault stays judged on phase_noise and stands in signoff/pending
-as a listed miss, so that a whole run can read SIGNOFF OPEN. No whole
-run has been made with that row listed. The other planted faults were caught. vco_ring covers 0.678 mm2.
-The whole `.ci/run` took 81.7 minutes on eight cores and 547 core-minutes (Run time, below).
+the planted layout fault) and SIGNOFF OPEN for signoff/octavco.toml, so `.ci/run` passed. Its spec
+check was open only on phase_spacing, which misses at cold in RANGE 1 and stands in
+signoff/pending. Its faults check was open only on gate_resistor, whose 4.6 kohm gate resistors
+bring the phase noise to -121.34 dBc/Hz, within the binding -118, and which stands in
+signoff/pending as a listed miss. The same patch, judged as gate_resistor_fm on the gate FM noise
+row, was caught at every corner (-122.88 dBc/Hz against -135), and so were tail_decode,
+varactor_length and the layout fault switch_side. vco_ring covers 0.734 mm2. The whole `.ci/run`
+took 54.4 minutes on eight cores and 374.5 core-minutes, over the 30 minutes that CI aims at (Run
+time, below).
 
 ## Set-up
 
@@ -116,11 +117,12 @@ VTUNE reaches the varactor wells through 257 kohm, with 40 pF of MIM to VDD and 
 varactor and coupling MIM in series at the wells, and the varactor gates are held at VSS through
 420 kohm each. Both time constants are about 10 to 17 us (by hand from the schematic's values), so
 a VTUNE step settles to 1 % in about 80 us, and the tuning port has a pole near 9 kHz that a PLL's
-loop filter must allow for. The large resistors keep their FM noise low (the model bench prints
-it as fm_gate, -144.7 dBc/Hz at 1 MHz in the top code at tt, where the model's KVCO is 190 MHz/V,
-in `signoff sim signoff/octavco.toml model --corner tt` on commit 2299cdf). At the largest KVCO of
-the tuning bench, 518 MHz/V at VTUNE 0.4 V, it scales to about -136 dBc/Hz, and the well resistor
-adds about -143 dBc/Hz by hand. The gate and well time constants are matched, so
+loop filter must allow for. The large resistors keep their FM noise low. The model bench prints it
+as fm_gate_dbc, and the row gate_fm_noise holds it at -135 dBc/Hz at 1 MHz. In the sign-off run of
+commit 31cef53 it read at most -137.86 dBc/Hz, at cold in the top code, where the model's KVCO at
+VTUNE 0.6 V is 471 MHz/V. At the largest KVCO of the tuning bench, 557.5 MHz/V at VTUNE 0.4 V at
+slow, it scales to about -136.5 dBc/Hz by hand, and the well resistor adds about -143 dBc/Hz by
+hand, which the model leaves out. The gate and well time constants are matched, so
 that supply ripple moves a varactor's gate and well alike.
 
 ## Tail current
@@ -178,10 +180,17 @@ vco_ring is drawn by layout/vco_ring.py from the kit's PCells: the four cores 2 
 of equal length, common-centroid pairs with end dummies, each varactor's 20 units in rows that
 share one centroid with the other side's, the VTUNE coupling MIMs as a frame round each core, the
 32 tail units as one common-centroid row in the centre, and the tank pins on the outer edge for the
-lumped inductors. It measures 894.9 by 757.2 um (0.678 mm2, signoff's vco_ring.area_um2), most of
-it MIM, which holds 171130 um2 against the kit's recommended 174800 um2 a chip. In the run of signoff/vco_ring.toml of commit 88b45c4, DRC found no error (MIM.gR included) and LVS matched 597 devices and 22 ports. Magic
-writes a device a finger, so `make layout` merges each unit's fingers back into the schematic's
-units, with rfmode=1 on the 320 varactor units, which is the netlist that every bench runs. The
+lumped inductors. It measures 901.5 by 814.0 um (0.734 mm2, signoff's vco_ring.area_um2 in the run
+of commit 31cef53), most of it MIM, which holds 172709 um2 against the kit's recommended 174800 um2
+a chip. The varactor gate nets run on short Metal5 spines beside the MIM columns, which keeps each
+VTUNE gate net near 370 fF (doc/design_notes.md, Gate nets drawn again). In the run of
+signoff/vco_ring.toml of commit 31cef53, DRC found no error (MIM.gR included) and LVS matched 597
+devices and 22 ports. Magic writes a device a finger, so `make layout` merges each unit's fingers
+back into the schematic's units, with rfmode=1 on the 320 varactor units, which signoff/vco_ring.toml
+runs. It also writes the same netlist with each varactor's 20 units as one instance with m=20,
+which every bench of signoff/octavco.toml runs, since that is the same circuit without mismatch.
+The phase bench, the only one with mismatch samples, writes the units out again, because the kit
+draws a length offset once an instance whatever its m. The
 bias, the buffers and the inductors are not drawn, and run as their schematics. doc/layout.md
 describes the floorplan.
 
@@ -190,44 +199,44 @@ describes the floorplan.
 Each code tunes over 14 to 23 % with VTUNE, and the tuning bench picks VCOMP at each corner from
 the range ends: it starts at 0.6 V and moves to the side that the tighter end asks for. The table
 gives, at that VCOMP, KVCO at VTUNE 0.2 to 1.0 V from the grid points 0.1 V either side, and the
-frequency in GHz at both VTUNE ends, from the tuning bench of the sign-off run of commit 88b45c4 (extracted ring). The
+frequency in GHz at both VTUNE ends, from the tuning bench of the sign-off run of commit 31cef53 (extracted ring). The
 inversion-mode varactor puts its whole step between VTUNE 0.25 and 0.6 V, so KVCO peaks near 0.4 V
 and falls to a few MHz/V at 1.0 V, a change of about 50 to 1 in every code. A PLL's loop design
-must allow for it, and the usable tuning ends near VTUNE 0.8 V. The low range's top misses
-1.07 GHz at slow and cold (signoff/pending, and doc/design_notes.md, Low range too narrow on the
-extracted NQS tank).
+must allow for it, and the usable tuning ends near VTUNE 0.8 V. Every range row holds at every
+corner. The tightest are the low range's top at slow, 0.46 % above 1.07 GHz, and the lowest code's
+bottom at fast, 1.5 % below 0.90 GHz.
 
 | RANGE, BAND | VTUNE | tt | slow | cold | fast |
 |---|---|---|---|---|---|
 | VCOMP | | 0 V | 0 V | 0 V | 1.2 V |
-| 0, 0 | KVCO at 0.2 V, MHz/V | 150.4 | 131.1 | 81.4 | 163.0 |
-| 0, 0 | KVCO at 0.4 V, MHz/V | 266.5 | 270.6 | 234.5 | 260.1 |
-| 0, 0 | KVCO at 0.6 V, MHz/V | 152.2 | 140.0 | 250.1 | 159.1 |
-| 0, 0 | KVCO at 0.8 V, MHz/V | 24.8 | 27.8 | 32.4 | 19.9 |
-| 0, 0 | KVCO at 1 V, MHz/V | 5.8 | 7.6 | 5.0 | 3.4 |
-| 0, 1 | KVCO at 0.2 V, MHz/V | 182.1 | 163.5 | 103.9 | 194.3 |
-| 0, 1 | KVCO at 0.4 V, MHz/V | 317.4 | 321.4 | 280.4 | 312.2 |
-| 0, 1 | KVCO at 0.6 V, MHz/V | 174.4 | 165.7 | 293.1 | 177.9 |
-| 0, 1 | KVCO at 0.8 V, MHz/V | 28.4 | 32.8 | 37.9 | 22.0 |
-| 0, 1 | KVCO at 1 V, MHz/V | 6.6 | 9.0 | 5.8 | 3.9 |
-| 1, 0 | KVCO at 0.2 V, MHz/V | 233.4 | 216.6 | 147.3 | 244.5 |
-| 1, 0 | KVCO at 0.4 V, MHz/V | 394.8 | 395.6 | 351.8 | 388.3 |
-| 1, 0 | KVCO at 0.6 V, MHz/V | 213.6 | 210.0 | 364.6 | 212.9 |
-| 1, 0 | KVCO at 0.8 V, MHz/V | 34.3 | 41.1 | 47.6 | 25.9 |
-| 1, 0 | KVCO at 1 V, MHz/V | 8.0 | 11.2 | 7.3 | 4.5 |
-| 1, 1 | KVCO at 0.2 V, MHz/V | 310.9 | 295.1 | 216.8 | 319.2 |
-| 1, 1 | KVCO at 0.4 V, MHz/V | 518.2 | 511.9 | 460.7 | 508.6 |
-| 1, 1 | KVCO at 0.6 V, MHz/V | 267.0 | 275.2 | 476.6 | 254.0 |
-| 1, 1 | KVCO at 0.8 V, MHz/V | 42.0 | 52.4 | 61.4 | 30.3 |
-| 1, 1 | KVCO at 1 V, MHz/V | 9.8 | 14.2 | 9.3 | 5.3 |
-| 0, 0 | 0.1 V | 1.0047 | 0.9848 | 0.9904 | 1.0192 |
-| 0, 0 | 1.1 V | 0.8847 | 0.8693 | 0.8697 | 0.8980 |
-| 0, 1 | 0.1 V | 1.0731 | 1.0588 | 1.0642 | 1.0818 |
-| 0, 1 | 1.1 V | 0.9313 | 0.9203 | 0.9199 | 0.9398 |
-| 1, 0 | 0.1 V | 1.1730 | 1.1665 | 1.1732 | 1.1729 |
-| 1, 0 | 1.1 V | 0.9962 | 0.9916 | 0.9895 | 0.9977 |
-| 1, 1 | 0.1 V | 1.3003 | 1.3053 | 1.3160 | 1.2860 |
-| 1, 1 | 1.1 V | 1.0707 | 1.0755 | 1.0710 | 1.0625 |
+| 0, 0 | KVCO at 0.2 V, MHz/V | 147.5 | 124.3 | 68.2 | 162.5 |
+| 0, 0 | KVCO at 0.4 V, MHz/V | 275.3 | 279.6 | 246.3 | 266.5 |
+| 0, 0 | KVCO at 0.6 V, MHz/V | 146.3 | 131.1 | 246.1 | 156.6 |
+| 0, 0 | KVCO at 0.8 V, MHz/V | 23.9 | 26.8 | 30.4 | 19.5 |
+| 0, 0 | KVCO at 1 V, MHz/V | 5.6 | 7.4 | 4.7 | 3.4 |
+| 0, 1 | KVCO at 0.2 V, MHz/V | 193.1 | 174.3 | 111.4 | 204.6 |
+| 0, 1 | KVCO at 0.4 V, MHz/V | 331.2 | 339.1 | 297.0 | 322.2 |
+| 0, 1 | KVCO at 0.6 V, MHz/V | 187.1 | 175.7 | 310.6 | 193.0 |
+| 0, 1 | KVCO at 0.8 V, MHz/V | 30.1 | 34.5 | 40.0 | 23.7 |
+| 0, 1 | KVCO at 1 V, MHz/V | 7.0 | 9.5 | 6.1 | 4.1 |
+| 1, 0 | KVCO at 0.2 V, MHz/V | 231.9 | 208.8 | 122.5 | 245.5 |
+| 1, 0 | KVCO at 0.4 V, MHz/V | 410.6 | 420.5 | 375.1 | 399.4 |
+| 1, 0 | KVCO at 0.6 V, MHz/V | 201.8 | 193.5 | 357.6 | 204.8 |
+| 1, 0 | KVCO at 0.8 V, MHz/V | 32.9 | 38.7 | 43.4 | 25.0 |
+| 1, 0 | KVCO at 1 V, MHz/V | 7.7 | 10.7 | 6.8 | 4.3 |
+| 1, 1 | KVCO at 0.2 V, MHz/V | 343.1 | 328.6 | 243.6 | 347.7 |
+| 1, 1 | KVCO at 0.4 V, MHz/V | 555.8 | 557.5 | 505.9 | 535.4 |
+| 1, 1 | KVCO at 0.6 V, MHz/V | 294.4 | 300.7 | 519.3 | 285.2 |
+| 1, 1 | KVCO at 0.8 V, MHz/V | 45.6 | 56.4 | 66.2 | 33.3 |
+| 1, 1 | KVCO at 1 V, MHz/V | 10.6 | 15.3 | 10.0 | 5.8 |
+| 0, 0 | 0.1 V | 0.9914 | 0.9685 | 0.9745 | 1.0082 |
+| 0, 0 | 1.1 V | 0.8716 | 0.8547 | 0.8553 | 0.8865 |
+| 0, 1 | 0.1 V | 1.0889 | 1.0749 | 1.0809 | 1.0967 |
+| 0, 1 | 1.1 V | 0.9392 | 0.9283 | 0.9278 | 0.9472 |
+| 1, 0 | 0.1 V | 1.1577 | 1.1482 | 1.1538 | 1.1603 |
+| 1, 0 | 1.1 V | 0.9807 | 0.9738 | 0.9727 | 0.9845 |
+| 1, 1 | 0.1 V | 1.3364 | 1.3447 | 1.3572 | 1.3181 |
+| 1, 1 | 1.1 V | 1.0865 | 1.0930 | 1.0882 | 1.0767 |
 
 ## Benches
 
@@ -242,8 +251,8 @@ crossing measurement in octavco/measure.py, whose tests read the records in test
 |---|---|---|
 | octaphase | every code from enable, VTUNE 0.6 V | function_typical, function, supply_current |
 | tuning | the range ends at VCOMP 0.6 V and then on the side that the worst end asks for, then VTUNE 0.1 to 1.1 V in 0.2 V steps at the chosen VCOMP, 24 ns each from a kick | the range rows, band_overlap, vcomp_setting, and KVCO at 0.2 to 1.0 V (record) |
-| model | .op and .ac of the tanks at equal levels, .op, .ac and .noise of all four tanks held through 16 angles of one cycle, with each varactor's 20 units as one instance with m=20 (the same circuit), the Python model, and a 24 ns transient of the extracted ring at VTUNE 0.6 V in every code | phase_noise, model_agreement |
-| phase | VTUNE 0.6 V, BAND 1, each range, eight fixed-seed mismatch samples | phase_spacing |
+| model | .op and .ac of the tanks at equal levels, .op, .ac and .noise of all four tanks held through 16 angles of one cycle, the Python model, and a 24 ns transient of the extracted ring at VTUNE 0.6 V in every code | phase_noise, model_agreement, gate_fm_noise |
+| phase | VTUNE 0.6 V, BAND 1, each range, eight fixed-seed mismatch samples, each varactor unit an instance of its own | phase_spacing |
 | startup | slow, RANGE 0, BAND 0, VTUNE 1.1 V, VCOMP 1.2 V, from enable | tank_swing, startup_time |
 | pushing | VDD - 25 mV, + 25 mV, and a 50 mV step, each code | pushing, pushing_stretch, ripple_pushing |
 | buffer_loop | one buffer, loop gain from two AC runs | buffer_stability |
@@ -252,37 +261,41 @@ crossing measurement in octavco/measure.py, whose tests read the records in test
 | varactor_q | the ring's own varactor unit, .ac at 1 GHz over VTUNE 0.1 to 1.1 V | varactor_q |
 | ring | the whole VCO with the drawn ring, no mismatch, VTUNE 0.6 V, BAND 1 | ring_phase_spacing (signoff/vco_ring.toml) |
 
-The planted faults are tail_decode (the tail decode wired to the bank switch lines, caught on
-tank_swing), gate_resistor (the varactor gate resistor segments drawn 2.2 um long instead of
-200 um, caught on phase_noise), varactor_length (the VTUNE units back at the first tank's 2 um
-length, caught on varactor_q) and switch_side (one switching unit's source drawn to the wrong
-side of its pair, caught by LVS). In the run of commit 88b45c4 tail_decode and varactor_length were caught, and so was switch_side. gate_resistor was not caught on phase_noise and is a listed miss (Results, above).
+The planted faults are tail_decode (the tail decode wired to the bank switch lines, judged on
+tank_swing), gate_resistor and gate_resistor_fm (the varactor gate resistor segments drawn 2.2 um
+long instead of 200 um, judged on phase_noise and on gate_fm_noise), varactor_length (the VTUNE
+units back at the first tank's 2 um length, judged on varactor_q) and switch_side (one switching
+unit's source drawn to the wrong side of its pair, judged by LVS). In the run of commit 31cef53
+every one was caught except gate_resistor, which is a listed miss (Results, above).
 
 ### Run time
 
 One ngspice process runs on one thread. The table gives the CPU (user time, from GNU time) of
-`signoff sim signoff/octavco.toml BENCH --corner C`, run at one corner on commit 2299cdf or
-88b45c4 with the extracted ring while other runs shared the machine, so the figures are upper
-bounds. It also counts signoff's own work. The benches not listed were not timed alone.
+`signoff sim signoff/octavco.toml BENCH --corner C`, run at one corner with the extracted ring while
+other runs shared the machine, so the figures are upper bounds. It also counts signoff's own work.
+The benches not listed were not timed alone.
 
-| Bench | Runs a sign-off | Timed at | Core-minutes there | What a run holds |
-|---|---|---|---|---|
-| tuning | 4 | tt, slow, cold, fast | 31.0, 25.7, 29.0 and 33.5 | the range ends at two VCOMP values, then six VTUNE points in each code at the chosen one, 24 ns each from a kick, five processes |
-| phase | 64 | cold | 30.2 for 16 runs | one mismatch sample, 48 ns from a kick |
-| pushing | 16 | cold | 28.3 for 4 runs | three supplies, 52 ns each from a kick, at reltol 1e-4 |
-| octaphase | 4 | tt | 18.1 | four codes, 150 ns each from enable, in one process |
-| startup | 1 | slow | 8.0 | 260 ns from enable |
-| model | 4 | tt | 10.6 | five points: C-V tables, a 16-angle held cycle with .noise, each varactor's units as one instance with m=20; four 24 ns transients of the extracted ring |
-| varactor_q | 4 | tt | 0.4 | one unit, .ac at 1 GHz over eleven VTUNE values |
-| reverse, stress, buffer_loop, ring | 2, 1, 4, 6 | | | not timed alone |
+| Bench | Runs a sign-off | Timed at | Core-minutes there, one instance a unit | Core-minutes there, units folded | What a run holds |
+|---|---|---|---|---|---|
+| tuning | 4 | slow | 25.7 (commit 88b45c4) | 8.3 (commit 5f9802e, with a trial of the present buffers) | the range ends at two VCOMP values, then six VTUNE points in each code at the chosen one, 24 ns each from a kick, five processes |
+| phase | 64 | tt | 29.5 for 16 runs (commit 8940510) | kept one instance a unit, 28.8 for 16 runs | one mismatch sample, 48 ns from a kick |
+| pushing | 16 | cold | 28.3 for 4 runs (commit 88b45c4) | 9.0 for 4 runs (commit 8940510) | three supplies, 52 ns each from a kick, at reltol 1e-4 |
+| octaphase | 4 | tt | 18.1 (commit 88b45c4) | not timed alone | four codes, 150 ns each from enable, in one process |
+| model | 4 | tt, slow | 10.6 at tt (commit 88b45c4) | 11.2 at slow (commit 5f9802e) | five points: C-V tables, a 16-angle held cycle with .noise; four 24 ns transients |
+| startup | 1 | slow | 8.0 (commit 88b45c4) | not timed alone | 260 ns from enable |
+| varactor_q | 4 | tt | 0.4 | | one unit, .ac at 1 GHz over eleven VTUNE values |
+| reverse, stress, buffer_loop, ring | 2, 1, 4, 6 | | | | not timed alone |
 
-The whole `.ci/run` of commit 88b45c4 on a clean clone took 81.7 minutes on eight cores and 547
-core-minutes of user time (GNU time). Signoff gave 67.4 minutes for the spec check of
-signoff/octavco.toml and 10.3 minutes for its faults. That is far over the 30
-minutes that CI aims at, and the item stands in signoff/pending. Each of the 320 NQS varactor
-instances adds the model's internal nodes, so a nanosecond of the ring costs about three times
-what it did on the quasi-static tank even with KLU. The model bench's own decks write each
-varactor's 20 identical units as one instance with m=20, which the kit's cell passes to its device
-as a multiplier, and an .ac of both forms gives the same C and Q to ten digits (doc/design_notes.md,
-Model bench on the NQS ring). The transient benches keep one instance a unit, as the extraction
-holds them, and they have not been timed written the other way.
+The sign-off's netlist for signoff/octavco.toml writes each varactor's 20 identical units as one
+instance with m=20, which the kit's cell passes to its device as a multiplier. Without mismatch this
+is the same circuit: the pushing bench at cold read the same figures to the last digit, and an .ac
+of both forms gives the same C and Q to ten digits. The phase bench writes the units out again,
+since the kit draws each instance's length offset once whatever its m, and its 16 samples at tt
+read the same step errors as the deck bench on the unfolded netlist (doc/design_notes.md, Sign-off
+over its 30 minutes).
+
+The whole `.ci/run` of commit 31cef53 on a clean clone took 54.4 minutes on eight cores and 374.5
+core-minutes of user time (GNU time), against 81.7 minutes and 547 core-minutes for commit 88b45c4
+before the folding. Signoff gave 36.7 minutes to the spec check of signoff/octavco.toml and 13.4
+minutes to its faults, and the phase bench's 64 samples hold about 40 % of the CPU. That is over
+the 30 minutes that CI aims at, and the item stands in signoff/pending.

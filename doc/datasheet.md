@@ -63,7 +63,7 @@ given at the four sign-off corners.
 
 ## Results
 
-Every figure in this document comes from the whole sign-off run of commit 88b45c4 on a clean
+Every figure in this document comes from the whole sign-off run of commit 31cef53 on a clean
 clone (`.ci/run`), read from that run's table (build/signoff/octavco/spec/table.md), its bench
 logs and doc/results.md, unless a row says otherwise. The benches ran the ring as its extraction,
 with every varactor unit on the kit's NQS model (rfmode=1), vco_bias and vco_buffer as schematics
@@ -72,35 +72,36 @@ the schematic", since not every cell is drawn. The result is the worst over the 
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| Low range, lowest frequency | at most 0.90 GHz | 0.898 GHz | fast | met |
-| Low range, highest frequency | at least 1.07 GHz | 1.0588 GHz (1.0642 at cold) | slow | missed, open |
-| High range, lowest frequency | at most 1.05 GHz | 0.998 GHz | fast | met |
-| High range, highest frequency | at least 1.22 GHz | 1.286 GHz | fast | met |
-| Overlap of the BAND sub-bands | at least 0 MHz | 64.5 MHz | slow | met |
+| Low range, lowest frequency | at most 0.90 GHz | 0.8865 GHz | fast | met |
+| Low range, highest frequency | at least 1.07 GHz | 1.0749 GHz | slow | met |
+| High range, lowest frequency | at most 1.05 GHz | 0.9845 GHz | fast | met |
+| High range, highest frequency | at least 1.22 GHz | 1.3181 GHz | fast | met |
+| Overlap of the BAND sub-bands | at least 0 MHz | 40.2 MHz | slow | met |
 | VCOMP setting | 0, 0.6 or 1.2 V | 0, 0, 0 and 1.2 V at tt, slow, cold and fast | | record |
-| Phase steps under mismatch (16 samples a corner) | at most 2 degrees | 2.775 degrees, 8 of 64 samples above 2 | cold, RANGE 1 | missed, open |
-| Phase steps of the drawn ring, no mismatch (1) | at most 2 degrees | 0.469 degree | cold, RANGE 1 | met |
-| Tank swing, lowest band | at least 300 mV | 411.7 mV | slow | met |
-| Enable to rail-to-rail outputs | at most 200 ns | 88.0 ns | slow | met |
-| Pushing at mid-band | at most 25 MHz/V | 10.98 MHz/V | cold, RANGE 0, BAND 0 | met |
-| Pushing, stretch | at most 10 MHz/V | 10.98 MHz/V | cold, RANGE 0, BAND 0 | stretch, missed |
-| Supply current | at most 20 mA | 9.91 mA | tt, lowest band | met |
+| Phase steps under mismatch (16 samples a corner) | at most 2 degrees | 2.209 degrees, 3 of 64 samples above 2 | cold, RANGE 1 | missed, open |
+| Phase steps of the drawn ring, no mismatch (1) | at most 2 degrees | 0.502 degree | cold, RANGE 1 | met |
+| Tank swing, lowest band | at least 300 mV | 376.5 mV | slow | met |
+| Enable to rail-to-rail outputs | at most 200 ns | 102.4 ns | slow | met |
+| Pushing at mid-band | at most 25 MHz/V | 10.60 MHz/V | cold, RANGE 0, BAND 0 | met |
+| Pushing, stretch | at most 10 MHz/V | 10.60 MHz/V | cold, RANGE 0, BAND 0 | stretch, missed |
+| Supply current | at most 20 mA | 10.75 mA | tt, lowest band | met |
 | Working codes, typical and every corner | 4 | 4 | all | met |
-| Buffer loop phase margin | at least 45 degrees | 87.0 degrees | cold | met |
-| Phase noise at 1 MHz (model estimate) | at most -118 dBc/Hz | -126.31 dBc/Hz | slow, RANGE 1, BAND 1 | met |
-| Phase noise, stretch | at most -125 dBc/Hz | -126.31 dBc/Hz | slow, RANGE 1, BAND 1 | stretch, met |
+| Buffer loop phase margin | at least 45 degrees | 101.8 degrees | cold | met |
+| Phase noise at 1 MHz (model estimate) | at most -118 dBc/Hz | -125.90 dBc/Hz | slow, RANGE 1, BAND 1 | met |
+| Phase noise, stretch | at most -125 dBc/Hz | -125.90 dBc/Hz | slow, RANGE 1, BAND 1 | stretch, met |
 | Model against transistors, mid-band | at most 1 % | 0.83 % | slow, RANGE 1, BAND 1 | met |
 | Reverse start ends forward (own row) | 4 codes | 4 | tt, fast | met |
 | Gate and drain-source voltage (own row) | at most 1.65 V | 1.340 V | fast | met |
-| Pushing after a fast supply step (own row) | at most 25 MHz/V | 17.42 MHz/V | cold, RANGE 0, BAND 0 | met |
+| Pushing after a fast supply step (own row) | at most 25 MHz/V | 14.81 MHz/V | cold, RANGE 0, BAND 0 | met |
+| Gate resistors' FM noise at 1 MHz, model (own row) | at most -135 dBc/Hz | -137.86 dBc/Hz | cold, RANGE 1, BAND 1 | met |
 | Least varactor Q at 1 GHz, NQS model (own row) | at least 20 | 21.52 | fast | met |
 
 (1) From the run of signoff/vco_ring.toml in the same `.ci/run`, whose verdict was SIGNOFF PASS.
 Rows marked own row are the project's own beside the specification's.
 
-Two binding rows are open. The low range's top misses 1.07 GHz by 1.0 % at slow and 0.5 % at cold,
-and the phase steps under mismatch miss 2 degrees in 8 of 64 samples. signoff/pending gives both
-with their figures, and doc/design_notes.md the tries behind them.
+One binding row is open. The phase steps under mismatch miss 2 degrees in 3 of 64 samples, all at
+cold in RANGE 1, and a run of 64 samples of another seed there reached 3.844 degrees with 14 above
+2. signoff/pending gives it with its figures, and doc/design_notes.md the tries behind it.
 
 ## VCOMP setting
 
@@ -112,7 +113,7 @@ the side that the tighter range end asks for (same run).
 | VCOMP | 0 V | 0 V | 0 V | 1.2 V |
 
 The VCOMP varactor sits behind only 0.4 pF, since every pF of its coupling takes range from VTUNE,
-so its step is small, and at slow and cold the low range's top stays below 1.07 GHz even at 0 V.
+so its step is small, and tt, slow and cold all need 0 V for the low range's top.
 
 ## Tail current
 
@@ -122,10 +123,10 @@ for is kept in the lowest band, which needs it for its swing at the slow corner.
 
 | RANGE | BAND | Units on a core | Tail a core | Four tails | Supply current at tt |
 |---|---|---|---|---|---|
-| 0 | 0 | 8 | 2.0 mA | 8.0 mA | 9.91 mA |
-| 0 | 1 | 7 | 1.75 mA | 7.0 mA | 8.96 mA |
-| 1 | 0 | 6 | 1.5 mA | 6.0 mA | 7.96 mA |
-| 1 | 1 | 5 | 1.25 mA | 5.0 mA | 7.02 mA |
+| 0 | 0 | 8 | 2.0 mA | 8.0 mA | 10.75 mA |
+| 0 | 1 | 7 | 1.75 mA | 7.0 mA | 9.74 mA |
+| 1 | 0 | 6 | 1.5 mA | 6.0 mA | 8.84 mA |
+| 1 | 1 | 5 | 1.25 mA | 5.0 mA | 7.83 mA |
 
 The supply current is the octaphase bench's mean over 120 to 150 ns of a run from enable, at VTUNE
 0.6 V, which counts the buffers and vco_bias as well as the tails.
@@ -140,8 +141,8 @@ of each record), on the grid VTUNE 0.1 to 1.1 V in 0.2 V steps. doc/results.md g
 and KVCO at 0.2, 0.4, 0.6, 0.8 and 1.0 V in each code at each corner.
 
 The inversion-mode varactor puts its whole step between VTUNE 0.25 and 0.6 V, so KVCO peaks near
-0.4 V (270 to 520 MHz/V at tt over the codes) and falls to 6 to 10 MHz/V at 1.0 V. It changes by
-about 50 to 1 over VTUNE 0.2 to 1.0 V, far from the 4 to 1 that the plan aimed at, and a PLL must
+0.4 V (275 to 556 MHz/V at tt over the codes) and falls to 6 to 11 MHz/V at 1.0 V. It changes by
+about 53 to 1 over VTUNE 0.2 to 1.0 V at tt, far from the 4 to 1 that the plan aimed at, and a PLL must
 allow for it. The usable tuning ends near VTUNE 0.8 V.
 
 ## Pushing and supply ripple
@@ -155,19 +156,19 @@ Static pushing, MHz/V:
 
 | RANGE, BAND | tt | slow | cold | fast |
 |---|---|---|---|---|
-| 0, 0 | 5.32 | 3.82 | 10.98 | 5.46 |
-| 0, 1 | 5.02 | 1.75 | 7.69 | 4.85 |
-| 1, 0 | 3.13 | 1.52 | 6.03 | 4.78 |
-| 1, 1 | 1.62 | 6.22 | 0.96 | 3.69 |
+| 0, 0 | 5.00 | 3.51 | 10.60 | 5.56 |
+| 0, 1 | 4.19 | 1.22 | 7.87 | 5.76 |
+| 1, 0 | 2.61 | 2.81 | 0.57 | 4.65 |
+| 1, 1 | 1.53 | 9.92 | 3.75 | 5.92 |
 
 Pushing after the supply step, MHz/V:
 
 | RANGE, BAND | tt | slow | cold | fast |
 |---|---|---|---|---|
-| 0, 0 | 10.73 | 8.20 | 17.42 | 11.11 |
-| 0, 1 | 9.18 | 4.61 | 11.51 | 8.73 |
-| 1, 0 | 7.20 | 2.73 | 12.22 | 8.43 |
-| 1, 1 | 5.24 | 2.15 | 6.81 | 7.11 |
+| 0, 0 | 9.17 | 6.02 | 14.81 | 10.55 |
+| 0, 1 | 7.20 | 2.79 | 10.09 | 9.48 |
+| 1, 0 | 5.48 | 1.11 | 3.00 | 8.12 |
+| 1, 1 | 4.92 | 6.66 | 4.69 | 9.37 |
 
 A sine ripple of amplitude Vr at f_m on VDD modulates the frequency by K_push Vr. For a small
 modulation index this is narrowband FM, and each of the two sidebands at plus and minus f_m from
@@ -176,12 +177,12 @@ Vr = 10 mV in the worst code at each corner.
 
 | Corner | Static, worst code | 1 MHz | 10 MHz | After the step, worst code | 1 MHz | 10 MHz |
 |---|---|---|---|---|---|---|
-| tt | 5.32 MHz/V (0, 0) | -31.5 dBc | -51.5 dBc | 10.73 MHz/V (0, 0) | -25.4 dBc | -45.4 dBc |
-| slow | 6.22 MHz/V (1, 1) | -30.1 dBc | -50.1 dBc | 8.20 MHz/V (0, 0) | -27.7 dBc | -47.7 dBc |
-| cold | 10.98 MHz/V (0, 0) | -25.2 dBc | -45.2 dBc | 17.42 MHz/V (0, 0) | -21.2 dBc | -41.2 dBc |
-| fast | 5.46 MHz/V (0, 0) | -31.3 dBc | -51.3 dBc | 11.11 MHz/V (0, 0) | -25.1 dBc | -45.1 dBc |
+| tt | 5.00 MHz/V (0, 0) | -32.0 dBc | -52.0 dBc | 9.17 MHz/V (0, 0) | -26.8 dBc | -46.8 dBc |
+| slow | 9.92 MHz/V (1, 1) | -26.1 dBc | -46.1 dBc | 6.66 MHz/V (1, 1) | -29.6 dBc | -49.6 dBc |
+| cold | 10.60 MHz/V (0, 0) | -25.5 dBc | -45.5 dBc | 14.81 MHz/V (0, 0) | -22.6 dBc | -42.6 dBc |
+| fast | 5.92 MHz/V (1, 1) | -30.6 dBc | -50.6 dBc | 10.55 MHz/V (0, 0) | -25.6 dBc | -45.6 dBc |
 
-The worst case, cold at 1 MHz after the step, puts each sideband 21 dB below the carrier for
+The worst case, cold at 1 MHz after the step, puts each sideband 22.6 dB below the carrier for
 10 mV of ripple.
 
 ## Phase noise (estimate)
@@ -199,24 +200,26 @@ resistors is added.
 
 | Point, L at 1 MHz in dBc/Hz | tt | slow | cold | fast |
 |---|---|---|---|---|
-| RANGE 0, BAND 0, VTUNE 0.6 V | -130.1 | -129.1 | -130.6 | -131.5 |
-| RANGE 0, BAND 1, VTUNE 0.6 V | -129.2 | -128.3 | -129.7 | -130.5 |
-| RANGE 1, BAND 0, VTUNE 0.6 V | -128.1 | -127.4 | -128.6 | -129.4 |
-| RANGE 1, BAND 1, VTUNE 0.6 V | -126.8 | -126.3 | -127.1 | -128.0 |
-| RANGE 0, BAND 0, VTUNE 1.1 V | -130.2 | -129.2 | -131.0 | -131.6 |
+| RANGE 0, BAND 0, VTUNE 0.6 V | -130.0 | -128.6 | -130.2 | -131.6 |
+| RANGE 0, BAND 1, VTUNE 0.6 V | -129.1 | -128.0 | -129.3 | -130.7 |
+| RANGE 1, BAND 0, VTUNE 0.6 V | -128.0 | -126.9 | -128.2 | -129.6 |
+| RANGE 1, BAND 1, VTUNE 0.6 V | -126.7 | -125.9 | -126.5 | -128.2 |
+| RANGE 0, BAND 0, VTUNE 1.1 V | -130.1 | -128.8 | -130.5 | -131.7 |
 
 Every point meets the specification's -118 dBc/Hz and the stretch figure of -125 dBc/Hz. The worst,
-slow in RANGE 1, BAND 1, reads -126.31 dBc/Hz, where one tank's Leeson figure would read
--121.1 dBc/Hz. The gate resistors' FM noise is at most -138.4 dBc/Hz (cold, RANGE 1, BAND 1).
+slow in RANGE 1, BAND 1, reads -125.90 dBc/Hz, where one tank's Leeson figure would read
+-120.8 dBc/Hz. The gate resistors' FM noise is at most -137.86 dBc/Hz (cold, RANGE 1, BAND 1),
+against the -135 dBc/Hz of the row gate_fm_noise.
 
 `make noise-check` compared the model's white part with a 1 us transient of the whole VCO that had
 seeded noise currents in its four tanks, at tt in the top code. The model read -127.61 dBc/Hz at
-1 MHz and the transient -129.74 dBc/Hz (spread 0.82 dB), so the model is 2.1 dB pessimistic there
-(doc/design_notes.md, Noise check of the model).
+1 MHz and the transient -129.74 dBc/Hz (spread 0.82 dB) on commit 2299cdf, and a second pair of
+seeds on commit 33a7cdf read -130.49 dBc/Hz, so the model is about 2.5 dB pessimistic there, more
+than the 2 dB aimed at (doc/design_notes.md, Noise check of the model).
 
 ## Area
 
-vco_ring measures 894.9 by 757.2 um, 0.678 mm2 (signoff's vco_ring.area_um2 in the run of signoff/vco_ring.toml of commit 88b45c4), most of it
+vco_ring measures 901.5 by 814.0 um, 0.734 mm2 (signoff's vco_ring.area_um2 in the run of signoff/vco_ring.toml of commit 31cef53), most of it
 MIM. The rest of the IP is not drawn, so its area is an estimate.
 
 We sized each inductor as the kit's centre-tapped octagon (inductor3) on TopMetal2, with 10 um wide
@@ -228,17 +231,17 @@ as rho. It gives 9 nH with four turns at an outer diameter of about 350 um (inne
 expression is written for a spiral, so it is only a guide for a symmetric winding, and the Q of such
 an inductor was not checked against the lumped model's 10. With a clearance of 25 um on every side,
 which we assumed, each inductor takes 400 by 400 um. The buffers and vco_bias were estimated from
-their schematics, where the 600 fF coupling MIM and the three-unit inverter of a buffer fit in about
+their schematics, where the 400 fF coupling MIM and the twelve-unit inverter of a buffer fit in about
 50 by 40 um, and vco_bias, 51 small transistors with a 0.49 pF MIM and rppd up to 50 um long, in
 about 100 by 100 um.
 
 | Part | Area | Source |
 |---|---|---|
-| vco_ring | 0.678 mm2 | drawn, signoff |
+| vco_ring | 0.734 mm2 | drawn, signoff |
 | Four inductors | 0.64 mm2 | estimate, 400 by 400 um each |
 | Eight buffers | 0.016 mm2 | estimate from the schematic |
 | vco_bias | 0.01 mm2 | estimate from the schematic |
-| Whole IP | about 1.34 mm2 | sum, before the wiring from the inductors to the tank pins |
+| Whole IP | about 1.40 mm2 | sum, before the wiring from the inductors to the tank pins |
 
 The inductors take about as much area as the drawn ring, and the bounding box depends on where they are
 placed around the tank pins on the ring's outer edges.

@@ -577,6 +577,16 @@ writes each folded instance out again as its 20 units, with their own names, and
 benches/phase.sp on that. At tt its 16 samples read the same step error to the last digit as the
 deck bench on the merged extraction (0.638 to 2.099 degrees, commit 8940510).
 
+With the folded netlist the whole `.ci/run` of commit 31cef53 on a clean clone took 54.4 minutes on
+eight cores and 374.5 core-minutes of user time (GNU time), against 81.7 minutes and 547
+core-minutes before. Signoff gave 36.7 minutes to the spec check of signoff/octavco.toml and 13.4
+minutes to its four faults, of which gate_resistor and gate_resistor_fm each run the layout and the
+model bench at four corners. The phase bench's 64 samples with one instance a unit now hold about a
+third of the CPU, so the 30 minutes need either shorter phase records or fewer instances with
+mismatch. A phase record that ends at 41 ns, with the step errors read over 10 periods in place of
+20, moved the 16 samples at tt by at most 0.003 degree (records of commit 8940510 read both ways),
+but it was not tried at cold and was not taken. The item stands in signoff/pending.
+
 ## Model against the transistors
 
 The model bench (octavco/model_bench.py) reads each model point's tank from the extracted ring. It
@@ -948,6 +958,13 @@ signoff judges no stretch row in a fault run (`signoff run signoff/octavco.toml 
 stopped once that fault had read). The fault stays as it is, judged on phase_noise, and stands in
 signoff/pending as a listed miss. A slip that breaks -118 dBc/Hz would need gate resistors near
 1 kohm, so catching a plausible one needs a row of its own on the gate FM noise.
+
+That row is now gate_fm_noise, the project's own, which holds the gate resistors' FM noise from the
+model bench at -135 dBc/Hz at 1 MHz at every corner. The same patch runs a second time as the fault
+gate_resistor_fm, judged on that row. In the sign-off run of commit 31cef53 the design read -137.86
+dBc/Hz at worst (cold), and the fault -131.45, -126.90, -124.50 and -122.88 dBc/Hz at the four
+corners, so gate_resistor_fm was caught. gate_resistor itself read -121.34 dBc/Hz at worst on
+phase_noise against -125.90 for the design, and stays a listed miss.
 
 ## Model bench faults met while building it
 
