@@ -32,7 +32,7 @@ xkp P KICK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2     ; about 80 mV into the tan
 xkn N VSS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 * 2Ca bank unit, in for RANGE 0
-xcrp P rp cap_cmim w=34.1u l=34.1u          ; 1.74 pF, leaves the low range's top at slow 0.9 % above 1.07 GHz
+xcrp P rp cap_cmim w=34.1u l=34.1u          ; 1.74 pF, leaves the low range's top at slow 0.46 % above 1.07 GHz with the buffers
 xcrn N rn cap_cmim w=34.1u l=34.1u
 xsr rp SWR rn VSS sg13_lv_nmos w=120u l=0.13u ng=24   ; 8 ohm on, Q above 30 with 2Ca
 xrrp rp BKR VSS rppd w=0.5u l=40u           ; 21 kohm off-state bias

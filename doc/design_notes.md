@@ -985,3 +985,13 @@ failed at tt and slow, while the model stayed within 0.6 % of the transistors. T
 resistors are 2.2 um long, not 2 um, because the kit's rppd cell with one bend draws a leg of at
 least 0.5 um: at 2 um it drew 2.18 um, and LVS refused the layout against the 2 um schematic, so
 the first try of the fault gave no netlist at all.
+
+## Crossing at slow with the inductor's coefficient on the NQS tank
+
+With aluminium's coefficient on the inductor's resistance (Q near 8.2 at 85 C) the slow corner
+swung 267 mV in the lowest band, and in codes 01 and 10 the outputs did not switch rail to rail
+(`make crossings` on commit f7569d3, extracted ring). The varactors' NQS loss lowers the tank's
+Q, and the larger buffers divide their input to about 0.72, so less swing reaches their gates.
+The two causes were not run apart, and the case is not mended. The specification defines the
+inductor by its Q of 10, so the case stands in signoff/pending as crossings:slow_inductor_tc
+(doc/crossings.md, Results).
