@@ -62,8 +62,11 @@ def reverse(folder, vdd, arguments):
     print(f"forward_codes = {sum(not isinstance(r, str) and r.in_order for r in results.values())}")
 
 
+PHASE_CYCLES = 10   # benches/phase.sp records 14 ns, eleven periods or more at VTUNE 0.6 V
+
+
 def phase(folder, vdd, arguments):
-    result = measure_phases(*record(folder, "phase_record"), vdd)
+    result = measure_phases(*record(folder, "phase_record"), vdd, cycles=PHASE_CYCLES)
     if not result.rail_to_rail:
         raise MeasureError("an output does not switch rail to rail, so its phase is not the mixer's")
     print(f"freq_ghz = {result.frequency_hz / 1e9:.6f}")

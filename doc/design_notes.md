@@ -587,6 +587,43 @@ mismatch. A phase record that ends at 41 ns, with the step errors read over 10 p
 20, moved the 16 samples at tt by at most 0.003 degree (records of commit 8940510 read both ways),
 but it was not tried at cold and was not taken. The item stands in signoff/pending.
 
+Two cuts of the phase bench were then tried on one sample each, run alone with GNU time (extracted
+ring, one instance a unit, tt, RANGE 1, seed 1, 48 ns):
+
+| Trial | CPU | Step error | Frequency |
+|---|---|---|---|
+| as signed off | 109.6 s | 1.703 degree | 1.112464 GHz |
+| 20 ps maximum step, not 10 ps | 103.7 s | 1.703 degree | 1.110061 GHz |
+| VCOMP varactors folded, m=20 | 67.7 s | 0.971 degree | 1.112800 GHz |
+| both | 66.4 s | 0.971 degree | 1.110373 GHz |
+
+The 20 ps step saved 5 % and was not taken. Folding the VCOMP varactors saves 38 %, since their 160
+instances go. It is a different draw, not a different circuit: the kit draws its offsets in the
+order of the instances, so taking instances out changes every later draw. The VCOMP group gave
+0.007 degree of step sigma in the phase budget, and one draw for a varactor's 20 units raises it at
+most sqrt(20) times, to 0.03 degree. So octavco/unit_bench.py now writes out again only the VTUNE
+varactors' units, and keeps each VCOMP varactor as one instance with m=20.
+
+Four samples at cold, RANGE 1 (seeds 1 to 4, VCOMP folded) were then run to 60 ns and read over
+several windows, to see how long the steps take to settle after the kick (step error in degrees):
+
+| Window | seed 1 | seed 2 | seed 3 | seed 4 |
+|---|---|---|---|---|
+| 14 to 24 ns, 8 periods | 1.277 | 2.606 | 1.916 | 1.636 |
+| 30 to 40 ns, 8 periods | 1.095 | 2.568 | 1.879 | 1.609 |
+| 22 to 41 ns, last 10 periods | 1.095 | 2.566 | 1.878 | 1.609 |
+| 22 to 48 ns, 20 periods, as signed off | 1.093 | 2.566 | 1.876 | 1.608 |
+| 40 to 60 ns, 20 periods | 1.084 | 2.567 | 1.866 | 1.606 |
+
+By 40 ns the steps lie within 0.003 degree of the signed-off 48 ns record, and within 0.013 degree
+of the 40 to 60 ns window. benches/phase.sp now runs to 40 ns and records from 26 ns, and the
+bench reads the last ten periods, eleven or more at the lowest phase-bench frequency of 0.93 GHz.
+With both cuts, `signoff sim signoff/octavco.toml phase --corner cold` ran its 16 samples in 1432
+core-seconds and 3.9 minutes on eight cores (89 s a sample with eight running). With the new draws
+the worst sample at cold, RANGE 1 read 3.360 degrees, and 3 of its 8 samples lie above 2, against 3
+of 64 in the last sign-off; the second seed had found 14 of 64 there (Phase spacing with a second
+seed).
+
 ## Model against the transistors
 
 The model bench (octavco/model_bench.py) reads each model point's tank from the extracted ring. It
