@@ -510,6 +510,27 @@ from 10 to about 8.2, and the first cut's loop gain there was below 1.33. The re
 with its tail 25 % short, which is a loop gain of at least 1.33, so the loss of 18 % of parallel
 resistance leaves it above one.
 
+## Phase budget out of reach within the sign-off's time
+
+The architecture's 0.35 degree of step sigma was not reached on the NQS tank. The budget reads
+0.871 degree at cold, RANGE 1 (Phase error budget on the NQS tank). Three attempts are recorded
+there: the buffers at 1.9 times the gate area in six units a side, taken, which took their term
+from 0.56 to 0.40; tails of larger area, which took their term at cold, RANGE 1 from 0.354 to 0.267
+but slowed start-up to 155.8 ns; and each VTUNE varactor as 40 units of 40u, which took that term
+from 0.643 to 0.461 at cold, RANGE 1, the 1/sqrt(2) of a per-instance offset.
+
+Every term left is a per-instance offset of the kit, so it falls as the square root of the number
+of instances or of the area. From 0.871 to 0.35 is a factor of 2.5, which needs about 6.2 times the
+instances or area in every group at once. The switching and coupling pairs alone give 0.31, and
+taking more area there adds capacitance that the top code can't spare. The VTUNE varactors would
+need about 124 units each, 992 NQS instances in the ring against 160 now. A phase sample's CPU
+grows with the NQS instances: 160 VTUNE and 160 VCOMP instances took 109.6 s and 160 VTUNE
+instances alone 67.7 s (Sign-off over its 30 minutes), about 0.26 s an instance. At 992 instances a
+sample would take about 300 s, and the 64 samples of phase_spacing about 320 core-minutes, more than
+the 210 core-minutes that 30 minutes on eight cores hold for the whole sign-off. So the budget's
+0.35 degree and the sign-off's 30 minutes can't both be met with the kit's per-instance length
+offset, and phase_budget:sigma stays in signoff/pending with its best figure.
+
 ## Sign-off over its 30 minutes
 
 The whole `.ci/run` of commit f9ea69c took 49 minutes on eight cores and 313 core-minutes of user
@@ -623,6 +644,12 @@ core-seconds and 3.9 minutes on eight cores (89 s a sample with eight running). 
 the worst sample at cold, RANGE 1 read 3.360 degrees, and 3 of its 8 samples lie above 2, against 3
 of 64 in the last sign-off; the second seed had found 14 of 64 there (Phase spacing with a second
 seed).
+
+The model bench's tank deck walks its operating points back down after each C-V table, 30 of its 60
+operating points. A trial that ran the tables beside VTUNE down and up in turn, so that each began
+where the last ended and only one walk down was left, read the same figures at tt to the last digit
+but took 535 core-seconds against 456 (`signoff sim signoff/octavco.toml model --corner tt`,
+extracted ring), since more of its points needed gmin stepping. It was not taken.
 
 ## Model against the transistors
 
