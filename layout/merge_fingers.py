@@ -216,16 +216,14 @@ def parallel_units(text):
     return "\n".join(lines) + "\n"
 
 
-def separate_units(text, stems=None):
-    """parallel_units undone: each NQS kit MOS instance with m=N as N instances numbered on from its own,
-    or only those whose name without its number matches the regular expression stems."""
+def separate_units(text):
+    """parallel_units undone: each NQS kit MOS instance with m=N as N instances numbered on from its own."""
     lines = []
     for line in text.splitlines():
         words = line.split()
         counts = [word for word in words[6:] if word.lower().startswith("m=")]
         if (len(words) > 5 and words[0][0] in "xX" and words[5].lower() in KIT_MOS and "rfmode=1" in words[6:]
-                and len(counts) == 1 and numbered(words[0])
-                and (stems is None or re.search(stems, numbered(words[0])[0]))):
+                and len(counts) == 1 and numbered(words[0])):
             stem, first = numbered(words[0])
             rest = [word for word in words[1:] if not word.lower().startswith("m=")]
             lines += [" ".join([f"{stem}{first + k}", *rest]) for k in range(int(number(counts[0][2:])))]

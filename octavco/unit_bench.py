@@ -2,10 +2,7 @@
 
 # The sign-off netlist writes each varactor's 20 units as one instance with m=20, which is the same
 # circuit without mismatch. The kit draws a length error once an instance, whatever its m, so a
-# mismatch sample needs the units written out again, each with a draw of its own. Only the VTUNE
-# varactors' units are: the VCOMP varactors sit behind 0.4 pF and their units gave 0.007 degree of
-# step sigma in the phase budget, which one draw for all 20 raises at most sqrt(20) times, to 0.03
-# degree, while it takes 38 % off the CPU time of a sample.
+# mismatch sample needs the units written out again, each with a draw of its own.
 
 import os
 import re
@@ -19,7 +16,6 @@ from octavco.measure import MeasureError
 from octavco.tuning import simulate
 
 ROOT = Path(__file__).resolve().parent.parent
-MISMATCH_UNITS = r"_xvt[pn]$"   # VTUNE varactor units, Xxa_xvtp1 and on
 
 
 def deck_text(name, header, netlist, environment):
@@ -55,7 +51,7 @@ def main(argv=None):
     folder = Path(folder)
 
     cells = folder / "cells_units.spice"
-    cells.write_text(separate_units(Path(netlist).read_text(), MISMATCH_UNITS))
+    cells.write_text(separate_units(Path(netlist).read_text()))
     try:
         simulate(folder, [(name, deck_text(name, header, cells, os.environ))])
     except MeasureError as error:

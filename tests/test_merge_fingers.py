@@ -150,12 +150,3 @@ def test_separate_units_undo_parallel_units():
     assert folded.splitlines()[1] == units[0] + " m=20"
     assert len(folded.splitlines()) == 3
     assert separate_units(folded) == text
-
-
-def test_separate_units_only_the_named_stems():
-    vtune = [f"Xa_xvtp{k} vtw a_gtp vtw vtw sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1" for k in range(1, 21)]
-    vcomp = [f"Xa_xvcp{k} vcw a_gcp vcw vcw sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1" for k in range(1, 21)]
-    folded = parallel_units("\n".join(["* ring", *vtune, *vcomp, ""]))
-    lines = separate_units(folded, r"_xvt[pn]$").splitlines()
-    assert lines[1:21] == vtune
-    assert lines[21:] == [vcomp[0] + " m=20"]

@@ -278,7 +278,7 @@ The benches not listed were not timed alone.
 | Bench | Runs a sign-off | Timed at | Core-minutes there, one instance a unit | Core-minutes there, units folded | What a run holds |
 |---|---|---|---|---|---|
 | tuning | 4 | slow | 25.7 (commit 88b45c4) | 8.3 (commit 5f9802e, with a trial of the present buffers) | the range ends at two VCOMP values, then six VTUNE points in each code at the chosen one, 24 ns each from a kick, five processes |
-| phase | 64 | tt, cold | 29.5 for 16 runs at tt (commit 8940510) | VTUNE units kept apart, 23.9 for 16 runs at cold, 40 ns | one mismatch sample, 40 ns from a kick |
+| phase | 64 | tt | 29.5 for 16 runs (commit 8940510) | kept one instance a unit, 28.8 for 16 runs, 48 ns | one mismatch sample, 40 ns from a kick |
 | pushing | 16 | cold | 28.3 for 4 runs (commit 88b45c4) | 9.0 for 4 runs (commit 8940510) | three supplies, 52 ns each from a kick, at reltol 1e-4 |
 | octaphase | 4 | tt | 18.1 (commit 88b45c4) | not timed alone | four codes, 150 ns each from enable, in one process |
 | model | 4 | tt, slow | 10.6 at tt (commit 88b45c4) | 11.2 at slow (commit 5f9802e) | five points: C-V tables, a 16-angle held cycle with .noise; four 24 ns transients |
@@ -289,13 +289,12 @@ The benches not listed were not timed alone.
 The sign-off's netlist for signoff/octavco.toml writes each varactor's 20 identical units as one
 instance with m=20, which the kit's cell passes to its device as a multiplier. Without mismatch this
 is the same circuit: the pushing bench at cold read the same figures to the last digit, and an .ac
-of both forms gives the same C and Q to ten digits. The phase bench writes the VTUNE varactors'
-units out again, since the kit draws each instance's length offset once whatever its m. With all
-units written out, its 16 samples at tt read the same step errors as the deck bench on the unfolded
-netlist. The VCOMP varactors stay folded there, which over-states their 0.007 degree of step sigma
-at most sqrt(20) times and takes 38 % off a sample's CPU, and the record ends at 40 ns in place of
-48 ns, which moved four samples at cold by at most 0.003 degree (doc/design_notes.md, Sign-off
-over its 30 minutes).
+of both forms gives the same C and Q to ten digits. The phase bench writes the units out again,
+since the kit draws each instance's length offset once whatever its m, and its 16 samples at tt
+read the same step errors as the deck bench on the unfolded netlist. Its record now ends at 40 ns
+in place of 48 ns, which moved four samples at cold by at most 0.003 degree. Folding the VCOMP
+varactors there as well would take 38 % off a sample, but it moved one sample by 0.26 degree and
+was not kept (doc/design_notes.md, Sign-off over its 30 minutes).
 
 The whole `.ci/run` of commit 31cef53 on a clean clone took 54.4 minutes on eight cores and 374.5
 core-minutes of user time (GNU time), against 81.7 minutes and 547 core-minutes for commit 88b45c4

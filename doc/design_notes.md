@@ -619,11 +619,16 @@ ring, one instance a unit, tt, RANGE 1, seed 1, 48 ns):
 | both | 66.4 s | 0.971 degree | 1.110373 GHz |
 
 The 20 ps step saved 5 % and was not taken. Folding the VCOMP varactors saves 38 %, since their 160
-instances go. It is a different draw, not a different circuit: the kit draws its offsets in the
-order of the instances, so taking instances out changes every later draw. The VCOMP group gave
-0.007 degree of step sigma in the phase budget, and one draw for a varactor's 20 units raises it at
-most sqrt(20) times, to 0.03 degree. So octavco/unit_bench.py now writes out again only the VTUNE
-varactors' units, and keeps each VCOMP varactor as one instance with m=20.
+instances go. It also changes every later draw, since the kit draws its offsets in the order of the
+instances. The VCOMP group gave 0.007 degree of step sigma in the phase budget, and one draw for a
+varactor's 20 units should raise that at most sqrt(20) times, to 0.03 degree, so the sign-off run of
+commit 359e59c took the fold. It read 3.360 degrees at worst and 17 of 64 samples above 2, all in
+RANGE 1, where the run of commit 31cef53 had 3 of 64. Sample 5 at tt, RANGE 1 read 2.805 degrees
+in that run and 2.548 when its eight folded VCOMP instances were given mm_ok=0, the kit's switch
+that takes an instance's offsets away, with the frequency 22 kHz apart, so the other draws stayed
+the same (the sample's deck run alone, extracted ring). The folded VCOMP varactors moved that sample
+by 0.26 degree, far more than the budget's 0.03, so the fold over-states the phase error and was
+taken out again: every varactor unit is an instance of its own in the phase bench, as before.
 
 Four samples at cold, RANGE 1 (seeds 1 to 4, VCOMP folded) were then run to 60 ns and read over
 several windows, to see how long the steps take to settle after the kick (step error in degrees):
@@ -640,10 +645,7 @@ By 40 ns the steps lie within 0.003 degree of the signed-off 48 ns record, and w
 of the 40 to 60 ns window. benches/phase.sp now runs to 40 ns and records from 26 ns, and the
 bench reads the last ten periods, eleven or more at the lowest phase-bench frequency of 0.93 GHz.
 With both cuts, `signoff sim signoff/octavco.toml phase --corner cold` ran its 16 samples in 1432
-core-seconds and 3.9 minutes on eight cores (89 s a sample with eight running). With the new draws
-the worst sample at cold, RANGE 1 read 3.360 degrees, and 3 of its 8 samples lie above 2, against 3
-of 64 in the last sign-off; the second seed had found 14 of 64 there (Phase spacing with a second
-seed).
+core-seconds and 3.9 minutes on eight cores (89 s a sample with eight running).
 
 The model bench's tank deck walks its operating points back down after each C-V table, 30 of its 60
 operating points. A trial that ran the tables beside VTUNE down and up in turn, so that each began
