@@ -245,8 +245,9 @@ case was recomputed before the plan changed, and no limit of the specification w
      - medium
      - KLU in every transient deck, records from a kick where the row allows, and each varactor's
        identical units as one instance with m=20 in every run without mismatch. The phase bench
-       writes the units out again, since the kit draws its length offset once an instance. The
-       run of commit 31cef53 took 54.4 minutes, and ci:time stays in signoff/pending.
+       writes the units out again, since the kit draws its length offset once an instance, and
+       its record ends at 40 ns. The run of commit c01be8d took 59.5 minutes, and ci:time stays
+       in signoff/pending.
      - The README's run-time table and the timed `.ci/run`.
    * - 29. Slow corner with aluminium's coefficient on the inductor (Q near 8.2 at 85 C) on the NQS
        tank with the larger buffers: 267 mV of swing in the lowest band, and in codes 01 and 10 the

@@ -24,7 +24,7 @@ every figure below.
 
 ## Results
 
-Figures from the whole sign-off run of commit 31cef53 (`.ci/run` on a clean clone), at the worst
+Figures from the whole sign-off run of commit c01be8d (`.ci/run` on a clean clone), at the worst
 corner. Every bench runs the drawn ring as its extraction, with the varactor units on the kit's NQS
 model and the bias, buffers and inductors as schematics (signoff's own table calls that "on the
 schematic", since not every cell is drawn). doc/results.md has every row with its range over the
@@ -38,7 +38,7 @@ corners and the tuning table, and signoff/pending says why each open row is not 
 | High range, highest frequency | at least 1.22 GHz | 1.3181 GHz | fast | met |
 | Overlap of the BAND sub-bands | at least 0 MHz | 40.2 MHz | slow | met |
 | VCOMP setting | 0, 0.6 or 1.2 V | 0, 0, 0 and 1.2 V at tt, slow, cold and fast | | record |
-| Phase steps under mismatch (16 samples a corner) | at most 2 degrees | 2.209 degrees, 3 of 64 samples above 2 | cold, RANGE 1 | missed, open |
+| Phase steps under mismatch (16 samples a corner) | at most 2 degrees | 2.212 degrees, 3 of 64 samples above 2 | cold, RANGE 1 | missed, open |
 | Phase steps of the drawn ring, no mismatch (1) | at most 2 degrees | 0.502 degree | cold, RANGE 1 | met |
 | Tank swing, lowest band | at least 300 mV | 376.5 mV | slow | met |
 | Enable to rail-to-rail outputs | at most 200 ns | 102.4 ns | slow | met |
@@ -62,11 +62,12 @@ The verdicts were SIGNOFF PASS for signoff/vco_ring.toml (DRC, LVS, extraction, 
 the planted layout fault) and SIGNOFF OPEN for signoff/octavco.toml, so `.ci/run` passed. Its spec
 check was open only on phase_spacing, which misses at cold in RANGE 1 and stands in
 signoff/pending. Its faults check was open only on gate_resistor, whose 4.6 kohm gate resistors
-bring the phase noise to -121.34 dBc/Hz, within the binding -118, and which stands in
+bring the phase noise to -121.34 dBc/Hz (run of commit 31cef53, since a fault that is not caught
+prints no figure), within the binding -118, and which stands in
 signoff/pending as a listed miss. The same patch, judged as gate_resistor_fm on the gate FM noise
 row, was caught at every corner (-122.88 dBc/Hz against -135), and so were tail_decode,
 varactor_length and the layout fault switch_side. vco_ring covers 0.734 mm2. The whole `.ci/run`
-took 54.4 minutes on eight cores and 374.5 core-minutes, over the 30 minutes that CI aims at (Run
+took 59.5 minutes on eight cores and 410.5 core-minutes, over the 30 minutes that CI aims at (Run
 time, below).
 
 ## Set-up
@@ -296,8 +297,12 @@ in place of 48 ns, which moved four samples at cold by at most 0.003 degree. Fol
 varactors there as well would take 38 % off a sample, but it moved one sample by 0.26 degree and
 was not kept (doc/design_notes.md, Sign-off over its 30 minutes).
 
-The whole `.ci/run` of commit 31cef53 on a clean clone took 54.4 minutes on eight cores and 374.5
-core-minutes of user time (GNU time), against 81.7 minutes and 547 core-minutes for commit 88b45c4
-before the folding. Signoff gave 36.7 minutes to the spec check of signoff/octavco.toml and 13.4
-minutes to its faults, and the phase bench's 64 samples hold about 40 % of the CPU. That is over
-the 30 minutes that CI aims at, and the item stands in signoff/pending.
+The whole `.ci/run` of commit c01be8d on a clean clone took 59.5 minutes on eight cores and 410.5
+core-minutes of user time (GNU time), with 41.6 minutes in the spec check of signoff/octavco.toml
+and 13.2 in its faults. Commit 31cef53, with the 48 ns phase record, took 54.4 minutes and 374.5
+core-minutes, and a second whole run of the same circuits and benches (commit 09260bc) took 59.8
+minutes and 412 core-minutes, so the machine's own spread is as large as the record cut. Commit
+88b45c4, before the folding, took 81.7 minutes and 547 core-minutes. The phase bench's 64 samples
+hold about a third of the CPU, and the faults gate_resistor and gate_resistor_fm each run the model
+bench at four corners. That is over the 30 minutes that CI aims at, and the item stands in
+signoff/pending.

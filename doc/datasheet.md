@@ -65,7 +65,9 @@ given at the four sign-off corners.
 
 Every figure in this document comes from the whole sign-off run of commit 31cef53 on a clean
 clone (`.ci/run`), read from that run's table (build/signoff/octavco/spec/table.md), its bench
-logs and doc/results.md, unless a row says otherwise. The benches ran the ring as its extraction,
+logs and doc/results.md, unless a row says otherwise. The whole run of commit c01be8d, whose phase
+bench records to 40 ns in place of 48 ns, read every row the same except the phase steps under
+mismatch, 2.212 degrees at cold, RANGE 1, with 3 of 64 samples above 2 (doc/results.md). The benches ran the ring as its extraction,
 with every varactor unit on the kit's NQS model (rfmode=1), vco_bias and vco_buffer as schematics
 and the inductors as their lumped model (Q = 10 at 1.1 GHz). Signoff's own table calls that "on
 the schematic", since not every cell is drawn. The result is the worst over the corners.

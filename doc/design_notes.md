@@ -630,6 +630,14 @@ the same (the sample's deck run alone, extracted ring). The folded VCOMP varacto
 by 0.26 degree, far more than the budget's 0.03, so the fold over-states the phase error and was
 taken out again: every varactor unit is an instance of its own in the phase bench, as before.
 
+With the 40 ns record and every unit apart, the whole `.ci/run` of commit c01be8d on a clean clone
+took 59.5 minutes on eight cores and 410.5 core-minutes (GNU time), 41.6 minutes of them in the spec
+check and 13.2 in the faults. phase_spacing read 2.212 degrees at cold, RANGE 1, with 3 of 64
+samples above 2, and every other row read as in the run of commit 31cef53. The run of commit
+359e59c, with the fold, took 53.0 minutes and 358 core-minutes. Whole runs of the same benches
+differ by about 10 % on this machine (54.4 and 59.8 minutes for commits 31cef53 and 09260bc), so the
+record cut is not seen apart from that spread.
+
 Four samples at cold, RANGE 1 (seeds 1 to 4, VCOMP folded) were then run to 60 ns and read over
 several windows, to see how long the steps take to settle after the kick (step error in degrees):
 
