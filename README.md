@@ -303,6 +303,7 @@ and 13.2 in its faults. Commit 31cef53, with the 48 ns phase record, took 54.4 m
 core-minutes, and a second whole run of the same circuits and benches (commit 09260bc) took 59.8
 minutes and 412 core-minutes, so the machine's own spread is as large as the record cut. Commit
 88b45c4, before the folding, took 81.7 minutes and 547 core-minutes. The phase bench's 64 samples
-hold about a third of the CPU, and the faults gate_resistor and gate_resistor_fm each run the model
+hold about a quarter of the CPU (about 85 core-seconds a sample, scaled from the 101 s of 48 ns
+samples at tt with eight running), and the faults gate_resistor and gate_resistor_fm each run the model
 bench at four corners. That is over the 30 minutes that CI aims at, and the item stands in
 signoff/pending.
