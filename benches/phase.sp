@@ -16,8 +16,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
-* The steps read over the last ten periods at 40 ns lie within 0.003 degree of those over
-* 40 to 60 ns at cold, RANGE 1 (doc/design_notes.md, Sign-off over its 30 minutes)
+* The steps read over the last ten periods at 40 ns lie within 0.003 degree of the 48 ns record
+* and within 0.013 degree of 40 to 60 ns at cold, RANGE 1 (doc/design_notes.md, Sign-off over its
+* 30 minutes)
 tran 5p 40n 26n 10p
 wrdata phase_record v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
 .endc
