@@ -625,8 +625,9 @@ varactor's 20 units should raise that at most sqrt(20) times, to 0.03 degree, so
 commit 359e59c took the fold. It read 3.360 degrees at worst and 17 of 64 samples above 2, all in
 RANGE 1, where the run of commit 31cef53 had 3 of 64. Sample 5 at tt, RANGE 1 read 2.805 degrees
 in that run and 2.548 when its eight folded VCOMP instances were given mm_ok=0, the kit's switch
-that takes an instance's offsets away, with the frequency 22 kHz apart, so the other draws stayed
-the same (the sample's deck run alone, extracted ring). The folded VCOMP varactors moved that sample
+that takes an instance's offsets away, with the frequency only 22 kHz apart, which suggests that
+the other draws stayed the same; the draws themselves were not printed (the sample's deck run
+alone, extracted ring). The folded VCOMP varactors moved that sample
 by 0.26 degree, far more than the budget's 0.03, so the fold over-states the phase error and was
 taken out again: every varactor unit is an instance of its own in the phase bench, as before.
 
