@@ -257,3 +257,121 @@ case was recomputed before the plan changed, and no limit of the specification w
      - Open. The specification defines the inductor by its Q of 10, and the locked slow corner
        passes with 376.5 mV, but the case shows how little swing the buffers have to spare.
      - `make crossings` (doc/crossings.md), and crossings:slow_inductor_tc in signoff/pending.
+
+Review of the NQS tank and of the phase-error plan
+--------------------------------------------------
+
+The NQS tank was read as a designer reads it, with its netlists, layout and the sign-off run of
+commit 6561ad8 repeated on a clean clone, and single varactor units were read at 1 GHz with the
+kit's NQS model. The revised plan for the phase error, the tuning port and the run time was then
+read by reviewers who had only the specification, the plan and the present design. Each case was
+recomputed before the plan was changed, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - 30. Cold, RANGE 1, VTUNE 0.6 V, BAND 1 under mismatch. The sign-off's seed reads 2.212
+       degrees with 3 of 64 samples above 2, a second seed 3.844 with 14, and two more seeds 3.28
+       and 3.30. The step sigma there is 0.871 degree, and the worst of 512 steps lies near 3.1
+       sigma, so any seed needs about 0.5. The budget had been called out of reach after pricing
+       only more varactor instances.
+     - high
+     - Each lever is priced on the schematic with the budget before it is drawn: the varactor's
+       share of capacitance at mid-band, a lower high range, more instances of the quasi-static
+       devices, larger tails charged at enable, and faster buffer edges.
+     - Row phase_spacing at every corner, and `make phase-seeds` (two more seeds at cold and slow,
+       RANGE 1, 64 samples each, recorded in doc/design_notes.md).
+   * - 31. The varactor's C-V step lies between VTUNE 0.3 and 0.55 V at every corner. At mid-band
+       a unit at cold shows 215 of its 233 fF, and with it all of its length offset, KVCO changes
+       about 50 to 1 over VTUNE 0.2 to 1.0 V (556 MHz/V at 0.4 V in the top code), and VTUNE 0.7
+       to 1.1 V tunes at 3 to 60 MHz/V.
+     - high
+     - The step is centred and spread by gate groups held at taps of a ladder fed from the
+       reference. Four groups at 0, 0.15, 0.3 and 0.45 V held 61 to 69 % of the largest
+       capacitance at 0.6 V in a trial of single units.
+     - The tuning bench's KVCO at VTUNE 0.2 to 1.0 V in every code and corner, aiming at 4 to 1 at
+       tt and 300 MHz/V anywhere (tank:kvco_ratio in signoff/pending until met).
+   * - 32. Gate groups on the present 420 kohm. A quarter of the coupling MIM on the same resistor
+       gives each group a 2.7 us time constant against the wells' 14 to 18 us, so a supply step of
+       a few microseconds reaches the varactor at up to 0.6 of its size, and the FM noise of two
+       groups that share 300 MHz/V rises from -136.5 to about -132.8 dBc/Hz.
+     - high
+     - Each group's rppd scales with the number of groups, the well's time constant is set equal
+       to the gates' at mid-band with the varactors' series capacitance counted, and the FM noise
+       is summed group by group with the ladder's own noise.
+     - A ripple-transfer bench of the tuning network (every corner, VTUNE 0.2, 0.6 and 1.0 V, a
+       project row at 25 MHz/V), and gate_fm_noise summed by group.
+   * - 33. Parking half of the VTUNE varactor in RANGE 1 to lower the high range. The range's
+       excess is the bank's (code 01 lies 0.28 in K below code 11, against the 0.20 that the range
+       tops ask for), not the varactor's, and parking half would take RANGE 1, BAND 0 at VTUNE
+       1.1 V to about 1.055 GHz at tt, missing high_range_bottom before any corner.
+     - medium
+     - A smaller 2Ca with fixed MIM in its place lowers the high range. A parked share, if the
+       budget needs one, is at most about 0.3 and is set by the high range's bottom and the RANGE 1
+       overlap at the worst corner.
+     - The five range rows at every corner, and the overlap that the tuning bench prints.
+   * - 34. A parked varactor part switched on the filtered well net moves that net by about 0.1 V,
+       which settles in tens of microseconds, so after a RANGE change the ring runs some 20 MHz off
+       while band selection counts two reference cycles later.
+     - medium
+     - A parked part never hangs on the filtered well net.
+     - A RANGE change while running at VTUNE 1.0 V, at tt and cold, with the frequency read 100 ns
+       and 10 us after it (only if a part is parked).
+   * - 35. The VTUNE port. The well filter puts a pole near 9 to 11 kHz inside any PLL that drives
+       VTUNE, which allows a loop of a few kHz, while a wireless microcontroller's synthesiser runs
+       100 kHz to 1 MHz. The README gave the pole, and no figure judged it.
+     - medium
+     - The datasheet gives the port's bandwidth and input impedance from an .ac at tt, and the
+       well filter is set for a stated PLL bandwidth once the ripple-transfer bench has run.
+     - An .ac of the VTUNE port at tt in the README, and the ripple-transfer bench.
+   * - 36. Sign-off cost. The whole `.ci/run` of commit 6561ad8 took 59.7 minutes and 414
+       core-minutes on eight cores, about 3.5 hours on two. The phase bench's 64 samples held about
+       130 core-minutes and the two gate resistor faults, which rerun the whole model bench at four
+       corners, about 50.
+     - medium
+     - At most 210 core-minutes: the model bench split so that a fault reruns only what its row
+       needs, folds judged over whole runs, and each fault's build doing only what its patch needs.
+     - The README's run-time table from the last whole run, and ci:time in signoff/pending until
+       met.
+   * - 37. Folding the VCOMP varactors moved one phase sample by 0.26 degree, against a budget
+       term of 0.03, and the fold was taken out on that sample alone. Folding or adding instances
+       shifts every later mismatch draw, so the sample after the change is another sample.
+     - low
+     - A fold is judged by the sigma and the count above 2 degrees over all the samples of a run,
+       and a single sample only by its printed draws.
+     - The phase bench run whole with and without the fold, its sigma and count recorded.
+   * - 38. Gates at enable. The ladder's current comes from the reference, which EN gates, so
+       every group's gate starts at 0 V and charges through its rppd in about 50 us. Until then the
+       tank runs on the unspread varactor, about 1.12 GHz against 1.23 GHz at cold in the top code
+       at VTUNE 0.6 V, and the benches that last a few hundred nanoseconds from EN would judge a
+       tank that never runs.
+     - high
+     - A path charges the ladder and the gates for about a microsecond after EN, and the datasheet
+       states the time from enable to within one band-selection count of the final frequency.
+     - A run of the tuning network from EN at tt and cold with worst-case rppd, printing each
+       group's gate error at 0.2, 1, 10 and 50 us, and the octaphase frequency at 150 ns within
+       0.5 % of the tuning bench's at VTUNE 0.6 V.
+   * - 39. The spread step lowers the varactor's capacitance at VTUNE 0.6 V, so the top code at
+       cold runs about 10 % higher where the phase row is judged, and the sensitivity grows as f^3.
+       The terms other than the varactor already sum to 0.60 degree at cold, RANGE 1, and the tail
+       per code was chosen where the tank resistance was about 20 % lower.
+     - high
+     - The budget is built at the frequency that the spread tank gives at VTUNE 0.6 V, and prints
+       it beside each term. Buffers, tails and pairs are sized to about 0.3 degree together, and
+       pushing is checked again in every code at cold.
+     - The one-sigma budget at slow and cold, both ranges (doc/design_notes.md), and the pushing
+       rows at every corner in every code.
+   * - 40. The named CPU cuts bring the run from 414 to about 300 core-minutes, and a varactor on
+       four gate nets folds to four m instances, not one, which adds more, while the plan still
+       listed more varactor units as a lever.
+     - medium
+     - The README's run-time table is the budget, priced on the netlist as the benches run it, and
+       closes at 210 core-minutes before any lever that adds instances is taken. Cuts come from
+       settling in the records, repeated work and faults that rerun more than their row.
+     - The whole `.ci/run` on a clean clone, each bench's core-minutes in the README, and ci:time
+       in signoff/pending until met.
