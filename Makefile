@@ -5,7 +5,7 @@ BENCH ?= octaphase
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all test signoff sim pending results clean layout picture phase-budget crossings datasheet varactor-q noise-check
+.PHONY: all test signoff sim pending results clean layout picture phase-budget crossings datasheet varactor-q noise-check phase-seeds
 
 all: test signoff
 
@@ -44,6 +44,10 @@ varactor-q:
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(VARACTOR_Q)/
 	sed "s#PDK_ROOT#$(PDK_ROOT)#" benches/varactor_q.sp > $(VARACTOR_Q)/varactor_q.sp
 	cd $(VARACTOR_Q) && PDK=ihp-sg13g2 ngspice -b varactor_q.sp
+
+# the phase bench at cold and slow, RANGE 1, with 64 samples of each of two seeds other than the sign-off's
+phase-seeds:
+	$(PYTHON) -m octavco.phase_seeds $(PHASE_SEEDS_FLAGS)
 
 # the model's white phase noise against 1 us of the whole VCO with seeded tank noise at tt, a recorded result
 noise-check:
