@@ -531,6 +531,12 @@ the 210 core-minutes that 30 minutes on eight cores hold for the whole sign-off.
 0.35 degree and the sign-off's 30 minutes can't both be met with the kit's per-instance length
 offset, and phase_budget:sigma stays in signoff/pending with its best figure.
 
+That conclusion priced only more varactor instances, and it was withdrawn. The varactor shows more
+than 90 % of its largest capacitance at VTUNE 0.6 V, the bank puts the high range about 0.08 in K
+above where it is needed, and the quasi-static devices can be split into more instances for little
+CPU, so the budget is built again with each of those levers priced (Phase budget with every lever
+priced).
+
 ## Sign-off over its 30 minutes
 
 The whole `.ci/run` of commit f9ea69c took 49 minutes on eight cores and 313 core-minutes of user
