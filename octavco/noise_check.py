@@ -12,13 +12,13 @@ from pathlib import Path
 import numpy as np
 
 from layout.merge_fingers import parallel_units
-from octavco import model, model_bench
+from octavco import model, model_bench, model_decks, model_netlist
 from octavco.decks import MODELS, ROOT, bench_deck, header, locked_corners, read_circuits, run
 from octavco.measure import PHASES, MeasureError, load_record, rising_crossings, select_outputs
 
 EXTRACTED = ROOT / "build/extracted/vco_ring_merged.spice"
 SCHEMATIC = ROOT / "circuits/vco_ring.spice"
-POINT = model_bench.Point((1, 1), 0.6)
+POINT = model_decks.Point((1, 1), 0.6)
 CORNER = "tt"
 OFFSET_HZ = 1e6
 LIMIT_DB = 2.0
@@ -42,7 +42,7 @@ def ring_netlist():
     schematic written out flat with the extraction's names, which the model bench's decks address."""
     if EXTRACTED.is_file():
         return EXTRACTED.read_text(), f"the extracted layout ({EXTRACTED.relative_to(ROOT)})"
-    return model_bench.flat_ring(SCHEMATIC.read_text()), f"the schematic ({SCHEMATIC.relative_to(ROOT)}, written out flat)"
+    return model_netlist.flat_ring(SCHEMATIC.read_text()), f"the schematic ({SCHEMATIC.relative_to(ROOT)}, written out flat)"
 
 
 def commit():
@@ -171,7 +171,7 @@ def model_point(folder, corner, ring, circuits):
 
 def transient_decks(circuits, corner, sigma, stop_ns, seeds=SEEDS):
     params = {"range_bit": POINT.code[0], "band_bit": POINT.code[1], "vtune": f"{POINT.vtune:g}",
-              "vcomp": f"{model_bench.VCOMP:g}", "noise_hold": f"{HOLD:g}", "noise_sigma": f"{sigma:.6g}",
+              "vcomp": f"{model_decks.VCOMP:g}", "noise_hold": f"{HOLD:g}", "noise_sigma": f"{sigma:.6g}",
               "start_ns": f"{SETTLE_NS / 2:g}", "stop_ns": f"{stop_ns:g}"}
     return {seed: bench_deck("noise_check.sp", circuits, f"* noise check, seed {seed}", corner,
                              params | {"noise_seed": seed}) for seed in seeds}
@@ -202,7 +202,7 @@ def main(argv=None):
         ring, what = ring_netlist()
         circuits = read_circuits(ROOT / "circuits") | {"vco_ring.spice": ring}
         print(f"noise check at {corner.name}, RANGE,BAND {POINT.code[0]}{POINT.code[1]}, VTUNE {POINT.vtune:g} V, "
-              f"VCOMP {model_bench.VCOMP:g} V, on {what}, commit {commit()}", flush=True)
+              f"VCOMP {model_decks.VCOMP:g} V, on {what}, commit {commit()}", flush=True)
 
         # the model at the point, and the noise sized from its tank
         result = model_point(folder, corner, ring, circuits)
@@ -210,7 +210,7 @@ def main(argv=None):
         sigma = held_sigma(density, HOLD, result["frequency"])
         predicted = model.ring_phase_noise(OFFSET_HZ, result["frequency"], result["q"], result["amplitude"],
                                            result["resistance"], density, density, result["am_gain"],
-                                           len(model_bench.TANKS))
+                                           len(model_decks.TANKS))
 
         # two seeds, side by side, each varactor's units as one instance with m=20, the same circuit
         parallel = circuits | {"vco_ring.spice": parallel_units(ring)}

@@ -1,6 +1,7 @@
 """Tuning bench: the range ends for the VCOMP values that a search visits, the VCOMP that fits them best, and
 there every code on a VTUNE grid with its KVCO."""
 
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -84,6 +85,7 @@ def simulate(folder, decks):
 
     ngspice's notes on stderr can land inside a line that the deck echoes, so the
     two streams go to NAME.log and NAME.err, and both are searched for trouble.
+    Each run's user CPU in seconds goes to NAME.cpu, for the run-time table.
     """
     runs = []
     for name, text in decks:
@@ -95,7 +97,9 @@ def simulate(folder, decks):
 
     failed = []
     for deck, out, err, process in runs:
-        code = process.wait()
+        _, status, usage = os.wait4(process.pid, 0)
+        code = process.returncode = os.waitstatus_to_exitcode(status)
+        (folder / f"{deck.stem}.cpu").write_text(f"{usage.ru_utime:.2f}\n")
         out.close()
         err.close()
         trouble = ngspice_trouble(Path(out.name).read_text() + "\n" + Path(err.name).read_text())

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from octavco.measure import MeasureError
-from octavco.model_bench import flat_ring, gate_network
+from octavco.model_netlist import flat_ring, gate_network
 from octavco.noise_check import (common_edges, held_sigma, increment_rate, seed_difference, spread_db,
                                  transient_phase_noise)
 

@@ -199,3 +199,29 @@ def test_main_needs_the_signoff_environment(variables, missing):
     assert done.returncode == 2
     assert done.stdout == ""
     assert f"{missing} is not set" in done.stderr
+
+
+# each deck's CPU
+def fake_ngspice(tmp_path, script):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    program = tools / "ngspice"
+    program.write_text("#!/bin/sh\n" + script)
+    program.chmod(0o755)
+    return str(tools) + os.pathsep + os.environ["PATH"]
+
+
+def test_each_deck_leaves_its_cpu(tmp_path, monkeypatch):
+    from octavco.tuning import simulate
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, 'i=0; while [ $i -lt 20000 ]; do i=$((i+1)); done\necho done\n'))
+    simulate(tmp_path, [("one", "* deck\n"), ("two", "* deck\n")])
+    for name in ("one", "two"):
+        seconds = float((tmp_path / f"{name}.cpu").read_text())
+        assert 0 < seconds < 30
+
+
+def test_a_failed_deck_stops_the_bench(tmp_path, monkeypatch):
+    from octavco.tuning import simulate
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "exit 3\n"))
+    with pytest.raises(MeasureError, match="exit 3"):
+        simulate(tmp_path, [("one", "* deck\n")])
