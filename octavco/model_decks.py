@@ -179,11 +179,6 @@ def offsets(table, highest):
     return tuple(offset for offset in table if offset <= highest + 1e-9)
 
 
-def walk_down(levels, comp_step=0.0):
-    """Operating points back down a table to 0 V, since one step from its top can fail to converge."""
-    return "".join(tank_levels([offset] * 4, comp_step) + "op\ndestroy all\n" for offset in reversed(levels[:-1]))
-
-
 AC_POINT = f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}\n"
 
 
@@ -211,16 +206,18 @@ def unit_capacitance(echo):
     return "\n".join(lines) + f'\necho "{echo} ' + " ".join(f"$&unit_{kind}" for kind in WELLS) + '"\n'
 
 
+# An ac point solves its own operating point from the start, so no op runs before it
+# and no table walks back down from its top.
 def tank_run(tag, offset, comp_step=0.0):
-    return tank_levels([offset] * 4, comp_step) + "op\n" + core_a(f"op_{tag} {offset:g}") \
-        + admittance(f"ac_{tag} {offset:g}") + unit_capacitance(f"units_{tag} {offset:g}") + "destroy all\n"
+    return tank_levels([offset] * 4, comp_step) + admittance(f"ac_{tag} {offset:g}") \
+        + unit_capacitance(f"units_{tag} {offset:g}") + "destroy all\n"
 
 
 def tail_deck(corner, point, top, header, netlist):
     """The tail current of core A at the quiescent point, and the passive loss with every tail off."""
     text = head(f"model tail at {corner}, RANGE,BAND {point.code[0]}{point.code[1]}, VTUNE {point.vtune:g} V",
                 point, top, header, netlist)
-    return text + "op\n" + core_a("tail_current") + "alter iback dc = 100u\nop\n" + admittance("tail_loss") \
+    return text + "op\n" + core_a("tail_current") + "alter iback dc = 100u\n" + admittance("tail_loss") \
         + ".endc\n.end\n"
 
 
@@ -251,12 +248,13 @@ def tank_deck(corner, point, top, header, netlist, highest):
 
     # capacitance against the tank's differential level
     main, beside = offsets(OFFSETS, highest), offsets(KVCO_OFFSETS, highest)
-    text += "".join(tank_run("main", offset) for offset in main) + walk_down(main)
+    text += tank_levels([0] * 4) + "op\n" + core_a("op_main 0") + "destroy all\n"
+    text += "".join(tank_run("main", offset) for offset in main)
     for tag, vtune in (("low", point.vtune - KVCO_STEP), ("high", point.vtune + KVCO_STEP)):
-        text += f"alter vtune dc = {vtune:g}\n" + "".join(tank_run(tag, offset) for offset in beside) + walk_down(beside)
+        text += f"alter vtune dc = {vtune:g}\n" + "".join(tank_run(tag, offset) for offset in beside)
     text += f"alter vtune dc = {point.vtune:g}\n"
     for tag, step in (("comp_low", -KVCO_STEP), ("comp_high", KVCO_STEP)):
-        text += "".join(tank_run(tag, offset, step) for offset in beside) + walk_down(beside, step)
+        text += "".join(tank_run(tag, offset, step) for offset in beside)
     text += tank_levels([0] * 4)
 
     # flicker against channel noise at the quiescent point
@@ -269,7 +267,7 @@ destroy all
 """
 
     # passive loss with every tail off
-    text += "alter iback dc = 100u\nop\n" + admittance("loss") + "destroy all\n"
+    text += "alter iback dc = 100u\n" + admittance("loss") + "destroy all\n"
 
     # tail and stack at the two supplies, each its own operating point
     for step in (-PUSH_STEP, PUSH_STEP):
@@ -283,8 +281,7 @@ def cycle_deck(corner, point, amplitude, top, header, netlist):
     text = head(f"model cycle at {corner}, RANGE,BAND {point.code[0]}{point.code[1]}, VTUNE {point.vtune:g} V, "
                 f"{1000 * amplitude:.0f} mV", point, top, header, netlist) + shares()
 
-    # up to the amplitude in steps, then round the cycle, each angle starting from the last
-    text += "".join(tank_levels(ring_levels(amplitude * step / 4, 0)) + "op\ndestroy all\n" for step in range(1, 4))
+    # round the cycle, each angle an operating point of its own
     for angle in cycle_angles():
         text += tank_levels(ring_levels(amplitude, angle)) + "op\n"
         text += "".join(f"let core_{tank} = i(v.xdut.xl{tank}.vfn) - i(v.xdut.xl{tank}.vfp)\n" for tank in TANKS)

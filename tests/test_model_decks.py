@@ -25,3 +25,13 @@ def test_every_admittance_of_the_decks_comes_from_one_helper():
     text = tail_deck("tt", Point((0, 0), 0.6), "top.spice", "header.spice", "netlist.spice")
     assert text.count(admittance("tail_loss")) == 1
     assert text.count("ac lin 1") == 1
+
+
+def test_each_ac_point_solves_its_own_operating_point():
+    # shares, core A at 0 V and the two supplies; the 24 ac points of a 0.4 V table run no op of their own
+    text = tank_deck("tt", Point((0, 0), 0.6), "top.spice", "header.spice", "netlist.spice", 0.4)
+    assert text.count("\nop\n") == 4
+    assert text.count("\nac lin 1") == 1 + 5 + 4 * 3 + 1
+    assert text.count('echo "op_main 0 ') == 1
+    tail = tail_deck("tt", Point((0, 0), 0.6), "top.spice", "header.spice", "netlist.spice")
+    assert tail.count("\nop\n") == 1
