@@ -279,10 +279,10 @@ The benches not listed were not timed alone.
 | Bench | Runs a sign-off | Timed at | Core-minutes there, one instance a unit | Core-minutes there, units folded | What a run holds |
 |---|---|---|---|---|---|
 | tuning | 4 | slow | 25.7 (commit 88b45c4) | 8.3 (commit 5f9802e, with a trial of the present buffers) | the range ends at two VCOMP values, then six VTUNE points in each code at the chosen one, 24 ns each from a kick, five processes |
-| phase | 64 | tt | 29.5 for 16 runs (commit 8940510) | kept one instance a unit, 28.8 for 16 runs, 48 ns | one mismatch sample, 40 ns from a kick |
-| pushing | 16 | cold | 28.3 for 4 runs (commit 88b45c4) | 9.0 for 4 runs (commit 8940510) | three supplies, 52 ns each from a kick, at reltol 1e-4 |
+| phase | 64 | tt | 29.5 for 16 runs (commit 8940510) | kept one instance a unit, 28.8 for 16 runs, 48 ns; 17.6 for 16 runs, 32 ns (commit df53123) | one mismatch sample, 32 ns from a 4 mA kick |
+| pushing | 16 | cold | 28.3 for 4 runs (commit 88b45c4) | 9.0 for 4 runs (commit 8940510); 6.6, 44 ns (commit 5924f33) | three supplies, 44 ns each from a 4 mA kick, at reltol 1e-4 |
 | octaphase | 4 | tt | 18.1 (commit 88b45c4) | not timed alone | four codes, 150 ns each from enable, in one process |
-| model | 4 | tt, slow | 10.6 at tt (commit 88b45c4) | 11.2 at slow (commit 5f9802e) | five points: C-V tables, a 16-angle held cycle with .noise; four 24 ns transients |
+| model | 4 | tt, slow, cold | 10.6 at tt (commit 88b45c4) | 11.2 at slow (commit 5f9802e); 8.4 at cold (commit 6561ad8), 6.5 there with no repeated operating points (commit 4aed3e0) | five points: C-V tables, a 16-angle held cycle with .noise; four 24 ns transients |
 | startup | 1 | slow | 8.0 (commit 88b45c4) | not timed alone | 260 ns from enable |
 | varactor_q | 4 | tt | 0.4 | | one unit, .ac at 1 GHz over eleven VTUNE values |
 | reverse, stress, buffer_loop, ring | 2, 1, 4, 6 | | | | not timed alone |
@@ -296,6 +296,14 @@ read the same step errors as the deck bench on the unfolded netlist. Its record 
 in place of 48 ns, which moved four samples at cold by at most 0.003 degree. Folding the VCOMP
 varactors there as well would take 38 % off a sample, but it moved one sample by 0.26 degree and
 was not kept (doc/design_notes.md, Sign-off over its 30 minutes).
+
+Three cuts followed (doc/design_notes.md, Sign-off within its time). The model bench's decks no
+longer solve an operating point before each ac point or walk their tables back down, which left
+every printed figure the same at tt and cold. The phase and pushing records start from a 4 mA kick,
+near the tanks' final swing, and are 8 ns shorter, which moved no phase sample at tt by more than
+0.016 degree and no pushing figure at cold by more than 0.33 MHz/V. Scaled by each bench's share,
+they bring the whole run to about 350 core-minutes, still over the 210 of the budget. No whole run
+was made after them.
 
 The whole `.ci/run` of commit c01be8d on a clean clone took 59.5 minutes on eight cores and 410.5
 core-minutes of user time (GNU time), with 41.6 minutes in the spec check of signoff/octavco.toml

@@ -1070,3 +1070,140 @@ Q, and the larger buffers divide their input to about 0.72, so less swing reache
 The two causes were not run apart, and the case is not mended. The specification defines the
 inductor by its Q of 10, so the case stands in signoff/pending as crossings:slow_inductor_tc
 (doc/crossings.md, Results).
+
+## Sign-off within its time
+
+The whole `.ci/run` of commit 6561ad8 took 59.7 minutes and 414 core-minutes, against the 210 that
+the budget holds. We looked for work that the benches repeat, records that mostly settle, and faults
+that rerun more than their row. Every figure below is user CPU from GNU time, on the extracted ring,
+while other runs shared the eight cores. Such sharing alone moved the CPU of unchanged decks by up
+to 47 % between runs, so we compare decks that ran side by side where we can, and give the raw
+figures of whole benches as they came.
+
+### Model bench split
+
+octavco/model_bench.py was 934 lines. It is now five modules. model_netlist reads the circuit files
+and writes the ring out flat, model_decks writes the decks, model_logs reads their records,
+model_evaluation computes a point's figures, and model_bench runs the decks and prints. The tests
+moved with them. `signoff sim signoff/octavco.toml model --corner tt` printed the same table and
+figures to the last digit on commit 6561ad8 and on the split (commit 2610501), and the bench now
+leaves each deck's CPU beside its log (NAME.cpu), which gave the split below.
+
+| Decks of the model bench, seconds | tt (2610501) | cold (6561ad8 with the timing) | cold (4aed3e0) |
+|---|---|---|---|
+| five tail decks | 6.4 | 10.8 | 8.5 |
+| five tank decks, C-V tables, flicker, supplies | 196.1 | 257.6 | 128.8 |
+| five held cycles, 16 angles with .noise | 125.2 | 149.7 | 144.7 |
+| four 24 ns transients | 53.4 | 62.1 | 84.4 |
+| whole bench, user CPU | 401.7 | 501.8 | 390.9 |
+
+### Work the model bench did twice
+
+Every op, ac and noise analysis in ngspice solves its operating point from the start. The tank deck
+ran an op before each ac point, and the ac point then solved the same point again, while only the
+first op of the main table is read. It also walked each C-V table back down to 0 V, op by op, and the
+cycle deck stepped up to the amplitude before its first angle. Neither can help the next analysis,
+which starts over anyway. We dropped all three, keeping the one op that gives core A's tail and
+source. Run side by side on the tank deck of cold, RANGE,BAND 11 (ngspice on the deck that the bench
+wrote), the deck took 55.8 s as it was, 40.1 s without the op before each ac point, and 27.1 s
+without the walks as well, and its ac and unit lines were the same to every printed digit. The
+whole bench then printed the same table and figures as before at tt and at cold, to the last digit
+(commit 4aed3e0 against 6561ad8). Its CPU at cold fell from 501.8 s to 390.9 s, with the tank decks
+from 257.6 s to 128.8 s, while the unchanged transients rose from 62.1 s to 84.4 s on the busier
+machine. With the gate resistor fault planted (a copy of commit 4aed3e0 with
+tests/faults/gate_resistor.patch, after `make layout`), the bench at tt converged at every point and
+read -128.91 dBc/Hz of gate FM noise and -124.50 dBc/Hz of phase noise, so the fault is still caught
+on gate_fm_noise there. The other corners were not run with the fault.
+
+### A bench of its own for the gate FM noise
+
+The gate FM noise needs the tail and tank decks and the held cycle's op and ac, since the gain of
+each gate comes through the coupling shift, but not the cycle's .noise, the flicker run or the
+transients. On the decks of cold, RANGE,BAND 11, the cycle took 30.1 s with its .noise and 19.2 s
+without it, and the tank deck took 27.1 s, so such a bench would cost about 65 % of the model bench
+(about 48 s against 74 s a point, with a quarter of the transients). The model bench still has to
+run whole for phase_noise and model_agreement, so the own bench would run at every corner beside it,
+and the fault would save only the other 35 %. That comes to about 2.3 model benches for the row and
+its fault, against 2 now, so we kept gate_fm_noise on the model bench. This is an estimate from the
+decks, not a run of such a bench.
+
+### Fewer held angles
+
+With 8 angles in place of 16, the model bench at tt moved freq_error_pct from 0.692 to 0.603 and
+phase noise from -126.70 to -126.57 dBc/Hz, and at cold from 0.358 to 0.381 and from -126.47 to
+-126.39 (commit 4aed3e0 with ANGLES = 8, `signoff sim signoff/octavco.toml model` at each corner).
+The cycle decks took 62.9 s in place of 169.5 s at tt. The move of 0.089 in model_agreement is about
+three tenths of its margin at tt, so we kept 16 angles.
+
+### Builds of the faults
+
+gate_resistor, gate_resistor_fm and varactor_length each edit layout/vco_ring.py, and the simulated
+ring takes its rppd lengths and its varactor lengths from the drawing, since layout/merge_fingers.py
+keeps Magic's resistor lines and merges fingers by their drawn length. So each of these faults still runs
+`make layout`, which took 24.5 s of CPU with the gate resistor patch. tail_decode edits only
+vco_bias and builds nothing.
+
+### Records that settle from the kick
+
+The phase and pushing records started from a kick of 15 mA for 200 ps into each tank, which throws
+each tank well past its swing of about 0.4 V, and spent most of their length settling from it. One
+phase sample (tt, RANGE 1, seed 1, 60 ns from the kick, read over the ten periods before each time)
+read 1.705 degrees at 40 ns and 1.697 at 60 ns after 15 mA, and 1.706 at 32 ns and 1.698 at 60 ns
+after 4 mA, which starts each tank near its final swing. So a 4 mA kick reaches at 32 ns what 15 mA
+reached at 40 ns. We kept the kick in place of initial conditions on the tank nodes, since an
+operating point with the tank nodes held apart drives the inductors' series resistance with large
+DC currents, and the inductors' own initial currents need uic, which would start every bias node at
+0 V as well.
+
+Both benches were then run whole, old and new, on the same netlist and seeds. The phase bench
+(`signoff sim signoff/octavco.toml phase --corner tt`, 16 samples, commit 4aed3e0 and the same with
+a 4 mA kick and a record from 18 to 32 ns, which is commit df53123) read as below.
+
+| Sample | RANGE 0, 40 ns after 15 mA | RANGE 0, 32 ns after 4 mA | RANGE 1, 40 ns after 15 mA | RANGE 1, 32 ns after 4 mA |
+|---|---|---|---|---|
+| 1 | 1.130 | 1.136 | 1.705 | 1.706 |
+| 2 | 1.274 | 1.258 | 1.625 | 1.622 |
+| 3 | 0.780 | 0.780 | 1.144 | 1.152 |
+| 4 | 1.010 | 1.023 | 1.700 | 1.705 |
+| 5 | 0.488 | 0.495 | 1.351 | 1.353 |
+| 6 | 1.402 | 1.399 | 1.925 | 1.929 |
+| 7 | 0.947 | 0.933 | 1.146 | 1.148 |
+| 8 | 1.170 | 1.172 | 1.858 | 1.854 |
+| sigma | 0.272 | 0.269 | 0.286 | 0.285 |
+
+Each sample moved by at most 0.016 degree, and the worst, sample 6 of RANGE 1, by 0.004, within a
+tenth of its 0.075 degree of margin. The frequencies rose by about 0.1 MHz in every sample, the
+drift that the last nanoseconds of the old record still held. The 16 samples took 1029 s of CPU in
+place of 1378 s, and the whole runs 1054 s and 1406 s. We did not run the cut at cold, where
+phase_spacing misses (signoff/pending).
+
+The pushing bench at cold in its four codes (`signoff sim signoff/octavco.toml pushing --corner
+cold`) moved its supply step from 18 ns to 10 ns and its window from 24 to 52 ns to 16 to 44 ns, so
+each run is 8 ns shorter, with the 4 mA kick.
+
+| RANGE, BAND | pushing, 15 mA, 52 ns | pushing, 4 mA, 44 ns | ripple, 15 mA | ripple, 4 mA |
+|---|---|---|---|---|
+| 0, 0 | 10.601 | 10.809 | 14.812 | 14.854 |
+| 0, 1 | 7.866 | 8.073 | 10.086 | 10.355 |
+| 1, 0 | 0.571 | 0.896 | 2.999 | 3.174 |
+| 1, 1 | 3.746 | 3.442 | 4.691 | 4.772 |
+
+The largest move is 0.33 MHz/V in pushing and 0.27 MHz/V in ripple pushing, against a tenth of
+their margins of 1.44 and 1.02 MHz/V, so we took the cut. The stretch row at 10 MHz/V stays missed,
+at 10.809 in place of 10.601. The run took 395 s of CPU in place of 527 s (commit 5924f33 against
+4aed3e0).
+
+### Per bench at one corner
+
+| Bench, corner | Before, core-minutes | After, core-minutes | Commits | What moved |
+|---|---|---|---|---|
+| model, cold | 8.4 | 6.5 | 6561ad8, 4aed3e0 | nothing printed |
+| model, tt | 5.9 (6.7 on the split) | 6.8 | 6561ad8 (2610501), 4aed3e0 | nothing printed; the unchanged transients took 47 % more CPU in the later run |
+| phase, tt, 16 samples | 23.4 | 17.6 | 4aed3e0, df53123 | at most 0.016 degree a sample |
+| pushing, cold | 8.8 | 6.6 | 4aed3e0, 5924f33 | at most 0.33 MHz/V |
+
+The other benches were not changed or timed. Scaled to the whole run of 414 core-minutes with the
+shares that the run folders gave (phase about 130, pushing 50, model 34 and the two gate resistor
+faults about 50), the cuts take about 33 core-minutes off the phase bench, 12 off pushing and, by
+the cold run, about 19 off the model bench and its faults, about 350 core-minutes in all. That is
+still far over the 210 of the budget, and no whole run was made.
