@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from layout.merge_fingers import logical_lines, parallel_units
+from octavco.bench import PHASE_CYCLES
 from octavco.decks import ROOT, bench_deck, locked_corners, read_circuits, run_all
 from octavco.measure import MeasureError, load_record, measure_phases, select_outputs
 
@@ -185,7 +186,7 @@ def folded(circuits):
 
 def steps(folder, vdd):
     time, signals = load_record(folder / "phase_record")
-    result = measure_phases(time, select_outputs(signals), vdd)
+    result = measure_phases(time, select_outputs(signals), vdd, cycles=PHASE_CYCLES)
     if not result.rail_to_rail:
         raise MeasureError(f"{folder}: an output does not switch rail to rail")
     return result
@@ -243,16 +244,18 @@ def budget(entries, out):
 
 
 def print_table(table, nominal, source, groups=GROUPS):
+    """One row a point, with the frequency that the point runs at beside its terms."""
     keys = sorted(table)
-    heads = [f"{corner}, RANGE {range_bit}" for corner, range_bit in keys]
+    heads = ["Point", "frequency, GHz", *(group.name for group in groups), "total", "nominal worst step error"]
     lines = [f"Step sigma in degrees, schematic, {source}", "",
-             "| Group | " + " | ".join(heads) + " |", "|---|" + "---|" * len(keys)]
-    for group in groups:
-        lines.append(f"| {group.name} | " + " | ".join(f"{table[k][group.name]:.3f}" for k in keys) + " |")
-    totals = [math.sqrt(sum(v * v for v in table[k].values())) for k in keys]
-    lines.append("| total | " + " | ".join(f"{t:.3f}" for t in totals) + " |")
-    lines.append("| nominal worst step error | " + " | ".join(f"{nominal[k].step_error_deg:.3f}" for k in keys) + " |")
-    lines.append("| frequency, GHz | " + " | ".join(f"{nominal[k].frequency_hz / 1e9:.4f}" for k in keys) + " |")
+             "| " + " | ".join(heads) + " |", "|---|" + "---|" * (len(heads) - 1)]
+    for key in keys:
+        corner, range_bit = key
+        total = math.sqrt(sum(v * v for v in table[key].values()))
+        cells = [f"{corner}, RANGE {range_bit}", f"{nominal[key].frequency_hz / 1e9:.4f}",
+                 *(f"{table[key][group.name]:.3f}" for group in groups), f"{total:.3f}",
+                 f"{nominal[key].step_error_deg:.3f}"]
+        lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
 

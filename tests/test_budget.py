@@ -4,7 +4,9 @@ import math
 
 import pytest
 
-from octavco.budget import GROUPS, Part, folded, offset_circuits, offset_device, step_variance
+from types import SimpleNamespace
+
+from octavco.budget import GROUPS, Part, folded, offset_circuits, offset_device, print_table, step_variance
 from octavco.decks import ROOT, ngspice_trouble, read_circuits
 
 
@@ -100,3 +102,21 @@ def test_ngspice_trouble_finds_the_lines_that_void_a_run():
     log = "Circuit: x\nError: no such vector v(out9)\ndoTask: Timestep too small\nNo. of Data Rows : 10\n"
     assert ngspice_trouble(log) == ["Error: no such vector v(out9)", "doTask: Timestep too small"]
     assert ngspice_trouble("Circuit: x\nNo. of Data Rows : 10\n") == []
+
+
+def test_table_prints_each_point_with_its_frequency():
+    groups = [g for g in GROUPS if g.name in ("tail", "buffer")]
+    table = {("cold", 1): {"tail": 0.3, "buffer": 0.4}, ("slow", 0): {"tail": 0.05, "buffer": 0.12}}
+    nominal = {("cold", 1): SimpleNamespace(frequency_hz=1.0937e9, step_error_deg=0.098),
+               ("slow", 0): SimpleNamespace(frequency_hz=0.9218e9, step_error_deg=0.016)}
+    rows = print_table(table, nominal, "test", groups).splitlines()
+    assert rows[2] == "| Point | frequency, GHz | tail | buffer | total | nominal worst step error |"
+    assert rows[4] == "| cold, RANGE 1 | 1.0937 | 0.300 | 0.400 | 0.500 | 0.098 |"
+    assert rows[5] == "| slow, RANGE 0 | 0.9218 | 0.050 | 0.120 | 0.130 | 0.016 |"
+
+
+def test_table_without_a_group_term_fails():
+    groups = [g for g in GROUPS if g.name in ("tail", "buffer")]
+    nominal = {("cold", 1): SimpleNamespace(frequency_hz=1.0937e9, step_error_deg=0.098)}
+    with pytest.raises(KeyError):
+        print_table({("cold", 1): {"tail": 0.3}}, nominal, "test", groups)
