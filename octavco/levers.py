@@ -7,12 +7,16 @@ import subprocess
 import sys
 from pathlib import Path
 
-from octavco.bench import PHASE_CYCLES, settle_time
+from octavco.bench import settle_time
 from octavco.budget import folded
 from octavco.decks import ROOT, bench_deck, locked_corners, read_circuits, run, run_all
 from octavco.measure import MeasureError, load_record, measure_phases, select_outputs
 
 ENABLE_NS = 2
+
+# The phase record holds under twelve periods at the low range's bottom, so the frequency
+# points read eight, as the tuning bench does.
+FREQUENCY_CYCLES = 8
 TITLE = "Lever price"
 
 # name: bench, corner, parameters, what is read
@@ -72,7 +76,7 @@ def read(folder, log, kind, vdd):
     if kind == "sample":
         return {"sample_cpu_s": figure(log, "sample_cpu_s")}
     time, signals = load_record(folder / "phase_record")
-    result = measure_phases(time, select_outputs(signals), vdd, cycles=PHASE_CYCLES)
+    result = measure_phases(time, select_outputs(signals), vdd, cycles=FREQUENCY_CYCLES)
     return {"ghz": result.frequency_hz / 1e9}
 
 
