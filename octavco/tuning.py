@@ -1,6 +1,7 @@
 """Tuning bench: the range ends for the VCOMP values that a search visits, the VCOMP that fits them best, and
 there every code on a VTUNE grid with its KVCO."""
 
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -74,8 +75,19 @@ def deck_text(corner, vcomp, points, header, netlist, root):
     return DECK.format(corner=corner, vcomp=f"{vcomp:g}", header=header, netlist=netlist, root=root, points=blocks)
 
 
+def process_cap(wanted):
+    """wanted, or OCTAVCO_PROCESSES where that is smaller, for a machine shared with other runs."""
+    given = os.environ.get("OCTAVCO_PROCESSES")
+    if given is None:
+        return wanted
+    if not given.isdigit() or int(given) < 1:
+        raise MeasureError(f"OCTAVCO_PROCESSES is {given!r}, not a whole number of at least 1")
+    return min(wanted, int(given))
+
+
 def share(points, processes=PROCESSES):
     """Points dealt out to at most `processes` runs, none of them empty."""
+    processes = process_cap(processes)
     return [points[k::processes] for k in range(min(processes, len(points)))]
 
 

@@ -199,3 +199,19 @@ def test_main_needs_the_signoff_environment(variables, missing):
     assert done.returncode == 2
     assert done.stdout == ""
     assert f"{missing} is not set" in done.stderr
+
+
+def test_process_cap_from_the_environment(monkeypatch):
+    points = list(range(20))
+    monkeypatch.setenv("OCTAVCO_PROCESSES", "3")
+    assert len(share(points, 5)) == 3
+    assert sorted(p for run in share(points, 5) for p in run) == points
+    monkeypatch.setenv("OCTAVCO_PROCESSES", "8")
+    assert len(share(points, 4)) == 4
+
+
+@pytest.mark.parametrize("given", ["0", "two", ""])
+def test_garbled_process_cap_fails(monkeypatch, given):
+    monkeypatch.setenv("OCTAVCO_PROCESSES", given)
+    with pytest.raises(MeasureError):
+        share(list(range(8)), 4)
