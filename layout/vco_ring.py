@@ -400,7 +400,7 @@ TRUNKS = ["rp", "bp", "gcp", "sp", "CP", None, "P", "N", None, "CN", "sn", "gcn"
 # heights of the link pins on the inner side edge
 SIDE_PINS = {"P": 1.5, "N": 3.0, "CN": 4.5, "CP": 6.0}
 # balancing M5 in um, lengths set from the extraction
-N_BALANCE = 101.0
+N_BALANCE = 136.0
 GTN_BALANCE = 100.0
 GCP_BALANCE = 8.0
 

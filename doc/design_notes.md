@@ -1070,3 +1070,121 @@ Q, and the larger buffers divide their input to about 0.72, so less swing reache
 The two causes were not run apart, and the case is not mended. The specification defines the
 inductor by its Q of 10, so the case stands in signoff/pending as crossings:slow_inductor_tc
 (doc/crossings.md, Results).
+
+## Phase budget with every lever priced
+
+### What the budget runs
+
+`make phase-budget` runs the phase deck (40 ns from a kick, steps read over the last ten periods)
+without statistical mismatch, with the varactors folded, once nominal and fifteen times with one
+unit of a group offset, at slow and cold in both ranges, BAND 1, VTUNE 0.6 V. That is 64 runs of
+about 19 s of CPU each. The budget on the circuits of commit dd48343 took 1196 s of user time, 6.9
+minutes on three processes. Since the phase record was cut to 40 ns the budget still asked for 20
+periods and stopped with an error, so it now reads the bench's own ten periods. It prints one row a
+point, with the frequency of that point's nominal run beside the terms.
+
+Step sigma in degrees, schematic, circuits of commit dd48343 (`python3 -m octavco.budget
+--tail-units 7 5 --jobs 3`):
+
+| Point | frequency, GHz | switching pair | coupling pair | tail | VTUNE varactor | VCOMP varactor | bank switch | MIM | buffer | total |
+|---|---|---|---|---|---|---|---|---|---|---|
+| cold, RANGE 0 | 0.9302 | 0.151 | 0.174 | 0.185 | 0.401 | 0.004 | 0.014 | 0.112 | 0.386 | 0.641 |
+| cold, RANGE 1 | 1.0937 | 0.190 | 0.253 | 0.316 | 0.630 | 0.006 | 0.016 | 0.045 | 0.398 | 0.871 |
+| slow, RANGE 0 | 0.9218 | 0.187 | 0.239 | 0.069 | 0.481 | 0.005 | 0.009 | 0.139 | 0.241 | 0.637 |
+| slow, RANGE 1 | 1.0846 | 0.173 | 0.306 | 0.138 | 0.690 | 0.007 | 0.020 | 0.052 | 0.260 | 0.830 |
+
+The buffers, tails and both pairs sum in squares to 0.599 degree at cold, RANGE 1, and 0.458 at
+slow, RANGE 1. Their separate runs show which offset each term is. At cold, RANGE 1, one sigma of
+threshold gives 0.174 degree for the switching pair, 0.306 for the tail and 0.280 and 0.266 for the
+buffer's NMOS and PMOS, against 0.076, 0.079, 0.042 and 0.089 for their geometry. The coupling pair
+is the other way round, 0.034 for threshold and 0.251 for geometry, nearly all the 2 nm length
+offset. More units at the same width only cut the geometry part, so they pay for the coupling pair
+alone, and the other three need area or a lower sensitivity.
+
+### Each lever on its own
+
+Each trial is a copy of the circuits of commit dd48343 with one change, priced with `python3 -m
+octavco.budget --circuits TRIAL --tail-units 7 5 --groups GROUP` and `python3 -m octavco.levers
+--circuits TRIAL --out build/levers/NAME` (commit 7ed0471, schematic). octavco.levers reads the
+low range's top at slow (RANGE 0, BAND 1, VTUNE 0.1 V, VCOMP 0 V) and its bottom at fast (RANGE 0,
+BAND 0, VTUNE 1.1 V, VCOMP 1.2 V), the VCOMP values that the tuning bench chose there, from the
+phase deck's record, the swing and settle time of the startup deck at slow, the mean supply
+current at tt (RANGE 0, BAND 1, VTUNE 0.6 V, 26 to 40 ns of the phase deck), and the user CPU of
+one phase sample at tt (RANGE 1, mismatch drawn, every varactor unit an instance of its own). The
+terms are given at cold R0, cold R1, slow R0 and slow R1.
+
+| Lever | Terms moved | Low top, slow, GHz | Low bottom, fast, GHz | Swing, slow, mV | Settle, slow, ns | Supply, tt, mA | One sample, tt, s |
+|---|---|---|---|---|---|---|---|
+| present design | switching 0.151, 0.190, 0.187, 0.173; coupling 0.174, 0.253, 0.239, 0.306; tail 0.185, 0.316, 0.069, 0.138; buffer 0.386, 0.398, 0.241, 0.260 | 1.0732 | 0.8552 | 339.6 | 102.9 | 9.882 | 89.8 |
+| both pairs in 8 units a side (10u and 50u, five fingers) | switching 0.143, 0.178, 0.182, 0.165; coupling 0.116, 0.162, 0.161, 0.198 | not run | not run | not run | not run | not run | not run |
+| both pairs in 16 units a side (5u in two fingers, 25u in five) | switching 0.116, 0.162, 0.157, 0.153; coupling 0.072, 0.090, 0.096, 0.109 | 1.0704 | 0.8554 | 346.9 | 98.6 | 9.872 | 88.4 |
+| coupling pair alone in 16 units of 25u in two fingers | not run | 1.0645 | not run | not run | not run | not run | not run |
+| buffers in 12 units a side at the same width | buffer 0.398, 0.381, 0.251, 0.266 | not run | not run | not run | not run | not run | not run |
+| faster buffer edges, 1.5 times the width at L 0.18u | buffer 0.312, 0.328, 0.180, 0.194 | 1.0682 | 0.8525 | 332.8 | 109.2 | 11.103 | 76.1 |
+| the same behind a 300 fF coupling MIM | buffer 0.322, 0.337, 0.182, 0.198 | 1.0696 | 0.8541 | 339.4 | 106.0 | not run | not run |
+| tails of 40u by 2u, diode 16u by 2u, 1.2 kohm filter, NTAIL charged at enable | tail 0.100, 0.170, 0.037, 0.072 | 1.0733 | 0.8554 | 344.9 | 49.7 | 9.890 | 81.8 |
+
+The CPU of a sample is set by the 320 NQS varactor units. The machine was shared with other runs,
+so the spread of 76 to 90 s between trials is the machine's, and none of these quasi-static levers
+moves it measurably. The trials were then judged lever by lever.
+
+- Coupling pair. Sixteen units cut the term by a factor of 2.7 at cold, RANGE 1, a little more than
+  the factor of 2 that four times the instances predict. The finger count matters for frequency. In
+  two fingers a unit the sixteen units lowered the low range's top at slow by 0.8 %, to 1.0645 GHz,
+  below the row, while five fingers a unit, as in the four units before, left it where it was.
+- Switching pair. Its term is mostly threshold. Sixteen units took only its geometry part away,
+  0.190 to 0.162 degree at cold, RANGE 1, and with the coupling units they lowered the low range's
+  top at slow by 0.26 %, leaving 0.04 % above 1.07 GHz on the schematic. We did not take them.
+  Area would help, but the switching pair sits on the tank and the low range's top has no room.
+- Buffers. Twelve units changed nothing, as the split predicts. 1.5 times the width gives faster
+  edges into 50 fF and more gate area, and the term fell by 1.2, about the root of the area, so the
+  threshold moves the trip point more than the drive moves the delay. It costs 0.47 % of the low
+  range's top at slow (1.0682 GHz, under the row) and 1.2 mA. Behind a 300 fF coupling MIM it still
+  costs 0.34 % (1.0696 GHz). Neither was taken.
+- Tails. Four times the area halves the threshold term. The earlier trial of this size did not
+  start within its 260 ns record at slow, since the 100 uA reference slews four times the gate
+  capacitance. A path in vco_bias now charges NTAIL from enable until kd1 rises about 9 ns later:
+  two series PMOS switches (ENB and a copy of kd1) and a 0.4 kohm rppd pull NTAIL up, while a diode
+  ten times the bias diode holds it near its final level, and both let go before the kick. With it
+  the slow corner settles in 49.7 ns. The filter resistor went from 2.5 to 1.2 kohm for the larger
+  gates.
+
+The NTAIL charge was checked by recording NTAIL over the first 120 ns of the startup deck (a copy of
+the deck with NTAIL saved, schematic, circuits of commit 6fbc7c8 at slow and of the 40u trial at
+fast and cold). At slow NTAIL reaches 0.516 V at 15 ns against 0.524 V at 120 ns. At cold it reaches
+0.533 V at 15 ns against 0.528 V at 120 ns. At fast the charge overshoots, 0.545 V at 10.9 ns
+against 0.454 V at 120 ns, and it comes back in about 50 ns through the filter. The tails then run
+hot for some tens of nanoseconds after enable at fast. We did not run the stress or reverse benches
+on that start.
+
+One finding came from the mirror. Tails of 40u in four fingers (10u) against a diode in four
+fingers of 4u put 16 % more current in the tails, 8.98 mA against 7.82 mA from the supply at the
+operating point of the budget's nominal run at cold, RANGE 0. The kit's devices carry a width
+dependence that a plain W ratio does not cancel, so the diode and the tail units both use 8u
+fingers (16u in two, 40u in five), and the charge diode too (160u in twenty).
+
+### The mix taken
+
+Coupling pair in 16 units a side of 25u in five fingers, tails of 40u by 2u in five fingers with
+the diode at 16u by 2u in two, the 1.2 kohm filter and the NTAIL charge. The switching pair and the
+buffers are as before. Step sigma in degrees, schematic, commit 6fbc7c8 (`python3 -m octavco.budget
+--tail-units 7 5 --jobs 3`, 1786 s of user time on a machine shared with other runs):
+
+| Point | frequency, GHz | switching pair | coupling pair | tail | VTUNE varactor | VCOMP varactor | bank switch | MIM | buffer | total |
+|---|---|---|---|---|---|---|---|---|---|---|
+| cold, RANGE 0 | 0.9303 | 0.139 | 0.076 | 0.099 | 0.390 | 0.004 | 0.013 | 0.109 | 0.394 | 0.595 |
+| cold, RANGE 1 | 1.0915 | 0.187 | 0.096 | 0.168 | 0.624 | 0.006 | 0.016 | 0.044 | 0.407 | 0.793 |
+| slow, RANGE 0 | 0.9231 | 0.178 | 0.102 | 0.034 | 0.427 | 0.004 | 0.006 | 0.123 | 0.243 | 0.547 |
+| slow, RANGE 1 | 1.0843 | 0.169 | 0.115 | 0.071 | 0.647 | 0.007 | 0.018 | 0.049 | 0.262 | 0.733 |
+
+Buffers, tails and both pairs now sum in squares to 0.488 degree at cold, RANGE 1 (0.599 before)
+and 0.339 at slow, RANGE 1 (0.458 before). That is short of the 0.3 aimed at. The buffer, 0.407
+degree at cold, RANGE 1, is most of what is left, then the switching pair's threshold term. Both
+need gate area, which lowers the low range's top at slow, and that corner has 0.3 % left on the
+schematic. Taking them needs room in the bank, a smaller 2Ca with the low range's ends moved back
+up, which belongs with the lower high range and was not tried here.
+
+octavco.levers on commit 7ed0471 (the circuits of 6fbc7c8, schematic): the low range's top at slow
+1.0731 GHz, its bottom at fast 0.8560 GHz, swing at slow 338.5 mV and settle 42.4 ns, supply at tt
+9.712 mA, one phase sample at tt 87.6 s of CPU. The supply falls by 0.17 mA, since with 8u fingers
+on both sides the tails carry a little less than before.
