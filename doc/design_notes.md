@@ -1188,3 +1188,34 @@ octavco.levers on commit 7ed0471 (the circuits of 6fbc7c8, schematic): the low r
 1.0731 GHz, its bottom at fast 0.8560 GHz, swing at slow 338.5 mV and settle 42.4 ns, supply at tt
 9.712 mA, one phase sample at tt 87.6 s of CPU. The supply falls by 0.17 mA, since with 8u fingers
 on both sides the tails carry a little less than before.
+
+### Benches on the mix
+
+Single benches on the schematic, commit 6fbc7c8 for the circuits:
+
+| Bench | Command | Figure | Before (commit dd48343) | Limit |
+|---|---|---|---|---|
+| startup, slow | `signoff sim signoff/octavco.toml startup --corner slow --schematic` | swing 338.5 mV, settle 42.4 ns, 536 s of CPU | 339.6 mV and 102.9 ns from octavco.levers | at least 300 mV, at most 200 ns, aim 120 ns |
+| low range top, slow | `python3 -m octavco.levers` (above) | 1.0731 GHz | 1.0732 GHz | at least 1.07 GHz |
+| low range bottom, fast | `python3 -m octavco.levers` (above) | 0.8560 GHz | 0.8552 GHz | at most 0.90 GHz |
+| tuning, slow | `OCTAVCO_PROCESSES=2 signoff sim signoff/octavco.toml tuning --corner slow --schematic` | no figure | no figure | |
+
+The tuning bench at slow stops on the schematic before and after the change with the same error:
+at RANGE 0, BAND 0, VTUNE 1.1 V and VCOMP 0.6 V the ring runs near 0.83 GHz, and OUT2 has nine
+rising edges in the 12 ns window, one short of the nine full periods it reads. The window holds
+about ten periods there, so whether the last edge falls inside it depends on the phase that the kick
+leaves. It is the bench's margin, not the design's, and we left the bench alone. The tuning bench now
+takes OCTAVCO_PROCESSES as a cap on its ngspice processes, so that it can run on a shared machine,
+and the tuning bench at fast was not run. The supply current was read from the phase deck at tt
+(above), not from the octaphase bench.
+
+### Drawn ring
+
+layout/vco_ring.py draws the coupling pair as sixteen units a side in eight ABBA groups with a dummy
+at each end, and the tail row as 32 units of 40u by 2u in five fingers. The taller tail row needed
+the gap between the top and bottom cores to grow from 52 to 62 um, and the wider coupling row moved
+the tank node balance, so N_BALANCE went from 101 to 136 um (Layout notes). `signoff run
+signoff/vco_ring.toml --only drc,lvs` passes DRC and LVS on commit a160592 (bounding box 990.5 by
+814.0 um, 693 devices in the merged netlist). The switch_side fault still applies, since the
+switching row is unchanged. The drawn ring's phase row and the benches on the extraction have not
+run on this layout.

@@ -87,7 +87,7 @@ From the layout described here. The bounding box is printed by `make layout`, DR
 | Item | Result |
 |---|---|
 | Bounding box of vco_ring | 990.5 um by 814.0 um, 0.806 mm2 (signoff's figure vco_ring.area_um2 is 8.063e5 um2) |
-| LVS | match, 22 ports |
+| LVS | match |
 | Merged netlist | 693 devices: 540 MOS, 85 MIMs and 68 rppd resistors |
 | Varactor units with rfmode=1 | 320, 20 each for gtp, gtn, gcp and gcn in every core |
 | DRC | no violation, MIM.gR included |
