@@ -225,3 +225,18 @@ def test_a_failed_deck_stops_the_bench(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "exit 3\n"))
     with pytest.raises(MeasureError, match="exit 3"):
         simulate(tmp_path, [("one", "* deck\n")])
+
+def test_process_cap_from_the_environment(monkeypatch):
+    points = list(range(20))
+    monkeypatch.setenv("OCTAVCO_PROCESSES", "3")
+    assert len(share(points, 5)) == 3
+    assert sorted(p for run in share(points, 5) for p in run) == points
+    monkeypatch.setenv("OCTAVCO_PROCESSES", "8")
+    assert len(share(points, 4)) == 4
+
+
+@pytest.mark.parametrize("given", ["0", "two", ""])
+def test_garbled_process_cap_fails(monkeypatch, given):
+    monkeypatch.setenv("OCTAVCO_PROCESSES", given)
+    with pytest.raises(MeasureError):
+        share(list(range(8)), 4)
