@@ -3,10 +3,10 @@
 .subckt octavco OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 EN RANGE BAND VTUNE VCOMP IREF VDD VSS
 
 * tail bias, enable and bank drivers
-xbias IREF EN RANGE BAND NTAIL TSEL1 TSEL2 TSEL3 ENI ENB SWR SWB BKR BKB KA KC VDD VSS vco_bias
+xbias IREF EN RANGE BAND NTAIL TSEL1 TSEL2 TSEL3 ENI ENB VG1 VG2 VG3 PRE SWR SWB BKR BKB KA KC VDD VSS vco_bias
 
 * four cores in a ring
-xring AP AN BP BN CP CN DP DN NTAIL TSEL1 TSEL2 TSEL3 VTUNE VCOMP SWR SWB BKR BKB KA KC VDD VSS vco_ring
+xring AP AN BP BN CP CN DP DN NTAIL TSEL1 TSEL2 TSEL3 VTUNE VCOMP VG1 VG2 VG3 PRE SWR SWB BKR BKB KA KC VDD VSS vco_ring
 
 * tank inductors, centre taps on VDD
 xla AP AN VDD vco_inductor

@@ -1,6 +1,6 @@
 * Tail bias, enable and bank drivers of the octa-phase VCO
 
-.subckt vco_bias IREF EN RANGE BAND NTAIL TSEL1 TSEL2 TSEL3 ENI ENB SWR SWB BKR BKB KA KC VDD VSS
+.subckt vco_bias IREF EN RANGE BAND NTAIL TSEL1 TSEL2 TSEL3 ENI ENB VG1 VG2 VG3 PRE SWR SWB BKR BKB KA KC VDD VSS
 
 * reference diode
 xmd IREF IREF VSS VSS sg13_lv_nmos w=8u l=1u ng=2      ; 100 uA against a 0.25 mA tail unit, 1:2.5
@@ -89,6 +89,56 @@ xk10p kq3 kq2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xk11n KC kq3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xk11p KC kq3 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
+* varactor gate ladder
+* The taps sit at I R from the reference, so they follow neither VDD nor VTUNE,
+* and with EN low the reference is shunted and every tap falls to VSS.
+xlm lpg IREF VSS VSS sg13_lv_nmos w=1.6u l=1u ng=1     ; 20 uA, a fifth of the reference diode
+xlpd lpg lpg VDD VDD sg13_lv_pmos w=4u l=1u ng=1        ; L 1u, so the taps hardly follow VDD
+xlps lt3 lpg VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+xrl3 lt3 lt2 VSS rppd w=1u l=34.6u          ; 8.2 kohm, 0.164 V a step at 20 uA
+xrl2 lt2 lt1 VSS rppd w=1u l=34.6u
+xrl1 lt1 VSS VSS rppd w=1u l=34.6u
+
+* tap filters
+* The mirror's flicker and the ladder's own noise reach all eight gates of a
+* group alike, so each tap is filtered well below 1 MHz. No DC flows here.
+xrv3 lt3 VG3 VSS rppd w=0.5u l=960u         ; 500 kohm
+xrv2 lt2 VG2 VSS rppd w=0.5u l=960u
+xrv1 lt1 VG1 VSS rppd w=0.5u l=960u
+xcv3 VG3 VSS cap_cmim w=36.5u l=36.5u       ; 2 pF, a pole at 160 kHz; a MOS gate at these taps gave a quarter of it
+xcv2 VG2 VSS cap_cmim w=36.5u l=36.5u
+xcv1 VG1 VSS cap_cmim w=36.5u l=36.5u
+
+* ladder precharge
+* For about 1 us after EN, PRE joins a second ladder of an eighth the resistance
+* and eight times the current to the taps, and shorts each gate group's rppd in
+* the ring. Both ladders give the same taps, so nothing steps when PRE falls.
+xlfe lfs PREB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2    ; 160 uA within 50 mV
+xlpf lf3 lpg lfs VDD sg13_lv_pmos w=32u l=1u ng=4       ; eight times xlps
+xrf3 lf3 lf2 VSS rppd w=2u l=8.65u          ; 1.125 kohm, an eighth of the main segment
+xrf2 lf2 lf1 VSS rppd w=2u l=8.65u
+xrf1 lf1 VSS VSS rppd w=2u l=8.65u
+xlc3 VG3 PRE lf3 VSS sg13_lv_nmos w=4u l=0.13u ng=1     ; carries 24 gates' charge
+xlc2 VG2 PRE lf2 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xlc1 VG1 PRE lf1 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+
+* precharge timer
+* ptm is held at VDD while disabled and then run down by a trickle from the
+* reference, so PRE lasts C (VDD - Vtrip) / I, about 1 us.
+xpp ptm ENI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xpn ptm IREF VSS VSS sg13_lv_nmos w=0.4u l=16u ng=1     ; about 0.3 uA, 1/320 of the reference diode's W/L
+xpt ptm VSS cap_cmim w=18.3u l=18.3u        ; 0.5 pF
+xp1n pa1 ptm VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1   ; slow input, small crowbar
+xp1p pa1 ptm VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
+xp2n pa pa1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xp2p pa pa1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xp3n PREB ENI p3 VSS sg13_lv_nmos w=1u l=0.13u ng=1     ; NAND of the enable and the timer
+xp3m p3 pa VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xp3p PREB ENI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xp3q PREB pa VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xp4n PRE PREB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1    ; 30 switch gates, about 100 fF
+xp4p PRE PREB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+
 * wiring, estimate
 xwt NTAIL VSS cparasitic c=30f
 xwei ENI VSS cparasitic c=40f
@@ -102,4 +152,5 @@ xwt2 TSEL2 VSS cparasitic c=30f
 xwt3 TSEL3 VSS cparasitic c=30f
 xwka KA VSS cparasitic c=20f
 xwkc KC VSS cparasitic c=20f
+xwpr PRE VSS cparasitic c=60f
 .ends vco_bias

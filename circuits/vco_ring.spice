@@ -2,7 +2,7 @@
 
 * One core. P and N are the tank nodes. CP gates the coupling device under
 * the switching device whose drain is P, CN the one under N.
-.subckt vco_core P N CP CN TAIL VTW VCW SWR SWB BKR BKB KICK VSS
+.subckt vco_core P N CP CN TAIL VTW VCW VG1 VG2 VG3 PRE SWR SWB BKR BKB KICK VSS
 
 * Devices that set the tank or the coupling are written as the four units
 * that the common-centroid layout draws, since each unit varies on its own.
@@ -32,11 +32,16 @@ xkp P KICK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2     ; about 80 mV into the tan
 xkn N VSS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 * 2Ca bank unit, in for RANGE 0
-xcrp P rp cap_cmim w=34.1u l=34.1u          ; 1.74 pF, leaves the low range's top at slow 0.46 % above 1.07 GHz with the buffers
-xcrn N rn cap_cmim w=34.1u l=34.1u
+xcrp P rp cap_cmim w=28.1u l=28.1u          ; 1.19 pF, the low range's top 2 % above 1.07 GHz at slow, the fixed MIM below in its place
+xcrn N rn cap_cmim w=28.1u l=28.1u
 xsr rp SWR rn VSS sg13_lv_nmos w=120u l=0.13u ng=24   ; 8 ohm on, Q above 30 with 2Ca
 xrrp rp BKR VSS rppd w=0.5u l=40u           ; 21 kohm off-state bias
 xrrn rn BKR VSS rppd w=0.5u l=40u
+
+* fixed MIM in place of part of 2Ca, which lowers the high range alone
+* Two plates crossed, so each tank node has a top plate.
+xcfp P N cap_cmim w=7.5u l=7.5u             ; 85 fF each, 0.34 pF a side of differential load
+xcfn N P cap_cmim w=7.5u l=7.5u
 
 * Ca bank unit, in for BAND 0
 xcbp P bp cap_cmim w=28u l=28u              ; 1.18 pF, two thirds of 2Ca, which takes the lowest code below 0.90 GHz at fast
@@ -45,71 +50,147 @@ xsb bp SWB bn VSS sg13_lv_nmos w=60u l=0.13u ng=12    ; Q near 17 with Ca, since
 xrbp bp BKB VSS rppd w=0.5u l=40u
 xrbn bn BKB VSS rppd w=0.5u l=40u
 
-* VTUNE varactors, behind 21.6 pF, gates held at ground
-* Each varactor is 20 separate unit instances, since the kit's RF card adds its
-* gate, bulk and well resistances once an instance and a wider instance reads a
-* far lower Q. rfmode=1 gives each unit its channel loss at 1 GHz.
-xctp1 P gtp cap_cmim w=49u l=49u   ; 21.6 pF in six, as much as the kit's MIM area per chip allows
-xctp2 P gtp cap_cmim w=49u l=49u
-xctp3 P gtp cap_cmim w=49u l=49u
-xctp4 P gtp cap_cmim w=49u l=49u
-xctp5 P gtp cap_cmim w=49u l=49u
-xctp6 P gtp cap_cmim w=49u l=49u
-xctn1 N gtn cap_cmim w=49u l=49u
-xctn2 N gtn cap_cmim w=49u l=49u
-xctn3 N gtn cap_cmim w=49u l=49u
-xctn4 N gtn cap_cmim w=49u l=49u
-xctn5 N gtn cap_cmim w=49u l=49u
-xctn6 N gtn cap_cmim w=49u l=49u
-xvtp1 VTW gtp VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1   ; L 0.24u, the longest with a Q above 20 at 1 GHz, for the most C ratio
-xvtp2 VTW gtp VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtp3 VTW gtp VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtp4 VTW gtp VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtp5 VTW gtp VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtp6 VTW gtp VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtp7 VTW gtp VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtp8 VTW gtp VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtp9 VTW gtp VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtp10 VTW gtp VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtp11 VTW gtp VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtp12 VTW gtp VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtp13 VTW gtp VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtp14 VTW gtp VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtp15 VTW gtp VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtp16 VTW gtp VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtp17 VTW gtp VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtp18 VTW gtp VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtp19 VTW gtp VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtp20 VTW gtp VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtn1 VTW gtn VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtn2 VTW gtn VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtn3 VTW gtn VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtn4 VTW gtn VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtn5 VTW gtn VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtn6 VTW gtn VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtn7 VTW gtn VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtn8 VTW gtn VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtn9 VTW gtn VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtn10 VTW gtn VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtn11 VTW gtn VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtn12 VTW gtn VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtn13 VTW gtn VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtn14 VTW gtn VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtn15 VTW gtn VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtn16 VTW gtn VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtn17 VTW gtn VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtn18 VTW gtn VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtn19 VTW gtn VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-xvtn20 VTW gtn VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
-* gate bias, four 105 kohm segments
-xrtp1 gtp gtp1 VSS rppd w=0.5u l=200u       ; 420 kohm keeps its FM noise near -135 dBc/Hz at 1 MHz
-xrtp2 gtp1 gtp2 VSS rppd w=0.5u l=200u
-xrtp3 gtp2 gtp3 VSS rppd w=0.5u l=200u
-xrtp4 gtp3 VSS VSS rppd w=0.5u l=200u
-xrtn1 gtn gtn1 VSS rppd w=0.5u l=200u
-xrtn2 gtn1 gtn2 VSS rppd w=0.5u l=200u
-xrtn3 gtn2 gtn3 VSS rppd w=0.5u l=200u
-xrtn4 gtn3 VSS VSS rppd w=0.5u l=200u
+* VTUNE varactors in four gate groups
+* Each group's gate sits at its own offset from the bias ladder, which spreads
+* the C-V step over the VTUNE range. A group has its share of the 21.6 pF
+* coupling MIM and 20 / n times the old 420 kohm, so every gate keeps the old
+* 10 us time constant. Each varactor is separate unit instances, since the
+* kit's RF card adds its gate, bulk and well resistances once an instance and a
+* wider instance reads a far lower Q. rfmode=1 gives each unit its channel loss.
+
+* group 0, gates at 0 V
+xctp1 P gt0p cap_cmim w=50.2u l=50.2u      ; 7 of 20 units, 7.56 pF of the 21.6 pF in two
+xctp2 P gt0p cap_cmim w=50.2u l=50.2u
+xvtp1 VTW gt0p VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1   ; L 0.24u, the longest with a Q above 20 at 1 GHz, for the most C ratio
+xvtp2 VTW gt0p VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtp3 VTW gt0p VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtp4 VTW gt0p VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtp5 VTW gt0p VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtp6 VTW gt0p VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtp7 VTW gt0p VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xrt0p1 gt0p gt0pr1 VSS rppd w=0.5u l=381u   ; 1.19 Mohm, 20/7 of 416 kohm for the same time constant
+xrt0p2 gt0pr1 gt0pr2 VSS rppd w=0.5u l=381u
+xrt0p3 gt0pr2 gt0pr3 VSS rppd w=0.5u l=381u
+xrt0p4 gt0pr3 gt0pr4 VSS rppd w=0.5u l=381u
+xrt0p5 gt0pr4 gt0pr5 VSS rppd w=0.5u l=381u
+xrt0p6 gt0pr5 VSS VSS rppd w=0.5u l=381u
+xctn1 N gt0n cap_cmim w=50.2u l=50.2u
+xctn2 N gt0n cap_cmim w=50.2u l=50.2u
+xvtn1 VTW gt0n VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtn2 VTW gt0n VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtn3 VTW gt0n VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtn4 VTW gt0n VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtn5 VTW gt0n VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtn6 VTW gt0n VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtn7 VTW gt0n VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xrt0n1 gt0n gt0nr1 VSS rppd w=0.5u l=381u
+xrt0n2 gt0nr1 gt0nr2 VSS rppd w=0.5u l=381u
+xrt0n3 gt0nr2 gt0nr3 VSS rppd w=0.5u l=381u
+xrt0n4 gt0nr3 gt0nr4 VSS rppd w=0.5u l=381u
+xrt0n5 gt0nr4 gt0nr5 VSS rppd w=0.5u l=381u
+xrt0n6 gt0nr5 VSS VSS rppd w=0.5u l=381u
+
+* group 1, gates at 0.18 V
+xctp3 P gt1p cap_cmim w=42.4u l=42.4u      ; 5 units, 5.4 pF
+xctp4 P gt1p cap_cmim w=42.4u l=42.4u
+xvtp8 VTW gt1p VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtp9 VTW gt1p VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtp10 VTW gt1p VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtp11 VTW gt1p VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtp12 VTW gt1p VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xrt1p1 gt1p gt1pr1 VSS rppd w=0.5u l=400u   ; 1.66 Mohm, 20/5 of 416 kohm
+xrt1p2 gt1pr1 gt1pr2 VSS rppd w=0.5u l=400u
+xrt1p3 gt1pr2 gt1pr3 VSS rppd w=0.5u l=400u
+xrt1p4 gt1pr3 gt1pr4 VSS rppd w=0.5u l=400u
+xrt1p5 gt1pr4 gt1pr5 VSS rppd w=0.5u l=400u
+xrt1p6 gt1pr5 gt1pr6 VSS rppd w=0.5u l=400u
+xrt1p7 gt1pr6 gt1pr7 VSS rppd w=0.5u l=400u
+xrt1p8 gt1pr7 VG1 VSS rppd w=0.5u l=400u
+xst1p gt1p PRE VG1 VSS sg13_lv_nmos w=2u l=0.13u ng=1   ; charges the gate within 1 us of EN, open afterwards
+xctn3 N gt1n cap_cmim w=42.4u l=42.4u
+xctn4 N gt1n cap_cmim w=42.4u l=42.4u
+xvtn8 VTW gt1n VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtn9 VTW gt1n VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtn10 VTW gt1n VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtn11 VTW gt1n VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtn12 VTW gt1n VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xrt1n1 gt1n gt1nr1 VSS rppd w=0.5u l=400u
+xrt1n2 gt1nr1 gt1nr2 VSS rppd w=0.5u l=400u
+xrt1n3 gt1nr2 gt1nr3 VSS rppd w=0.5u l=400u
+xrt1n4 gt1nr3 gt1nr4 VSS rppd w=0.5u l=400u
+xrt1n5 gt1nr4 gt1nr5 VSS rppd w=0.5u l=400u
+xrt1n6 gt1nr5 gt1nr6 VSS rppd w=0.5u l=400u
+xrt1n7 gt1nr6 gt1nr7 VSS rppd w=0.5u l=400u
+xrt1n8 gt1nr7 VG1 VSS rppd w=0.5u l=400u
+xst1n gt1n PRE VG1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+
+* group 2, gates at 0.36 V
+xctp5 P gt2p cap_cmim w=53.7u l=53.7u      ; 4 units, 4.32 pF in one
+xvtp13 VTW gt2p VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtp14 VTW gt2p VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtp15 VTW gt2p VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtp16 VTW gt2p VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xrt2p1 gt2p gt2pr1 VSS rppd w=0.5u l=400u   ; 2.08 Mohm, 20/4 of 416 kohm
+xrt2p2 gt2pr1 gt2pr2 VSS rppd w=0.5u l=400u
+xrt2p3 gt2pr2 gt2pr3 VSS rppd w=0.5u l=400u
+xrt2p4 gt2pr3 gt2pr4 VSS rppd w=0.5u l=400u
+xrt2p5 gt2pr4 gt2pr5 VSS rppd w=0.5u l=400u
+xrt2p6 gt2pr5 gt2pr6 VSS rppd w=0.5u l=400u
+xrt2p7 gt2pr6 gt2pr7 VSS rppd w=0.5u l=400u
+xrt2p8 gt2pr7 gt2pr8 VSS rppd w=0.5u l=400u
+xrt2p9 gt2pr8 gt2pr9 VSS rppd w=0.5u l=400u
+xrt2p10 gt2pr9 VG2 VSS rppd w=0.5u l=400u
+xst2p gt2p PRE VG2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xctn5 N gt2n cap_cmim w=53.7u l=53.7u
+xvtn13 VTW gt2n VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtn14 VTW gt2n VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtn15 VTW gt2n VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtn16 VTW gt2n VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xrt2n1 gt2n gt2nr1 VSS rppd w=0.5u l=400u
+xrt2n2 gt2nr1 gt2nr2 VSS rppd w=0.5u l=400u
+xrt2n3 gt2nr2 gt2nr3 VSS rppd w=0.5u l=400u
+xrt2n4 gt2nr3 gt2nr4 VSS rppd w=0.5u l=400u
+xrt2n5 gt2nr4 gt2nr5 VSS rppd w=0.5u l=400u
+xrt2n6 gt2nr5 gt2nr6 VSS rppd w=0.5u l=400u
+xrt2n7 gt2nr6 gt2nr7 VSS rppd w=0.5u l=400u
+xrt2n8 gt2nr7 gt2nr8 VSS rppd w=0.5u l=400u
+xrt2n9 gt2nr8 gt2nr9 VSS rppd w=0.5u l=400u
+xrt2n10 gt2nr9 VG2 VSS rppd w=0.5u l=400u
+xst2n gt2n PRE VG2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+
+* group 3, gates at 0.54 V
+xctp6 P gt3p cap_cmim w=53.7u l=53.7u      ; 4 units, 4.32 pF
+xvtp17 VTW gt3p VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtp18 VTW gt3p VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtp19 VTW gt3p VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtp20 VTW gt3p VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xrt3p1 gt3p gt3pr1 VSS rppd w=0.5u l=400u   ; 2.08 Mohm
+xrt3p2 gt3pr1 gt3pr2 VSS rppd w=0.5u l=400u
+xrt3p3 gt3pr2 gt3pr3 VSS rppd w=0.5u l=400u
+xrt3p4 gt3pr3 gt3pr4 VSS rppd w=0.5u l=400u
+xrt3p5 gt3pr4 gt3pr5 VSS rppd w=0.5u l=400u
+xrt3p6 gt3pr5 gt3pr6 VSS rppd w=0.5u l=400u
+xrt3p7 gt3pr6 gt3pr7 VSS rppd w=0.5u l=400u
+xrt3p8 gt3pr7 gt3pr8 VSS rppd w=0.5u l=400u
+xrt3p9 gt3pr8 gt3pr9 VSS rppd w=0.5u l=400u
+xrt3p10 gt3pr9 VG3 VSS rppd w=0.5u l=400u
+xst3p gt3p PRE VG3 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xctn6 N gt3n cap_cmim w=53.7u l=53.7u
+xvtn17 VTW gt3n VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtn18 VTW gt3n VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtn19 VTW gt3n VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtn20 VTW gt3n VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xrt3n1 gt3n gt3nr1 VSS rppd w=0.5u l=400u
+xrt3n2 gt3nr1 gt3nr2 VSS rppd w=0.5u l=400u
+xrt3n3 gt3nr2 gt3nr3 VSS rppd w=0.5u l=400u
+xrt3n4 gt3nr3 gt3nr4 VSS rppd w=0.5u l=400u
+xrt3n5 gt3nr4 gt3nr5 VSS rppd w=0.5u l=400u
+xrt3n6 gt3nr5 gt3nr6 VSS rppd w=0.5u l=400u
+xrt3n7 gt3nr6 gt3nr7 VSS rppd w=0.5u l=400u
+xrt3n8 gt3nr7 gt3nr8 VSS rppd w=0.5u l=400u
+xrt3n9 gt3nr8 gt3nr9 VSS rppd w=0.5u l=400u
+xrt3n10 gt3nr9 VG3 VSS rppd w=0.5u l=400u
+xst3n gt3n PRE VG3 VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * VCOMP varactors, the same 20 units behind 0.4 pF
 xccp P gcp cap_cmim w=16.3u l=16.3u         ; 0.4 pF, since each pF here takes range from VTUNE
@@ -161,15 +242,15 @@ xrcn2 gcn1 VSS VSS rppd w=0.5u l=200u
 
 .ends vco_core
 
-.subckt vco_ring AP AN BP BN CP CN DP DN NTAIL TSEL1 TSEL2 TSEL3 VTUNE VCOMP SWR SWB BKR BKB KA KC VDD VSS
+.subckt vco_ring AP AN BP BN CP CN DP DN NTAIL TSEL1 TSEL2 TSEL3 VTUNE VCOMP VG1 VG2 VG3 PRE SWR SWB BKR BKB KA KC VDD VSS
 
 * ring; B follows A, and so on. The return from D to A is crossed.
 * A and C are kicked a quarter period apart at enable, which starts the
 * forward order, since the reverse order is stable too once running.
-xa AP AN DP DN ta VTW VCW SWR SWB BKR BKB KA VSS vco_core
-xb BP BN AN AP tb VTW VCW SWR SWB BKR BKB VSS VSS vco_core
-xc CP CN BN BP tc VTW VCW SWR SWB BKR BKB KC VSS vco_core
-xd DP DN CN CP td VTW VCW SWR SWB BKR BKB VSS VSS vco_core
+xa AP AN DP DN ta VTW VCW VG1 VG2 VG3 PRE SWR SWB BKR BKB KA VSS vco_core
+xb BP BN AN AP tb VTW VCW VG1 VG2 VG3 PRE SWR SWB BKR BKB VSS VSS vco_core
+xc CP CN BN BP tc VTW VCW VG1 VG2 VG3 PRE SWR SWB BKR BKB KC VSS vco_core
+xd DP DN CN CP td VTW VCW VG1 VG2 VG3 PRE SWR SWB BKR BKB VSS VSS vco_core
 
 * tails, eight units of 0.25 mA a core
 * A tail that runs a little high swings its tank harder, and the varactors

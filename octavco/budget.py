@@ -51,8 +51,9 @@ GROUPS = (
           ((Part("xm3", "current", "threshold"),), (Part("xm3", "current", "geometry"),)), 3),
     Group("tail", "vco_ring", 4,
           ((Part("xta", "current", "threshold"),), (Part("xta", "current", "geometry"),)), 3),
-    Group("VTUNE varactor", "vco_core", 8,
-          ((Part("xvtp", "varactor", "threshold"),), (Part("xvtp", "varactor", "geometry"),)), 10),
+    *(Group(f"VTUNE varactor, gate group {group}", "vco_core", 8,
+            ((Part(first, "varactor", "threshold"),), (Part(first, "varactor", "geometry"),)), 10)
+      for group, first in enumerate(("xvtp1", "xvtp8", "xvtp13", "xvtp17"))),
     Group("VCOMP varactor", "vco_core", 8, ((Part("xvcp", "varactor", "both"),),), 10),
     Group("bank switch", "vco_core", 4, ((Part("xsr", "current", "both"), Part("xsb", "current", "both")),), 3),
     Group("MIM", "vco_core", 8, ((Part("xctp", "mim", "both"), Part("xccp", "mim", "both"),
@@ -130,12 +131,19 @@ def subcircuit_span(lines, cell):
 
 
 def first_unit(lines, start, end, prefix):
-    """Index of the first instance of a group in a span, and how many units share its first two nodes."""
-    found = [i for i in range(start, end) if lines[i].lower().startswith(prefix)]
+    """Index of the first instance of a group in a span, and how many units share its first two nodes.
+
+    A prefix that ends in a digit names one unit, such as xvtp8 and not xvtp80, and
+    the units counted with it are those of its family (xvtp) on the same two nodes,
+    so each gate group of a varactor counts its own units."""
+    name = re.compile(re.escape(prefix) + (r"(?!\d)" if prefix[-1].isdigit() else ""), re.IGNORECASE)
+    found = [i for i in range(start, end) if name.match(lines[i])]
     if not found:
         raise ValueError(f"no instance starting with {prefix} in the netlist")
+    family = prefix.rstrip("0123456789").lower()
     nodes = lines[found[0]].split()[1:3]
-    units = sum(1 for i in found if lines[i].split()[1:3] == nodes)
+    units = sum(1 for i in range(start, end)
+                if lines[i].lower().startswith(family) and lines[i].split()[1:3] == nodes)
     return found[0], units
 
 

@@ -1,6 +1,7 @@
 """Tuning bench: the range ends for the VCOMP values that a search visits, the VCOMP that fits them best, and
 there every code on a VTUNE grid with its KVCO."""
 
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -200,6 +201,23 @@ def check_ends(found):
                                f"VTUNE {point[1]:g} V ({found[point]:.4f} GHz), so VCOMP was chosen on the wrong points")
 
 
+def process_limit(environment=os.environ):
+    """The most ngspice processes that one step of the search runs at once, from TUNING_PROCESSES.
+
+    A shared machine can hold the bench to fewer processes than it runs in CI.
+    """
+    given = environment.get("TUNING_PROCESSES")
+    if given is None:
+        return None
+    try:
+        limit = int(given)
+    except ValueError:
+        raise MeasureError(f"TUNING_PROCESSES is {given!r}, not a count of processes")
+    if limit < 1:
+        raise MeasureError(f"TUNING_PROCESSES is {limit}, not a count of processes")
+    return limit
+
+
 def main():
     given = signoff_environment("octavco.tuning", "DIR", "CORNER", "VDD", "HEADER", "NETLIST")
     if given is None:
@@ -209,13 +227,16 @@ def main():
     root = Path(__file__).resolve().parent.parent
 
     try:
+        limit = process_limit()
+        processes, rest_processes = (PROCESSES, REST_PROCESSES) if limit is None else (limit, limit)
+
         # the four range ends at 0.6 V, then on the side that the worst end asks for
         ends = list(RANGE_ENDS.values())
         table = {}
         vcomp = VCOMP_VALUES[1]
         for _ in range(2):
             simulate(folder, [(f"tuning_{vcomp:g}_{k}", deck_text(corner, vcomp, points, header, netlist, root))
-                              for k, points in enumerate(share(ends))])
+                              for k, points in enumerate(share(ends, processes))])
             table[vcomp] = frequencies(folder, vdd, vcomp, ends)
             vcomp = next_vcomp(table[vcomp])
         chosen = choose(table)
@@ -224,7 +245,7 @@ def main():
         rest = [(code, vtune) for code in CODES for vtune in VTUNE_ENDS if (code, vtune) not in ends]
         rest += [(code, vtune) for code in CODES for vtune in KVCO_POINTS]
         simulate(folder, [(f"chosen_{k}", deck_text(corner, chosen, points, header, netlist, root))
-                          for k, points in enumerate(share(rest, REST_PROCESSES))])
+                          for k, points in enumerate(share(rest, rest_processes))])
         table[chosen] |= frequencies(folder, vdd, chosen, rest)
         check_ends(table[chosen])
         slopes = kvco(table[chosen])

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from octavco.budget import GROUPS, Part, folded, offset_circuits, offset_device, step_variance
+from octavco.budget import GROUPS, Part, first_unit, folded, offset_circuits, offset_device, step_variance
 from octavco.decks import ROOT, ngspice_trouble, read_circuits
 
 
@@ -49,8 +49,9 @@ def test_every_group_finds_its_units_in_the_design():
             edited, count = offset_circuits(circuits, group, parts, 1)
             assert edited != circuits
             units[group.name] = count
-    assert units == {"switching pair": 4, "coupling pair": 4, "tail": 5, "VTUNE varactor": 20, "VCOMP varactor": 20,
-                     "bank switch": 1, "MIM": 6, "buffer": 6}
+    assert units == {"switching pair": 4, "coupling pair": 4, "tail": 5, "VTUNE varactor, gate group 0": 7,
+                     "VTUNE varactor, gate group 1": 5, "VTUNE varactor, gate group 2": 4,
+                     "VTUNE varactor, gate group 3": 4, "VCOMP varactor": 20, "bank switch": 1, "MIM": 2, "buffer": 6}
 
 
 def test_only_core_a_uses_the_offset_core():
@@ -63,17 +64,28 @@ def test_only_core_a_uses_the_offset_core():
 
 def test_folding_keeps_the_offset_varactor_unit_apart():
     circuits = read_circuits(ROOT / "circuits")
-    group = next(g for g in GROUPS if g.name == "VTUNE varactor")
+    group = next(g for g in GROUPS if g.name == "VTUNE varactor, gate group 1")
     for parts in group.runs:
         edited, units = offset_circuits(circuits, group, parts, 10)
         ring = folded(edited)["vco_ring.spice"]
-        units_a = [line for line in ring.splitlines() if line.startswith("xvtp")]
-        assert units == 20
-        assert units_a[0].startswith("xvtp1 VTW gtp VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1 m=20")
-        assert units_a[1].startswith("xvtp1 ") and "m=" not in units_a[1]
-        assert units_a[1] != units_a[0].removesuffix(" m=20")
-        assert units_a[2].startswith("xvtp2 ") and units_a[2].endswith(" m=19")
-        assert len(units_a) == 3
+        offset_core = ring[ring.index(".subckt vco_core_offset"):]
+        units_a = [line for line in offset_core.splitlines() if line.startswith("xvtp")]
+        assert units == 5
+        assert units_a[0].startswith("xvtp1 VTW gt0p VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1 m=7")
+        assert units_a[1].startswith("xvtp8 ") and "m=" not in units_a[1]
+        assert units_a[1] != "xvtp8 VTW gt1p VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1"
+        assert units_a[2].startswith("xvtp9 VTW gt1p ") and units_a[2].endswith(" m=4")
+        assert units_a[3].endswith(" m=4") and units_a[4].endswith(" m=4")
+        assert len(units_a) == 5
+
+
+def test_a_unit_prefix_names_one_unit_and_counts_its_gate_group():
+    lines = ["xvtp1 VTW gt0p VTW VTW pmos", "xvtp2 VTW gt0p VTW VTW pmos", "xvtp3 VTW gt1p VTW VTW pmos",
+             "xvtp13 VTW gt1p VTW VTW pmos"]
+    assert first_unit(lines, 0, len(lines), "xvtp1") == (0, 2)
+    assert first_unit(lines, 0, len(lines), "xvtp13") == (3, 2)
+    with pytest.raises(ValueError):
+        first_unit(lines, 0, len(lines), "xvtp4")
 
 
 def test_folding_leaves_every_other_device_alone():
@@ -84,7 +96,7 @@ def test_folding_leaves_every_other_device_alone():
     assert [name for name in original if not name.startswith(("xvt", "xvc"))] == \
         [name for name in devices if not name.startswith(("xvt", "xvc"))]
     assert sorted(name for name in devices if name.startswith(("xvt", "xvc"))) == \
-        ["xvcn1", "xvcp1", "xvtn1", "xvtp1"]
+        ["xvcn1", "xvcp1", "xvtn1", "xvtn13", "xvtn17", "xvtn8", "xvtp1", "xvtp13", "xvtp17", "xvtp8"]
     assert ";" not in ring
     assert folded(circuits)["vco_buffer.spice"] == circuits["vco_buffer.spice"]
 

@@ -199,3 +199,13 @@ def test_main_needs_the_signoff_environment(variables, missing):
     assert done.returncode == 2
     assert done.stdout == ""
     assert f"{missing} is not set" in done.stderr
+
+
+# process limit on a shared machine
+def test_process_limit():
+    from octavco.tuning import process_limit
+    assert process_limit({}) is None
+    assert process_limit({"TUNING_PROCESSES": "3"}) == 3
+    for garbled in ("", "three", "0", "-2"):
+        with pytest.raises(MeasureError):
+            process_limit({"TUNING_PROCESSES": garbled})

@@ -3,7 +3,8 @@ import math
 import pytest
 
 from octavco.measure import MeasureError
-from octavco.varactor_q import FREQUENCY, VOLTAGES, deck_text, least_q, read_log, units
+from octavco.varactor_q import (FREQUENCY, VOLTAGES, bias_deck, deck_text, groups, least_q, read_log, read_taps,
+                                units, whole)
 
 SCHEMATIC = """
 .subckt vco_core P N
@@ -99,3 +100,63 @@ def test_read_log_fails_on_a_missing_point_a_garbled_line_or_a_gain():
         read_log(log_lines([(0, bias, -susceptance / 25, susceptance) for bias in VOLTAGES]), 1)
     with pytest.raises(MeasureError, match="names unit 3"):
         read_log(log_lines(full + [(3, 0.1, 1e-6, 1e-3)]), 1)
+
+
+GROUPED = """
+.subckt vco_core P N VTW VCW VG1 VSS
+xct1 P gt0p cap_cmim w=50u l=50u
+xct2 P gt1p cap_cmim w=40u l=40u
+xct3 N gt0n cap_cmim w=50u l=50u
+xvtp1 VTW gt0p VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtp2 VTW gt0p VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtp3 VTW gt1p VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xvtn1 VTW gt0n VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xrt1 gt0p gt0pr VSS rppd w=0.5u l=200u
+xrt2 gt0pr VSS VSS rppd w=0.5u l=200u
+xrt3 gt1p gt1pr VSS rppd w=0.5u l=200u
+xrt4 gt1pr VG1 VSS rppd w=0.5u l=200u
+xrt5 gt0n VSS VSS rppd w=0.5u l=200u
+xst gt1p PRE VG1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xccp P gcp cap_cmim w=16u l=16u
+xvcp1 VCW gcp VCW VCW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
+xrc gcp VSS VSS rppd w=0.5u l=200u
+.ends vco_core
+.subckt vco_bias IREF EN RANGE BAND VG1 VDD VSS
+.ends vco_bias
+"""
+
+
+def test_groups_of_the_first_tank_side_with_their_taps():
+    found = groups(GROUPED)
+    assert [(g.kind, g.gate, g.count, g.tap) for g in found] == \
+        [("vtune", "gt0p", 2, "vss"), ("vtune", "gt1p", 1, "vg1"), ("vcomp", "gcp", 1, "vss")]
+
+
+def test_groups_fail_on_a_broken_chain_or_mixed_units():
+    with pytest.raises(MeasureError, match="neither a port nor VSS"):
+        groups(GROUPED.replace("xrt4 gt1pr VG1 VSS rppd w=0.5u l=200u\n", ""))
+    with pytest.raises(MeasureError, match="differ"):
+        groups(GROUPED.replace("xvtp2 VTW gt0p VTW VTW sg13_lv_pmos w=80u l=0.24u", "xvtp2 VTW gt0p VTW VTW sg13_lv_pmos w=80u l=0.3u"))
+
+
+def test_bias_deck_ties_the_taps_and_fails_without_the_ladder():
+    text = bias_deck("tt", "/header.spice", "/cells.spice", GROUPED, ["vg1"])
+    assert "xbias reference supply 0 0 vg1 supply 0 vco_bias" in text
+    assert 'echo "tap vg1 $&v(vg1)"' in text
+    with pytest.raises(MeasureError, match="no vco_bias"):
+        bias_deck("tt", "/header.spice", "/cells.spice", GROUPED.split(".subckt vco_bias")[0], ["vg1"])
+    assert read_taps("tap vg1 0.164\n", ["vg1"]) == {"vg1": 0.164}
+    with pytest.raises(MeasureError, match="no voltage"):
+        read_taps("tap vg2 0.3\n", ["vg1"])
+
+
+def test_whole_varactor_sums_its_groups_by_count():
+    # two units of 100 fF at Q 20 and one of 200 fF at Q 40: 400 fF, and a conductance of 10 + 5 = 15 parts
+    susceptance = 2 * math.pi * FREQUENCY * 100e-15
+    rows = [(0, bias, susceptance / 20, susceptance) for bias in VOLTAGES]
+    rows += [(1, bias, 2 * susceptance / 40, 2 * susceptance) for bias in VOLTAGES]
+    found = groups(GROUPED)[:2]
+    table = read_log(log_lines(rows), 2)
+    vtune = whole(found, table)["vtune"]
+    assert vtune[0][1] == pytest.approx(400e-15, rel=1e-6)
+    assert vtune[0][2] == pytest.approx(4 / (2 / 20 + 2 / 40), rel=1e-6)
