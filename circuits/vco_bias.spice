@@ -110,23 +110,23 @@ xcv2 VG2 VSS cap_cmim w=36.5u l=36.5u
 xcv1 VG1 VSS cap_cmim w=36.5u l=36.5u
 
 * ladder precharge
-* For about 1 us after EN, PRE joins a second ladder of an eighth the resistance
-* and eight times the current to the taps, and shorts each gate group's rppd in
+* For about 1 us after EN, PRE joins a second ladder of a sixteenth the resistance
+* and sixteen times the current to the taps, and shorts each gate group's rppd in
 * the ring. Both ladders give the same taps, so nothing steps when PRE falls.
-xlfe lfs PREB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2    ; 160 uA within 50 mV
-xlpf lf3 lpg lfs VDD sg13_lv_pmos w=32u l=1u ng=4       ; eight times xlps
-xrf3 lf3 lf2 VSS rppd w=2u l=8.65u          ; 1.125 kohm, an eighth of the main segment
-xrf2 lf2 lf1 VSS rppd w=2u l=8.65u
-xrf1 lf1 VSS VSS rppd w=2u l=8.65u
-xlc3 VG3 PRE lf3 VSS sg13_lv_nmos w=4u l=0.13u ng=1     ; carries 24 gates' charge
-xlc2 VG2 PRE lf2 VSS sg13_lv_nmos w=4u l=0.13u ng=1
-xlc1 VG1 PRE lf1 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xlfe lfs PREB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4   ; 320 uA within 50 mV
+xlpf lf3 lpg lfs VDD sg13_lv_pmos w=64u l=1u ng=8       ; sixteen times xlps
+xrf3 lf3 lf2 VSS rppd w=16u l=34.6u         ; the main segment 16 times as wide, so the two ladders track
+xrf2 lf2 lf1 VSS rppd w=16u l=34.6u
+xrf1 lf1 VSS VSS rppd w=16u l=34.6u
+xlc3 VG3 PRE lf3 VSS sg13_lv_nmos w=8u l=0.13u ng=2     ; carries eight gates' charge
+xlc2 VG2 PRE lf2 VSS sg13_lv_nmos w=8u l=0.13u ng=2
+xlc1 VG1 PRE lf1 VSS sg13_lv_nmos w=8u l=0.13u ng=2
 
 * precharge timer
 * ptm is held at VDD while disabled and then run down by a trickle from the
 * reference, so PRE lasts C (VDD - Vtrip) / I, about 1 us.
 xpp ptm ENI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xpn ptm IREF VSS VSS sg13_lv_nmos w=0.4u l=16u ng=1     ; about 0.3 uA, 1/320 of the reference diode's W/L
+xpn ptm IREF VSS VSS sg13_lv_nmos w=0.4u l=24u ng=1     ; about 0.2 uA, 1/480 of the reference diode's W/L
 xpt ptm VSS cap_cmim w=18.3u l=18.3u        ; 0.5 pF
 xp1n pa1 ptm VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1   ; slow input, small crowbar
 xp1p pa1 ptm VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1

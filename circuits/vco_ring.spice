@@ -309,8 +309,8 @@ xsd8 td TSEL3 td8 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 * varactor wells follow VDD ripple
 * Bottom plates sit on VDD, since any capacitance from a well to ground
 * keeps the well from following the gates.
-xrvt1 VTUNE vtr VSS rppd w=0.5u l=245u      ; 257 kohm, with 40 pF the gates' 10 us, so ripple leaves the varactor bias alone
-xrvt2 vtr VTW VSS rppd w=0.5u l=245u
+xrvt1 VTUNE vtr VSS rppd w=0.5u l=158u      ; 164 kohm, with 40 pF and 23 pF of varactors in series the gates' 10.4 us at VTUNE 0.6 V
+xrvt2 vtr VTW VSS rppd w=0.5u l=158u
 xcvt1 VTW VDD cap_cmim w=54.3u l=54.3u      ; 40 pF in nine, against about 1 pF of well junction
 xcvt2 VTW VDD cap_cmim w=54.3u l=54.3u
 xcvt3 VTW VDD cap_cmim w=54.3u l=54.3u
