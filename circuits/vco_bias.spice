@@ -92,12 +92,13 @@ xk11p KC kq3 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * varactor gate ladder
 * The taps sit at I R from the reference, so they follow neither VDD nor VTUNE,
 * and with EN low the reference is shunted and every tap falls to VSS.
-xlm lpg IREF VSS VSS sg13_lv_nmos w=1.6u l=1u ng=1     ; 20 uA, a fifth of the reference diode
+xlm lmc IREF VSS VSS sg13_lv_nmos w=1.6u l=1u ng=1     ; 18 uA, about a fifth of the reference diode
+xlk lpg IREF lmc VSS sg13_lv_nmos w=40u l=0.5u ng=4    ; cascode, since xlm's drain on VDD - Vsg moved the taps 7 % over the supply range
 xlpd lpg lpg VDD VDD sg13_lv_pmos w=4u l=1u ng=1        ; L 1u, so the taps hardly follow VDD
 xlps lt3 lpg VDD VDD sg13_lv_pmos w=4u l=1u ng=1
-xrl3 lt3 lt2 VSS rppd w=1u l=34.6u          ; 8.2 kohm, 0.164 V a step at 20 uA
-xrl2 lt2 lt1 VSS rppd w=1u l=34.6u
-xrl1 lt1 VSS VSS rppd w=1u l=34.6u
+xrl3 lt3 lt2 VSS rppd w=1u l=37.5u          ; 9.1 kohm, 0.164 V a step at tt
+xrl2 lt2 lt1 VSS rppd w=1u l=37.5u
+xrl1 lt1 VSS VSS rppd w=1u l=37.5u
 
 * tap filters
 * The mirror's flicker and the ladder's own noise reach all eight gates of a
@@ -110,14 +111,60 @@ xcv2 VG2 VSS cap_cmim w=36.5u l=36.5u
 xcv1 VG1 VSS cap_cmim w=36.5u l=36.5u
 
 * ladder precharge
-* For about 1 us after EN, PRE joins a second ladder of a sixteenth the resistance
-* and sixteen times the current to the taps, and shorts each gate group's rppd in
-* the ring. Both ladders give the same taps, so nothing steps when PRE falls.
-xlfe lfs PREB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4   ; 320 uA within 50 mV
-xlpf lf3 lpg lfs VDD sg13_lv_pmos w=64u l=1u ng=8       ; sixteen times xlps
-xrf3 lf3 lf2 VSS rppd w=16u l=34.6u         ; the main segment 16 times as wide, so the two ladders track
-xrf2 lf2 lf1 VSS rppd w=16u l=34.6u
-xrf1 lf1 VSS VSS rppd w=16u l=34.6u
+* For about 1 us after EN, PRE joins a second ladder to the taps and shorts each
+* gate group's rppd in the ring. Each of its segments is sixteen copies of the
+* main segment in parallel, fed with sixteen times the current, so the two ladders
+* give the same taps at every corner and nothing steps when PRE falls.
+xlpf lfd lpg VDD VDD sg13_lv_pmos w=64u l=1u ng=16      ; sixteen times xlps, the same 4u fingers
+xlfe lf3 PREB lfd VDD sg13_lv_pmos w=16u l=0.13u ng=4   ; in the drain, since 30 mV in the source took a quarter of the current
+xrf3a lf3 lf2 VSS rppd w=1u l=37.5u         ; a copy of xrl3, since a wider segment missed its ratio by 2 % at tt
+xrf3b lf3 lf2 VSS rppd w=1u l=37.5u
+xrf3c lf3 lf2 VSS rppd w=1u l=37.5u
+xrf3d lf3 lf2 VSS rppd w=1u l=37.5u
+xrf3e lf3 lf2 VSS rppd w=1u l=37.5u
+xrf3f lf3 lf2 VSS rppd w=1u l=37.5u
+xrf3g lf3 lf2 VSS rppd w=1u l=37.5u
+xrf3h lf3 lf2 VSS rppd w=1u l=37.5u
+xrf3i lf3 lf2 VSS rppd w=1u l=37.5u
+xrf3j lf3 lf2 VSS rppd w=1u l=37.5u
+xrf3k lf3 lf2 VSS rppd w=1u l=37.5u
+xrf3l lf3 lf2 VSS rppd w=1u l=37.5u
+xrf3m lf3 lf2 VSS rppd w=1u l=37.5u
+xrf3n lf3 lf2 VSS rppd w=1u l=37.5u
+xrf3o lf3 lf2 VSS rppd w=1u l=37.5u
+xrf3p lf3 lf2 VSS rppd w=1u l=37.5u
+xrf2a lf2 lf1 VSS rppd w=1u l=37.5u
+xrf2b lf2 lf1 VSS rppd w=1u l=37.5u
+xrf2c lf2 lf1 VSS rppd w=1u l=37.5u
+xrf2d lf2 lf1 VSS rppd w=1u l=37.5u
+xrf2e lf2 lf1 VSS rppd w=1u l=37.5u
+xrf2f lf2 lf1 VSS rppd w=1u l=37.5u
+xrf2g lf2 lf1 VSS rppd w=1u l=37.5u
+xrf2h lf2 lf1 VSS rppd w=1u l=37.5u
+xrf2i lf2 lf1 VSS rppd w=1u l=37.5u
+xrf2j lf2 lf1 VSS rppd w=1u l=37.5u
+xrf2k lf2 lf1 VSS rppd w=1u l=37.5u
+xrf2l lf2 lf1 VSS rppd w=1u l=37.5u
+xrf2m lf2 lf1 VSS rppd w=1u l=37.5u
+xrf2n lf2 lf1 VSS rppd w=1u l=37.5u
+xrf2o lf2 lf1 VSS rppd w=1u l=37.5u
+xrf2p lf2 lf1 VSS rppd w=1u l=37.5u
+xrf1a lf1 VSS VSS rppd w=1u l=37.5u
+xrf1b lf1 VSS VSS rppd w=1u l=37.5u
+xrf1c lf1 VSS VSS rppd w=1u l=37.5u
+xrf1d lf1 VSS VSS rppd w=1u l=37.5u
+xrf1e lf1 VSS VSS rppd w=1u l=37.5u
+xrf1f lf1 VSS VSS rppd w=1u l=37.5u
+xrf1g lf1 VSS VSS rppd w=1u l=37.5u
+xrf1h lf1 VSS VSS rppd w=1u l=37.5u
+xrf1i lf1 VSS VSS rppd w=1u l=37.5u
+xrf1j lf1 VSS VSS rppd w=1u l=37.5u
+xrf1k lf1 VSS VSS rppd w=1u l=37.5u
+xrf1l lf1 VSS VSS rppd w=1u l=37.5u
+xrf1m lf1 VSS VSS rppd w=1u l=37.5u
+xrf1n lf1 VSS VSS rppd w=1u l=37.5u
+xrf1o lf1 VSS VSS rppd w=1u l=37.5u
+xrf1p lf1 VSS VSS rppd w=1u l=37.5u
 xlc3 VG3 PRE lf3 VSS sg13_lv_nmos w=8u l=0.13u ng=2     ; carries eight gates' charge
 xlc2 VG2 PRE lf2 VSS sg13_lv_nmos w=8u l=0.13u ng=2
 xlc1 VG1 PRE lf1 VSS sg13_lv_nmos w=8u l=0.13u ng=2
@@ -127,7 +174,7 @@ xlc1 VG1 PRE lf1 VSS sg13_lv_nmos w=8u l=0.13u ng=2
 * reference, so PRE lasts C (VDD - Vtrip) / I, about 1 us.
 xpp ptm ENI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xpn ptm IREF VSS VSS sg13_lv_nmos w=0.4u l=24u ng=1     ; about 0.2 uA, 1/480 of the reference diode's W/L
-xpt ptm VSS cap_cmim w=18.3u l=18.3u        ; 0.5 pF
+xpt ptm VSS cap_cmim w=18.3u l=18.3u        ; 0.5 pF, PRE about 1.1 us at tt and 1.0 us at cold
 xp1n pa1 ptm VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1   ; slow input, small crowbar
 xp1p pa1 ptm VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
 xp2n pa pa1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -136,7 +183,7 @@ xp3n PREB ENI p3 VSS sg13_lv_nmos w=1u l=0.13u ng=1     ; NAND of the enable and
 xp3m p3 pa VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xp3p PREB ENI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xp3q PREB pa VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xp4n PRE PREB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1    ; 30 switch gates, about 100 fF
+xp4n PRE PREB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1    ; 27 switch gates, about 100 fF
 xp4p PRE PREB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 * wiring, estimate
