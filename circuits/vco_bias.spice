@@ -117,7 +117,7 @@ xcv1 VG1 VSS cap_cmim w=36.5u l=36.5u
 * give the same taps at every corner and nothing steps when PRE falls.
 xlpf lfd lpg VDD VDD sg13_lv_pmos w=64u l=1u ng=16      ; sixteen times xlps, the same 4u fingers
 xlfe lf3 PREB lfd VDD sg13_lv_pmos w=16u l=0.13u ng=4   ; in the drain, since 30 mV in the source took a quarter of the current
-xrf3a lf3 lf2 VSS rppd w=1u l=37.5u         ; a copy of xrl3, since a wider segment missed its ratio by 2 % at tt
+xrf3a lf3 lf2 VSS rppd w=1u l=37.5u         ; a copy of xrl3, so both ladders share each corner's resistance
 xrf3b lf3 lf2 VSS rppd w=1u l=37.5u
 xrf3c lf3 lf2 VSS rppd w=1u l=37.5u
 xrf3d lf3 lf2 VSS rppd w=1u l=37.5u

@@ -53,7 +53,7 @@ xrbn bn BKB VSS rppd w=0.5u l=40u
 * VTUNE varactors in four gate groups
 * Each group's gate sits at its own offset from the bias ladder, which spreads
 * the C-V step over the VTUNE range. A group has its share of the 21.6 pF
-* coupling MIM and 20 / n times the old 420 kohm, so every gate keeps the old
+* coupling MIM and 20 / n times the old 416 kohm, so every gate keeps the old
 * 10 us time constant. Each varactor is separate unit instances, since the
 * kit's RF card adds its gate, bulk and well resistances once an instance and a
 * wider instance reads a far lower Q. rfmode=1 gives each unit its channel loss.
@@ -90,7 +90,7 @@ xrt0n4 gt0nr3 gt0nr4 VSS rppd w=0.5u l=381u
 xrt0n5 gt0nr4 gt0nr5 VSS rppd w=0.5u l=381u
 xrt0n6 gt0nr5 VSS VSS rppd w=0.5u l=381u
 
-* group 1, gates at 0.18 V
+* group 1, gates at 0.16 V
 xctp3 P gt1p cap_cmim w=42.4u l=42.4u      ; 5 units, 5.4 pF
 xctp4 P gt1p cap_cmim w=42.4u l=42.4u
 xvtp8 VTW gt1p VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
@@ -124,7 +124,7 @@ xrt1n7 gt1nr6 gt1nr7 VSS rppd w=0.5u l=400u
 xrt1n8 gt1nr7 VG1 VSS rppd w=0.5u l=400u
 xst1n gt1n PRE VG1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
-* group 2, gates at 0.36 V
+* group 2, gates at 0.32 V
 xctp5 P gt2p cap_cmim w=53.7u l=53.7u      ; 4 units, 4.32 pF in one
 xvtp13 VTW gt2p VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
 xvtp14 VTW gt2p VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
@@ -158,7 +158,7 @@ xrt2n9 gt2nr8 gt2nr9 VSS rppd w=0.5u l=400u
 xrt2n10 gt2nr9 VG2 VSS rppd w=0.5u l=400u
 xst2n gt2n PRE VG2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
-* group 3, gates at 0.54 V
+* group 3, gates at 0.49 V
 xctp6 P gt3p cap_cmim w=53.7u l=53.7u      ; 4 units, 4.32 pF
 xvtp17 VTW gt3p VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
 xvtp18 VTW gt3p VTW VTW sg13_lv_pmos w=80u l=0.24u ng=16 rfmode=1
