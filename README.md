@@ -114,13 +114,16 @@ OUT0 is the buffered D-, OUT1 to OUT3 are A+, B+ and C+, OUT4 is D+, and OUT5 to
 and C-. The rising edge of OUT(k+1) follows that of OUT(k) by an eighth of a period. VCOMP feeds a
 64 kohm and 105 kohm divider (7 uA at 1.2 V) with 20 pF to VDD.
 
-VTUNE reaches the varactor wells through 257 kohm, with 40 pF of MIM to VDD and about 25 pF of
-varactor and coupling MIM in series at the wells, and the varactor gates are held at VSS through
-420 kohm each. Both time constants are about 10 to 17 us (by hand from the schematic's values), so
-a VTUNE step settles to 1 % in about 80 us, and the tuning port has a pole near 9 kHz that a PLL's
-loop filter must allow for. The large resistors keep their FM noise low. The model bench prints it
-as fm_gate_dbc, and the row gate_fm_noise holds it at -135 dBc/Hz at 1 MHz. In the sign-off run of
-commit 31cef53 it read at most -137.86 dBc/Hz, at cold in the top code, where the model's KVCO at
+VTUNE reaches the varactor wells through 164 kohm, with 40 pF of MIM to VDD and about 23 pF of
+varactor and coupling MIM in series at the wells at VTUNE 0.6 V. Each VTUNE varactor's gates sit in
+four groups, at VSS and at three taps of a ladder in vco_bias (about 0.16, 0.32 and 0.49 V at tt),
+each group through 20 / n times 416 kohm for its n of the 20 units. Both time constants are about
+10.4 us at VTUNE 0.6 V (by hand from the schematic's values), so the tuning port has a pole near
+15 kHz that a PLL's loop filter must allow for (Design notes, Varactor step spread by gate groups).
+The large resistors keep their FM noise low. The model bench prints it as fm_gate_dbc, and the row
+gate_fm_noise holds it at -135 dBc/Hz at 1 MHz. The figures that follow belong to the tank before
+the gate groups, whose gates sat at VSS through 420 kohm behind 257 kohm at the wells. In the
+sign-off run of commit 31cef53 it read at most -137.86 dBc/Hz, at cold in the top code, where the model's KVCO at
 VTUNE 0.6 V is 471 MHz/V. At the largest KVCO of the tuning bench, 557.5 MHz/V at VTUNE 0.4 V at
 slow, it scales to about -136.5 dBc/Hz by hand, and the well resistor adds about -143 dBc/Hz by
 hand, which the model leaves out. The gate and well time constants are matched, so
