@@ -90,13 +90,14 @@ xk11n KC kq3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xk11p KC kq3 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 * varactor gate ladder
-* The taps sit at I R from the reference, so they follow neither VDD nor VTUNE,
-* and with EN low the reference is shunted and every tap falls to VSS.
+* The taps sit at I R from the reference, so they do not follow VTUNE and
+* follow VDD by 2 % over its range. With EN low the reference is shunted and
+* every tap falls to VSS.
 xlm lmc IREF VSS VSS sg13_lv_nmos w=1.6u l=1u ng=1     ; 18 uA, about a fifth of the reference diode
 xlk lpg IREF lmc VSS sg13_lv_nmos w=40u l=0.5u ng=4    ; cascode, since xlm's drain on VDD - Vsg moved the taps 7 % over the supply range
-xlpd lpg lpg VDD VDD sg13_lv_pmos w=4u l=1u ng=1        ; L 1u, so the taps hardly follow VDD
+xlpd lpg lpg VDD VDD sg13_lv_pmos w=4u l=1u ng=1        ; 1:1 with xlps
 xlps lt3 lpg VDD VDD sg13_lv_pmos w=4u l=1u ng=1
-xrl3 lt3 lt2 VSS rppd w=1u l=37.5u          ; 9.1 kohm, 0.164 V a step at tt
+xrl3 lt3 lt2 VSS rppd w=1u l=37.5u          ; 9.1 kohm, 0.162 V a step at tt
 xrl2 lt2 lt1 VSS rppd w=1u l=37.5u
 xrl1 lt1 VSS VSS rppd w=1u l=37.5u
 
@@ -114,7 +115,8 @@ xcv1 VG1 VSS cap_cmim w=36.5u l=36.5u
 * For about 1 us after EN, PRE joins a second ladder to the taps and shorts each
 * gate group's rppd in the ring. Each of its segments is sixteen copies of the
 * main segment in parallel, fed with sixteen times the current, so the two ladders
-* give the same taps at every corner and nothing steps when PRE falls.
+* give nearly the same taps, and what is left settles through the tap filters
+* once PRE falls.
 xlpf lfd lpg VDD VDD sg13_lv_pmos w=64u l=1u ng=16      ; sixteen times xlps, the same 4u fingers
 xlfe lf3 PREB lfd VDD sg13_lv_pmos w=16u l=0.13u ng=4   ; in the drain, since 30 mV in the source took a quarter of the current
 xrf3a lf3 lf2 VSS rppd w=1u l=37.5u         ; a copy of xrl3, so both ladders share each corner's resistance

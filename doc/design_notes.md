@@ -1181,12 +1181,15 @@ C --schematic`), range ends in GHz at the VCOMP that the bench chose, margins ag
 | tt, 38ef533 | 0 V | 0.8563, 4.9 % | 1.1056, 3.3 % | 0.9222, 12.2 % | 1.2654, 3.7 % | 63.9 MHz |
 | slow, 1e722fc | 0 V | 0.8437, 6.3 % | 1.0917, 2.0 % | 0.9164, 12.7 % | 1.2649, 3.7 % | 47.6 MHz |
 | cold, abfc52c | 0 V, by the range ends | 0.8421, 6.4 % | 1.0980, 2.6 % | 0.9130, 13.0 % | 1.2726, 4.3 % | not run |
-FAST_ROW
+| fast, abfc52c | 0 V | 0.8683, 3.5 % | 1.1169, 4.4 % | 0.9279, 11.6 % | 1.2645, 3.6 % | 78.7 MHz |
 
 Commit 1e722fc had the ladder without its cascode, whose taps at 1.08 V sat about 3 % lower than
 now, and commit 38ef533 had its taps within 1 % of the present ones at 1.2 V, so the two runs stand
 for the present tank within a few MHz. The tt run took 2194 s of user CPU (36.6 core-minutes) and
-1283 s on two processes; the slow run 1956 s (32.6 core-minutes) and 810 s on three. Both run the
+1283 s on two processes, the slow run 1956 s (32.6 core-minutes) and 810 s on three, and the fast
+run 3184 s (53.1 core-minutes) and 2167 s on two. The cold run was stopped after the range ends at
+VCOMP 0.6 and 0 V (0.8419, 1.0975, 0.9127 and 1.2718 GHz at 0.6 V), and its overlap comes from the
+other four ends at VCOMP 0 V, run alone with the bench's deck. Both run the
 320 varactor units as separate instances, as the schematic writes them. VCOMP moves little: at tt
 the low range's top read 1.0819 GHz at VCOMP 0 V and 1.0798 GHz at 0.6 V (first run), and the
 bench kept 0 V wherever it ran, since the VTUNE range covers the corners on its own. The VCOMP step
@@ -1194,16 +1197,18 @@ was not centred again.
 
 KVCO in MHz/V at VTUNE 0.2, 0.4, 0.6, 0.8 and 1.0 V, from the same runs:
 
-| Code | tt | slow |
-|---|---|---|
-| 0, 0 | 73.9, 178.4, 207.0, 149.3, 73.0 | 51.9, 168.1, 189.9, 145.3, 78.4 |
-| 0, 1 | 106.7, 228.8, 266.8, 189.7, 92.3 | 83.7, 217.9, 252.2, 188.7, 101.9 |
-| 1, 0 | 95.2, 255.2, 268.4, 191.3, 89.0 | 68.5, 241.1, 251.6, 189.5, 99.3 |
-| 1, 1 | 147.0, 364.6, 374.8, 256.0, 116.7 | 121.3, 348.1, 362.4, 261.6, 135.5 |
-| largest over least | 3.21 | 3.67 |
+| Code | tt | slow | fast |
+|---|---|---|---|
+| 0, 0 | 73.9, 178.4, 207.0, 149.3, 73.0 | 51.9, 168.1, 189.9, 145.3, 78.4 | 100.9, 192.8, 227.3, 145.8, 53.6 |
+| 0, 1 | 106.7, 228.8, 266.8, 189.7, 92.3 | 83.7, 217.9, 252.2, 188.7, 101.9 | 133.6, 247.5, 288.0, 180.3, 66.2 |
+| 1, 0 | 95.2, 255.2, 268.4, 191.3, 89.0 | 68.5, 241.1, 251.6, 189.5, 99.3 | 128.2, 275.8, 294.3, 182.0, 60.3 |
+| 1, 1 | 147.0, 364.6, 374.8, 256.0, 116.7 | 121.3, 348.1, 362.4, 261.6, 135.5 | 182.9, 389.3, 397.9, 236.2, 75.5 |
+| largest over least | 3.21 | 3.67 | 5.27 |
 
 KVCO now changes by at most 3.21 to 1 at tt, against about 50 to 1 before, but the top code still
-peaks at 374.8 MHz/V, above the 300 MHz/V aim. The top code spans 252 MHz over VTUNE 0.1 to 1.1 V
+peaks at 374.8 MHz/V, above the 300 MHz/V aim. At fast the offsets are 10 % lower with the rppd and
+the threshold lower too, so the steps crowd toward low VTUNE and KVCO at 1.0 V falls to 54 to
+76 MHz/V, 5.27 to 1. The top code spans 252 MHz over VTUNE 0.1 to 1.1 V
 at tt, 252 MHz/V on average, so no spread of the step brings its peak under 300 MHz/V with the
 ends still above a quarter of it. The top code needs about half that span, so the lever is a
 smaller varactor in RANGE 1, which needs a parking scheme that neither sits in accumulation nor
@@ -1309,4 +1314,6 @@ adds once a group with the gain K_k, as above. The VTUNE well resistor is now 16
 
 The pushing, ripple, octaphase, startup, phase and model benches were not run on the grouped tank,
 nor any bench on an extraction, since the layout is not drawn. The cold tuning run was stopped after
-its range ends, so its overlap and KVCO grid are missing, and the whole phase budget was not built.
+its range ends, so its KVCO grid is missing, and the whole phase budget was not built. The fault
+patches gate_resistor and varactor_length were written again for the grouped gate networks and
+apply, but no fault was run.
