@@ -1180,7 +1180,7 @@ C --schematic`), range ends in GHz at the VCOMP that the bench chose, margins ag
 |---|---|---|---|---|---|---|
 | tt, 38ef533 | 0 V | 0.8563, 4.9 % | 1.1056, 3.3 % | 0.9222, 12.2 % | 1.2654, 3.7 % | 63.9 MHz |
 | slow, 1e722fc | 0 V | 0.8437, 6.3 % | 1.0917, 2.0 % | 0.9164, 12.7 % | 1.2649, 3.7 % | 47.6 MHz |
-| cold, abfc52c | 0 V, by the range ends | 0.8421, 6.4 % | 1.0980, 2.6 % | 0.9130, 13.0 % | 1.2726, 4.3 % | not run |
+| cold, abfc52c | 0 V, by the range ends | 0.8421, 6.4 % | 1.0980, 2.6 % | 0.9130, 13.0 % | 1.2726, 4.3 % | 57.3 MHz |
 | fast, abfc52c | 0 V | 0.8683, 3.5 % | 1.1169, 4.4 % | 0.9279, 11.6 % | 1.2645, 3.6 % | 78.7 MHz |
 
 Commit 1e722fc had the ladder without its cascode, whose taps at 1.08 V sat about 3 % lower than
@@ -1189,7 +1189,7 @@ for the present tank within a few MHz. The tt run took 2194 s of user CPU (36.6 
 1283 s on two processes, the slow run 1956 s (32.6 core-minutes) and 810 s on three, and the fast
 run 3184 s (53.1 core-minutes) and 2167 s on two. The cold run was stopped after the range ends at
 VCOMP 0.6 and 0 V (0.8419, 1.0975, 0.9127 and 1.2718 GHz at 0.6 V), and its overlap comes from the
-other four ends at VCOMP 0 V, run alone with the bench's deck. Both run the
+other four ends at VCOMP 0 V, run alone with the bench's deck (1046 s of CPU for the four). Both run the
 320 varactor units as separate instances, as the schematic writes them. VCOMP moves little: at tt
 the low range's top read 1.0819 GHz at VCOMP 0 V and 1.0798 GHz at 0.6 V (first run), and the
 bench kept 0 V wherever it ran, since the VTUNE range covers the corners on its own. The VCOMP step
