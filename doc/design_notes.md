@@ -1362,3 +1362,255 @@ signoff/vco_ring.toml --only drc,lvs` passes DRC and LVS on commit a160592 (boun
 814.0 um, 693 devices in the merged netlist). The switch_side fault still applies, since the
 switching row is unchanged. The drawn ring's phase row and the benches on the extraction have not
 run on this layout.
+
+## Varactor step spread by gate groups
+
+The VTUNE varactor of 20 units of 80u/0.24u put its whole C-V step between VTUNE 0.3 and 0.55 V,
+so KVCO changed about 50 to 1 over VTUNE 0.2 to 1.0 V (556 MHz/V at 0.4 V in the top code), and at
+VTUNE 0.6 V the varactor already showed more than 90 % of its largest capacitance and all of its
+length error. We now split each VTUNE varactor into four gate groups whose gates sit at different
+DC levels, so that the groups step one after another as VTUNE rises.
+
+This tank exists on the schematic only, in commits 1e722fc to e4ac3d1, which the history keeps
+beside the present circuits. It is not yet in circuits/, because the drawn ring has not been
+redrawn for it, the model bench does not yet read gate groups, and the least varactor Q on the
+schematic is below the varactor_q row. Every figure below is from the schematic at those commits.
+
+### Groups and ladder
+
+Each group has its own share of the 21.6 pF coupling MIM and is held through rppd at a tap of a
+ladder in vco_bias. Its rppd is 20 / n times the old 416 kohm (1600 squares of 0.5u), so every gate
+keeps the old time constant of about 10 us. The two varactors of a tank stay equal devices. Offsets
+are the ladder's taps from an operating point of vco_bias with the reference and EN on (scratch deck
+with the corner headers, 1.2 V at tt, 1.08 V at cold). They follow the rppd corner: the top tap reads
+0.532 V at slow and 0.431 V at fast (varactor_q bench).
+
+| Group | Units | Gate offset, tt / cold | Coupling MIM | Gate rppd |
+|---|---|---|---|---|
+| 0 | 7 | VSS | 2 of 50.2u, 7.56 pF | 6 of 381u, 1.19 Mohm |
+| 1 | 5 | 0.162 / 0.159 V | 2 of 42.4u, 5.4 pF | 8 of 400u, 1.66 Mohm |
+| 2 | 4 | 0.325 / 0.317 V | 1 of 53.7u, 4.32 pF | 10 of 400u, 2.08 Mohm |
+| 3 | 4 | 0.487 / 0.476 V | 1 of 53.7u, 4.32 pF | 10 of 400u, 2.08 Mohm |
+
+We chose the split with a scratch deck of one tank side's grouped varactor behind its MIMs, driven
+at the tank node by a 1.1 GHz sine of 0.3 V on VDD, taking the cycle-averaged capacitance from the
+fundamental of the current at each VTUNE. K = 1/f^2 was then taken as linear in that capacitance in
+each code, fitted to the two VTUNE ends of the extracted tuning table of commit 31cef53 (README,
+Tuning). Predicted KVCO of the top code at tt, MHz/V at VTUNE 0.2, 0.4, 0.6, 0.8 and 1.0 V:
+
+| Split, units at gate offset | Top code KVCO | Ratio |
+|---|---|---|
+| 20 at 0 V (the old varactor) | 398, 529, 262, 50, 11 | 49 |
+| 5 each at 0, 0.15, 0.3, 0.45 V | 118, 325, 391, 277, 121 | 3.3 |
+| 5 each at 0, 0.2, 0.4, 0.6 V | 86, 263, 321, 285, 190 | 3.7 |
+| 7, 5, 4, 4 at 0, 0.2, 0.4, 0.6 V | 133, 317, 321, 242, 154 | 2.4 |
+| 7, 5, 4, 4 at 0, 0.18, 0.36, 0.54 V (taken) | 145, 336, 341, 245, 136 | 2.5 |
+
+Equal groups leave VTUNE 0.2 V on the foot of the first group's step, so the first group holds more
+units. The widest spacing loses range above VTUNE 1.1 V and puts the last group deeper into
+accumulation at VTUNE 0.1 V, where its Q is lowest. The same split predicted a ratio of 5.5 in the
+top code at cold, where the threshold is higher and the first group's step starts later.
+
+The ladder is three rppd segments of 9.1 kohm fed by about 18 uA mirrored from the reference. With
+EN low the reference is shunted to VSS, so every tap and gate falls to VSS. The NMOS mirror device
+first had its drain on VDD less a PMOS Vsg, and the taps moved by 7.1 % from 1.08 to 1.32 V at tt,
+which at 374 MHz/V would have added about 20 MHz/V of static pushing in the top code. A cascode
+(xlk) took that to 2.1 %, 0.481 to 0.492 V on the top tap, about 5 MHz/V by the same estimate.
+
+Each tap reaches its gates through a filter of 500 kohm and 2 pF MIM, since the mirror's flicker
+noise and the ladder's own noise reach all eight gates of a group alike. At 1 MHz the taps read
+1.48e-8, 1.69e-8 and 2.02e-8 V/sqrt(Hz) with the filter (.noise of vco_bias at tt, scratch deck),
+against about 1e-7 without it. An accumulation MOS gate of 100 um2 in place of the MIM read
+7.0e-8 to 8.5e-8 and was not kept.
+
+### Charging at enable
+
+PRE lasts about 1.1 us after EN at tt and 1.0 us at cold, timed by 0.2 uA from the reference into
+0.5 pF. For that time it joins a second ladder to the taps and shorts each group's rppd in the ring
+(24 switches of 2u/0.13u). Each segment of the second ladder is 16 copies of the main segment, fed
+with 16 times the current, so that both ladders share each corner's sheet and end resistance. A
+switch in the source of the second ladder's PMOS took a quarter of its current, since 30 mV there
+comes off its Vsg, so the switch sits in its drain. We first drew the second ladder's segments
+wider and shorter, with the switch in the source; that pair missed the main taps by 2 to 25 %, and
+we did not run the segment shape apart from the switch. A transient of
+vco_bias with each group's eight gates lumped into one (eight times the capacitance, an eighth of
+the rppd, scratch deck) gives each gate's error against its final level:
+
+| Time after EN | tt, groups 1, 2, 3 | cold, groups 1, 2, 3 |
+|---|---|---|
+| 0.2 us | -56, -100, -129 mV | -63, -114, -153 mV |
+| 1 us | -2.9, -5.9, -8.8 mV | -6.5, -12.8, -20.2 mV |
+| 10 us | -2.9, -5.5, -8.1 mV | -6.1, -11.6, -17.4 mV |
+| 50 us | -1.0, -1.7, -2.4 mV | -2.4, -3.9, -5.8 mV |
+
+What is left at cold comes from the second ladder's PMOS, whose drain sits lower than the main
+one's, and it settles through the 500 kohm tap filter with the group's gates (about 22 us). At 1 us
+it is worth about 3 MHz in the top code at VTUNE 0.6 V by the group shares of KVCO, under one
+band-selection count of 4 MHz. The octaphase frequency at 150 ns against the tuning bench was not
+run.
+
+### Well filter
+
+VTUNE now reaches the wells through 164 kohm in place of 257 kohm. At VTUNE 0.6 V and tt the whole
+VTUNE varactor of a side reads 3.34 pF (varactor_q, schematic), so each gate holds 416 kohm on
+24.9 pF, 10.4 us, and the wells hold 40 pF of MIM and 8 times 3.34 pF in series with 21.6 pF,
+23.2 pF, which with 164 kohm gives 10.4 us as well. By hand, the tuning port's pole rises from near
+9 kHz to about 15 kHz.
+
+### Bank and tuning
+
+The high range sat 0.08 in K above its need, with the top code reaching 1.32 to 1.36 GHz, while its
+bottom had far more room than the 1.05 GHz row asks. We moved it down with a smaller 2Ca and a fixed
+MIM in its place: 2Ca went from 34.1u (1.74 pF) to 28.1u (1.19 pF), and two crossed 7.5u MIMs
+between P and N add about 0.34 pF a side in every code. No varactor part is parked with RANGE. A
+unit parked at a fixed gate level sits in accumulation at low VTUNE, and with its gate at 1.08 V it
+read a Q of 3 to 9 over VTUNE 0.1 to 0.5 V (.ac at 1 GHz, tt, scratch deck), while a parked gate
+that follows VTUNE would hang on the well net. The first run with 2Ca at 30.5u left the low range's
+top at 1.0819 GHz at tt (tuning bench, schematic, before commit 1e722fc), 1.1 % above its row,
+which the extraction's 1 to 1.5 % (Extraction lowers the frequency) would eat, so 2Ca went on down
+to 28.1u.
+
+Tuning bench on the schematic (`TUNING_PROCESSES=N signoff sim signoff/octavco.toml tuning --corner
+C --schematic`), range ends in GHz at the VCOMP that the bench chose, margins against the rows:
+
+| Corner, commit | VCOMP | Low bottom | Low top | High bottom | High top | Overlap |
+|---|---|---|---|---|---|---|
+| tt, 38ef533 | 0 V | 0.8563, 4.9 % | 1.1056, 3.3 % | 0.9222, 12.2 % | 1.2654, 3.7 % | 63.9 MHz |
+| slow, 1e722fc | 0 V | 0.8437, 6.3 % | 1.0917, 2.0 % | 0.9164, 12.7 % | 1.2649, 3.7 % | 47.6 MHz |
+| cold, abfc52c | 0 V, by the range ends | 0.8421, 6.4 % | 1.0980, 2.6 % | 0.9130, 13.0 % | 1.2726, 4.3 % | 57.3 MHz |
+| fast, abfc52c | 0 V | 0.8683, 3.5 % | 1.1169, 4.4 % | 0.9279, 11.6 % | 1.2645, 3.6 % | 78.7 MHz |
+
+Commit 1e722fc had the ladder without its cascode, whose taps at 1.08 V sat about 3 % lower than
+now, and commit 38ef533 had its taps within 1 % of the present ones at 1.2 V, so the two runs stand
+for the present tank within a few MHz. The tt run took 2194 s of user CPU (36.6 core-minutes) and
+1283 s on two processes, the slow run 1956 s (32.6 core-minutes) and 810 s on three, and the fast
+run 3184 s (53.1 core-minutes) and 2167 s on two. The cold run was stopped after the range ends at
+VCOMP 0.6 and 0 V (0.8419, 1.0975, 0.9127 and 1.2718 GHz at 0.6 V), and its overlap comes from the
+other four ends at VCOMP 0 V, run alone with the bench's deck (1046 s of CPU for the four). Both run the
+320 varactor units as separate instances, as the schematic writes them. VCOMP moves little: at tt
+the low range's top read 1.0819 GHz at VCOMP 0 V and 1.0798 GHz at 0.6 V (first run), and the
+bench kept 0 V wherever it ran, since the VTUNE range covers the corners on its own. The VCOMP step
+was not centred again.
+
+KVCO in MHz/V at VTUNE 0.2, 0.4, 0.6, 0.8 and 1.0 V, from the same runs:
+
+| Code | tt | slow | fast |
+|---|---|---|---|
+| 0, 0 | 73.9, 178.4, 207.0, 149.3, 73.0 | 51.9, 168.1, 189.9, 145.3, 78.4 | 100.9, 192.8, 227.3, 145.8, 53.6 |
+| 0, 1 | 106.7, 228.8, 266.8, 189.7, 92.3 | 83.7, 217.9, 252.2, 188.7, 101.9 | 133.6, 247.5, 288.0, 180.3, 66.2 |
+| 1, 0 | 95.2, 255.2, 268.4, 191.3, 89.0 | 68.5, 241.1, 251.6, 189.5, 99.3 | 128.2, 275.8, 294.3, 182.0, 60.3 |
+| 1, 1 | 147.0, 364.6, 374.8, 256.0, 116.7 | 121.3, 348.1, 362.4, 261.6, 135.5 | 182.9, 389.3, 397.9, 236.2, 75.5 |
+| largest over least | 3.21 | 3.67 | 5.27 |
+
+KVCO now changes by at most 3.21 to 1 at tt, against about 50 to 1 before, but the top code still
+peaks at 374.8 MHz/V, above the 300 MHz/V aim. At fast the offsets are 10 % lower with the rppd and
+the threshold lower too, so the steps crowd toward low VTUNE and KVCO at 1.0 V falls to 54 to
+76 MHz/V, 5.27 to 1. The top code spans 252 MHz over VTUNE 0.1 to 1.1 V
+at tt, 252 MHz/V on average, so no spread of the step brings its peak under 300 MHz/V with the
+ends still above a quarter of it. The top code needs about half that span, so the lever is a
+smaller varactor in RANGE 1, which needs a parking scheme that neither sits in accumulation nor
+hangs on the well net.
+
+### FM noise of the gate networks
+
+We summed the FM noise at 1 MHz group by group with a small script, in the form of the model
+bench's fm_gate (L = K^2 S_v / (2 df^2) for each gate). Each of a group's eight gates has its own
+rppd, so their noise adds in power with a gain of K_k / 8, where K_k is the group's share of KVCO.
+The ladder's tap noise reaches all eight gates alike through each gate's low-pass, so it adds with
+the gain K_k. The shares come from the slope of each group's cycle-averaged capacitance alone in the
+scratch deck above, the KVCO from the tuning runs, the tap noise from the .noise of vco_bias, each
+rppd at 260 ohm a square and each gate node at its MIM plus 0.17 pF a unit. At tt, groups 0 to 3
+hold 31, 37, 24 and 9 % of KVCO at VTUNE 0.6 V and 3, 8, 25 and 63 % at 1.0 V.
+
+| Corner | Worst point | KVCO | Gate rppd | Ladder | Sum |
+|---|---|---|---|---|---|
+| tt | top code, VTUNE 0.4 V | 364.6 MHz/V | -136.9 | -154.4 | -136.8 dBc/Hz |
+| tt | top code, VTUNE 0.6 V | 374.8 MHz/V | -138.0 | -150.9 | -137.7 dBc/Hz |
+| slow | top code, VTUNE 0.4 V | 348.1 MHz/V | -136.4 | -154.9 | -136.4 dBc/Hz |
+
+Both stay below -135 dBc/Hz. The tap filters keep the ladder 13 dB or more below the gates' own
+resistors. The cold corner, where the budget puts the largest KVCO, was not summed, since its KVCO
+grid was not run. The VTUNE well resistor is not in these figures.
+
+### Varactor Q
+
+The varactor_q bench now finds every gate group of one tank side, walks each group's rppd chain
+to its tap, reads the taps from an operating point of vco_bias at the corner, and sums the groups'
+admittances into the whole varactor at each VTUNE. Least Q over VTUNE 0.1 to 1.1 V on the schematic
+(`signoff sim signoff/octavco.toml varactor_q --corner C --schematic`, commit abfc52c):
+
+| Corner | Whole VTUNE varactor | VCOMP varactor | Group 3 unit at VTUNE 0.1 V |
+|---|---|---|---|
+| tt | 16.92 | 18.59 | 13.0 |
+| slow | 15.73 | 18.94 | 11.3 |
+| cold | 18.13 | 18.07 | 14.4 |
+| fast | 17.82 | 17.93 | 14.6 |
+
+The row asks for 20, which neither varactor meets on the schematic, the old one unit included
+(18.59 at tt). The schematic's units carry the kit's own fringe estimate, which the extraction
+replaces (Varactors of short units), and the extracted unit read about 3 higher. The groups at the
+higher offsets sit in accumulation at low VTUNE, where the unit's Q falls, so the whole varactor's
+least Q moves to VTUNE 0.1 V and drops by 1.7 at tt. Less offset on group 3 or a shorter unit would
+raise it, at a cost in KVCO spread or range that we have not run.
+
+### Phase error budget term
+
+We priced the VTUNE varactor's term by the capacitance change for 2 nm more length on one unit,
+large-signal, in the scratch deck (tank node at 0.3 V, VTUNE 0.6 V), summed in squares over a
+side's units, against the same for the old varactor. The old term (Phase error budget on the NQS
+tank) then scales by that ratio and by the cube of the frequency at the judged point.
+
+| Corner, RANGE 1 | One unit, groups 0 to 3 | Side, root-sum-square | Old side | Old term | Frequency, old to new | New term |
+|---|---|---|---|---|---|---|
+| slow | 1.34, 1.03, 0.65, 0.41 fF | 4.50 fF | 6.08 fF | 0.695 | 1.0907 to 1.1349 GHz | 0.58 degree |
+| cold | 1.31, 0.87, 0.49, 0.33 fF | 4.15 fF | 5.86 fF | 0.643 | 1.1018 to 1.1512 GHz | 0.52 degree |
+
+The slow frequency is the mean of the tuning bench's points at VTUNE 0.5 and 0.7 V in the top code,
+and the cold one a single point of the tuning bench's deck at VTUNE 0.6 V and VCOMP 0 V on the
+schematic of commit abfc52c (102 s of CPU).
+The spread step holds less of its length error at mid-band, about 0.71 to 0.74 of the old, but the
+top code at VTUNE 0.6 V runs 4 to 4.5 % higher than on the old tank, and the cube of that takes
+back about a third of the gain. We did not run `make phase-budget`; its varactor groups now offset one unit of
+each gate group (octavco/budget.py).
+
+### What the drawing must change
+
+We did not redraw layout/vco_ring.py, so `make layout` no longer gives an extracted netlist that
+matches the schematic, and every figure here is from the schematic. The drawing needs:
+
+| Item | Now drawn | Schematic |
+|---|---|---|
+| VTUNE gate nets a core | gtp, gtn | gt0p to gt3p and gt0n to gt3n, eight nets, each with its own units, MIM and rppd chain |
+| ring ports | | VG1, VG2, VG3 and PRE from vco_bias, taken to every core |
+| VTUNE coupling MIM a side | 6 of 49u | 2 of 50.2u (group 0), 2 of 42.4u (group 1), 1 of 53.7u (group 2), 1 of 53.7u (group 3), 14403 um2 against 14406 |
+| VTUNE units a side | 20 on one gate net | units 1 to 7, 8 to 12, 13 to 16 and 17 to 20 on the four gate nets; the two sides' groups interleaved alike |
+| VTUNE gate rppd a side, w 0.5u | 4 of 200u, 0.8 mm | 6 of 381u, 8 of 400u, 10 of 400u and 10 of 400u, 34 segments and 13.49 mm; 272 segments and 107.9 mm in the ring against 32 and 6.4 mm |
+| precharge switches | | 3 a side, 2u/0.13u NMOS across the rppd chain of groups 1 to 3, 24 in the ring, gates on PRE |
+| 2Ca MIM | 34.1u | 28.1u |
+| fixed MIM a core | | 2 of 7.5u between P and N, one with its top plate on each side |
+| VTUNE well rppd | 2 of 245u | 2 of 158u |
+
+The ring's MIM falls from 172709 to about 170150 um2, and vco_bias adds 4332 um2 (three 2 pF tap
+filters and the 0.5 pF timer), which together stay under MIM.gR's 174800 um2 only if the buffers'
+and the kick's MIM are not counted with them; the whole IP's MIM against the rule was not checked.
+The gate rppd is 17 times longer than before, since each group keeps the old time constant on its
+fraction of the MIM, so at the same width and pitch the gate resistors take 17 times their area.
+
+### What the model bench must learn
+
+octavco/model_bench.py reads one gate net a tank side, so on this schematic gate_network stops with
+"vco_core has xctp* cap_cmim from P to 4 gate nets, not one", and five of its tests in
+tests/test_model_bench.py fail on the design for that reason. The model bench and its gate_fm_noise
+row need each group as its own network: its gate net, its MIMs, its units and count, its rppd chain
+to a tap (VSS, VG1, VG2 or VG3) and the tap's voltage, so that the units beside the ring are biased
+at each group's offset. The cycle-averaged capacitance and the share of KVCO then come group by
+group, each group's eight gates add in power with the gain K_k / 8, and the tap noise of the ladder
+adds once a group with the gain K_k, as above. The VTUNE well resistor is now 164 kohm.
+
+### Not run
+
+The pushing, ripple, octaphase, startup, phase and model benches were not run on the grouped tank,
+nor any bench on an extraction, since the layout is not drawn. The cold tuning run was stopped after
+its range ends, so its KVCO grid is missing, and the whole phase budget was not built. The fault
+patches gate_resistor and varactor_length were written again for the grouped gate networks and
+apply, but no fault was run.
