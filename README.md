@@ -301,7 +301,8 @@ Three cuts followed (doc/design_notes.md, Sign-off within its time). The model b
 longer solve an operating point before each ac point or walk their tables back down, which left
 every printed figure the same at tt and cold. The phase and pushing records start from a 4 mA kick,
 near the tanks' final swing, and are 8 ns shorter, which moved no phase sample at tt by more than
-0.016 degree and no pushing figure at cold by more than 0.33 MHz/V. Scaled by each bench's share,
+0.016 degree (0.024 at cold, where the same three samples stay above 2 degrees) and no pushing
+figure at cold by more than 0.33 MHz/V. Scaled by each bench's share,
 they bring the whole run to about 350 core-minutes, still over the 210 of the budget. No whole run
 was made after them.
 

@@ -1174,8 +1174,29 @@ a 4 mA kick and a record from 18 to 32 ns, which is commit df53123) read as belo
 Each sample moved by at most 0.016 degree, and the worst, sample 6 of RANGE 1, by 0.004, within a
 tenth of its 0.075 degree of margin. The frequencies rose by about 0.1 MHz in every sample, the
 drift that the last nanoseconds of the old record still held. The 16 samples took 1029 s of CPU in
-place of 1378 s, and the whole runs 1054 s and 1406 s. We did not run the cut at cold, where
-phase_spacing misses (signoff/pending).
+place of 1378 s, and the whole runs 1054 s and 1406 s.
+
+At cold, where phase_spacing misses (signoff/pending), the same pair of runs (commits 4aed3e0 and
+df53123, 16 samples each) read:
+
+| Sample | RANGE 0, 40 ns after 15 mA | RANGE 0, 32 ns after 4 mA | RANGE 1, 40 ns after 15 mA | RANGE 1, 32 ns after 4 mA |
+|---|---|---|---|---|
+| 1 | 1.677 | 1.683 | 2.212 | 2.236 |
+| 2 | 1.716 | 1.705 | 1.968 | 1.967 |
+| 3 | 1.206 | 1.204 | 1.478 | 1.500 |
+| 4 | 1.309 | 1.299 | 2.206 | 2.202 |
+| 5 | 0.908 | 0.912 | 1.440 | 1.457 |
+| 6 | 1.619 | 1.620 | 2.065 | 2.063 |
+| 7 | 0.937 | 0.931 | 1.266 | 1.270 |
+| 8 | 1.120 | 1.117 | 1.314 | 1.312 |
+| sigma | 0.305 | 0.305 | 0.381 | 0.380 |
+
+The old run repeats the sign-off's 2.212 degrees at sample 1. The same three samples lie above 2
+degrees in both runs, and each sample that passes moved by less than a tenth of its own margin
+(sample 2 of RANGE 1, 0.032 degree inside the limit, by 0.001). The worst sample rose by 0.024
+degree, to 2.236, and samples 3 and 5 of RANGE 1 by 0.022 and 0.017, so at cold the cut reads
+slightly worse, never better. The 16 samples took 1226 s in place of 1844 s, on a machine that
+was busier during the old run.
 
 The pushing bench at cold in its four codes (`signoff sim signoff/octavco.toml pushing --corner
 cold`) moved its supply step from 18 ns to 10 ns and its window from 24 to 52 ns to 16 to 44 ns, so
@@ -1200,6 +1221,7 @@ at 10.809 in place of 10.601. The run took 395 s of CPU in place of 527 s (commi
 | model, cold | 8.4 | 6.5 | 6561ad8, 4aed3e0 | nothing printed |
 | model, tt | 5.9 (6.7 on the split) | 6.8 | 6561ad8 (2610501), 4aed3e0 | nothing printed; the unchanged transients took 47 % more CPU in the later run |
 | phase, tt, 16 samples | 23.4 | 17.6 | 4aed3e0, df53123 | at most 0.016 degree a sample |
+| phase, cold, 16 samples | 31.2 | 21.0 | 4aed3e0, df53123 | at most 0.024 degree a sample, the same three above 2 |
 | pushing, cold | 8.8 | 6.6 | 4aed3e0, 5924f33 | at most 0.33 MHz/V |
 
 The other benches were not changed or timed. Scaled to the whole run of 414 core-minutes with the
