@@ -1221,7 +1221,7 @@ at 10.809 in place of 10.601. The run took 395 s of CPU in place of 527 s (commi
 | model, cold | 8.4 | 6.5 | 6561ad8, 4aed3e0 | nothing printed |
 | model, tt | 5.9 (6.7 on the split) | 6.8 | 6561ad8 (2610501), 4aed3e0 | nothing printed; the unchanged transients took 47 % more CPU in the later run |
 | phase, tt, 16 samples | 23.4 | 17.6 | 4aed3e0, df53123 | at most 0.016 degree a sample |
-| phase, cold, 16 samples | 31.2 | 21.0 | 4aed3e0, df53123 | at most 0.024 degree a sample, the same three above 2 |
+| phase, cold, 16 samples | 31.2 | 20.9 | 4aed3e0, df53123 | at most 0.024 degree a sample, the same three above 2 |
 | pushing, cold | 8.8 | 6.6 | 4aed3e0, 5924f33 | at most 0.33 MHz/V |
 
 The other benches were not changed or timed. Scaled to the whole run of 414 core-minutes with the
