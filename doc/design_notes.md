@@ -1197,6 +1197,8 @@ Single benches on the schematic, commit 6fbc7c8 for the circuits:
 |---|---|---|---|---|
 | startup, slow | `signoff sim signoff/octavco.toml startup --corner slow --schematic` | swing 338.5 mV, settle 42.4 ns, 536 s of CPU | 339.6 mV and 102.9 ns from octavco.levers | at least 300 mV, at most 200 ns, aim 120 ns |
 | low range top, slow | `python3 -m octavco.levers` (above) | 1.0731 GHz | 1.0732 GHz | at least 1.07 GHz |
+| octaphase, tt | `signoff sim signoff/octavco.toml octaphase --corner tt --schematic` | 4 working codes, supply 8.06 to 10.95 mA, 1399 s of CPU | 4 codes, 7.83 to 10.75 mA on the extracted ring (sign-off run of commit c01be8d) | 4 codes, at most 20 mA |
+| startup, slow, extracted ring | `signoff sim signoff/octavco.toml startup --corner slow` after `make layout` on commit a160592 | swing 374.6 mV, settle 51.0 ns | 376.5 mV and 102.4 ns (Phase error budget on the NQS tank) | at least 300 mV, at most 200 ns |
 | low range bottom, fast | `python3 -m octavco.levers` (above) | 0.8560 GHz | 0.8552 GHz | at most 0.90 GHz |
 | tuning, slow | `OCTAVCO_PROCESSES=2 signoff sim signoff/octavco.toml tuning --corner slow --schematic` | no figure | no figure | |
 
@@ -1206,8 +1208,7 @@ rising edges in the 12 ns window, one short of the nine full periods it reads. T
 about ten periods there, so whether the last edge falls inside it depends on the phase that the kick
 leaves. It is the bench's margin, not the design's, and we left the bench alone. The tuning bench now
 takes OCTAVCO_PROCESSES as a cap on its ngspice processes, so that it can run on a shared machine,
-and the tuning bench at fast was not run. The supply current was read from the phase deck at tt
-(above), not from the octaphase bench.
+and the tuning bench at fast was not run.
 
 ### Drawn ring
 
@@ -1217,5 +1218,5 @@ the gap between the top and bottom cores to grow from 52 to 62 um, and the wider
 the tank node balance, so N_BALANCE went from 101 to 136 um (Layout notes). `signoff run
 signoff/vco_ring.toml --only drc,lvs` passes DRC and LVS on commit a160592 (bounding box 990.5 by
 814.0 um, 693 devices in the merged netlist). The switch_side fault still applies, since the
-switching row is unchanged. The drawn ring's phase row and the benches on the extraction have not
-run on this layout.
+switching row is unchanged. Of the benches on the extraction only startup at slow has run on this
+layout (above). The drawn ring's own phase row has not.
