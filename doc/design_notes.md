@@ -1201,14 +1201,14 @@ Single benches on the schematic, commit 6fbc7c8 for the circuits:
 | startup, slow, extracted ring | `signoff sim signoff/octavco.toml startup --corner slow` after `make layout` on commit a160592 | swing 374.6 mV, settle 51.0 ns | 376.5 mV and 102.4 ns (Phase error budget on the NQS tank) | at least 300 mV, at most 200 ns |
 | low range bottom, fast | `python3 -m octavco.levers` (above) | 0.8560 GHz | 0.8552 GHz | at most 0.90 GHz |
 | tuning, slow | `OCTAVCO_PROCESSES=2 signoff sim signoff/octavco.toml tuning --corner slow --schematic` | no figure | no figure | |
+| tuning, fast | `OCTAVCO_PROCESSES=2 signoff sim signoff/octavco.toml tuning --corner fast --schematic` | VCOMP 0 V, low range 0.8576 to 1.095 GHz, high range 0.952 to 1.3256 GHz, overlap 76.0 MHz, 2350 s of CPU | not run on the schematic | low bottom at most 0.90, low top at least 1.07, high bottom at most 1.05, high top at least 1.22 GHz |
 
 The tuning bench at slow stops on the schematic before and after the change with the same error:
 at RANGE 0, BAND 0, VTUNE 1.1 V and VCOMP 0.6 V the ring runs near 0.83 GHz, and OUT2 has nine
 rising edges in the 12 ns window, one short of the nine full periods it reads. The window holds
 about ten periods there, so whether the last edge falls inside it depends on the phase that the kick
 leaves. It is the bench's margin, not the design's, and we left the bench alone. The tuning bench now
-takes OCTAVCO_PROCESSES as a cap on its ngspice processes, so that it can run on a shared machine,
-and the tuning bench at fast was not run.
+takes OCTAVCO_PROCESSES as a cap on its ngspice processes, so that it can run on a shared machine.
 
 ### Drawn ring
 
