@@ -3,7 +3,7 @@
 .subckt vco_bias IREF EN RANGE BAND NTAIL TSEL1 TSEL2 TSEL3 ENI ENB SWR SWB BKR BKB KA KC VDD VSS
 
 * reference diode
-xmd IREF IREF VSS VSS sg13_lv_nmos w=16u l=2u ng=2     ; 100 uA against a 0.25 mA tail unit, 1:2.5, in the tail's 8u fingers, since 4u fingers against 10u put 16 % more current in the tails
+xmd IREF IREF VSS VSS sg13_lv_nmos w=8u l=1u ng=2      ; 100 uA against a 0.25 mA tail unit, 1:2.5
 
 * disable switches
 * The reference is shunted to VSS rather than passed through a series
@@ -12,9 +12,9 @@ xsr IREF ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1     ; takes 100 uA within 50
 xpd NTAIL ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1    ; holds the tails off
 
 * tail filter
-* The 32 tail gates are the filter capacitance. A MIM beside them made IREF
-* slew NTAIL for over 30 ns at enable, which delayed start-up.
-xrf IREF NTAIL VSS rppd w=1u l=4.5u         ; 1.2 kohm, half of 2.5 kohm for tail gates of four times the area
+* The 32 tail gates (about 4 pF) are the filter capacitance. A MIM beside them
+* made IREF slew NTAIL for over 30 ns at enable, which delayed start-up.
+xrf IREF NTAIL VSS rppd w=1u l=9.5u         ; 2.5 kohm, about 10 ns with the tail gates
 
 * enable buffers
 xebn ENB EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1     ; eight buffer gates, 300 fF in 1 ns
@@ -88,21 +88,6 @@ xk10n kq3 kq2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; buffer, so the narrow 
 xk10p kq3 kq2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xk11n KC kq3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xk11p KC kq3 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-
-* NTAIL charge
-* The tail gates are too large for the 100 uA reference to slew within the
-* start-up time. From enable until kd1 rises, about 9 ns later, a switched
-* rppd pulls NTAIL up while a diode ten times the bias diode holds it near
-* its final level, and both let go before the kick.
-xqe nq1 ENB VDD VDD sg13_lv_pmos w=24u l=0.13u ng=4     ; two switches in series, on only while enabled and before kd1
-xqw nq3 qw nq1 VDD sg13_lv_pmos w=24u l=0.13u ng=4
-xqr nq3 NTAIL VSS rppd w=2u l=3u            ; about 0.4 kohm, near 1 mA at slow, and less spread than a switch's own current
-xqc NTAIL NTAIL nq2 VSS sg13_lv_nmos w=160u l=2u ng=20  ; ten times the bias diode, so 1 mA lands near the final NTAIL
-xqs nq2 qs VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
-xq1n qw kd1b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1    ; own inverters, so the kick's delay chain sees one small gate
-xq1p qw kd1b VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-xq2n qs qw VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xq2p qs qw VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 * wiring, estimate
 xwt NTAIL VSS cparasitic c=30f

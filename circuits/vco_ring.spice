@@ -4,8 +4,8 @@
 * the switching device whose drain is P, CN the one under N.
 .subckt vco_core P N CP CN TAIL VTW VCW SWR SWB BKR BKB KICK VSS
 
-* Devices that set the tank or the coupling are written as the units that the
-* common-centroid layout draws, since each unit varies on its own.
+* Devices that set the tank or the coupling are written as the four units
+* that the common-centroid layout draws, since each unit varies on its own.
 
 * switching pair, 80u each
 xm1a P N sp VSS sg13_lv_nmos w=20u l=0.13u ng=10   ; starts at slow in every code with its tail 25 % short
@@ -17,40 +17,15 @@ xm2b N P sn VSS sg13_lv_nmos w=20u l=0.13u ng=10
 xm2c N P sn VSS sg13_lv_nmos w=20u l=0.13u ng=10
 xm2d N P sn VSS sg13_lv_nmos w=20u l=0.13u ng=10
 
-* series coupling pair, five times the switching width, in sixteen units a side
-* Its term is nearly all length offset, so it falls as one over the root of the units.
-xm3a sp CP TAIL VSS sg13_lv_nmos w=25u l=0.13u ng=5   ; 5:1, mostly triode, five fingers, since two a unit lowered the low range's top at slow by 0.8 %
-xm3b sp CP TAIL VSS sg13_lv_nmos w=25u l=0.13u ng=5
-xm3c sp CP TAIL VSS sg13_lv_nmos w=25u l=0.13u ng=5
-xm3d sp CP TAIL VSS sg13_lv_nmos w=25u l=0.13u ng=5
-xm3e sp CP TAIL VSS sg13_lv_nmos w=25u l=0.13u ng=5
-xm3f sp CP TAIL VSS sg13_lv_nmos w=25u l=0.13u ng=5
-xm3g sp CP TAIL VSS sg13_lv_nmos w=25u l=0.13u ng=5
-xm3h sp CP TAIL VSS sg13_lv_nmos w=25u l=0.13u ng=5
-xm3i sp CP TAIL VSS sg13_lv_nmos w=25u l=0.13u ng=5
-xm3j sp CP TAIL VSS sg13_lv_nmos w=25u l=0.13u ng=5
-xm3k sp CP TAIL VSS sg13_lv_nmos w=25u l=0.13u ng=5
-xm3l sp CP TAIL VSS sg13_lv_nmos w=25u l=0.13u ng=5
-xm3m sp CP TAIL VSS sg13_lv_nmos w=25u l=0.13u ng=5
-xm3n sp CP TAIL VSS sg13_lv_nmos w=25u l=0.13u ng=5
-xm3o sp CP TAIL VSS sg13_lv_nmos w=25u l=0.13u ng=5
-xm3p sp CP TAIL VSS sg13_lv_nmos w=25u l=0.13u ng=5
-xm4a sn CN TAIL VSS sg13_lv_nmos w=25u l=0.13u ng=5
-xm4b sn CN TAIL VSS sg13_lv_nmos w=25u l=0.13u ng=5
-xm4c sn CN TAIL VSS sg13_lv_nmos w=25u l=0.13u ng=5
-xm4d sn CN TAIL VSS sg13_lv_nmos w=25u l=0.13u ng=5
-xm4e sn CN TAIL VSS sg13_lv_nmos w=25u l=0.13u ng=5
-xm4f sn CN TAIL VSS sg13_lv_nmos w=25u l=0.13u ng=5
-xm4g sn CN TAIL VSS sg13_lv_nmos w=25u l=0.13u ng=5
-xm4h sn CN TAIL VSS sg13_lv_nmos w=25u l=0.13u ng=5
-xm4i sn CN TAIL VSS sg13_lv_nmos w=25u l=0.13u ng=5
-xm4j sn CN TAIL VSS sg13_lv_nmos w=25u l=0.13u ng=5
-xm4k sn CN TAIL VSS sg13_lv_nmos w=25u l=0.13u ng=5
-xm4l sn CN TAIL VSS sg13_lv_nmos w=25u l=0.13u ng=5
-xm4m sn CN TAIL VSS sg13_lv_nmos w=25u l=0.13u ng=5
-xm4n sn CN TAIL VSS sg13_lv_nmos w=25u l=0.13u ng=5
-xm4o sn CN TAIL VSS sg13_lv_nmos w=25u l=0.13u ng=5
-xm4p sn CN TAIL VSS sg13_lv_nmos w=25u l=0.13u ng=5
+* series coupling pair, five times the switching width
+xm3a sp CP TAIL VSS sg13_lv_nmos w=100u l=0.13u ng=10   ; 5:1, mostly triode, 10u fingers to keep the row short
+xm3b sp CP TAIL VSS sg13_lv_nmos w=100u l=0.13u ng=10
+xm3c sp CP TAIL VSS sg13_lv_nmos w=100u l=0.13u ng=10
+xm3d sp CP TAIL VSS sg13_lv_nmos w=100u l=0.13u ng=10
+xm4a sn CN TAIL VSS sg13_lv_nmos w=100u l=0.13u ng=10
+xm4b sn CN TAIL VSS sg13_lv_nmos w=100u l=0.13u ng=10
+xm4c sn CN TAIL VSS sg13_lv_nmos w=100u l=0.13u ng=10
+xm4d sn CN TAIL VSS sg13_lv_nmos w=100u l=0.13u ng=10
 
 * start-up kick on P, and its idle twin on N for balance
 xkp P KICK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2     ; about 80 mV into the tank in 400 ps
@@ -202,50 +177,50 @@ xd DP DN CN CP td VTW VCW SWR SWB BKR BKB VSS VSS vco_core
 * Units 6 to 8 are switched by a series device in their drain, so a code
 * change never moves NTAIL, which every unit's gate shares.
 
-xta1 ta NTAIL VSS VSS sg13_lv_nmos w=40u l=2u ng=5   ; 2.5 times the bias diode in 8u fingers like its own, four times the area of 20u by 1u for the threshold term
-xta2 ta NTAIL VSS VSS sg13_lv_nmos w=40u l=2u ng=5
-xta3 ta NTAIL VSS VSS sg13_lv_nmos w=40u l=2u ng=5
-xta4 ta NTAIL VSS VSS sg13_lv_nmos w=40u l=2u ng=5
-xta5 ta NTAIL VSS VSS sg13_lv_nmos w=40u l=2u ng=5
-xta6 ta6 NTAIL VSS VSS sg13_lv_nmos w=40u l=2u ng=5
-xta7 ta7 NTAIL VSS VSS sg13_lv_nmos w=40u l=2u ng=5
-xta8 ta8 NTAIL VSS VSS sg13_lv_nmos w=40u l=2u ng=5
+xta1 ta NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4   ; 2.5 times the bias diode, area and L for matching
+xta2 ta NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xta3 ta NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xta4 ta NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xta5 ta NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xta6 ta6 NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xta7 ta7 NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xta8 ta8 NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
 xsa6 ta TSEL1 ta6 VSS sg13_lv_nmos w=20u l=0.13u ng=4   ; 50 mV at cold, 2 % off its unit's current
 xsa7 ta TSEL2 ta7 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 xsa8 ta TSEL3 ta8 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 
-xtb1 tb NTAIL VSS VSS sg13_lv_nmos w=40u l=2u ng=5
-xtb2 tb NTAIL VSS VSS sg13_lv_nmos w=40u l=2u ng=5
-xtb3 tb NTAIL VSS VSS sg13_lv_nmos w=40u l=2u ng=5
-xtb4 tb NTAIL VSS VSS sg13_lv_nmos w=40u l=2u ng=5
-xtb5 tb NTAIL VSS VSS sg13_lv_nmos w=40u l=2u ng=5
-xtb6 tb6 NTAIL VSS VSS sg13_lv_nmos w=40u l=2u ng=5
-xtb7 tb7 NTAIL VSS VSS sg13_lv_nmos w=40u l=2u ng=5
-xtb8 tb8 NTAIL VSS VSS sg13_lv_nmos w=40u l=2u ng=5
+xtb1 tb NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtb2 tb NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtb3 tb NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtb4 tb NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtb5 tb NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtb6 tb6 NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtb7 tb7 NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtb8 tb8 NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
 xsb6 tb TSEL1 tb6 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 xsb7 tb TSEL2 tb7 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 xsb8 tb TSEL3 tb8 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 
-xtc1 tc NTAIL VSS VSS sg13_lv_nmos w=40u l=2u ng=5
-xtc2 tc NTAIL VSS VSS sg13_lv_nmos w=40u l=2u ng=5
-xtc3 tc NTAIL VSS VSS sg13_lv_nmos w=40u l=2u ng=5
-xtc4 tc NTAIL VSS VSS sg13_lv_nmos w=40u l=2u ng=5
-xtc5 tc NTAIL VSS VSS sg13_lv_nmos w=40u l=2u ng=5
-xtc6 tc6 NTAIL VSS VSS sg13_lv_nmos w=40u l=2u ng=5
-xtc7 tc7 NTAIL VSS VSS sg13_lv_nmos w=40u l=2u ng=5
-xtc8 tc8 NTAIL VSS VSS sg13_lv_nmos w=40u l=2u ng=5
+xtc1 tc NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtc2 tc NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtc3 tc NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtc4 tc NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtc5 tc NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtc6 tc6 NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtc7 tc7 NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtc8 tc8 NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
 xsc6 tc TSEL1 tc6 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 xsc7 tc TSEL2 tc7 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 xsc8 tc TSEL3 tc8 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 
-xtd1 td NTAIL VSS VSS sg13_lv_nmos w=40u l=2u ng=5
-xtd2 td NTAIL VSS VSS sg13_lv_nmos w=40u l=2u ng=5
-xtd3 td NTAIL VSS VSS sg13_lv_nmos w=40u l=2u ng=5
-xtd4 td NTAIL VSS VSS sg13_lv_nmos w=40u l=2u ng=5
-xtd5 td NTAIL VSS VSS sg13_lv_nmos w=40u l=2u ng=5
-xtd6 td6 NTAIL VSS VSS sg13_lv_nmos w=40u l=2u ng=5
-xtd7 td7 NTAIL VSS VSS sg13_lv_nmos w=40u l=2u ng=5
-xtd8 td8 NTAIL VSS VSS sg13_lv_nmos w=40u l=2u ng=5
+xtd1 td NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtd2 td NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtd3 td NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtd4 td NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtd5 td NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtd6 td6 NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtd7 td7 NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
+xtd8 td8 NTAIL VSS VSS sg13_lv_nmos w=20u l=1u ng=4
 xsd6 td TSEL1 td6 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 xsd7 td TSEL2 td7 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 xsd8 td TSEL3 td8 VSS sg13_lv_nmos w=20u l=0.13u ng=4

@@ -5,13 +5,13 @@ import pya
 # unit sizes in um; ng is the drawn finger count, as in the schematic
 SIZES = {
     "switch": dict(pcell="nmos", w=20, l=0.13, ng=10),
-    "couple": dict(pcell="nmos", w=25, l=0.13, ng=5),
+    "couple": dict(pcell="nmos", w=100, l=0.13, ng=10),
     "kick": dict(pcell="nmos", w=4, l=0.13, ng=2),
     "bank_range": dict(pcell="nmos", w=120, l=0.13, ng=24),
     "bank_band": dict(pcell="nmos", w=60, l=0.13, ng=12),
     "var_tune": dict(pcell="pmos", w=80, l=0.24, ng=16),
     "var_comp": dict(pcell="pmos", w=80, l=0.24, ng=16),
-    "tail": dict(pcell="nmos", w=40, l=2, ng=5),
+    "tail": dict(pcell="nmos", w=20, l=1, ng=4),
     "tail_switch": dict(pcell="nmos", w=20, l=0.13, ng=4),
     "res_bank": dict(pcell="rppd", w=0.5, l=40, b=1),
     "res_gate": dict(pcell="rppd", w=0.5, l=200, b=5),
@@ -290,20 +290,14 @@ SWITCH_ROW = [
     ("m2d", "switch", ("N", "P", "sn")), ("m1d", "switch", ("P", "N", "sp")),
     ("dummy", "switch", ("VSS", "VSS", "VSS")),
 ]
-
-
-def pair_row(size_key, count, first, second, first_nets, second_nets):
-    """count units a side as ABBA groups side by side, with a dummy at each end."""
-    letters = "abcdefghijklmnop"[:count]
-    dummy = ("dummy", size_key, ("VSS", "VSS", "VSS"))
-    units = [dummy]
-    for a, b in zip(letters[0::2], letters[1::2]):
-        units += [(first + a, size_key, first_nets), (second + a, size_key, second_nets),
-                  (second + b, size_key, second_nets), (first + b, size_key, first_nets)]
-    return units + [dummy]
-
-
-COUPLE_ROW = pair_row("couple", 16, "m3", "m4", ("sp", "CP", "TAIL"), ("sn", "CN", "TAIL"))
+COUPLE_ROW = [
+    ("dummy", "couple", ("VSS", "VSS", "VSS")),
+    ("m3a", "couple", ("sp", "CP", "TAIL")), ("m4a", "couple", ("sn", "CN", "TAIL")),
+    ("m4b", "couple", ("sn", "CN", "TAIL")), ("m3b", "couple", ("sp", "CP", "TAIL")),
+    ("m3c", "couple", ("sp", "CP", "TAIL")), ("m4c", "couple", ("sn", "CN", "TAIL")),
+    ("m4d", "couple", ("sn", "CN", "TAIL")), ("m3d", "couple", ("sp", "CP", "TAIL")),
+    ("dummy", "couple", ("VSS", "VSS", "VSS")),
+]
 BANK_ROW = [
     ("kp", "kick", ("P", "KICK", "VSS")),
     ("sr", "bank_range", ("rp", "SWR", "rn")),
@@ -400,7 +394,7 @@ TRUNKS = ["rp", "bp", "gcp", "sp", "CP", None, "P", "N", None, "CN", "sn", "gcn"
 # heights of the link pins on the inner side edge
 SIDE_PINS = {"P": 1.5, "N": 3.0, "CN": 4.5, "CP": 6.0}
 # balancing M5 in um, lengths set from the extraction
-N_BALANCE = 136.0
+N_BALANCE = 101.0
 GTN_BALANCE = 100.0
 GCP_BALANCE = 8.0
 
@@ -574,7 +568,7 @@ def draw_core(layout):
 # code switches are spread through it, each followed by its drain switch
 TAIL_ORDER = "ABCDDCBA" * 4
 SWITCHED = {1: 1, 6: 2, 3: 3}
-GAP = 62.0
+GAP = 52.0
 LANE_PITCH = 0.8
 GLOBAL_NETS = ["VSS", "SWR", "SWB", "BKR", "BKB", "VTW", "VCW"]
 WELL_TUNE = series("rvt", "res_well_tune", ["VTUNE", "vtr", "VTW"])

@@ -51,7 +51,7 @@ def test_every_group_finds_its_units_in_the_design():
             edited, count = offset_circuits(circuits, group, parts, 1)
             assert edited != circuits
             units[group.name] = count
-    assert units == {"switching pair": 4, "coupling pair": 16, "tail": 5, "VTUNE varactor": 20, "VCOMP varactor": 20,
+    assert units == {"switching pair": 4, "coupling pair": 4, "tail": 5, "VTUNE varactor": 20, "VCOMP varactor": 20,
                      "bank switch": 1, "MIM": 6, "buffer": 6}
 
 

@@ -144,8 +144,7 @@ eight units of 0.25 mA, and vco_bias switches three of them with RANGE and BAND.
 ## Design
 
 Each core is a cross-coupled pair (80u a side, as four units) on a centre-tapped 9 nH inductor, with
-a series coupling device five times wider (400u, as sixteen units, since the kit draws its length
-offset once an instance) between each switching device and the tail. The
+a series coupling device five times wider (400u) between each switching device and the tail. The
 coupling devices are driven by the previous core, so their current modulates the switching
 devices' current instead of adding to the tank, and their flicker noise stays out of the tank. This
 follows the reference paper on a multiband octa-phase LC VCO for SDR (sections II.1 and II.3). The

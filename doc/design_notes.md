@@ -1386,6 +1386,25 @@ signoff/vco_ring.toml --only drc,lvs` passes DRC and LVS on commit a160592 (boun
 switching row is unchanged. Of the benches on the extraction only startup at slow has run on this
 layout (above). The drawn ring's own phase row has not.
 
+
+### The mix on the extracted ring, held back
+
+The first whole sign-off of the mix on its drawn ring (`.ci/run` on a clean clone of commit 2a8d17c,
+stopped once the spec check had run tuning, phase and pushing at every corner) missed a row that
+the schematic had met. The low range's top at slow read 1.0678 GHz against the 1.07 GHz of
+low_range_top, where the old ring read 1.0749 GHz. The schematic had moved it by only 0.1 MHz, so
+the loss is the drawn wiring of sixteen coupling units a side and the longer core. The other range
+ends held (low range 0.8541 to 1.0678 GHz at slow, high range up to 1.3442 GHz at cold, overlap at
+least 40.2 MHz). The phase bench drew other samples, since the coupling and tail instances changed,
+and read 3.016 degrees at cold, RANGE 1, with 5 of 64 samples above 2, four of them sample 7 of
+RANGE 1 at each corner. Pushing read at most 12.08 MHz/V (slow, RANGE 1, BAND 1) and ripple
+pushing at most 9.14 MHz/V.
+
+So circuits/ and layout/vco_ring.py went back to the drawn ring of commit 6561ad8, and the mix
+(commits 6fbc7c8 and a160592) waits for the bank to be centred again. The gate-grouped tank
+(Varactor step spread by gate groups) takes 2Ca from 34.1u to 28.1u and leaves the low range's top
+2.0 % above its row at slow on the schematic, which is the room both changes need.
+
 ## Varactor step spread by gate groups
 
 The VTUNE varactor of 20 units of 80u/0.24u put its whole C-V step between VTUNE 0.3 and 0.55 V,
