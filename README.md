@@ -24,7 +24,7 @@ every figure below.
 
 ## Results
 
-Figures from the whole sign-off run of commit c01be8d (`.ci/run` on a clean clone), at the worst
+Figures from the whole sign-off run of commit f7ee0f0 (`.ci/run` on a clean clone), at the worst
 corner. Every bench runs the drawn ring as its extraction, with the varactor units on the kit's NQS
 model and the bias, buffers and inductors as schematics (signoff's own table calls that "on the
 schematic", since not every cell is drawn). doc/results.md has every row with its range over the
@@ -38,12 +38,12 @@ corners and the tuning table, and signoff/pending says why each open row is not 
 | High range, highest frequency | at least 1.22 GHz | 1.3181 GHz | fast | met |
 | Overlap of the BAND sub-bands | at least 0 MHz | 40.2 MHz | slow | met |
 | VCOMP setting | 0, 0.6 or 1.2 V | 0, 0, 0 and 1.2 V at tt, slow, cold and fast | | record |
-| Phase steps under mismatch (16 samples a corner) | at most 2 degrees | 2.212 degrees, 3 of 64 samples above 2 | cold, RANGE 1 | missed, open |
+| Phase steps under mismatch (16 samples a corner) | at most 2 degrees | 2.236 degrees, 3 of 64 samples above 2 | cold, RANGE 1 | missed, open |
 | Phase steps of the drawn ring, no mismatch (1) | at most 2 degrees | 0.502 degree | cold, RANGE 1 | met |
 | Tank swing, lowest band | at least 300 mV | 376.5 mV | slow | met |
 | Enable to rail-to-rail outputs | at most 200 ns | 102.4 ns | slow | met |
-| Pushing at mid-band | at most 25 MHz/V | 10.60 MHz/V | cold, RANGE 0, BAND 0 | met |
-| Pushing, stretch | at most 10 MHz/V | 10.60 MHz/V | cold, RANGE 0, BAND 0 | stretch, missed |
+| Pushing at mid-band | at most 25 MHz/V | 10.81 MHz/V | cold, RANGE 0, BAND 0 | met |
+| Pushing, stretch | at most 10 MHz/V | 10.81 MHz/V | cold, RANGE 0, BAND 0 | stretch, missed |
 | Supply current | at most 20 mA | 10.75 mA | tt, lowest band | met |
 | Working codes, typical and every corner | 4 | 4 | all | met |
 | Buffer loop phase margin | at least 45 degrees | 101.8 degrees | cold | met |
@@ -52,7 +52,7 @@ corners and the tuning table, and signoff/pending says why each open row is not 
 | Model against transistors, mid-band | at most 1 % | 0.83 % | slow, RANGE 1, BAND 1 | met |
 | Reverse start ends forward (own row) | 4 codes | 4 | tt, fast | met |
 | Gate and drain-source voltage (own row) | at most 1.65 V | 1.340 V | fast | met |
-| Pushing after a fast supply step (own row) | at most 25 MHz/V | 14.81 MHz/V | cold, RANGE 0, BAND 0 | met |
+| Pushing after a fast supply step (own row) | at most 25 MHz/V | 14.85 MHz/V | cold, RANGE 0, BAND 0 | met |
 | Gate resistors' FM noise at 1 MHz, model (own row) | at most -135 dBc/Hz | -137.86 dBc/Hz | cold, RANGE 1, BAND 1 | met |
 | Least varactor Q at 1 GHz, NQS model (own row) | at least 20 | 21.52 | fast | met |
 
@@ -67,8 +67,8 @@ prints no figure), within the binding -118, and which stands in
 signoff/pending as a listed miss. The same patch, judged as gate_resistor_fm on the gate FM noise
 row, was caught at every corner (-122.88 dBc/Hz against -135), and so were tail_decode,
 varactor_length and the layout fault switch_side. vco_ring covers 0.734 mm2. The whole `.ci/run`
-took 59.5 minutes on eight cores and 410.5 core-minutes, over the 30 minutes that CI aims at (Run
-time, below).
+took 39.9 minutes on eight cores and 271.4 core-minutes, over the 210 core-minutes that 30 minutes
+hold (Run time, below).
 
 ## Set-up
 
@@ -302,17 +302,15 @@ longer solve an operating point before each ac point or walk their tables back d
 every printed figure the same at tt and cold. The phase and pushing records start from a 4 mA kick,
 near the tanks' final swing, and are 8 ns shorter, which moved no phase sample at tt by more than
 0.016 degree (0.024 at cold, where the same three samples stay above 2 degrees) and no pushing
-figure at cold by more than 0.33 MHz/V. Scaled by each bench's share,
-they bring the whole run to about 350 core-minutes, still over the 210 of the budget. No whole run
-was made after them.
+figure at cold by more than 0.33 MHz/V.
 
-The whole `.ci/run` of commit c01be8d on a clean clone took 59.5 minutes on eight cores and 410.5
-core-minutes of user time (GNU time), with 41.6 minutes in the spec check of signoff/octavco.toml
-and 13.2 in its faults. Commit 31cef53, with the 48 ns phase record, took 54.4 minutes and 374.5
-core-minutes, and a second whole run of the same circuits and benches (commit 09260bc) took 59.8
-minutes and 412 core-minutes, so the machine's own spread is as large as the record cut. Commit
-88b45c4, before the folding, took 81.7 minutes and 547 core-minutes. The phase bench's 64 samples
-hold about a quarter of the CPU (about 85 core-seconds a sample, scaled from the 101 s of 48 ns
-samples at tt with eight running), and the faults gate_resistor and gate_resistor_fm each run the model
-bench at four corners. That is over the 30 minutes that CI aims at, and the item stands in
-signoff/pending.
+The whole `.ci/run` of commit f7ee0f0 on a clean clone, with an empty HOME, took 39.9 minutes on
+eight cores and 271.4 core-minutes of user time (GNU time on `bash .ci/run`), with 27.3 minutes in
+the spec check of signoff/octavco.toml and 8.4 in its faults. The decks' own CPU files in that run
+give the command benches: phase 72.6 core-minutes for its 64 samples, tuning 39.1 and the model
+bench 29.0 at four corners each. The faults gate_resistor and gate_resistor_fm each run the model
+bench again at four corners, about 58 core-minutes together, and the deck benches (octaphase,
+pushing, startup, reverse, stress, buffer_loop), the ring's configuration and `make layout` take the
+rest. The whole `.ci/run` of commit c01be8d, before the three cuts, took 59.5 minutes and 410.5
+core-minutes. 271.4 core-minutes is over the 210 that 30 minutes on eight cores hold and over the
+240 within which a two-core machine finishes in two hours, so ci:time stands in signoff/pending.
