@@ -65,9 +65,10 @@ given at the four sign-off corners.
 
 Every figure in this document comes from the whole sign-off run of commit 31cef53 on a clean
 clone (`.ci/run`), read from that run's table (build/signoff/octavco/spec/table.md), its bench
-logs and doc/results.md, unless a row says otherwise. The whole run of commit c01be8d, whose phase
-bench records to 40 ns in place of 48 ns, read every row the same except the phase steps under
-mismatch, 2.212 degrees at cold, RANGE 1, with 3 of 64 samples above 2 (doc/results.md). The benches ran the ring as its extraction,
+logs and doc/results.md, unless a row says otherwise. The whole run of commit f7ee0f0, whose phase
+and pushing records start from a 4 mA kick and are 8 ns shorter, read every row the same except
+the phase steps under mismatch, 2.236 degrees at cold, RANGE 1, with 3 of 64 samples above 2, and
+pushing, whose rows and tables below come from that run (doc/results.md). The benches ran the ring as its extraction,
 with every varactor unit on the kit's NQS model (rfmode=1), vco_bias and vco_buffer as schematics
 and the inductors as their lumped model (Q = 10 at 1.1 GHz). Signoff's own table calls that "on
 the schematic", since not every cell is drawn. The result is the worst over the corners.
@@ -80,12 +81,12 @@ the schematic", since not every cell is drawn. The result is the worst over the 
 | High range, highest frequency | at least 1.22 GHz | 1.3181 GHz | fast | met |
 | Overlap of the BAND sub-bands | at least 0 MHz | 40.2 MHz | slow | met |
 | VCOMP setting | 0, 0.6 or 1.2 V | 0, 0, 0 and 1.2 V at tt, slow, cold and fast | | record |
-| Phase steps under mismatch (16 samples a corner) | at most 2 degrees | 2.209 degrees, 3 of 64 samples above 2 | cold, RANGE 1 | missed, open |
+| Phase steps under mismatch (16 samples a corner) | at most 2 degrees | 2.236 degrees, 3 of 64 samples above 2 (run of commit f7ee0f0) | cold, RANGE 1 | missed, open |
 | Phase steps of the drawn ring, no mismatch (1) | at most 2 degrees | 0.502 degree | cold, RANGE 1 | met |
 | Tank swing, lowest band | at least 300 mV | 376.5 mV | slow | met |
 | Enable to rail-to-rail outputs | at most 200 ns | 102.4 ns | slow | met |
-| Pushing at mid-band | at most 25 MHz/V | 10.60 MHz/V | cold, RANGE 0, BAND 0 | met |
-| Pushing, stretch | at most 10 MHz/V | 10.60 MHz/V | cold, RANGE 0, BAND 0 | stretch, missed |
+| Pushing at mid-band | at most 25 MHz/V | 10.81 MHz/V | cold, RANGE 0, BAND 0 | met |
+| Pushing, stretch | at most 10 MHz/V | 10.81 MHz/V | cold, RANGE 0, BAND 0 | stretch, missed |
 | Supply current | at most 20 mA | 10.75 mA | tt, lowest band | met |
 | Working codes, typical and every corner | 4 | 4 | all | met |
 | Buffer loop phase margin | at least 45 degrees | 101.8 degrees | cold | met |
@@ -94,7 +95,7 @@ the schematic", since not every cell is drawn. The result is the worst over the 
 | Model against transistors, mid-band | at most 1 % | 0.83 % | slow, RANGE 1, BAND 1 | met |
 | Reverse start ends forward (own row) | 4 codes | 4 | tt, fast | met |
 | Gate and drain-source voltage (own row) | at most 1.65 V | 1.340 V | fast | met |
-| Pushing after a fast supply step (own row) | at most 25 MHz/V | 14.81 MHz/V | cold, RANGE 0, BAND 0 | met |
+| Pushing after a fast supply step (own row) | at most 25 MHz/V | 14.85 MHz/V | cold, RANGE 0, BAND 0 | met |
 | Gate resistors' FM noise at 1 MHz, model (own row) | at most -135 dBc/Hz | -137.86 dBc/Hz | cold, RANGE 1, BAND 1 | met |
 | Least varactor Q at 1 GHz, NQS model (own row) | at least 20 | 21.52 | fast | met |
 
@@ -158,19 +159,19 @@ Static pushing, MHz/V:
 
 | RANGE, BAND | tt | slow | cold | fast |
 |---|---|---|---|---|
-| 0, 0 | 5.00 | 3.51 | 10.60 | 5.56 |
-| 0, 1 | 4.19 | 1.22 | 7.87 | 5.76 |
-| 1, 0 | 2.61 | 2.81 | 0.57 | 4.65 |
-| 1, 1 | 1.53 | 9.92 | 3.75 | 5.92 |
+| 0, 0 | 5.02 | 3.50 | 10.81 | 5.61 |
+| 0, 1 | 4.32 | 1.20 | 8.07 | 5.85 |
+| 1, 0 | 2.65 | 2.80 | 0.90 | 4.78 |
+| 1, 1 | 1.48 | 9.88 | 3.44 | 5.99 |
 
 Pushing after the supply step, MHz/V:
 
 | RANGE, BAND | tt | slow | cold | fast |
 |---|---|---|---|---|
-| 0, 0 | 9.17 | 6.02 | 14.81 | 10.55 |
-| 0, 1 | 7.20 | 2.79 | 10.09 | 9.48 |
-| 1, 0 | 5.48 | 1.11 | 3.00 | 8.12 |
-| 1, 1 | 4.92 | 6.66 | 4.69 | 9.37 |
+| 0, 0 | 9.05 | 5.97 | 14.85 | 10.97 |
+| 0, 1 | 7.38 | 2.97 | 10.36 | 9.59 |
+| 1, 0 | 5.49 | 1.10 | 3.17 | 8.06 |
+| 1, 1 | 4.87 | 6.61 | 4.77 | 9.57 |
 
 A sine ripple of amplitude Vr at f_m on VDD modulates the frequency by K_push Vr. For a small
 modulation index this is narrowband FM, and each of the two sidebands at plus and minus f_m from
@@ -179,10 +180,10 @@ Vr = 10 mV in the worst code at each corner.
 
 | Corner | Static, worst code | 1 MHz | 10 MHz | After the step, worst code | 1 MHz | 10 MHz |
 |---|---|---|---|---|---|---|
-| tt | 5.00 MHz/V (0, 0) | -32.0 dBc | -52.0 dBc | 9.17 MHz/V (0, 0) | -26.8 dBc | -46.8 dBc |
-| slow | 9.92 MHz/V (1, 1) | -26.1 dBc | -46.1 dBc | 6.66 MHz/V (1, 1) | -29.6 dBc | -49.6 dBc |
-| cold | 10.60 MHz/V (0, 0) | -25.5 dBc | -45.5 dBc | 14.81 MHz/V (0, 0) | -22.6 dBc | -42.6 dBc |
-| fast | 5.92 MHz/V (1, 1) | -30.6 dBc | -50.6 dBc | 10.55 MHz/V (0, 0) | -25.6 dBc | -45.6 dBc |
+| tt | 5.02 MHz/V (0, 0) | -32.0 dBc | -52.0 dBc | 9.05 MHz/V (0, 0) | -26.9 dBc | -46.9 dBc |
+| slow | 9.88 MHz/V (1, 1) | -26.1 dBc | -46.1 dBc | 6.61 MHz/V (1, 1) | -29.6 dBc | -49.6 dBc |
+| cold | 10.81 MHz/V (0, 0) | -25.3 dBc | -45.3 dBc | 14.85 MHz/V (0, 0) | -22.6 dBc | -42.6 dBc |
+| fast | 5.99 MHz/V (1, 1) | -30.5 dBc | -50.5 dBc | 10.97 MHz/V (0, 0) | -25.2 dBc | -45.2 dBc |
 
 The worst case, cold at 1 MHz after the step, puts each sideband 22.6 dB below the carrier for
 10 mV of ripple.

@@ -1236,6 +1236,21 @@ faults about 50), the cuts take about 33 core-minutes off the phase bench, 12 of
 the cold run, about 19 off the model bench and its faults, about 350 core-minutes in all. That is
 still far over the 210 of the budget, and no whole run was made.
 
+
+### The whole run after the cuts
+
+The whole `.ci/run` of commit f7ee0f0 on a clean clone with an empty HOME took 39.9 minutes on
+eight cores and 271.4 core-minutes of user time, against 59.5 minutes and 410.5 core-minutes for
+commit c01be8d. Its spec check took 27.3 minutes (41.6 before) and its faults 8.4 (13.2). The
+decks' CPU files give the phase bench 72.6 core-minutes for 64 samples, the tuning bench 39.1 and
+the model bench 29.0 over the four corners. Every row read as in the run of c01be8d except the
+phase steps (2.236 degrees at cold, RANGE 1, against 2.212, the same three samples above 2) and
+pushing (10.81 MHz/V static and 14.85 after the step, against 10.60 and 14.81). That is still over
+the 210 core-minutes of the budget and the 240 that a two-core machine needs to stay within two
+hours. What is left to cut is mostly the phase bench's 320 NQS varactor instances a sample and the
+two gate resistor faults, which rerun the model bench at four corners because both of its locked
+rows name the bench `model`.
+
 ## Phase budget with every lever priced
 
 ### What the budget runs
