@@ -3,7 +3,6 @@ frequency and phase noise from it, and a transient at mid-band in every code to 
 
 import csv
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ from octavco.model_decks import FEED, VCOMP, Point, cycle_deck, replaced_top, ta
 from octavco.model_evaluation import REPORT_HZ, evaluate, solve, table_top
 from octavco.model_logs import read_cycle, read_tank, tagged
 from octavco.model_netlist import GATE_KINDS, ROOT, collapsed_netlist, inductor, simulated_netlist, winding_capacitance
-from octavco.tuning import PROCESSES, deck_text, frequencies, simulate
+from octavco.tuning import PROCESSES, deck_text, frequencies, process_cap, simulate
 
 
 # mid-band in every code, and the lowest band
@@ -91,10 +90,7 @@ def main():
     points = [Point(code, vtune) for code, vtune in POINTS]
     middle = [(point.code, point.vtune) for point in points if point.mid_band]
     try:
-        # A shared machine can hold the bench to fewer processes than it runs in CI.
-        processes = int(os.environ.get("MODEL_BENCH_PROCESSES", PROCESSES))
-        if processes < 1:
-            raise ValueError(f"MODEL_BENCH_PROCESSES is {processes}, not a count of processes")
+        processes = process_cap(PROCESSES)
         netlist = simulated_netlist(netlist, folder)
         results = model_run(folder, corner, vdd, temperature, header, netlist, points, middle, processes)
         measured = frequencies(folder, vdd, VCOMP, middle)
