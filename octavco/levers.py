@@ -30,7 +30,8 @@ POINTS = {
 
 SUPPLY = """save i(vsup)
 .endc"""
-SUPPLY_MEASURE = """meas tran supply_avg avg i(vsup) from=26n to=40n
+# the phase deck records from 18 to 32 ns
+SUPPLY_MEASURE = """meas tran supply_avg avg i(vsup) from=18n to=32n
 let supply_ma = -1000*supply_avg
 echo "supply_ma = $&supply_ma"
 .endc"""

@@ -22,7 +22,7 @@ def test_supply_deck_measures_the_supply_over_the_record():
     bench, corner, params, kind = POINTS["supply_tt"]
     text = deck(read_circuits(ROOT / "circuits"), bench, locked_corners()[corner], params, kind)
     assert "i(vsup)" in text.split("save ", 1)[1].splitlines()[0]
-    assert "meas tran supply_avg avg i(vsup) from=26n to=40n" in text
+    assert "meas tran supply_avg avg i(vsup) from=18n to=32n" in text
     assert "let supply_ma = -1000*supply_avg" in text
     assert "_mismatch" not in text
 
