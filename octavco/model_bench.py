@@ -9,9 +9,9 @@ from pathlib import Path
 from octavco import model
 from octavco.decks import signoff_environment
 from octavco.measure import MeasureError
-from octavco.model_decks import FEED, VCOMP, Point, cycle_deck, replaced_top, tail_deck, tank_deck
+from octavco.model_decks import FEED, VCOMP, Point, bias_deck, cycle_deck, replaced_top, tail_deck, tank_deck
 from octavco.model_evaluation import REPORT_HZ, evaluate, solve, table_top
-from octavco.model_logs import read_cycle, read_tank, tagged
+from octavco.model_logs import read_bias, read_cycle, read_tank, tagged
 from octavco.model_netlist import GATE_KINDS, ROOT, collapsed_netlist, inductor, simulated_netlist, winding_capacitance
 from octavco.tuning import PROCESSES, deck_text, frequencies, process_cap, simulate
 
@@ -40,27 +40,49 @@ def model_run(folder, corner, vdd, temperature, header, netlist, points, transie
         highest[point] = table_top(tagged(text, "tail_current", 2, where)[0][0], tagged(text, "tail_loss", 2, where)[0][0])
     run(folder, [(f"tank_{point.name}", tank_deck(corner, point, top, header, netlist, highest[point]))
                  for point in points]
+        + [(f"bias_{point.name}", bias_deck(corner, point, header, netlist)) for point in points]
         + [(f"transient_{code[0]}{code[1]}", deck_text(corner, VCOMP, [(code, vtune)], header, netlist, ROOT))
            for code, vtune in transients], processes)
     tanks = {point: read_tank(folder, point, highest[point]) for point in points}
+    biases = {point: read_bias(folder, point, vdd) for point in points}
     inductance, series_resistance = inductor()
     solved = {point: solve(tanks[point], vdd, inductance, series_resistance) for point in points}
     run(folder, [(f"cycle_{point.name}", cycle_deck(corner, point, solved[point]["amplitude"], top, header, netlist))
                  for point in points], processes)
-    return {point: evaluate(tanks[point], solved[point], read_cycle(folder, point), vdd, temperature)
+    return {point: evaluate(tanks[point], solved[point], read_cycle(folder, point), biases[point], vdd, temperature)
             for point in points}
 
 
 def figure_lines(results, errors):
-    """The worst phase noise and model error, and the gate resistors' FM noise at each point and at worst."""
+    """The worst phase noise and model error, and the FM noise of the gate resistors and of the tail bias at each
+    point and at worst."""
     worst_noise = model.worst({point.name: result["noise"][REPORT_HZ] for point, result in results.items()})
     worst_error = model.worst(errors)
     worst_gate = model.worst({point.name: result["fm_gate"][REPORT_HZ] for point, result in results.items()})
+    worst_bias = model.worst({point.name: result["fm_bias"][REPORT_HZ] for point, result in results.items()})
     lines = [f"worst phase noise at 1 MHz: RANGE,BAND,VTUNE {worst_noise[0]}; worst model error: {worst_error[0]}; "
-             f"worst gate FM noise at 1 MHz: {worst_gate[0]}"]
+             f"worst gate FM noise at 1 MHz: {worst_gate[0]}; worst tail bias FM noise at 1 MHz: {worst_bias[0]}"]
     lines += [f"fm_gate_dbc_{point.figure} = {result['fm_gate'][REPORT_HZ]:.2f}" for point, result in results.items()]
+    lines += [f"fm_bias_dbc_{point.figure} = {result['fm_bias'][REPORT_HZ]:.2f}" for point, result in results.items()]
     lines += [f"pn_1mhz_dbc = {worst_noise[1]:.2f}", f"freq_error_pct = {worst_error[1]:.3f}",
-              f"fm_gate_dbc = {worst_gate[1]:.2f}"]
+              f"fm_gate_dbc = {worst_gate[1]:.2f}", f"fm_bias_dbc = {worst_bias[1]:.2f}"]
+    return lines
+
+
+def bias_lines(results):
+    """A table of each point's phase noise parts at 1 MHz and the tail bias behind its own part."""
+    lines = ["phase noise parts at 1 MHz: the tanks (white, flicker and their swing conversion), the varactor gate "
+             "resistors, and the tail bias, whose NTAIL noise from .noise moves every tail at the offset, times "
+             "the frequency's slope against NTAIL from transients at IREF -+ 5 uA",
+             "  RANGE BAND VTUNE  tanks dBc/Hz  gates dBc/Hz  bias dBc/Hz  total dBc/Hz  NTAIL nV/rtHz  "
+             "at IREF pA/rtHz  df/dNTAIL MHz/V  df/dIREF MHz/uA"]
+    for point, result in results.items():
+        lines.append(f"  {point.code[0]}     {point.code[1]}    {point.vtune:<4g}  "
+                     f"{result['tank_part'][REPORT_HZ]:12.1f}  {result['fm_gate'][REPORT_HZ]:12.1f}  "
+                     f"{result['fm_bias'][REPORT_HZ]:11.1f}  {result['noise'][REPORT_HZ]:12.1f}  "
+                     f"{1e9 * result['ntail_noise']:13.3f}  {1e12 * result['iref_noise']:15.3f}  "
+                     f"{result['bias_slope'] / 1e6:15.1f}  "
+                     f"{result['iref_slope'] / 1e12:15.3f}")
     return lines
 
 
@@ -121,6 +143,7 @@ def main():
               f"{result['single']:.1f}    {result['fm_gate'][REPORT_HZ]:.1f}")
 
     print("\n".join(gate_lines(results)))
+    print("\n".join(bias_lines(results)))
 
     with open(folder / "model_points.csv", "w", newline="") as stream:
         writer = csv.writer(stream)

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 
 from octavco.measure import MeasureError
 from octavco.model_netlist import ROOT, gate_network
+from octavco.tuning import SETTLE_NS, STOP_NS, whole_deck
 
 
 VCOMP = 0.0
@@ -17,6 +18,9 @@ PUSH_STEP = 0.025
 KVCO_STEP = 0.05
 FLICKER_HZ = 1e6
 TANKS = "abcd"
+OFFSETS_HZ = (1e4, 3e4, 1e5, 3e5, 1e6, 3e6, 1e7)
+IREF = 100e-6
+IREF_STEP = 5e-6
 
 
 # Core A's switching (1, 2) and coupling (3, 4) devices, with the tank side that each
@@ -303,3 +307,39 @@ def device_noise(part):
 
 def cycle_angles():
     return [2 * math.pi * n / ANGLES for n in range(ANGLES)]
+
+
+# The tails copy whatever noise NTAIL holds at the offset, and the tail current sets
+# the swing, which the varactors turn into frequency. So NTAIL's noise runs at the
+# whole VCO's own operating point with its inductors, and two transients at IREF
+# -+ IREF_STEP give the frequency's slope against the NTAIL level. ngspice's noise
+# analysis does not run on KLU, so the noise runs on the sparse solver.
+def bias_deck(corner, point, header, netlist):
+    """.noise at NTAIL at each offset, then a transient at each IREF step with NTAIL in its record."""
+    text = f"""
+alterparam range_bit = {point.code[0]}
+alterparam band_bit = {point.code[1]}
+alterparam vtune = {point.vtune:g}
+reset
+option sparse
+alter @iref[acmag] = 1
+"""
+    for offset in OFFSETS_HZ:
+        text += f"""noise v(xdut.ntail) iref lin 1 {offset:g} {offset:g} 1
+setplot noise1
+echo "ntail_noise {offset:g} $&onoise_spectrum $&inoise_spectrum"
+destroy all
+"""
+    text += "option klu\nsave v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(xdut.ntail)\n"
+    for side, step in (("low", -IREF_STEP), ("high", IREF_STEP)):
+        text += f"""alter iref dc = {IREF + step:g}
+tran 5p {STOP_NS}n {SETTLE_NS}n 10p
+wrdata {bias_record(point, side)} v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(xdut.ntail)
+destroy all
+"""
+    title = f"model bias at {corner}, RANGE,BAND {point.code[0]}{point.code[1]}, VTUNE {point.vtune:g} V"
+    return whole_deck(title, VCOMP, text, header, netlist, ROOT)
+
+
+def bias_record(point, side):
+    return f"bias_{point.name}_{side}.txt"

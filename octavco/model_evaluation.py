@@ -3,12 +3,12 @@
 import math
 
 from octavco import model
-from octavco.model_decks import AC_FREQUENCY, CORE_DEVICES, FLICKER_HZ, KVCO_STEP, PUSH_STEP, TANKS, UNITS
+from octavco.model_decks import (AC_FREQUENCY, CORE_DEVICES, FLICKER_HZ, IREF_STEP, KVCO_STEP, OFFSETS_HZ, PUSH_STEP,
+                                 TANKS, UNITS)
 from octavco.model_netlist import gate_network, inductor
 
 
 TANK_A_PHASE = math.pi / 4
-OFFSETS_HZ = (1e4, 3e4, 1e5, 3e5, 1e6, 3e6, 1e7)
 REPORT_HZ = 1e6
 
 
@@ -88,7 +88,19 @@ def flicker_sources(cycle):
     return flicker
 
 
-def evaluate(data, solved, cycle, vdd, temperature):
+def tail_fm(bias):
+    """{offset: dBc/Hz} of NTAIL's noise as FM, with the frequency's slope against the NTAIL level (Hz/V) and
+    against IREF (Hz/A), from the transients at the two IREF steps."""
+    (low_frequency, low_level), (high_frequency, high_level) = bias["steps"]["low"], bias["steps"]["high"]
+    if high_level <= low_level:
+        raise ValueError(f"NTAIL reads {low_level:.6f} V at the low IREF step and {high_level:.6f} V at the high one, "
+                         "so it does not follow IREF")
+    slope = (high_frequency - low_frequency) / (high_level - low_level)
+    fm = {offset: float(model.fm_noise(offset, slope, density ** 2)) for offset, density in bias["noise"].items()}
+    return fm, slope, (high_frequency - low_frequency) / (2 * IREF_STEP)
+
+
+def evaluate(data, solved, cycle, bias, vdd, temperature):
     """Every model figure of one point.
 
     The amplitude comes from the C-V table at equal tank levels, and the cycle is then run at it.
@@ -156,13 +168,18 @@ def evaluate(data, solved, cycle, vdd, temperature):
 
     for gate in gates.values():
         gate["fm"] = gate_fm(gate, REPORT_HZ)
-    noise, fm_gate = {}, {}
+
+    # NTAIL's noise at the offset moves all 32 tails together, so it is FM of the whole ring.
+    fm_bias, bias_slope, iref_slope = tail_fm(bias)
+
+    noise, tank_part, fm_gate = {}, {}, {}
     for offset in OFFSETS_HZ:
         ring = model.ring_phase_noise(offset, frequency, q, swing, resistance, quadrature, in_phase, am_gain,
                                       len(TANKS), corner_hz)
         fm_gate[offset] = model.add_dbc(*(gate_fm(gate, offset) for gate in gates.values()))
         conversion = model.fm_noise(offset, am_gain, swing_noise * FLICKER_HZ / offset)
-        noise[offset] = model.add_dbc(ring, fm_gate[offset], float(conversion))
+        tank_part[offset] = model.add_dbc(ring, float(conversion))
+        noise[offset] = model.add_dbc(tank_part[offset], fm_gate[offset], fm_bias[offset])
     white = model.ring_phase_noise(REPORT_HZ, frequency, q, swing, resistance, quadrature, in_phase, am_gain,
                                    len(TANKS))
     single = float(model.leeson(REPORT_HZ, frequency, q, factor, power, corner_hz, temperature))
@@ -174,7 +191,9 @@ def evaluate(data, solved, cycle, vdd, temperature):
     return {"f0": resonance, "frequency": frequency, "capacitance": capacitance, "q": q, "amplitude": swing,
             "headroom": solved["headroom"], "tail": data["tail"], "phi": phi, "lags": lags, "gain": gain,
             "pushing": pushing, "factor": factor, "flicker": corner_hz, "device_flicker": data["flicker"],
-            "noise": noise, "fm_gate": fm_gate, "gates": gates, "comp_gain": comp_gain, "white": white,
+            "noise": noise, "tank_part": tank_part, "fm_gate": fm_gate, "fm_bias": fm_bias, "bias_slope": bias_slope,
+            "iref_slope": iref_slope, "ntail_noise": bias["noise"][REPORT_HZ],
+            "iref_noise": bias["referred"][REPORT_HZ], "gates": gates, "comp_gain": comp_gain, "white": white,
             "single": single, "resistance": resistance,
             "quadrature": quadrature, "in_phase": in_phase, "am_gain": am_gain,
             "step_error": max(abs(step) for step in steps)}

@@ -3,9 +3,12 @@
 import math
 import re
 
-from octavco.measure import MeasureError
-from octavco.model_decks import (AC_FREQUENCY, ANGLES, FLICKER_HZ, KVCO_OFFSETS, OFFSETS, PUSH_STEP, WELLS,
-                                 cycle_angles, device_noise, offsets)
+import numpy as np
+
+from octavco.measure import MeasureError, load_record, measure_phases, select_outputs
+from octavco.model_decks import (AC_FREQUENCY, ANGLES, FLICKER_HZ, KVCO_OFFSETS, OFFSETS, OFFSETS_HZ, PUSH_STEP,
+                                 WELLS, bias_record, cycle_angles, device_noise, offsets)
+from octavco.tuning import CYCLES
 
 
 def tagged(text, tag, fields, where):
@@ -138,3 +141,32 @@ def flicker_corner(values):
     if parts["idid"] <= 0:
         raise MeasureError("the flicker noise block holds no channel noise of a switching or coupling device")
     return FLICKER_HZ * parts["flicker"] / parts["idid"]
+
+
+def read_bias(folder, point, vdd):
+    """NTAIL's noise density at each offset, alone and referred to IREF, and (frequency, mean NTAIL level) at each
+    IREF step."""
+    where = folder / f"bias_{point.name}.log"
+    try:
+        text = where.read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"{where}: no bias record: {error}") from None
+    rows = tagged(text, "ntail_noise", 3, where)
+    if [row[0] for row in rows] != list(OFFSETS_HZ):
+        raise MeasureError(f"{where}: the ntail_noise lines hold the offsets {[row[0] for row in rows]}, "
+                           f"not {list(OFFSETS_HZ)}")
+
+    steps = {}
+    for side in ("low", "high"):
+        record = folder / bias_record(point, side)
+        time, signals = load_record(record)
+        lowered = {name.lower(): values for name, values in signals.items()}
+        if "v(xdut.ntail)" not in lowered:
+            raise MeasureError(f"{record}: no v(xdut.ntail)")
+        try:
+            result = measure_phases(time, select_outputs(signals), vdd, CYCLES)
+        except MeasureError as error:
+            raise MeasureError(f"{record}: {error}") from None
+        level = np.trapezoid(lowered["v(xdut.ntail)"], time) / (time[-1] - time[0])
+        steps[side] = (result.frequency_hz, float(level))
+    return {"noise": {row[0]: row[1] for row in rows}, "referred": {row[0]: row[2] for row in rows}, "steps": steps}

@@ -32,7 +32,7 @@ CYCLES = 8
 LOW_BOTTOM, LOW_TOP = 0.90, 1.07
 HIGH_BOTTOM, HIGH_TOP = 1.05, 1.22
 
-DECK = """* tuning points at {corner}, VCOMP {vcomp} V
+DECK = """* {title}
 .include {header}
 .include {netlist}
 .include {root}/circuits/vco_inductor.spice
@@ -72,7 +72,12 @@ def deck_text(corner, vcomp, points, header, netlist, root):
     """One deck that runs each (code, vtune) point at one VCOMP value, each with its own operating point."""
     blocks = "".join(POINT.format(range_bit=code[0], band_bit=code[1], vtune=f"{vtune:g}", stop=STOP_NS,
                                   settle=SETTLE_NS, record=record_name(vcomp, code, vtune)) for code, vtune in points)
-    return DECK.format(corner=corner, vcomp=f"{vcomp:g}", header=header, netlist=netlist, root=root, points=blocks)
+    return whole_deck(f"tuning points at {corner}, VCOMP {vcomp:g} V", vcomp, blocks, header, netlist, root)
+
+
+def whole_deck(title, vcomp, blocks, header, netlist, root):
+    """The whole VCO in its fixture at one VCOMP value, with the kick, running the control blocks given."""
+    return DECK.format(title=title, vcomp=f"{vcomp:g}", header=header, netlist=netlist, root=root, points=blocks)
 
 
 def process_cap(wanted):

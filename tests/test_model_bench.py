@@ -5,21 +5,21 @@ import math
 import pytest
 
 from helpers import parse_figures
-from octavco.model_bench import figure_lines, gate_lines
+from octavco.model_bench import bias_lines, figure_lines, gate_lines
 from octavco.model_decks import Point
 from octavco.model_netlist import gate_network
 
 
 # figure lines
-def noise_result(pn, gate):
-    return {"noise": {1e6: pn}, "fm_gate": {1e6: gate}}
+def noise_result(pn, gate, bias=-130.0):
+    return {"noise": {1e6: pn}, "fm_gate": {1e6: gate}, "fm_bias": {1e6: bias}}
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_figure_lines_take_the_worst_point_in_either_order(order):
-    results = dict(list({Point((0, 0), 0.6): noise_result(-121.0, -136.5),
-                         Point((1, 1), 0.6): noise_result(-119.5, -138.0),
-                         Point((0, 0), 1.1): noise_result(-120.0, -134.25)}.items())[::order])
+    results = dict(list({Point((0, 0), 0.6): noise_result(-121.0, -136.5, -127.0),
+                         Point((1, 1), 0.6): noise_result(-119.5, -138.0, -124.5),
+                         Point((0, 0), 1.1): noise_result(-120.0, -134.25, -131.0)}.items())[::order])
     errors = dict(list({"00_0.6": 0.4, "11_0.6": 0.7}.items())[::order])
     figures = parse_figures("\n".join(figure_lines(results, errors)[1:]))
     assert figures["pn_1mhz_dbc"] == -119.5
@@ -28,6 +28,9 @@ def test_figure_lines_take_the_worst_point_in_either_order(order):
     assert figures["fm_gate_dbc_00_06"] == -136.5
     assert figures["fm_gate_dbc_11_06"] == -138.0
     assert figures["fm_gate_dbc_00_11"] == -134.25
+    assert figures["fm_bias_dbc"] == -124.5
+    assert figures["fm_bias_dbc_00_06"] == -127.0
+    assert figures["fm_bias_dbc_00_11"] == -131.0
 
 
 def test_figure_lines_refuse_a_point_that_is_not_finite():
@@ -43,3 +46,13 @@ def test_gate_lines_give_each_kind_of_each_point():
     assert len(lines) == 4
     assert lines[2].split() == ["1", "1", "0.6", "VTUNE", "416", "21.61", "25.00", "15.3", "20.00", "-136.0"]
     assert lines[3].split()[3:5] == ["VCOMP", "208"]
+
+
+def test_bias_lines_give_each_part_of_each_point():
+    result = {"tank_part": {1e6: -126.9}, "fm_gate": {1e6: -137.5}, "fm_bias": {1e6: -112.9},
+              "noise": {1e6: -112.7}, "ntail_noise": 9.42e-9, "iref_noise": 6.9e-12, "bias_slope": 336e6,
+              "iref_slope": 0.46e12}
+    lines = bias_lines({Point((1, 1), 0.6): result})
+    assert len(lines) == 3
+    assert lines[2].split() == ["1", "1", "0.6", "-126.9", "-137.5", "-112.9", "-112.7", "9.420", "6.900", "336.0",
+                                "0.460"]
