@@ -12,9 +12,65 @@ xsr IREF ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1     ; takes 100 uA within 50
 xpd NTAIL ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1    ; holds the tails off
 
 * tail filter
-* The 32 tail gates (about 4 pF) are the filter capacitance. A MIM beside them
-* made IREF slew NTAIL for over 30 ns at enable, which delayed start-up.
-xrf IREF NTAIL VSS rppd w=1u l=9.5u         ; 2.5 kohm, about 10 ns with the tail gates
+* The pole sits near 6 kHz, so at 1 MHz the resistor's current noise into the
+* MIM is all that is left, about 20 dB under the old 2.5 kohm filter's. The
+* tail gates leak up to 3 nA through the resistor, which puts NTAIL up to 3 mV
+* below IREF, and a larger resistor would move it further.
+xrf IREF NTAIL VSS rppd w=0.5u l=1946u      ; 1 Mohm, its noise on 26 pF sets NTAIL at 1 MHz
+xcf1 NTAIL VSS cap_cmim w=70u l=70u         ; 7.4 pF, within the kit's 5625 um2 for one MIM
+xcf2 NTAIL VSS cap_cmim w=70u l=70u
+xcf3 NTAIL VSS cap_cmim w=70u l=70u
+
+* NTAIL charge at enable
+* IREF alone would take over 100 ns to charge the MIM. From enable until kd1
+* rises, xmk copies the diode eight times over, the PMOS mirror puts six
+* times that into NTAIL, and xmc, six copies of xmk on six copies of xks,
+* clamps it. Clamp and copy match device for device, switches included, so
+* the charge stops within 25 mV of IREF at every corner. cb rises before ch
+* falls, so the mirror lets go of NTAIL before the clamp does.
+xgn g0 ENI g1 VSS sg13_lv_nmos w=1u l=0.13u ng=1     ; NAND, light on kd1b to keep the kick's timing
+xgm g1 kd1b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xgp g0 ENI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xgq g0 kd1b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xhn g2 g0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1     ; taper to cb
+xhp g2 g0 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+xin cb g2 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2     ; 1.5 pF of PMOS switch gates within 1 ns
+xip cb g2 VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
+xjn ch cb VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1     ; 0.8 pF of NMOS switch gates within 1 ns
+xjp ch cb VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
+xmk m1 IREF s1 VSS sg13_lv_nmos w=64u l=1u ng=16    ; eight diodes, 0.6 pF on IREF
+xks s1 ch VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2   ; its drop is copied in xcs
+xps p1 cb VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4   ; copied in xpn
+xpk m1 m1 p1 VDD sg13_lv_pmos w=60u l=0.3u ng=12    ; 0.8 mA within the headroom at 1.08 V
+xpu m1 ch VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1    ; holds the mirror off between charges
+xpn1 p2 cb VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8  ; two xps each
+xpn2 p2 cb VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8
+xpn3 p2 cb VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8
+xpm1 NTAIL m1 p2 VDD sg13_lv_pmos w=120u l=0.3u ng=24  ; two xpk each, 4.8 mA in all
+xpm2 NTAIL m1 p2 VDD sg13_lv_pmos w=120u l=0.3u ng=24
+xpm3 NTAIL m1 p2 VDD sg13_lv_pmos w=120u l=0.3u ng=24
+xmc1 NTAIL NTAIL s2 VSS sg13_lv_nmos w=128u l=1u ng=32 ; two xmk each
+xmc2 NTAIL NTAIL s2 VSS sg13_lv_nmos w=128u l=1u ng=32
+xmc3 NTAIL NTAIL s2 VSS sg13_lv_nmos w=128u l=1u ng=32
+xcs1 s2 ch VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4  ; two xks each
+xcs2 s2 ch VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
+xcs3 s2 ch VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
+
+* filter bypass
+* From kd1 until kw reaches half VDD, xsw shorts the filter resistor and the
+* diode pulls NTAIL the rest of the way to IREF, with a time constant near
+* 70 ns at slow. The window ends 0.33 to 0.53 us after enable over the corners
+* and is off in the enabled operating point. Closing it lifts NTAIL by 0.3 to
+* 0.6 mV, which the filter resistor takes back within tens of microseconds.
+xrw ENI kw VSS rppd w=0.5u l=2300u          ; 1.2 Mohm
+xcw kw VSS cap_cmim w=18u l=18u             ; 0.49 pF, 0.4 us to VDD/2
+xwn kwb kw VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1   ; slow input, small crowbar
+xwp kwb kw VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
+xvn ws kd1 v1 VSS sg13_lv_nmos w=1u l=0.13u ng=1     ; NAND, light on kd1 to keep the kick's timing
+xvm v1 kwb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xvp ws kd1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xvq ws kwb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xsw NTAIL ws IREF IREF sg13_lv_pmos w=40u l=0.13u ng=8  ; own well on IREF, about 1 kohm at 0.56 V, -40 C
 
 * enable buffers
 xebn ENB EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1     ; eight buffer gates, 300 fF in 1 ns
@@ -58,10 +114,10 @@ xrbb BKB VSS VSS rppd w=0.5u l=38u
 xkb BKB SWB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * start-up kick
-* About 10 to 15 ns after enable, when the tails are on the way up and the
-* tanks hold only noise, KA pulses for about half a period and KC follows
-* about a quarter period later. The delay RC is rppd and MIM like the tail
-* filter, so the two track over the corners.
+* About 10 to 15 ns after enable, when the NTAIL charge ends with the tails
+* near their final current and the tanks still hold only noise, KA pulses for
+* about half a period and KC follows about a quarter period later. The delay
+* RC is rppd and MIM like the bypass window's, so the two track over the corners.
 xrk ENI kd VSS rppd w=0.5u l=50u            ; 26 kohm
 xck kd VSS cap_cmim w=18u l=18u             ; 0.49 pF, 9 ns to VDD/2
 xk1n kd1b kd VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; slow input, small crowbar
