@@ -22,16 +22,24 @@ xcf2 NTAIL VSS cap_cmim w=70u l=70u
 xcf3 NTAIL VSS cap_cmim w=70u l=70u
 
 * NTAIL charge at enable
-* IREF alone would take over 100 ns to charge the MIM. From enable until kd1
-* rises, xmk copies the diode eight times over, the PMOS mirror puts six
-* times that into NTAIL, and xmc, six copies of xmk on six copies of xks,
-* clamps it. Clamp and copy match device for device, switches included, so
-* the charge stops within 25 mV of IREF at every corner. cb rises before ch
-* falls, so the mirror lets go of NTAIL before the clamp does.
-xgn g0 ENI g1 VSS sg13_lv_nmos w=1u l=0.13u ng=1     ; NAND, light on kd1b to keep the kick's timing
-xgm g1 kd1b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xgp g0 ENI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xgq g0 kd1b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* NTAIL stays near VSS until the kick. IREF alone would take over 100 ns to
+* charge the MIM, and tails that are on before the kick let a reverse start
+* grow past it. From kd1 until kb rises 11 to 19 ns later, xmk copies the
+* diode eight times over, the PMOS mirror puts six times that into NTAIL,
+* and xmc, six copies of xmk on six copies of xks, clamps it. Clamp and copy
+* match device for device, switches included, so the charge stops within
+* 25 mV of IREF at every corner. cb rises before ch falls, so the mirror lets
+* go of NTAIL before the clamp does.
+xrb kd1 kb VSS rppd w=0.5u l=85u            ; 44 kohm
+xcb kb VSS cap_cmim w=18u l=18u             ; 0.49 pF, 15 ns to VDD/2
+xbn kbb kb VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1   ; slow input, small crowbar
+xbp kbb kb VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
+xdn kbd kbb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; one NAND input, least size
+xdp kbd kbb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xgn g0 kd1 g1 VSS sg13_lv_nmos w=1u l=0.13u ng=1     ; NAND, light on kd1 to keep the kick's timing
+xgm g1 kbb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xgp g0 kd1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xgq g0 kbb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xhn g2 g0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1     ; taper to cb
 xhp g2 g0 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 xin cb g2 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2     ; 1.5 pF of PMOS switch gates within 1 ns
@@ -57,18 +65,18 @@ xcs2 s2 ch VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
 xcs3 s2 ch VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
 
 * filter bypass
-* From kd1 until kw reaches half VDD, xsw shorts the filter resistor and the
+* From kb until kw reaches half VDD, xsw shorts the filter resistor and the
 * diode pulls NTAIL the rest of the way to IREF, with a time constant near
 * 70 ns at slow. The window ends 0.33 to 0.53 us after enable over the corners
-* and is off in the enabled operating point. Closing it lifts NTAIL by 0.3 to
-* 0.6 mV, which the filter resistor takes back within tens of microseconds.
+* and is off in the enabled operating point. Closing it lifts NTAIL by 0.4 to
+* 0.7 mV, which the filter resistor takes back within tens of microseconds.
 xrw ENI kw VSS rppd w=0.5u l=2300u          ; 1.2 Mohm
 xcw kw VSS cap_cmim w=18u l=18u             ; 0.49 pF, 0.4 us to VDD/2
 xwn kwb kw VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1   ; slow input, small crowbar
 xwp kwb kw VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
-xvn ws kd1 v1 VSS sg13_lv_nmos w=1u l=0.13u ng=1     ; NAND, light on kd1 to keep the kick's timing
+xvn ws kbd v1 VSS sg13_lv_nmos w=1u l=0.13u ng=1     ; NAND, 40u of switch gate within a few ns
 xvm v1 kwb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xvp ws kd1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xvp ws kbd VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xvq ws kwb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xsw NTAIL ws IREF IREF sg13_lv_pmos w=40u l=0.13u ng=8  ; own well on IREF, about 1 kohm at 0.56 V, -40 C
 
@@ -114,10 +122,12 @@ xrbb BKB VSS VSS rppd w=0.5u l=38u
 xkb BKB SWB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * start-up kick
-* About 10 to 15 ns after enable, when the NTAIL charge ends with the tails
-* near their final current and the tanks still hold only noise, KA pulses for
-* about half a period and KC follows about a quarter period later. The delay
-* RC is rppd and MIM like the bypass window's, so the two track over the corners.
+* About 10 to 15 ns after enable, while the tails are still off and the tanks
+* hold only noise, KA pulses for about half a period and KC follows about a
+* quarter period later. The NTAIL charge starts on the same edge and has the
+* tails near their current within 5 ns, while the kick still rings in the
+* tanks. The delay RC is rppd and MIM like those of the charge and the bypass,
+* so all three track over the corners.
 xrk ENI kd VSS rppd w=0.5u l=50u            ; 26 kohm
 xck kd VSS cap_cmim w=18u l=18u             ; 0.49 pF, 9 ns to VDD/2
 xk1n kd1b kd VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; slow input, small crowbar
