@@ -375,3 +375,7 @@ recomputed before the plan was changed, and no limit was eased.
        settling in the records, repeated work and faults that rerun more than their row.
      - The whole `.ci/run` on a clean clone, each bench's core-minutes in the README, and ci:time
        in signoff/pending until met.
+   * - 41. The tail filter passed 1 MHz, so the reference noise in every tail gave -112.9 dBc/Hz at tt.
+     - high
+     - 1 Mohm rppd with 22 pF of cap_cmim and a matched charge at enable.
+     - The model bench's bias part, row bias_fm_noise.

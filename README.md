@@ -159,7 +159,12 @@ instance. The unit's least Q at 1 GHz over VTUNE 0.1 to 1.1 V is about 22 at eve
 (rule MIM.gR), and there is no fixed MIM. The varactor gates are held at ground through rppd
 chains, and the wells follow VDD ripple through a MIM to VDD, so that gate and well move together.
 doc/design_notes.md (Tank planned on quasi-static varactors, Varactors of short units) tells why
-the first tank was planned again. About 10 to 15 ns after enable, vco_bias kicks core A and
+the first tank was planned again. The tails copy the 100 uA reference through a 1 Mohm rppd with
+22 pF of cap_cmim on NTAIL, a pole near 6 kHz, so the reference side's noise at 1 MHz does not reach
+them. A matched copy of the reference charges NTAIL for 11 to 19 ns from the kick's edge, and the
+filter resistor stays shorted until about 0.4 us after enable. With this MIM the IP holds about
+190500 um2 of MIM, above the kit's recommended 174800 um2 a chip (rule MIM.gR), and vco_bias is not
+drawn, so no DRC has judged it. About 10 to 15 ns after enable, vco_bias kicks core A and
 then core C a quarter period later, which starts the ring in the forward order. The buffers are
 one inverter each, AC coupled through 400 fF and biased at their own trip point by rhigh. Each
 side of the inverter is six units of 0.18u length, 1.9 times the first cut's gate area, for delay

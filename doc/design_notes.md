@@ -735,10 +735,11 @@ Two more terms are added in power. The FM noise of the eight VTUNE gate resistor
 of KVCO each (the first bench used half of KVCO for two gates, four times too much). The in-phase
 part of the flicker current moves the swing, and the C-V table's slope turns that into frequency.
 Read again from the records of the sign-off run of commit 6571afd, the first is -129.9 dBc/Hz at
-worst (cold, RANGE 1, BAND 1, where KVCO is 331 MHz/V) and the second -143.5 dBc/Hz. Left out are the tail's and the bias's flicker noise. By hand, the
-tail's eight 20u/1u units move the swing by about 6e-8 of the tail per root hertz, which gives
-about -150 dBc/Hz through the varactors. Their share of the commutated noise is about 10 % of the
-switching units' from their area, a few hundredths of a decibel.
+worst (cold, RANGE 1, BAND 1, where KVCO is 331 MHz/V) and the second -143.5 dBc/Hz. The noise of
+the tail bias at baseband was left out here with a hand estimate of about -150 dBc/Hz, which was
+wrong by more than 30 dB, and is now a part of its own (Tail bias noise at 1 MHz). The tail units'
+share of the commutated noise is about 10 % of the switching units' from their area, a few
+hundredths of a decibel.
 
 In the sign-off run of commit 6571afd the estimate reads -118.76, -118.05, -119.79 and -120.36
 dBc/Hz at tt, slow, cold and fast, worst in RANGE 1, BAND 1, against the specification's -118. The margin at slow
@@ -1671,3 +1672,99 @@ nor any bench on an extraction, since the layout is not drawn. The cold tuning r
 its range ends, so its KVCO grid is missing, and the whole phase budget was not built. The fault
 patches gate_resistor and varactor_length were written again for the grouped gate networks and
 apply, but no fault was run.
+
+## Tail bias noise at 1 MHz
+
+The cores run current limited, so the tail current sets the swing, and the varactors on the steep
+part of their C-V curve turn the swing into frequency. The mirror copies whatever noise NTAIL holds
+into all 32 tail units at once. The tail filter was a 2.5 kohm rppd against the tail gates alone,
+since its MIM had been taken out to speed up start-up (Tail mismatch at cold in the high range), so
+its pole lay above 10 MHz and it passed 1 MHz whole. The model took its noise from .noise of the
+held cycle at the carrier, where noise that moves the swing at baseband never shows. The hand
+estimate in Phase noise estimate, about -150 dBc/Hz for the tail, assumed a slope about 60 times
+smaller than the transistors give.
+
+### The model's own part
+
+The model bench now runs a bias deck at each point: .noise of v(NTAIL) at every offset at the whole
+VCO's operating point with its inductors and EN high, then two transients at IREF 95 and 105 uA that
+read the frequency and the mean NTAIL level. The slope df/dNTAIL times NTAIL's noise gives the FM
+part, L = K^2 S_v / (2 f^2), which the bench prints beside the tanks' and the gate resistors' parts
+and adds to the phase noise. ngspice runs no noise analysis on KLU, so these .noise runs use the
+sparse solver. The project row bias_fm_noise holds this part at -128 dBc/Hz at worst, 10 dB below
+phase_noise, so that it adds at most 0.4 dB to a total at that limit.
+
+On the old filter (model bench on commit 4e23020, extracted ring):
+
+| Corner, RANGE 1, BAND 1, VTUNE 0.6 V | NTAIL at 1 MHz | referred to IREF | df/dIREF | bias part | total |
+|---|---|---|---|---|---|
+| tt | 9.40 nV/rtHz | 6.90 pA/rtHz | 0.463 MHz/uA | -113.1 dBc/Hz | -112.9 dBc/Hz |
+| slow | 10.93 nV/rtHz | 6.70 pA/rtHz | 0.419 MHz/uA | -114.3 dBc/Hz | -114.0 dBc/Hz |
+
+Both miss phase_noise's -118 dBc/Hz. Of NTAIL's noise, about half the power is the 2.5 kohm rppd's
+and the rest the diode's, much of it flicker noise.
+
+### Filter and its charge at enable
+
+The filter is now a 1 Mohm rppd with three 7.4 pF MIMs on NTAIL, a pole near 6 kHz. What is left
+at 1 MHz is the resistor's own current noise into the 26 pF node, sqrt(4kT/R) / (2 pi f C), about
+0.8 nV/rtHz. .noise of v(NTAIL) at RANGE 1, BAND 1, VTUNE 0.6 V (scratch decks on commit ed617ef,
+extracted ring):
+
+| Corner | 100 kHz | 1 MHz | 10 MHz | DC NTAIL |
+|---|---|---|---|---|
+| tt | 19.25 to 7.51 nV/rtHz | 9.40 to 0.759 | 4.44 to 0.098 | 514.63 to 511.79 mV |
+| slow | 22.37 to 7.39 | 10.93 to 0.773 | 4.81 to 0.105 | 568.05 to 567.48 mV |
+| cold | 17.07 to 5.67 | 8.34 to 0.566 | 3.96 to 0.075 | 556.95 to 556.38 mV |
+| fast | 15.77 to 7.51 | 7.72 to 0.749 | 3.90 to 0.092 | 465.93 to 462.92 mV |
+
+IREF alone would need more than 100 ns to charge 26 pF, so a charge path runs at enable. From the
+kick's edge, for 11 to 19 ns (a 44 kohm and 0.49 pF delay), xmk copies the diode eight times over
+and a 1:6 PMOS mirror puts that into NTAIL, while xmc, matched device for device to the copy,
+clamps it. The charge ends within 25 mV of IREF at every corner. A 40u PMOS in its own well on IREF
+then shorts the filter resistor until a 1.2 Mohm and 0.49 pF delay reaches VDD/2, 0.33 to 0.53 us
+after enable, so the diode pulls NTAIL the rest of the way. Both are off in the enabled operating
+point. On commit ed617ef (extracted ring), startup at slow reads 85.19 ns and 374.42 mV (102.36 ns
+and 376.51 mV before), at tt 43.62 ns, at cold 69.14 ns. reverse_start holds 4 codes at tt and
+fast, pushing at cold reads 10.21 MHz/V static and 11.39 after the step, and the largest terminal
+voltage at fast is 1.3393 V.
+
+Attempts that failed on the way:
+
+- A PMOS pull-up with a 16 times clamp diode, unregulated, was too weak at slow, and its clamp level
+  ran from -22 mV at slow to +93 mV at fast. NTAIL froze 8 mV low, and startup at slow took
+  195.8 ns with 352 mV of swing.
+- The copy and the bypass switch on together tied IREF to the empty NTAIL, so the copy lost its
+  reference, and the ring did not start within 260 ns at slow.
+- A 16 times copy until kd1 with a 0.14 us window ended its charge about 100 mV short, and the
+  window closed too early. NTAIL froze 21 mV low at slow (311 mV of swing).
+- A 24 times copy ended 94 mV short at slow, for a startup of 125.5 ns.
+- A 48 times copy from enable (commit b13dcaa) started at slow in 58.3 ns, but reverse_start at tt
+  fell to 0 codes. The tails were on before the bench's reverse seed at 6 ns, so the reverse order
+  grew before the ring's own kick. The charge now starts on the kick's edge.
+- At 0.56 V and -40 C a 10u NMOS switch measured 15.5 kohm and a PMOS with its bulk on VDD 26 kohm,
+  against 4.3 kohm for a PMOS in its own well. An 80u switch lifted NTAIL by 1.5 to 1.9 mV as the
+  window closed, so it was halved to 40u.
+
+### What the filter costs
+
+The tail gates leak 0.6 to 3 nA through the 1 Mohm resistor, so NTAIL sits up to 3 mV below the
+diode and the tail current about 1.2 % low at tt and fast. A larger resistor would need less MIM but
+would move NTAIL further. Closing the window lifts NTAIL by 0.4 to 0.7 mV, and NTAIL then settles to
+its operating point with the filter's 26 us time constant, about 0.5 MHz at tt, of which only the
+first 0.2 us was simulated. The three MIMs add about 14700 um2, so the IP's MIM comes to about
+190500 um2 against the kit's recommended 174800 um2 a chip (DRC rule MIM.gR), which the ring's own
+172709 um2 and the buffers' MIMs already reached. vco_bias is not drawn, so no DRC has judged this.
+
+With the charge path idle, the operating point failed to converge in the model bench at slow (the
+tail loss point, with IREF taken out) and at cold (held angles of the cycle), since p1, p2 and s1
+sat between off devices. 100 pS on every node in place of 1 pS moved the failure to another code.
+Three 0.5u devices now tie them between charges, p1 and s1 to VDD and p2 to VSS, which also holds
+xpm hard off against NTAIL. The clamp's source s2 is left as it is, since a tie there would add
+leakage to NTAIL. With the ties, the decks that had failed converge without gmin stepping.
+
+The tail units' own noise is still not in the model. One 20u by 1u unit at 0.242 mA reads 7.77
+pA/rtHz at 1 MHz (.noise of one unit on its own diode at tt, outside CI). Each core's units are
+independent of the other cores', and one core moves the ring's frequency by about a quarter of what
+all four do, so with the slope above this is about -135 dBc/Hz at tt in RANGE 1, BAND 1, a hand
+estimate.
