@@ -135,7 +135,9 @@ xkb BKB SWB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 * quarter period later. The NTAIL charge starts on the same edge and has the
 * tails near their current within 5 ns, while the kick still rings in the
 * tanks. The delay RC is rppd and MIM like those of the charge and the bypass,
-* so all three track over the corners.
+* so all three track over the corners. At cold the kick does not fire (KA
+* reaches about 0.6 of VDD and KC stays low), and the ring starts in the
+* forward order on its own.
 xrk ENI kd VSS rppd w=0.5u l=50u            ; 26 kohm
 xck kd VSS cap_cmim w=18u l=18u             ; 0.49 pF, 9 ns to VDD/2
 xk1n kd1b kd VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; slow input, small crowbar

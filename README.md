@@ -42,7 +42,7 @@ corners and the tuning table, and signoff/pending says why each open row is not 
 | Phase steps of the drawn ring, no mismatch (1) | at most 2 degrees | 0.502 degree | cold, RANGE 1 | met |
 | Tank swing, lowest band | at least 300 mV | 376.5 mV | slow | met |
 | Enable to rail-to-rail outputs | at most 200 ns | 102.4 ns | slow | met |
-| Pushing at mid-band | at most 25 MHz/V | 10.81 MHz/V | cold, RANGE 0, BAND 0 | met |
+| Pushing at mid-band (VTUNE 0.6 V) | at most 25 MHz/V | 10.81 MHz/V | cold, RANGE 0, BAND 0 | met |
 | Pushing, stretch | at most 10 MHz/V | 10.81 MHz/V | cold, RANGE 0, BAND 0 | stretch, missed |
 | Supply current | at most 20 mA | 10.75 mA | tt, lowest band | met |
 | Working codes, typical and every corner | 4 | 4 | all | met |
@@ -50,8 +50,8 @@ corners and the tuning table, and signoff/pending says why each open row is not 
 | Phase noise at 1 MHz (model estimate) | at most -118 dBc/Hz | -125.90 dBc/Hz | slow, RANGE 1, BAND 1 | met |
 | Phase noise, stretch | at most -125 dBc/Hz | -125.90 dBc/Hz | slow, RANGE 1, BAND 1 | stretch, met |
 | Model against transistors, mid-band | at most 1 % | 0.83 % | slow, RANGE 1, BAND 1 | met |
-| Reverse start ends forward (own row) | 4 codes | 4 | tt, fast | met |
-| Gate and drain-source voltage (own row) | at most 1.65 V | 1.340 V | fast | met |
+| Reverse-order kick at start-up ends forward (own row) | 4 codes | 4 | tt, fast | met |
+| Gate-source, gate-drain and drain-source voltage of M1 to M4, the bank switches and the varactors (own row) | at most 1.65 V | 1.340 V | fast | met |
 | Pushing after a fast supply step (own row) | at most 25 MHz/V | 14.85 MHz/V | cold, RANGE 0, BAND 0 | met |
 | Gate resistors' FM noise at 1 MHz, model (own row) | at most -135 dBc/Hz | -137.86 dBc/Hz | cold, RANGE 1, BAND 1 | met |
 | Least varactor Q at 1 GHz, NQS model (own row) | at least 20 | 21.52 | fast | met |
@@ -165,7 +165,9 @@ them. A matched copy of the reference charges NTAIL for 11 to 19 ns from the kic
 filter resistor stays shorted until about 0.4 us after enable. With this MIM the IP holds about
 190500 um2 of MIM, above the kit's recommended 174800 um2 a chip (rule MIM.gR), and vco_bias is not
 drawn, so no DRC has judged it. About 10 to 15 ns after enable, vco_bias kicks core A and
-then core C a quarter period later, which starts the ring in the forward order. The buffers are
+then core C a quarter period later, which starts the ring in the forward order. At cold the kick
+does not fire (KC stays low), and the forward order comes from the ring itself, which grows faster
+in that order. The buffers are
 one inverter each, AC coupled through 400 fF and biased at their own trip point by rhigh. Each
 side of the inverter is six units of 0.18u length, 1.9 times the first cut's gate area, for delay
 matching. Their coupling divider is 0.72 to 0.76, below the 0.9 that the plan asked for, since a

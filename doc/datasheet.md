@@ -85,7 +85,7 @@ the schematic", since not every cell is drawn. The result is the worst over the 
 | Phase steps of the drawn ring, no mismatch (1) | at most 2 degrees | 0.502 degree | cold, RANGE 1 | met |
 | Tank swing, lowest band | at least 300 mV | 376.5 mV | slow | met |
 | Enable to rail-to-rail outputs | at most 200 ns | 102.4 ns | slow | met |
-| Pushing at mid-band | at most 25 MHz/V | 10.81 MHz/V | cold, RANGE 0, BAND 0 | met |
+| Pushing at mid-band (VTUNE 0.6 V) | at most 25 MHz/V | 10.81 MHz/V | cold, RANGE 0, BAND 0 | met |
 | Pushing, stretch | at most 10 MHz/V | 10.81 MHz/V | cold, RANGE 0, BAND 0 | stretch, missed |
 | Supply current | at most 20 mA | 10.75 mA | tt, lowest band | met |
 | Working codes, typical and every corner | 4 | 4 | all | met |
@@ -93,14 +93,18 @@ the schematic", since not every cell is drawn. The result is the worst over the 
 | Phase noise at 1 MHz (model estimate) | at most -118 dBc/Hz | -125.90 dBc/Hz | slow, RANGE 1, BAND 1 | met |
 | Phase noise, stretch | at most -125 dBc/Hz | -125.90 dBc/Hz | slow, RANGE 1, BAND 1 | stretch, met |
 | Model against transistors, mid-band | at most 1 % | 0.83 % | slow, RANGE 1, BAND 1 | met |
-| Reverse start ends forward (own row) | 4 codes | 4 | tt, fast | met |
-| Gate and drain-source voltage (own row) | at most 1.65 V | 1.340 V | fast | met |
+| Reverse-order kick at start-up ends forward (own row) | 4 codes | 4 | tt, fast | met |
+| Gate-source, gate-drain and drain-source voltage of M1 to M4, the bank switches and the varactors (own row) | at most 1.65 V | 1.340 V | fast | met |
 | Pushing after a fast supply step (own row) | at most 25 MHz/V | 14.85 MHz/V | cold, RANGE 0, BAND 0 | met |
 | Gate resistors' FM noise at 1 MHz, model (own row) | at most -135 dBc/Hz | -137.86 dBc/Hz | cold, RANGE 1, BAND 1 | met |
 | Least varactor Q at 1 GHz, NQS model (own row) | at least 20 | 21.52 | fast | met |
 
 (1) From the run of signoff/vco_ring.toml in the same `.ci/run`, whose verdict was SIGNOFF PASS.
 Rows marked own row are the project's own beside the specification's.
+
+A ring already running in the reverse order stays reversed until EN is cycled. The kick devices,
+with drains on the tank nodes and sources on VSS, see the whole tank peak, which passes 1.65 V at
+fast in the top code. They are not in the terminal voltage row.
 
 One binding row is open. The phase steps under mismatch miss 2 degrees in 3 of 64 samples, all at
 cold in RANGE 1, and a run of 64 samples of another seed there reached 3.844 degrees with 14 above
@@ -150,7 +154,9 @@ allow for it. The usable tuning ends near VTUNE 0.8 V.
 
 ## Pushing and supply ripple
 
-The pushing bench runs every code at VTUNE 0.6 V. The static figure compares two runs at
+The pushing bench runs every code at VTUNE 0.6 V. Every figure in this section holds at that point.
+Pushing follows the varactor's slope, so it is larger where KVCO is, and near VTUNE 0.3 to 0.4 V at
+cold in RANGE 1 it exceeds 25 MHz/V. The static figure compares two runs at
 VDD - 25 mV and VDD + 25 mV, and holds for supply changes slow enough for the varactor bias to
 follow. The figure after the step reads the frequency 6 to 34 ns after a 50 mV supply step, before
 the varactor bias follows, and stands for ripple from 0.1 to 100 MHz.
@@ -185,7 +191,7 @@ Vr = 10 mV in the worst code at each corner.
 | cold | 10.81 MHz/V (0, 0) | -25.3 dBc | -45.3 dBc | 14.85 MHz/V (0, 0) | -22.6 dBc | -42.6 dBc |
 | fast | 5.99 MHz/V (1, 1) | -30.5 dBc | -50.5 dBc | 10.97 MHz/V (0, 0) | -25.2 dBc | -45.2 dBc |
 
-The worst case, cold at 1 MHz after the step, puts each sideband 22.6 dB below the carrier for
+The worst case at VTUNE 0.6 V, cold at 1 MHz after the step, puts each sideband 22.6 dB below the carrier for
 10 mV of ripple.
 
 ## Phase noise (estimate)
