@@ -111,19 +111,13 @@ def test_a_missing_step_record_stops_the_bench(tmp_path):
         read_bias(tmp_path, POINT, VDD)
 
 
-def test_a_record_without_ntail_stops_the_bench(tmp_path):
+@pytest.mark.parametrize("edit, complaint", [
+    (lambda lines: [" ".join(line.split()[:-1]) for line in lines], "no v\\(xdut.ntail\\)"),
+    (lambda lines: lines[:400], "periods|cycles|crossings|record"),
+])
+def test_a_record_without_ntail_or_cut_short_stops_the_bench(tmp_path, edit, complaint):
     write_bias(tmp_path, noise_lines())
     record = tmp_path / bias_record(POINT, "low")
-    lines = record.read_text().splitlines()
-    record.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
-    with pytest.raises(MeasureError, match="no v\\(xdut.ntail\\)"):
-        read_bias(tmp_path, POINT, VDD)
-
-
-def test_a_truncated_record_stops_the_bench(tmp_path):
-    write_bias(tmp_path, noise_lines())
-    record = tmp_path / bias_record(POINT, "low")
-    lines = record.read_text().splitlines()
-    record.write_text("\n".join(lines[:400]) + "\n")
-    with pytest.raises(MeasureError):
+    record.write_text("\n".join(edit(record.read_text().splitlines())) + "\n")
+    with pytest.raises(MeasureError, match=complaint):
         read_bias(tmp_path, POINT, VDD)
