@@ -65,12 +65,14 @@ xcs2 s2 ch VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
 xcs3 s2 ch VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
 
 * idle ties
-* Between charges p1, p2 and s1 sit between off devices, and the operating
-* point at slow and cold failed to converge on them. p2 goes to VSS, which
-* also holds xpm hard off against NTAIL.
+* Between charges p1, p2, s1 and s2 sit between off devices, and the
+* operating point at slow, cold and fast failed to converge on them. p2 goes
+* to VSS, which also holds xpm hard off against NTAIL, and s2 to NTAIL, so
+* the clamp carries nothing.
 xzp1 p1 ch VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xzs1 s1 ch VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xzp2 p2 cb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xzs2 s2 cb NTAIL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * filter bypass
 * From kb until kw reaches half VDD, xsw shorts the filter resistor and the

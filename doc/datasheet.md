@@ -203,7 +203,12 @@ comes from its four tanks' own noise, their coupling phase and the varactors' co
 into frequency (doc/design_notes.md, Phase noise of the ring), with the tank's loss from an .ac that
 holds the varactors' NQS loss. The flicker corner is the part of the switching and coupling
 devices' flicker noise that the cycle turns into phase noise, and the FM noise of the varactor gate
-resistors is added.
+resistors is added. So is the FM noise of the tail bias. Its .noise at the whole VCO's operating
+point gives NTAIL's noise at each offset, which moves every tail at once, and two transients at IREF
+95 and 105 uA give the frequency's slope against NTAIL. The tail filter (1 Mohm rppd and 22 pF of
+cap_cmim, a pole near 6 kHz) leaves about 0.6 to 0.8 nV/rtHz at NTAIL at 1 MHz. The tail units' own
+noise is not in the model. A hand estimate puts it near -135 dBc/Hz at tt in RANGE 1, BAND 1
+(doc/design_notes.md, Tail bias noise at 1 MHz).
 
 ![phase noise](phase_noise.png)
 

@@ -1757,11 +1757,14 @@ first 0.2 us was simulated. The three MIMs add about 14700 um2, so the IP's MIM 
 172709 um2 and the buffers' MIMs already reached. vco_bias is not drawn, so no DRC has judged this.
 
 With the charge path idle, the operating point failed to converge in the model bench at slow (the
-tail loss point, with IREF taken out) and at cold (held angles of the cycle), since p1, p2 and s1
-sat between off devices. 100 pS on every node in place of 1 pS moved the failure to another code.
-Three 0.5u devices now tie them between charges, p1 and s1 to VDD and p2 to VSS, which also holds
-xpm hard off against NTAIL. The clamp's source s2 is left as it is, since a tie there would add
-leakage to NTAIL. With the ties, the decks that had failed converge without gmin stepping.
+tail loss point, with IREF taken out) and at cold (held angles of the cycle), since p1, p2, s1 and
+s2 sat between off devices. 100 pS on every node in place of 1 pS moved the failure to another
+code. Three 0.5u devices tying p1 and s1 to VDD and p2 to VSS mended slow and cold, but a held
+angle at fast in RANGE,BAND 01 then failed in the whole sign-off run of commit ec5091f. A fourth
+ties the clamp's source s2 to NTAIL, so the clamp carries nothing, and it moves core A's tail
+current by less than 0.01 % at tt, slow and fast (tail decks of that run, outside CI). With the
+four ties, the decks that had failed converge without gmin stepping. p2 at VSS also holds xpm hard
+off against NTAIL.
 
 The tail units' own noise is still not in the model. One 20u by 1u unit at 0.242 mA reads 7.77
 pA/rtHz at 1 MHz (.noise of one unit on its own diode at tt, outside CI). Each core's units are
