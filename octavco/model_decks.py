@@ -65,9 +65,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Every op, ac and noise run starts its operating point over, and some held
-* points failed to converge with a planted fault; 1 pS on every node mends them.
-option rshunt=1e12
+* Every op, ac and noise run starts its operating point over. Some held points
+* failed to converge with a planted fault, and held angles at fast with the
+* tail bias's charge path idle; 10 pS on every node mends them and moves NTAIL
+* by about 5 uV through the tail filter.
+option rshunt=1e11
 """
 
 
