@@ -1727,7 +1727,8 @@ after enable, so the diode pulls NTAIL the rest of the way. Both are off in the 
 point. On commit ed617ef (extracted ring), startup at slow reads 85.19 ns and 374.42 mV (102.36 ns
 and 376.51 mV before), at tt 43.62 ns, at cold 69.14 ns. reverse_start holds 4 codes at tt and
 fast, pushing at cold reads 10.21 MHz/V static and 11.39 after the step, and the largest terminal
-voltage at fast is 1.3393 V.
+voltage at fast is 1.3393 V. With the idle ties below (commit 22472da), startup at slow reads
+86.98 ns and 374.26 mV, and reverse_start holds 4 codes at tt.
 
 Attempts that failed on the way:
 
@@ -1763,8 +1764,11 @@ code. Three 0.5u devices tying p1 and s1 to VDD and p2 to VSS mended slow and co
 angle at fast in RANGE,BAND 01 then failed in the whole sign-off run of commit ec5091f. A fourth
 ties the clamp's source s2 to NTAIL, so the clamp carries nothing, and it moves core A's tail
 current by less than 0.01 % at tt, slow and fast (tail decks of that run, outside CI). With the
-four ties, the decks that had failed converge without gmin stepping. p2 at VSS also holds xpm hard
-off against NTAIL.
+four ties, the decks that had failed converge without gmin stepping, but another held angle at fast
+in RANGE,BAND 01 still fell back to a transient operating point that failed. The model decks now put
+10 pS on every node in place of 1 pS, which moves NTAIL by about 5 uV through the filter, and that
+deck, the slow tail decks and cold's top-code cycle then converge without gmin stepping (scratch
+runs outside CI). p2 at VSS also holds xpm hard off against NTAIL.
 
 The tail units' own noise is still not in the model. One 20u by 1u unit at 0.242 mA reads 7.77
 pA/rtHz at 1 MHz (.noise of one unit on its own diode at tt, outside CI). Each core's units are
