@@ -289,7 +289,7 @@ The benches not listed were not timed alone.
 | phase | 64 | tt | 29.5 for 16 runs (commit 8940510) | kept one instance a unit, 28.8 for 16 runs, 48 ns; 17.6 for 16 runs, 32 ns (commit df53123) | one mismatch sample, 32 ns from a 4 mA kick |
 | pushing | 16 | cold | 28.3 for 4 runs (commit 88b45c4) | 9.0 for 4 runs (commit 8940510); 6.6, 44 ns (commit 5924f33) | three supplies, 44 ns each from a 4 mA kick, at reltol 1e-4 |
 | octaphase | 4 | tt | 18.1 (commit 88b45c4) | not timed alone | four codes, 150 ns each from enable, in one process |
-| model | 4 | tt, slow, cold | 10.6 at tt (commit 88b45c4) | 11.2 at slow (commit 5f9802e); 8.4 at cold (commit 6561ad8), 6.5 there with no repeated operating points (commit 4aed3e0); 10.7 at tt with the bias decks (commit 22472da) | five points: C-V tables, a 16-angle held cycle with .noise, NTAIL's .noise and two 24 ns transients at IREF -+ 5 uA; four more 24 ns transients |
+| model | 4 | tt, slow, cold | 10.6 at tt (commit 88b45c4) | 11.2 at slow (commit 5f9802e); 8.4 at cold (commit 6561ad8), 6.5 there with no repeated operating points (commit 4aed3e0); 13.9 at tt with the bias decks, by its decks' CPU files (commit 22472da) | five points: C-V tables, a 16-angle held cycle with .noise, NTAIL's .noise and two 24 ns transients at IREF -+ 5 uA; four more 24 ns transients |
 | startup | 1 | slow | 8.0 (commit 88b45c4) | not timed alone | 260 ns from enable |
 | varactor_q | 4 | tt | 0.4 | | one unit, .ac at 1 GHz over eleven VTUNE values |
 | reverse, stress, buffer_loop, ring | 2, 1, 4, 6 | | | | not timed alone |
