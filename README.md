@@ -25,7 +25,7 @@ every figure below.
 ## Results
 
 Figures from the whole sign-off run of commit f7ee0f0 (`.ci/run` on a clean clone), at the worst
-corner. Every bench runs the drawn ring as its extraction, with the varactor units on the kit's NQS
+corner, except those marked (2). Every bench runs the drawn ring as its extraction, with the varactor units on the kit's NQS
 model and the bias, buffers and inductors as schematics (signoff's own table calls that "on the
 schematic", since not every cell is drawn). doc/results.md has every row with its range over the
 corners and the tuning table, and signoff/pending says why each open row is not met.
@@ -38,27 +38,29 @@ corners and the tuning table, and signoff/pending says why each open row is not 
 | High range, highest frequency | at least 1.22 GHz | 1.3181 GHz | fast | met |
 | Overlap of the BAND sub-bands | at least 0 MHz | 40.2 MHz | slow | met |
 | VCOMP setting | 0, 0.6 or 1.2 V | 0, 0, 0 and 1.2 V at tt, slow, cold and fast | | record |
-| Phase steps under mismatch (16 samples a corner) | at most 2 degrees | 2.236 degrees, 3 of 64 samples above 2 | cold, RANGE 1 | missed, open |
+| Phase steps under mismatch (16 samples a corner) | at most 2 degrees | 3.71 degrees, 17 of 64 samples above 2 (2) | cold, RANGE 1 | missed, open |
 | Phase steps of the drawn ring, no mismatch (1) | at most 2 degrees | 0.502 degree | cold, RANGE 1 | met |
-| Tank swing, lowest band | at least 300 mV | 376.5 mV | slow | met |
-| Enable to rail-to-rail outputs | at most 200 ns | 102.4 ns | slow | met |
-| Pushing at mid-band (VTUNE 0.6 V) | at most 25 MHz/V | 10.81 MHz/V | cold, RANGE 0, BAND 0 | met |
-| Pushing, stretch | at most 10 MHz/V | 10.81 MHz/V | cold, RANGE 0, BAND 0 | stretch, missed |
+| Tank swing, lowest band | at least 300 mV | 374.2 mV (2) | slow | met |
+| Enable to rail-to-rail outputs | at most 200 ns | 86.8 ns (2) | slow | met |
+| Pushing at mid-band (VTUNE 0.6 V) | at most 25 MHz/V | 10.21 MHz/V (2) | cold, RANGE 0, BAND 0 | met |
+| Pushing, stretch | at most 10 MHz/V | 10.21 MHz/V (2) | cold, RANGE 0, BAND 0 | stretch, missed |
 | Supply current | at most 20 mA | 10.75 mA | tt, lowest band | met |
 | Working codes, typical and every corner | 4 | 4 | all | met |
 | Buffer loop phase margin | at least 45 degrees | 101.8 degrees | cold | met |
-| Phase noise at 1 MHz (model estimate) | at most -118 dBc/Hz | -125.90 dBc/Hz | slow, RANGE 1, BAND 1 | met |
-| Phase noise, stretch | at most -125 dBc/Hz | -125.90 dBc/Hz | slow, RANGE 1, BAND 1 | stretch, met |
-| Model against transistors, mid-band | at most 1 % | 0.83 % | slow, RANGE 1, BAND 1 | met |
+| Phase noise at 1 MHz (model estimate) | at most -118 dBc/Hz | -124.84 dBc/Hz (2) | cold, RANGE 1, BAND 1 | met |
+| Phase noise, stretch | at most -125 dBc/Hz | -124.84 dBc/Hz (2) | cold, RANGE 1, BAND 1 | stretch, missed |
+| Model against transistors, mid-band | at most 1 % | 0.851 % (2) | slow, RANGE 1, BAND 1 | met |
 | Reverse-order kick at start-up ends forward (own row) | 4 codes | 4 | tt, fast | met |
 | Gate-source, gate-drain and drain-source voltage of M1 to M4, the bank switches and the varactors (own row) | at most 1.65 V | 1.340 V | fast | met |
-| Pushing after a fast supply step (own row) | at most 25 MHz/V | 14.85 MHz/V | cold, RANGE 0, BAND 0 | met |
-| Gate resistors' FM noise at 1 MHz, model (own row) | at most -135 dBc/Hz | -137.86 dBc/Hz | cold, RANGE 1, BAND 1 | met |
+| Pushing after a fast supply step (own row) | at most 25 MHz/V | 11.39 MHz/V (2) | cold, RANGE 0, BAND 0 | met |
+| Gate resistors' FM noise at 1 MHz, model (own row) | at most -135 dBc/Hz | -137.88 dBc/Hz (2) | cold, RANGE 1, BAND 1 | met |
+| Tail bias FM noise at 1 MHz, model (own row) | at most -128 dBc/Hz | -129.94 dBc/Hz (2) | cold, RANGE 1, BAND 1 | met |
 | Least varactor Q at 1 GHz, NQS model (own row) | at least 20 | 21.52 | fast | met |
 
 (1) From the run of signoff/vco_ring.toml in the same `.ci/run`.
+(2) From the sign-off run of commit ec5091f on a clean clone, which was stopped in its faults check after its spec check failed on an operating point of the model bench at fast. Its tail bias lacks the idle tie on s2 of the present circuit, and the present model decks, which differ in their node shunts, ran at slow, cold and fast outside CI (doc/design_notes.md, Tail bias noise at 1 MHz). The other rows come from the run of commit f7ee0f0.
 
-The verdicts were SIGNOFF PASS for signoff/vco_ring.toml (DRC, LVS, extraction, the ring row and
+In that run of commit f7ee0f0 the verdicts were SIGNOFF PASS for signoff/vco_ring.toml (DRC, LVS, extraction, the ring row and
 the planted layout fault) and SIGNOFF OPEN for signoff/octavco.toml, so `.ci/run` passed. Its spec
 check was open only on phase_spacing, which misses at cold in RANGE 1 and stands in
 signoff/pending. Its faults check was open only on gate_resistor, whose 4.6 kohm gate resistors

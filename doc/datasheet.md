@@ -81,25 +81,27 @@ the schematic", since not every cell is drawn. The result is the worst over the 
 | High range, highest frequency | at least 1.22 GHz | 1.3181 GHz | fast | met |
 | Overlap of the BAND sub-bands | at least 0 MHz | 40.2 MHz | slow | met |
 | VCOMP setting | 0, 0.6 or 1.2 V | 0, 0, 0 and 1.2 V at tt, slow, cold and fast | | record |
-| Phase steps under mismatch (16 samples a corner) | at most 2 degrees | 2.236 degrees, 3 of 64 samples above 2 (run of commit f7ee0f0) | cold, RANGE 1 | missed, open |
+| Phase steps under mismatch (16 samples a corner) | at most 2 degrees | 3.71 degrees, 17 of 64 samples above 2 (2) | cold, RANGE 1 | missed, open |
 | Phase steps of the drawn ring, no mismatch (1) | at most 2 degrees | 0.502 degree | cold, RANGE 1 | met |
-| Tank swing, lowest band | at least 300 mV | 376.5 mV | slow | met |
-| Enable to rail-to-rail outputs | at most 200 ns | 102.4 ns | slow | met |
-| Pushing at mid-band (VTUNE 0.6 V) | at most 25 MHz/V | 10.81 MHz/V | cold, RANGE 0, BAND 0 | met |
-| Pushing, stretch | at most 10 MHz/V | 10.81 MHz/V | cold, RANGE 0, BAND 0 | stretch, missed |
+| Tank swing, lowest band | at least 300 mV | 374.2 mV (2) | slow | met |
+| Enable to rail-to-rail outputs | at most 200 ns | 86.8 ns (2) | slow | met |
+| Pushing at mid-band (VTUNE 0.6 V) | at most 25 MHz/V | 10.21 MHz/V (2) | cold, RANGE 0, BAND 0 | met |
+| Pushing, stretch | at most 10 MHz/V | 10.21 MHz/V (2) | cold, RANGE 0, BAND 0 | stretch, missed |
 | Supply current | at most 20 mA | 10.75 mA | tt, lowest band | met |
 | Working codes, typical and every corner | 4 | 4 | all | met |
 | Buffer loop phase margin | at least 45 degrees | 101.8 degrees | cold | met |
-| Phase noise at 1 MHz (model estimate) | at most -118 dBc/Hz | -125.90 dBc/Hz | slow, RANGE 1, BAND 1 | met |
-| Phase noise, stretch | at most -125 dBc/Hz | -125.90 dBc/Hz | slow, RANGE 1, BAND 1 | stretch, met |
-| Model against transistors, mid-band | at most 1 % | 0.83 % | slow, RANGE 1, BAND 1 | met |
+| Phase noise at 1 MHz (model estimate) | at most -118 dBc/Hz | -124.84 dBc/Hz (2) | cold, RANGE 1, BAND 1 | met |
+| Phase noise, stretch | at most -125 dBc/Hz | -124.84 dBc/Hz (2) | cold, RANGE 1, BAND 1 | stretch, missed |
+| Model against transistors, mid-band | at most 1 % | 0.851 % (2) | slow, RANGE 1, BAND 1 | met |
 | Reverse-order kick at start-up ends forward (own row) | 4 codes | 4 | tt, fast | met |
 | Gate-source, gate-drain and drain-source voltage of M1 to M4, the bank switches and the varactors (own row) | at most 1.65 V | 1.340 V | fast | met |
-| Pushing after a fast supply step (own row) | at most 25 MHz/V | 14.85 MHz/V | cold, RANGE 0, BAND 0 | met |
-| Gate resistors' FM noise at 1 MHz, model (own row) | at most -135 dBc/Hz | -137.86 dBc/Hz | cold, RANGE 1, BAND 1 | met |
+| Pushing after a fast supply step (own row) | at most 25 MHz/V | 11.39 MHz/V (2) | cold, RANGE 0, BAND 0 | met |
+| Gate resistors' FM noise at 1 MHz, model (own row) | at most -135 dBc/Hz | -137.88 dBc/Hz (2) | cold, RANGE 1, BAND 1 | met |
+| Tail bias FM noise at 1 MHz, model (own row) | at most -128 dBc/Hz | -129.94 dBc/Hz (2) | cold, RANGE 1, BAND 1 | met |
 | Least varactor Q at 1 GHz, NQS model (own row) | at least 20 | 21.52 | fast | met |
 
 (1) From the run of signoff/vco_ring.toml in the same `.ci/run`, whose verdict was SIGNOFF PASS.
+(2) From the sign-off run of commit ec5091f on a clean clone, which was stopped in its faults check after its spec check failed on an operating point of the model bench at fast. Its tail bias lacks the idle tie on s2 of the present circuit, and the present model decks, which differ in their node shunts, ran at slow, cold and fast outside CI (doc/design_notes.md, Tail bias noise at 1 MHz). The other rows come from the run of commit f7ee0f0.
 Rows marked own row are the project's own beside the specification's.
 
 A ring already running in the reverse order stays reversed until EN is cycled. The kick devices,
@@ -212,18 +214,24 @@ noise is not in the model. A hand estimate puts it near -135 dBc/Hz at tt in RAN
 
 ![phase noise](phase_noise.png)
 
-| Point, L at 1 MHz in dBc/Hz | tt | slow | cold | fast |
+| Point, L at 1 MHz in dBc/Hz | tt | slow | cold | fast (3) |
 |---|---|---|---|---|
-| RANGE 0, BAND 0, VTUNE 0.6 V | -130.0 | -128.6 | -130.2 | -131.6 |
-| RANGE 0, BAND 1, VTUNE 0.6 V | -129.1 | -128.0 | -129.3 | -130.7 |
-| RANGE 1, BAND 0, VTUNE 0.6 V | -128.0 | -126.9 | -128.2 | -129.6 |
-| RANGE 1, BAND 1, VTUNE 0.6 V | -126.7 | -125.9 | -126.5 | -128.2 |
-| RANGE 0, BAND 0, VTUNE 1.1 V | -130.1 | -128.8 | -130.5 | -131.7 |
+| RANGE 0, BAND 0, VTUNE 0.6 V | -129.2 | -128.3 | -128.9 | -130.1 |
+| RANGE 0, BAND 1, VTUNE 0.6 V | -128.3 | -127.6 | -127.9 | -129.2 |
+| RANGE 1, BAND 0, VTUNE 0.6 V | -127.3 | -126.5 | -127.0 | -128.4 |
+| RANGE 1, BAND 1, VTUNE 0.6 V | -126.0 | -125.5 | -124.8 | -126.9 |
+| RANGE 0, BAND 0, VTUNE 1.1 V | -129.6 | -128.5 | -130.2 | -131.1 |
 
-Every point meets the specification's -118 dBc/Hz and the stretch figure of -125 dBc/Hz. The worst,
-slow in RANGE 1, BAND 1, reads -125.90 dBc/Hz, where one tank's Leeson figure would read
--120.8 dBc/Hz. The gate resistors' FM noise is at most -137.86 dBc/Hz (cold, RANGE 1, BAND 1),
-against the -135 dBc/Hz of the row gate_fm_noise.
+(3) Model bench at fast outside CI on commit ed617ef, whose tail bias has none of the idle ties.
+
+Every point meets the specification's -118 dBc/Hz. The worst, cold in RANGE 1, BAND 1, reads
+-124.84 dBc/Hz, just above the stretch figure of -125 dBc/Hz, which the old tail filter met. There the
+tail bias adds -129.94 dBc/Hz, against the -128 dBc/Hz of the row bias_fm_noise, since the frequency
+moves by 0.92 MHz per uA of IREF at cold against 0.43 at tt. The gate resistors' FM noise is at most
+-137.88 dBc/Hz (cold, RANGE 1, BAND 1), against the -135 dBc/Hz of the row gate_fm_noise. These
+figures and the table's tt, slow and cold columns come from the model bench in the sign-off run of
+commit ec5091f, whose spec check did not finish at fast. The plot above is still that of the run of
+commit f7ee0f0, without the tail bias part and with the old filter.
 
 `make noise-check` compared the model's white part with a 1 us transient of the whole VCO that had
 seeded noise currents in its four tanks, at tt in the top code. The model read -127.61 dBc/Hz at

@@ -1765,10 +1765,14 @@ angle at fast in RANGE,BAND 01 then failed in the whole sign-off run of commit e
 ties the clamp's source s2 to NTAIL, so the clamp carries nothing, and it moves core A's tail
 current by less than 0.01 % at tt, slow and fast (tail decks of that run, outside CI). With the
 four ties, the decks that had failed converge without gmin stepping, but another held angle at fast
-in RANGE,BAND 01 still fell back to a transient operating point that failed. The model decks now put
-10 pS on every node in place of 1 pS, which moves NTAIL by about 5 uV through the filter, and that
-deck, the slow tail decks and cold's top-code cycle then converge without gmin stepping (scratch
-runs outside CI). p2 at VSS also holds xpm hard off against NTAIL.
+in RANGE,BAND 01 still fell back to a transient operating point that failed. 10 pS on every node in
+place of 1 pS mended that cycle deck, but in the sign-off run of commit 9a14809 it broke one ac point
+of the tank tables at cold in RANGE,BAND 00 and 01, and 30 pS, more source steps, more gmin steps
+or more iterations mended neither both (scratch runs of those decks outside CI). So the cycle decks
+now put 10 pS on every node and the tail and tank decks keep 1 pS, each the value that converged on
+it, which moves NTAIL by at most about 5 uV through the filter. The convergence of the model decks
+with this bias is marginal, and a change of netlist can move a failure to another held point. p2 at
+VSS also holds xpm hard off against NTAIL.
 
 The tail units' own noise is still not in the model. One 20u by 1u unit at 0.242 mA reads 7.77
 pA/rtHz at 1 MHz (.noise of one unit on its own diode at tt, outside CI). Each core's units are
