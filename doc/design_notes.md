@@ -1771,7 +1771,10 @@ of the tank tables at cold in RANGE,BAND 00 and 01, and 30 pS, more source steps
 or more iterations mended neither both (scratch runs of those decks outside CI). So the cycle decks
 now put 10 pS on every node and the tail and tank decks keep 1 pS, each the value that converged on
 it, which moves NTAIL by at most about 5 uV through the filter. The convergence of the model decks
-with this bias is marginal, and a change of netlist can move a failure to another held point. p2 at
+with this bias is marginal. With that split, the model bench at slow and fast converged everywhere,
+but at cold one held point of the cycle in RANGE,BAND 10 failed, which had converged with 1 pS
+(model bench on commit c93acd8 outside CI). A shunt per deck does not mend this, and the node behind
+the failures (the transient-op fallback reports trouble at VDD) is still to be found. p2 at
 VSS also holds xpm hard off against NTAIL.
 
 The tail units' own noise is still not in the model. One 20u by 1u unit at 0.242 mA reads 7.77
