@@ -69,7 +69,7 @@ xcs3 s2 ch VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
 * operating point at slow, cold and fast failed to converge on them. p2 goes
 * to VSS, which also holds xpm hard off against NTAIL, and s2 to NTAIL, so
 * the clamp carries nothing.
-xzp1 p1 ch VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+xzp1 p1 ch VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1   ; least size, a tie carries no current
 xzs1 s1 ch VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xzp2 p2 cb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xzs2 s2 cb NTAIL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1

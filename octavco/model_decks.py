@@ -67,7 +67,7 @@ set wr_vecnames
 
 * Every op, ac and noise run starts its operating point over, and some held
 * points failed to converge with a planted fault; 1 pS on every node mends them.
-option rshunt={rshunt}
+option rshunt=1e12
 """
 
 
@@ -147,17 +147,10 @@ def unit_probes():
     return "\n".join(lines) + "\n"
 
 
-# With the tail bias's charge path idle, a held angle of the cycle at fast failed to
-# converge with 1 pS on every node, and two tank tables at cold with 10 pS, so each
-# deck keeps the value that converged on it.
-RSHUNT_TABLES = 1e12
-RSHUNT_CYCLE = 1e11
-
-
-def head(title, point, top, header, netlist, rshunt=RSHUNT_TABLES):
+def head(title, point, top, header, netlist):
     return HEAD.format(title=title, header=header, netlist=netlist, top=top, root=ROOT, range_bit=point.code[0],
                        band_bit=point.code[1], vtune=f"{point.vtune:g}", vcomp=f"{VCOMP:g}", gates=gate_feeds(),
-                       units=unit_probes(), rshunt=f"{rshunt:g}")
+                       units=unit_probes())
 
 
 def tank_levels(levels, comp_step=0.0):
@@ -290,7 +283,7 @@ def cycle_deck(corner, point, amplitude, top, header, netlist):
     """Every tank held through one cycle of the model's amplitude in the forward order: the core currents,
     tank A's admittance and its noise at each angle."""
     text = head(f"model cycle at {corner}, RANGE,BAND {point.code[0]}{point.code[1]}, VTUNE {point.vtune:g} V, "
-                f"{1000 * amplitude:.0f} mV", point, top, header, netlist, RSHUNT_CYCLE) + shares()
+                f"{1000 * amplitude:.0f} mV", point, top, header, netlist) + shares()
 
     # round the cycle, each angle an operating point of its own
     for angle in cycle_angles():

@@ -1768,13 +1768,11 @@ four ties, the decks that had failed converge without gmin stepping, but another
 in RANGE,BAND 01 still fell back to a transient operating point that failed. 10 pS on every node in
 place of 1 pS mended that cycle deck, but in the sign-off run of commit 9a14809 it broke one ac point
 of the tank tables at cold in RANGE,BAND 00 and 01, and 30 pS, more source steps, more gmin steps
-or more iterations mended neither both (scratch runs of those decks outside CI). So the cycle decks
-now put 10 pS on every node and the tail and tank decks keep 1 pS, each the value that converged on
-it, which moves NTAIL by at most about 5 uV through the filter. The convergence of the model decks
-with this bias is marginal. With that split, the model bench at slow and fast converged everywhere,
-but at cold one held point of the cycle in RANGE,BAND 10 failed, which had converged with 1 pS
-(model bench on commit c93acd8 outside CI). A shunt per deck does not mend this, and the node behind
-the failures (the transient-op fallback reports trouble at VDD) is still to be found. p2 at
+or more iterations failed one deck or the other (scratch runs of those decks outside CI). A split, 10 pS on the cycle decks and 1 pS on the
+tail and tank decks, then failed one held angle at cold in RANGE,BAND 10 that had converged with
+1 pS (model bench on commit c93acd8 outside CI), so the decks went back to 1 pS on every node, which
+leaves the known failure at fast in RANGE,BAND 01. A shunt per deck does not mend this, and the node
+behind the failures (the transient-op fallback reports trouble at VDD) is still to be found. p2 at
 VSS also holds xpm hard off against NTAIL.
 
 The tail units' own noise is still not in the model. One 20u by 1u unit at 0.242 mA reads 7.77
