@@ -64,6 +64,11 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
+# The kit's PCell library writes each preprocessed PCell module to one fixed name in the
+# temporary folder and deletes it after loading, so two layouts built at once (a fault's
+# copy beside the product) can take the file from each other. Each tree keeps its own.
+LAYOUT_TMP := $(CURDIR)/build/tmp
+
 # Magic writes a device a finger, so each unit's fingers are merged back for simulation. The
 # parallel netlist also writes each varactor's units as one instance with m=20, for runs without mismatch.
 # A layout that does not match its schematic gets no netlist, and sign-off fails on it.
@@ -71,11 +76,12 @@ MERGED := build/extracted/vco_ring_merged.spice
 PARALLEL := build/extracted/vco_ring_parallel.spice
 
 layout:
-	$(KLAYOUT) -zz -r layout/vco_ring.py
+	mkdir -p $(LAYOUT_TMP)
+	TMPDIR=$(LAYOUT_TMP) $(KLAYOUT) -zz -r layout/vco_ring.py
 	rm -f $(MERGED) $(PARALLEL) build/magic/vco_ring.spice
-	signoff extract signoff/vco_ring.toml vco_ring -D merged= --to build/magic || echo "make layout: no extracted netlist, since the layout does not match its schematic"
+	TMPDIR=$(LAYOUT_TMP) signoff extract signoff/vco_ring.toml vco_ring -D merged= --to build/magic || echo "make layout: no extracted netlist, since the layout does not match its schematic"
 	mkdir -p build/extracted
 	if [ -f build/magic/vco_ring.spice ]; then $(PYTHON) layout/merge_fingers.py build/magic/vco_ring.spice circuits/vco_ring.spice $(MERGED) --parallel $(PARALLEL); fi
 
 picture: layout
-	$(KLAYOUT) -zz -r layout/picture.py
+	TMPDIR=$(LAYOUT_TMP) $(KLAYOUT) -zz -r layout/picture.py
