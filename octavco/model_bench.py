@@ -33,12 +33,13 @@ def model_run(folder, corner, vdd, temperature, header, netlist, points, transie
     netlist = collapsed_netlist(netlist, folder)
     run(folder, [(f"tail_{point.name}", tail_deck(corner, point, top, header, netlist)) for point in points],
         processes)
-    highest = {}
+    highest, ntail = {}, {}
     for point in points:
         where = folder / f"tail_{point.name}.log"
         text = where.read_text(errors="replace")
         highest[point] = table_top(tagged(text, "tail_current", 2, where)[0][0], tagged(text, "tail_loss", 2, where)[0][0])
-    run(folder, [(f"tank_{point.name}", tank_deck(corner, point, top, header, netlist, highest[point]))
+        ntail[point] = tagged(text, "tail_ntail", 1, where)[0][0]
+    run(folder, [(f"tank_{point.name}", tank_deck(corner, point, top, header, netlist, highest[point], ntail[point]))
                  for point in points]
         + [(f"bias_{point.name}", bias_deck(corner, point, header, netlist)) for point in points]
         + [(f"transient_{code[0]}{code[1]}", deck_text(corner, VCOMP, [(code, vtune)], header, netlist, ROOT))
@@ -47,7 +48,8 @@ def model_run(folder, corner, vdd, temperature, header, netlist, points, transie
     biases = {point: read_bias(folder, point, vdd) for point in points}
     inductance, series_resistance = inductor()
     solved = {point: solve(tanks[point], vdd, inductance, series_resistance) for point in points}
-    run(folder, [(f"cycle_{point.name}", cycle_deck(corner, point, solved[point]["amplitude"], top, header, netlist))
+    run(folder, [(f"cycle_{point.name}", cycle_deck(corner, point, solved[point]["amplitude"], top, header, netlist,
+                                                             ntail[point]))
                  for point in points], processes)
     return {point: evaluate(tanks[point], solved[point], read_cycle(folder, point), biases[point], vdd, temperature)
             for point in points}

@@ -59,7 +59,7 @@ iback iref vdd dc 0
 vnoisein nin 0 dc 0 ac 1
 rnoisein nin 0 1k
 iinject xdut.ap xdut.an dc 0 ac 1
-{gates}{units}
+{gates}{units}{start}
 .control
 set num_threads=1
 set wr_singlescale
@@ -147,10 +147,20 @@ def unit_probes():
     return "\n".join(lines) + "\n"
 
 
-def head(title, point, top, header, netlist):
+# Gmin stepping loads every node to VSS, and NTAIL sits behind the filter's 1 Mohm, so
+# a step of 1 uS or more halves NTAIL and holds the tails off. The tails then come on
+# all at once in the last steps, where held operating points failed to converge, and a
+# start 85 mV above NTAIL's level still failed one. So the held decks start NTAIL at
+# the level that the tail deck's quiescent point reads; the solution does not depend
+# on where it starts.
+def ntail_start(ntail):
+    return "" if ntail is None else f"\n* NTAIL from the tail deck's operating point\n.nodeset v(xdut.ntail)={ntail:.6g}\n"
+
+
+def head(title, point, top, header, netlist, ntail=None):
     return HEAD.format(title=title, header=header, netlist=netlist, top=top, root=ROOT, range_bit=point.code[0],
                        band_bit=point.code[1], vtune=f"{point.vtune:g}", vcomp=f"{VCOMP:g}", gates=gate_feeds(),
-                       units=unit_probes())
+                       units=unit_probes(), start=ntail_start(ntail))
 
 
 def tank_levels(levels, comp_step=0.0):
@@ -218,10 +228,11 @@ def tank_run(tag, offset, comp_step=0.0):
 
 
 def tail_deck(corner, point, top, header, netlist):
-    """The tail current of core A at the quiescent point, and the passive loss with every tail off."""
+    """The tail current of core A and the NTAIL level at the quiescent point, and the passive loss with every tail
+    off."""
     text = head(f"model tail at {corner}, RANGE,BAND {point.code[0]}{point.code[1]}, VTUNE {point.vtune:g} V",
                 point, top, header, netlist)
-    return text + "op\n" + core_a("tail_current") + "alter iback dc = 100u\n" + admittance("tail_loss") \
+    return text + "op\n" + core_a("tail_current") + 'let ntail = v(xdut.ntail)\necho "tail_ntail $&ntail"\n' + "alter iback dc = 100u\n" + admittance("tail_loss") \
         + ".endc\n.end\n"
 
 
@@ -242,11 +253,11 @@ alter rbuffer{buffer} = 1e-3
 """
 
 
-def tank_deck(corner, point, top, header, netlist, highest):
+def tank_deck(corner, point, top, header, netlist, highest, ntail=None):
     """C-V tables at VTUNE and beside it, and with the VCOMP gates stepped, the flicker corner, the passive loss
-    and the tail at VDD +- 25 mV."""
+    and the tail at VDD +- 25 mV, each operating point started at NTAIL's level ntail when it is given."""
     text = head(f"model tank at {corner}, RANGE,BAND {point.code[0]}{point.code[1]}, VTUNE {point.vtune:g} V",
-                point, top, header, netlist)
+                point, top, header, netlist, ntail)
 
     text += shares()
 
@@ -279,11 +290,12 @@ destroy all
     return text + ".endc\n.end\n"
 
 
-def cycle_deck(corner, point, amplitude, top, header, netlist):
+def cycle_deck(corner, point, amplitude, top, header, netlist, ntail=None):
     """Every tank held through one cycle of the model's amplitude in the forward order: the core currents,
-    tank A's admittance and its noise at each angle."""
+    tank A's admittance and its noise at each angle, each operating point started at NTAIL's level ntail when it
+    is given."""
     text = head(f"model cycle at {corner}, RANGE,BAND {point.code[0]}{point.code[1]}, VTUNE {point.vtune:g} V, "
-                f"{1000 * amplitude:.0f} mV", point, top, header, netlist) + shares()
+                f"{1000 * amplitude:.0f} mV", point, top, header, netlist, ntail) + shares()
 
     # round the cycle, each angle an operating point of its own
     for angle in cycle_angles():

@@ -1,6 +1,6 @@
 """Tests of the model bench's decks."""
 
-from octavco.model_decks import Point, admittance, tail_deck, tank_deck
+from octavco.model_decks import Point, admittance, cycle_deck, tail_deck, tank_deck
 from octavco.model_netlist import gate_network
 
 
@@ -35,3 +35,14 @@ def test_each_ac_point_solves_its_own_operating_point():
     assert text.count('echo "op_main 0 ') == 1
     tail = tail_deck("tt", Point((0, 0), 0.6), "top.spice", "header.spice", "netlist.spice")
     assert tail.count("\nop\n") == 1
+
+
+def test_the_held_decks_start_ntail_at_the_tail_deck_s_level():
+    tail = tail_deck("tt", Point((0, 0), 0.6), "top.spice", "header.spice", "netlist.spice")
+    assert ".nodeset" not in tail
+    assert 'let ntail = v(xdut.ntail)\necho "tail_ntail $&ntail"' in tail
+    tank = tank_deck("tt", Point((0, 0), 0.6), "top.spice", "header.spice", "netlist.spice", 0.4, 0.4635)
+    cycle = cycle_deck("fast", Point((0, 1), 0.6), 0.36, "top.spice", "header.spice", "netlist.spice", 0.4635)
+    for text in (tank, cycle):
+        assert text.count(".nodeset v(xdut.ntail)=0.4635\n") == 1
+        assert text.index(".nodeset") < text.index(".control")

@@ -1150,6 +1150,12 @@ keeps Magic's resistor lines and merges fingers by their drawn length. So each o
 `make layout`, which took 24.5 s of CPU with the gate resistor patch. tail_decode edits only
 vco_bias and builds nothing.
 
+In the sign-off run of commit 2f50952 the build of gate_resistor failed on a missing
+/tmp/via_stack_code_pre.py. The kit's PCell library writes each preprocessed PCell module to one
+fixed name in the temporary folder and deletes it once loaded, so layouts built at once can take the
+file from each other. `make layout` now gives KLayout and the extraction a temporary folder in each
+tree's own build folder.
+
 ### Records that settle from the kick
 
 The phase and pushing records started from a kick of 15 mA for 200 ps into each tank, which throws
