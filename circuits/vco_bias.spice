@@ -65,10 +65,9 @@ xcs2 s2 ch VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
 xcs3 s2 ch VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
 
 * idle ties
-* Between charges p1, p2, s1 and s2 sit between off devices, and the
-* operating point at slow, cold and fast failed to converge on them. p2 goes
-* to VSS, which also holds xpm hard off against NTAIL, and s2 to NTAIL, so
-* the clamp carries nothing.
+* Between charges p1, p2, s1 and s2 would sit between off devices with no DC
+* level of their own, so each has a tie. p2 goes to VSS, which also holds xpm
+* hard off against NTAIL, and s2 to NTAIL, so the clamp carries nothing.
 xzp1 p1 ch VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1   ; least size, a tie carries no current
 xzs1 s1 ch VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xzp2 p2 cb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1

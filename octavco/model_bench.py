@@ -9,21 +9,38 @@ from pathlib import Path
 from octavco import model
 from octavco.decks import signoff_environment
 from octavco.measure import MeasureError
-from octavco.model_decks import FEED, VCOMP, Point, bias_deck, cycle_deck, replaced_top, tail_deck, tank_deck
+from octavco.model_decks import (FEED, SECOND_TRY, VCOMP, Point, bias_deck, cycle_deck, replaced_top, second_try,
+                                  tail_deck, tank_deck)
 from octavco.model_evaluation import REPORT_HZ, evaluate, solve, table_top
-from octavco.model_logs import read_bias, read_cycle, read_tank, tagged
+from octavco.model_logs import block, read_bias, read_cycle, read_tank, tagged
 from octavco.model_netlist import GATE_KINDS, ROOT, collapsed_netlist, inductor, simulated_netlist, winding_capacitance
-from octavco.tuning import PROCESSES, deck_text, frequencies, process_cap, simulate
+from octavco.tuning import PROCESSES, deck_text, failures, frequencies, process_cap
 
 
 # mid-band in every code, and the lowest band
 POINTS = (((0, 0), 0.6), ((0, 1), 0.6), ((1, 0), 0.6), ((1, 1), 0.6), ((0, 0), 1.1))
 
 
+HELD = ("tank_", "cycle_")
+
+
 def run(folder, decks, processes=PROCESSES):
-    """The decks, at most `processes` at a time, since signoff runs other benches beside this one."""
+    """The decks, at most `processes` at a time, since signoff runs other benches beside this one. A held deck
+    that fails runs once more from second_try(), its first run's files kept as NAME.first.*; any other failure, or
+    a second one, fails the bench."""
     for start in range(0, len(decks), processes):
-        simulate(folder, decks[start:start + processes])
+        batch = decks[start:start + processes]
+        failed = failures(folder, batch)
+        final = {name: reason for name, reason in failed.items() if not name.startswith(HELD)}
+        again = [(name, second_try(text)) for name, text in batch if name in failed and name.startswith(HELD)]
+        for name, _ in again:
+            print(f"octavco.model_bench: {failed[name]}; run once more with {SECOND_TRY.strip()}", file=sys.stderr)
+            for suffix in ("sp", "log", "err", "cpu"):
+                (folder / f"{name}.{suffix}").replace(folder / f"{name}.first.{suffix}")
+        if again:
+            final |= failures(folder, again)
+        if final:
+            raise MeasureError(f"ngspice failed: {'; '.join(final.values())}; see the logs in {folder}")
 
 
 def model_run(folder, corner, vdd, temperature, header, netlist, points, transients=(), processes=PROCESSES):
@@ -33,13 +50,13 @@ def model_run(folder, corner, vdd, temperature, header, netlist, points, transie
     netlist = collapsed_netlist(netlist, folder)
     run(folder, [(f"tail_{point.name}", tail_deck(corner, point, top, header, netlist)) for point in points],
         processes)
-    highest, ntail = {}, {}
+    highest, start = {}, {}
     for point in points:
         where = folder / f"tail_{point.name}.log"
         text = where.read_text(errors="replace")
         highest[point] = table_top(tagged(text, "tail_current", 2, where)[0][0], tagged(text, "tail_loss", 2, where)[0][0])
-        ntail[point] = tagged(text, "tail_ntail", 1, where)[0][0]
-    run(folder, [(f"tank_{point.name}", tank_deck(corner, point, top, header, netlist, highest[point], ntail[point]))
+        start[point] = block(text, "nodes_begin", "nodes_end", where)
+    run(folder, [(f"tank_{point.name}", tank_deck(corner, point, top, header, netlist, highest[point], start[point]))
                  for point in points]
         + [(f"bias_{point.name}", bias_deck(corner, point, header, netlist)) for point in points]
         + [(f"transient_{code[0]}{code[1]}", deck_text(corner, VCOMP, [(code, vtune)], header, netlist, ROOT))
@@ -49,7 +66,7 @@ def model_run(folder, corner, vdd, temperature, header, netlist, points, transie
     inductance, series_resistance = inductor()
     solved = {point: solve(tanks[point], vdd, inductance, series_resistance) for point in points}
     run(folder, [(f"cycle_{point.name}", cycle_deck(corner, point, solved[point]["amplitude"], top, header, netlist,
-                                                             ntail[point]))
+                                                             start[point]))
                  for point in points], processes)
     return {point: evaluate(tanks[point], solved[point], read_cycle(folder, point), biases[point], vdd, temperature)
             for point in points}

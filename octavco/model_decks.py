@@ -67,8 +67,8 @@ set wr_vecnames
 
 * Every op, ac and noise run starts its operating point over, and some held
 * points failed to converge with a planted fault; 1 pS on every node mends them.
-option rshunt=1e12
-"""
+{shunt}"""
+SHUNT = "option rshunt=1e12\n"
 
 
 @dataclass(frozen=True)
@@ -147,20 +147,41 @@ def unit_probes():
     return "\n".join(lines) + "\n"
 
 
-# Gmin stepping loads every node to VSS, and NTAIL sits behind the filter's 1 Mohm, so
-# a step of 1 uS or more halves NTAIL and holds the tails off. The tails then come on
-# all at once in the last steps, where held operating points failed to converge, and a
-# start 85 mV above NTAIL's level still failed one. So the held decks start NTAIL at
-# the level that the tail deck's quiescent point reads; the solution does not depend
-# on where it starts.
-def ntail_start(ntail):
-    return "" if ntail is None else f"\n* NTAIL from the tail deck's operating point\n.nodeset v(xdut.ntail)={ntail:.6g}\n"
+# From all-zero node voltages the diode-connected reference takes IREF's 100 uA into a node
+# that nothing else holds, and the first Newton step lands where the transistor models
+# return NaN, so every operating point of a held deck fell back to gmin stepping, and one
+# at a corner or another failed that as well. The held decks therefore start from the
+# node voltages of the tail deck's quiescent operating point, which has converged at every
+# corner. A nodeset only starts the solve, so the solution is the same within the solver's
+# tolerances. The models' inner nodes (named with '#') and branch currents take no nodeset.
+def quiescent_start(nodes):
+    """.nodeset lines, twenty nodes a line, from {node: volts} of the tail deck's operating point."""
+    if not nodes:
+        return ""
+    items = [f"v({name})={volts:.6g}" for name, volts in sorted(nodes.items()) if "#" not in name]
+    return "\n* node voltages of the tail deck's quiescent operating point\n" + "".join(
+        ".nodeset " + " ".join(items[start:start + 20]) + "\n" for start in range(0, len(items), 20))
 
 
-def head(title, point, top, header, netlist, ntail=None):
+# From the quiescent start an operating point of a held deck still failed now and then
+# (one held angle at cold in the runs of the four corners), and the same point converged
+# with any small change of the solver's path: more direct iterations, another gmin factor
+# or another node shunt. So a held deck that fails runs once more with 300 direct Newton
+# iterations in place of 100, and a second failure fails the bench.
+SECOND_TRY = "option itl1=300\n"
+
+
+def second_try(text):
+    """The held deck text with the second try's option after its node shunt."""
+    if text.count(SHUNT) != 1:
+        raise MeasureError("a held deck without its one node shunt line has no place for the second try's option")
+    return text.replace(SHUNT, SHUNT + SECOND_TRY)
+
+
+def head(title, point, top, header, netlist, start=None):
     return HEAD.format(title=title, header=header, netlist=netlist, top=top, root=ROOT, range_bit=point.code[0],
                        band_bit=point.code[1], vtune=f"{point.vtune:g}", vcomp=f"{VCOMP:g}", gates=gate_feeds(),
-                       units=unit_probes(), start=ntail_start(ntail))
+                       units=unit_probes(), start=quiescent_start(start), shunt=SHUNT)
 
 
 def tank_levels(levels, comp_step=0.0):
@@ -228,11 +249,11 @@ def tank_run(tag, offset, comp_step=0.0):
 
 
 def tail_deck(corner, point, top, header, netlist):
-    """The tail current of core A and the NTAIL level at the quiescent point, and the passive loss with every tail
-    off."""
+    """Every node voltage and the tail current of core A at the quiescent point, and the passive loss with every
+    tail off."""
     text = head(f"model tail at {corner}, RANGE,BAND {point.code[0]}{point.code[1]}, VTUNE {point.vtune:g} V",
                 point, top, header, netlist)
-    return text + "op\n" + core_a("tail_current") + 'let ntail = v(xdut.ntail)\necho "tail_ntail $&ntail"\n' + "alter iback dc = 100u\n" + admittance("tail_loss") \
+    return text + 'op\necho "nodes_begin"\nprint all\necho "nodes_end"\n' + core_a("tail_current") + "alter iback dc = 100u\n" + admittance("tail_loss") \
         + ".endc\n.end\n"
 
 
@@ -253,11 +274,11 @@ alter rbuffer{buffer} = 1e-3
 """
 
 
-def tank_deck(corner, point, top, header, netlist, highest, ntail=None):
+def tank_deck(corner, point, top, header, netlist, highest, start=None):
     """C-V tables at VTUNE and beside it, and with the VCOMP gates stepped, the flicker corner, the passive loss
-    and the tail at VDD +- 25 mV, each operating point started at NTAIL's level ntail when it is given."""
+    and the tail at VDD +- 25 mV, each operating point started from the node voltages start when they are given."""
     text = head(f"model tank at {corner}, RANGE,BAND {point.code[0]}{point.code[1]}, VTUNE {point.vtune:g} V",
-                point, top, header, netlist, ntail)
+                point, top, header, netlist, start)
 
     text += shares()
 
@@ -290,12 +311,12 @@ destroy all
     return text + ".endc\n.end\n"
 
 
-def cycle_deck(corner, point, amplitude, top, header, netlist, ntail=None):
+def cycle_deck(corner, point, amplitude, top, header, netlist, start=None):
     """Every tank held through one cycle of the model's amplitude in the forward order: the core currents,
-    tank A's admittance and its noise at each angle, each operating point started at NTAIL's level ntail when it
-    is given."""
+    tank A's admittance and its noise at each angle, each operating point started from the node voltages start
+    when they are given."""
     text = head(f"model cycle at {corner}, RANGE,BAND {point.code[0]}{point.code[1]}, VTUNE {point.vtune:g} V, "
-                f"{1000 * amplitude:.0f} mV", point, top, header, netlist, ntail) + shares()
+                f"{1000 * amplitude:.0f} mV", point, top, header, netlist, start) + shares()
 
     # round the cycle, each angle an operating point of its own
     for angle in cycle_angles():

@@ -35,7 +35,7 @@ def tagged(text, tag, fields, where):
 def block(text, begin, end, where):
     """{name: value} of the 'name = value' lines between two echo markers."""
     if begin not in text or end not in text:
-        raise MeasureError(f"{where}: no {begin} ... {end} block, so the noise analysis did not run")
+        raise MeasureError(f"{where}: no {begin} ... {end} block, so the analysis did not run to its end")
     values = {}
     for line in text.split(begin, 1)[1].split(end, 1)[0].splitlines():
         found = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)

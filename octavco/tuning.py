@@ -96,8 +96,9 @@ def share(points, processes=PROCESSES):
     return [points[k::processes] for k in range(min(processes, len(points)))]
 
 
-def simulate(folder, decks):
-    """Each (name, text) deck in its own ngspice process, side by side, each on one thread.
+def failures(folder, decks):
+    """Each (name, text) deck in its own ngspice process, side by side, each on one thread, and the
+    {name: reason} of those that failed.
 
     ngspice's notes on stderr can land inside a line that the deck echoes, so the
     two streams go to NAME.log and NAME.err, and both are searched for trouble.
@@ -111,7 +112,7 @@ def simulate(folder, decks):
         runs.append((deck, out, err, subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
                                                       stderr=err, text=True)))
 
-    failed = []
+    failed = {}
     for deck, out, err, process in runs:
         _, status, usage = os.wait4(process.pid, 0)
         code = process.returncode = os.waitstatus_to_exitcode(status)
@@ -120,9 +121,15 @@ def simulate(folder, decks):
         err.close()
         trouble = ngspice_trouble(Path(out.name).read_text() + "\n" + Path(err.name).read_text())
         if code != 0 or trouble:
-            failed.append(f"{deck.name} (exit {code}): {trouble[:2]}")
+            failed[deck.stem] = f"{deck.name} (exit {code}): {trouble[:2]}"
+    return failed
+
+
+def simulate(folder, decks):
+    """Each (name, text) deck as failures() runs it; any failed deck fails the bench."""
+    failed = failures(folder, decks)
     if failed:
-        raise MeasureError(f"ngspice failed: {'; '.join(failed)}; see the logs in {folder}")
+        raise MeasureError(f"ngspice failed: {'; '.join(failed.values())}; see the logs in {folder}")
 
 
 def frequencies(folder, vdd, vcomp, points):

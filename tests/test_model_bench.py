@@ -1,11 +1,13 @@
 """Tests of the model bench's figure lines."""
 
 import math
+import os
 
 import pytest
 
 from helpers import parse_figures
 from octavco.model_bench import bias_lines, figure_lines, gate_lines
+from octavco.measure import MeasureError
 from octavco.model_decks import Point
 from octavco.model_netlist import gate_network
 
@@ -56,3 +58,54 @@ def test_bias_lines_give_each_part_of_each_point():
     assert len(lines) == 3
     assert lines[2].split() == ["1", "1", "0.6", "-126.9", "-137.5", "-112.9", "-112.7", "9.420", "6.900", "336.0",
                                 "0.460"]
+
+
+# a held deck's second try
+def fake_ngspice(tmp_path, script):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    program = tools / "ngspice"
+    program.write_text("#!/bin/sh\n" + script)
+    program.chmod(0o755)
+    return str(tools) + os.pathsep + os.environ["PATH"]
+
+
+# The fake fails the op of a deck without the second try's option, and names the deck it ran.
+FAILS_FIRST = """deck="$2"
+echo "ran $deck"
+if grep -q 'option itl1=300' "$deck" && ! grep -q 'fails always' "$deck"; then echo "tail_current 1 2"; exit 0; fi
+echo 'Error: The operating point could not be simulated successfully.'
+"""
+
+
+def held_text(extra=""):
+    return f"* held deck{extra}\n.control\noption rshunt=1e12\nop\n.endc\n"
+
+
+def test_a_held_deck_that_fails_runs_once_more_with_the_second_try(tmp_path, monkeypatch, capsys):
+    from octavco.model_bench import run
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, FAILS_FIRST))
+    run(tmp_path, [("cycle_11_0.6", held_text()), ("tank_00_0.6", held_text())], processes=2)
+    for name in ("cycle_11_0.6", "tank_00_0.6"):
+        assert "tail_current 1 2" in (tmp_path / f"{name}.log").read_text()
+        assert "option rshunt=1e12\noption itl1=300\nop" in (tmp_path / f"{name}.sp").read_text()
+        assert "Error:" in (tmp_path / f"{name}.first.log").read_text()
+        assert "itl1" not in (tmp_path / f"{name}.first.sp").read_text()
+        assert (tmp_path / f"{name}.first.cpu").exists() and (tmp_path / f"{name}.cpu").exists()
+    assert capsys.readouterr().err.count("run once more with option itl1=300") == 2
+
+
+def test_a_held_deck_that_fails_twice_stops_the_bench(tmp_path, monkeypatch):
+    from octavco.model_bench import run
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, FAILS_FIRST))
+    with pytest.raises(MeasureError, match=r"cycle_11_0\.6\.sp .*operating point could not be simulated"):
+        run(tmp_path, [("cycle_11_0.6", held_text(", fails always"))], processes=1)
+
+
+@pytest.mark.parametrize("name", ["tail_00_0.6", "bias_00_0.6", "transient_00"])
+def test_any_other_deck_that_fails_stops_the_bench_at_once(tmp_path, monkeypatch, name):
+    from octavco.model_bench import run
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, FAILS_FIRST))
+    with pytest.raises(MeasureError, match=name.replace(".", r"\.")):
+        run(tmp_path, [(name, held_text())], processes=1)
+    assert not (tmp_path / f"{name}.first.log").exists()

@@ -1,5 +1,7 @@
 """Tests of the model bench's decks."""
 
+import pytest
+
 from octavco.model_decks import Point, admittance, cycle_deck, tail_deck, tank_deck
 from octavco.model_netlist import gate_network
 
@@ -37,12 +39,28 @@ def test_each_ac_point_solves_its_own_operating_point():
     assert tail.count("\nop\n") == 1
 
 
-def test_the_held_decks_start_ntail_at_the_tail_deck_s_level():
+def test_the_held_decks_start_from_the_tail_deck_s_operating_point():
     tail = tail_deck("tt", Point((0, 0), 0.6), "top.spice", "header.spice", "netlist.spice")
     assert ".nodeset" not in tail
-    assert 'let ntail = v(xdut.ntail)\necho "tail_ntail $&ntail"' in tail
-    tank = tank_deck("tt", Point((0, 0), 0.6), "top.spice", "header.spice", "netlist.spice", 0.4, 0.4635)
-    cycle = cycle_deck("fast", Point((0, 1), 0.6), 0.36, "top.spice", "header.spice", "netlist.spice", 0.4635)
+    assert tail.index('op\necho "nodes_begin"\nprint all\necho "nodes_end"\n') < tail.index("let tail =")
+    nodes = {f"n{k:02d}": 0.01 * k for k in range(25)}
+    nodes.update({"xdut.ntail": 0.4635, "vsup#branch": -0.004, "n.xdut.xbias.xmd.nsg13_lv_nmos#gp": 0.5})
+    tank = tank_deck("tt", Point((0, 0), 0.6), "top.spice", "header.spice", "netlist.spice", 0.4, nodes)
+    cycle = cycle_deck("fast", Point((0, 1), 0.6), 0.36, "top.spice", "header.spice", "netlist.spice", nodes)
     for text in (tank, cycle):
-        assert text.count(".nodeset v(xdut.ntail)=0.4635\n") == 1
+        lines = [line for line in text.splitlines() if line.startswith(".nodeset ")]
+        assert [line.count("v(") for line in lines] == [20, 6]
+        assert "v(xdut.ntail)=0.4635" in lines[1] and "v(n07)=0.07" in lines[0]
+        assert "#" not in "".join(lines)
         assert text.index(".nodeset") < text.index(".control")
+
+
+def test_the_second_try_raises_the_direct_iterations_of_a_held_deck_alone():
+    from octavco.measure import MeasureError
+    from octavco.model_decks import second_try
+    text = tank_deck("tt", Point((0, 0), 0.6), "top.spice", "header.spice", "netlist.spice", 0.4)
+    again = second_try(text)
+    assert again.replace("option itl1=300\n", "", 1) == text
+    assert again.index("option rshunt=1e12\noption itl1=300\n") < again.index("\nop\n")
+    with pytest.raises(MeasureError, match="node shunt"):
+        second_try("* no shunt\n")

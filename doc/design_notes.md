@@ -1763,26 +1763,37 @@ first 0.2 us was simulated. The three MIMs add about 14700 um2, so the IP's MIM 
 190500 um2 against the kit's recommended 174800 um2 a chip (DRC rule MIM.gR), which the ring's own
 172709 um2 and the buffers' MIMs already reached. vco_bias is not drawn, so no DRC has judged this.
 
-With the charge path idle, the operating point failed to converge in the model bench at slow (the
-tail loss point, with IREF taken out) and at cold (held angles of the cycle), since p1, p2, s1 and
-s2 sat between off devices. 100 pS on every node in place of 1 pS moved the failure to another
-code. Three 0.5u devices tying p1 and s1 to VDD and p2 to VSS mended slow and cold, but a held
-angle at fast in RANGE,BAND 01 then failed in the whole sign-off run of commit ec5091f. A fourth
-ties the clamp's source s2 to NTAIL, so the clamp carries nothing, and it moves core A's tail
-current by less than 0.01 % at tt, slow and fast (tail decks of that run, outside CI). With the
-four ties, the decks that had failed converge without gmin stepping, but another held angle at fast
-in RANGE,BAND 01 still fell back to a transient operating point that failed. 10 pS on every node in
-place of 1 pS mended that cycle deck, but in the sign-off run of commit 9a14809 it broke one ac point
-of the tank tables at cold in RANGE,BAND 00 and 01, and 30 pS, more source steps, more gmin steps
-or more iterations failed one deck or the other (scratch runs of those decks outside CI). A split, 10 pS on the cycle decks and 1 pS on the
-tail and tank decks, then failed one held angle at cold in RANGE,BAND 10 that had converged with
-1 pS (model bench on commit c93acd8 outside CI), so the decks went back to 1 pS on every node, which
-leaves the known failure at fast in RANGE,BAND 01. A shunt per deck does not mend this, and the node
-behind the failures (the transient-op fallback reports trouble at VDD) is still to be found. p2 at
-VSS also holds xpm hard off against NTAIL.
-
 The tail units' own noise is still not in the model. One 20u by 1u unit at 0.242 mA reads 7.77
 pA/rtHz at 1 MHz (.noise of one unit on its own diode at tt, outside CI). Each core's units are
 independent of the other cores', and one core moves the ring's frequency by about a quarter of what
 all four do, so with the slope above this is about -135 dBc/Hz at tt in RANGE 1, BAND 1, a hand
 estimate.
+
+### Operating points of the held decks
+
+With the new bias, held operating points of the model bench's decks failed to converge at one corner
+or another. Ties for the charge path's idle nodes (p1, s1, p2, s2), node shunts of 1, 10 and 30 pS,
+more gmin steps, more source steps and more iterations each moved the failure to another point:
+a cycle angle at fast in RANGE,BAND 01 (sign-off run of commit ec5091f), two tank-table ac points at
+cold (commit 9a14809), a cycle angle at cold in RANGE,BAND 10 and 11 (commits c93acd8 and 2f50952).
+The transient-op fallback reported NaN at every node.
+
+The cause lies ahead of the shunts. From all-zero node voltages the diode-connected reference takes
+IREF's 100 uA into a node that nothing else holds, the first Newton step lands where the transistor
+models return NaN, and so every operating point of every held deck needed gmin stepping; the
+failures were the points where gmin stepping failed as well. The bias alone shows NaN in its first
+Newton iterations, and so does the diode xmd alone on a 100 uA source, which converges at once with
+a nodeset on IREF (scratch decks at cold, outside CI). 1 Mohm behind NTAIL made the gmin steps
+harder, since any gmin of 1 uS or more halves NTAIL and holds the tails off until the last steps.
+
+The held decks now start from every node voltage of the tail deck's quiescent operating point as
+nodesets (octavco/model_decks.py). On the failing tank deck at cold, RANGE,BAND 01, the whole deck
+then ran in 13.3 s of CPU against 262 s, with 7 gmin stepped points against 36, and its figures moved
+by up to 0.6 % in the conductance of the table near its top and 0.004 % in capacitance, within the
+solver's tolerances. The model bench on the present decks converged at tt, slow and fast with 486,
+517 and 573 s of CPU a corner, about half of what it took before. One held angle at cold, RANGE,BAND
+11 (5.89 rad) still failed from that start, and converged with 300 direct iterations in place of 100,
+with a gmin factor of 3, with 10 pS on every node or with gmin at 1e-11 (scratch decks of that angle).
+So a held deck that fails runs once more with 300 direct iterations; its first run's files stay
+beside it as NAME.first.*, the bench says so on its error stream, and a second failure fails the
+bench.
