@@ -1,5 +1,6 @@
 """Shared parts of the measurement tests."""
 
+import os
 from pathlib import Path
 
 
@@ -28,3 +29,13 @@ def case_record(name):
     from octavco.measure import load_record, select_outputs
     time, signals = load_record(case(name))
     return time, select_outputs(signals)
+
+
+def fake_ngspice(tmp_path, script):
+    """PATH with an ngspice of its own first: a shell script that stands in for the simulator."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    program = tools / "ngspice"
+    program.write_text("#!/bin/sh\n" + script)
+    program.chmod(0o755)
+    return str(tools) + os.pathsep + os.environ["PATH"]

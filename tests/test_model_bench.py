@@ -1,11 +1,10 @@
 """Tests of the model bench's figure lines."""
 
 import math
-import os
 
 import pytest
 
-from helpers import parse_figures
+from helpers import fake_ngspice, parse_figures
 from octavco.model_bench import bias_lines, figure_lines, gate_lines
 from octavco.measure import MeasureError
 from octavco.model_decks import Point
@@ -61,15 +60,6 @@ def test_bias_lines_give_each_part_of_each_point():
 
 
 # a held deck's second try
-def fake_ngspice(tmp_path, script):
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    program = tools / "ngspice"
-    program.write_text("#!/bin/sh\n" + script)
-    program.chmod(0o755)
-    return str(tools) + os.pathsep + os.environ["PATH"]
-
-
 # The fake fails the op of a deck without the second try's option, and names the deck it ran.
 FAILS_FIRST = """deck="$2"
 echo "ran $deck"

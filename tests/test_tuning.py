@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from helpers import fake_ngspice
 from octavco.measure import MeasureError
 from octavco.tuning import (CODES, KVCO_AT, KVCO_POINTS, RANGE_ENDS, VCOMP_VALUES, VTUNE_ENDS, check_ends, choose,
                              deck_text, end_margin, kvco, kvco_name, kvco_ratio, next_vcomp, ranges, share)
@@ -202,15 +203,6 @@ def test_main_needs_the_signoff_environment(variables, missing):
 
 
 # each deck's CPU
-def fake_ngspice(tmp_path, script):
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    program = tools / "ngspice"
-    program.write_text("#!/bin/sh\n" + script)
-    program.chmod(0o755)
-    return str(tools) + os.pathsep + os.environ["PATH"]
-
-
 def test_each_deck_leaves_its_cpu(tmp_path, monkeypatch):
     from octavco.tuning import simulate
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path, 'i=0; while [ $i -lt 20000 ]; do i=$((i+1)); done\necho done\n'))
