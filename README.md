@@ -24,53 +24,51 @@ every figure below.
 
 ## Results
 
-Figures from the whole sign-off run of commit f7ee0f0 (`.ci/run` on a clean clone), at the worst
-corner, except those marked (2). Every bench runs the drawn ring as its extraction, with the varactor units on the kit's NQS
-model and the bias, buffers and inductors as schematics (signoff's own table calls that "on the
-schematic", since not every cell is drawn). doc/results.md has every row with its range over the
-corners and the tuning table, and signoff/pending says why each open row is not met.
+Figures from the whole sign-off run of commit 390c039 (`.ci/run` on a clean clone, with an empty
+HOME), at the worst corner. Every bench runs the drawn ring as its extraction, with the varactor
+units on the kit's NQS model and the bias, buffers and inductors as schematics (signoff's own table
+calls that "on the schematic", since not every cell is drawn). doc/results.md has every row with its
+range over the corners and the tuning table, and signoff/pending says why each open row is not met.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| Low range, lowest frequency | at most 0.90 GHz | 0.8865 GHz | fast | met |
+| Low range, lowest frequency | at most 0.90 GHz | 0.8861 GHz | fast | met |
 | Low range, highest frequency | at least 1.07 GHz | 1.0749 GHz | slow | met |
-| High range, lowest frequency | at most 1.05 GHz | 0.9845 GHz | fast | met |
-| High range, highest frequency | at least 1.22 GHz | 1.3181 GHz | fast | met |
-| Overlap of the BAND sub-bands | at least 0 MHz | 40.2 MHz | slow | met |
+| High range, lowest frequency | at most 1.05 GHz | 0.9840 GHz | fast | met |
+| High range, highest frequency | at least 1.22 GHz | 1.3197 GHz | fast | met |
+| Overlap of the BAND sub-bands | at least 0 MHz | 40.4 MHz | slow | met |
 | VCOMP setting | 0, 0.6 or 1.2 V | 0, 0, 0 and 1.2 V at tt, slow, cold and fast | | record |
-| Phase steps under mismatch (16 samples a corner) | at most 2 degrees | 3.71 degrees, 17 of 64 samples above 2 (2) | cold, RANGE 1 | missed, open |
-| Phase steps of the drawn ring, no mismatch (1) | at most 2 degrees | 0.502 degree | cold, RANGE 1 | met |
-| Tank swing, lowest band | at least 300 mV | 374.2 mV (2) | slow | met |
-| Enable to rail-to-rail outputs | at most 200 ns | 86.8 ns (2) | slow | met |
-| Pushing at mid-band (VTUNE 0.6 V) | at most 25 MHz/V | 10.21 MHz/V (2) | cold, RANGE 0, BAND 0 | met |
-| Pushing, stretch | at most 10 MHz/V | 10.21 MHz/V (2) | cold, RANGE 0, BAND 0 | stretch, missed |
+| Phase steps under mismatch (16 samples a corner) | at most 2 degrees | 3.672 degrees, 18 of 64 samples above 2 | cold, RANGE 1 | missed, open |
+| Phase steps of the drawn ring, no mismatch (1) | at most 2 degrees | 0.495 degree | cold, RANGE 1 | met |
+| Tank swing, lowest band | at least 300 mV | 374.3 mV | slow | met |
+| Enable to rail-to-rail outputs | at most 200 ns | 87.0 ns | slow | met |
+| Pushing at mid-band (VTUNE 0.6 V) | at most 25 MHz/V | 10.21 MHz/V | cold, RANGE 0, BAND 0 | met |
+| Pushing, stretch | at most 10 MHz/V | 10.21 MHz/V | cold, RANGE 0, BAND 0 | stretch, missed |
 | Supply current | at most 20 mA | 10.75 mA | tt, lowest band | met |
 | Working codes, typical and every corner | 4 | 4 | all | met |
 | Buffer loop phase margin | at least 45 degrees | 101.8 degrees | cold | met |
-| Phase noise at 1 MHz (model estimate) | at most -118 dBc/Hz | -124.84 dBc/Hz (2) | cold, RANGE 1, BAND 1 | met |
-| Phase noise, stretch | at most -125 dBc/Hz | -124.84 dBc/Hz (2) | cold, RANGE 1, BAND 1 | stretch, missed |
-| Model against transistors, mid-band | at most 1 % | 0.851 % (2) | slow, RANGE 1, BAND 1 | met |
+| Phase noise at 1 MHz (model estimate) | at most -118 dBc/Hz | -124.69 dBc/Hz | cold, RANGE 1, BAND 1 | met |
+| Phase noise, stretch | at most -125 dBc/Hz | -124.69 dBc/Hz | cold, RANGE 1, BAND 1 | stretch, missed |
+| Model against transistors, mid-band | at most 1 % | 0.853 % | slow, RANGE 1, BAND 1 | met |
 | Reverse-order kick at start-up ends forward (own row) | 4 codes | 4 | tt, fast | met |
-| Gate-source, gate-drain and drain-source voltage of M1 to M4, the bank switches and the varactors (own row) | at most 1.65 V | 1.340 V | fast | met |
-| Pushing after a fast supply step (own row) | at most 25 MHz/V | 11.39 MHz/V (2) | cold, RANGE 0, BAND 0 | met |
-| Gate resistors' FM noise at 1 MHz, model (own row) | at most -135 dBc/Hz | -137.88 dBc/Hz (2) | cold, RANGE 1, BAND 1 | met |
-| Tail bias FM noise at 1 MHz, model (own row) | at most -128 dBc/Hz | -129.94 dBc/Hz (2) | cold, RANGE 1, BAND 1 | met |
+| Gate-source, gate-drain and drain-source voltage of M1 to M4, the bank switches and the varactors (own row) | at most 1.65 V | 1.339 V | fast | met |
+| Pushing after a fast supply step (own row) | at most 25 MHz/V | 11.39 MHz/V | cold, RANGE 0, BAND 0 | met |
+| Gate resistors' FM noise at 1 MHz, model (own row) | at most -135 dBc/Hz | -137.88 dBc/Hz | cold, RANGE 1, BAND 1 | met |
+| Tail bias FM noise at 1 MHz, model (own row) | at most -128 dBc/Hz | -129.46 dBc/Hz | cold, RANGE 1, BAND 1 | met |
 | Least varactor Q at 1 GHz, NQS model (own row) | at least 20 | 21.52 | fast | met |
 
 (1) From the run of signoff/vco_ring.toml in the same `.ci/run`.
-(2) From the sign-off run of commit ec5091f on a clean clone, which was stopped in its faults check after its spec check failed on an operating point of the model bench at fast. Its tail bias lacks the idle tie on s2 of the present circuit, and the present model decks, which differ in their node shunts, ran at slow, cold and fast outside CI (doc/design_notes.md, Tail bias noise at 1 MHz). The other rows come from the run of commit f7ee0f0.
 
-In that run of commit f7ee0f0 the verdicts were SIGNOFF PASS for signoff/vco_ring.toml (DRC, LVS, extraction, the ring row and
-the planted layout fault) and SIGNOFF OPEN for signoff/octavco.toml, so `.ci/run` passed. Its spec
-check was open only on phase_spacing, which misses at cold in RANGE 1 and stands in
-signoff/pending. Its faults check was open only on gate_resistor, whose 4.6 kohm gate resistors
-bring the phase noise to -121.34 dBc/Hz (run of commit 31cef53, since a fault that is not caught
-prints no figure), within the binding -118, and which stands in
-signoff/pending as a listed miss. The same patch, judged as gate_resistor_fm on the gate FM noise
-row, was caught at every corner (-122.88 dBc/Hz against -135), and so were tail_decode,
-varactor_length and the layout fault switch_side. vco_ring covers 0.734 mm2. The whole `.ci/run`
-took 39.9 minutes on eight cores and 271.4 core-minutes, over the 210 core-minutes that 30 minutes
-hold (Run time, below).
+In that run the verdicts were SIGNOFF PASS for signoff/vco_ring.toml (DRC, LVS, extraction, the
+ring row and the planted layout fault) and SIGNOFF OPEN for signoff/octavco.toml, so `.ci/run`
+passed. Its spec check was open only on phase_spacing, which misses at cold in RANGE 1 and stands
+in signoff/pending. Its faults check was open only on gate_resistor, whose 4.6 kohm gate resistors
+bring the phase noise to -120.79 dBc/Hz at cold (the fault's own model bench logs in that run),
+within the binding -118, and which stands in signoff/pending as a listed miss. The same patch,
+judged as gate_resistor_fm on the gate FM noise row, was caught (-122.90 dBc/Hz against -135), and so were
+tail_decode, varactor_length and the layout fault switch_side. vco_ring covers 0.734 mm2. The whole
+`.ci/run` took 47.4 minutes on eight cores and 337.1 core-minutes, over the 210 core-minutes that 30
+minutes hold (Run time, below).
 
 ## Set-up
 
@@ -209,7 +207,7 @@ describes the floorplan.
 Each code tunes over 14 to 23 % with VTUNE, and the tuning bench picks VCOMP at each corner from
 the range ends: it starts at 0.6 V and moves to the side that the tighter end asks for. The table
 gives, at that VCOMP, KVCO at VTUNE 0.2 to 1.0 V from the grid points 0.1 V either side, and the
-frequency in GHz at both VTUNE ends, from the tuning bench of the sign-off run of commit 31cef53 (extracted ring). The
+frequency in GHz at both VTUNE ends, from the tuning bench of the sign-off run of commit 390c039 (extracted ring). The
 inversion-mode varactor puts its whole step between VTUNE 0.25 and 0.6 V, so KVCO peaks near 0.4 V
 and falls to a few MHz/V at 1.0 V, a change of about 50 to 1 in every code. A PLL's loop design
 must allow for it, and the usable tuning ends near VTUNE 0.8 V. Every range row holds at every
@@ -219,34 +217,34 @@ bottom at fast, 1.5 % below 0.90 GHz.
 | RANGE, BAND | VTUNE | tt | slow | cold | fast |
 |---|---|---|---|---|---|
 | VCOMP | | 0 V | 0 V | 0 V | 1.2 V |
-| 0, 0 | KVCO at 0.2 V, MHz/V | 147.5 | 124.3 | 68.2 | 162.5 |
-| 0, 0 | KVCO at 0.4 V, MHz/V | 275.3 | 279.6 | 246.3 | 266.5 |
-| 0, 0 | KVCO at 0.6 V, MHz/V | 146.3 | 131.1 | 246.1 | 156.6 |
-| 0, 0 | KVCO at 0.8 V, MHz/V | 23.9 | 26.8 | 30.4 | 19.5 |
-| 0, 0 | KVCO at 1 V, MHz/V | 5.6 | 7.4 | 4.7 | 3.4 |
-| 0, 1 | KVCO at 0.2 V, MHz/V | 193.1 | 174.3 | 111.4 | 204.6 |
-| 0, 1 | KVCO at 0.4 V, MHz/V | 331.2 | 339.1 | 297.0 | 322.2 |
-| 0, 1 | KVCO at 0.6 V, MHz/V | 187.1 | 175.7 | 310.6 | 193.0 |
-| 0, 1 | KVCO at 0.8 V, MHz/V | 30.1 | 34.5 | 40.0 | 23.7 |
-| 0, 1 | KVCO at 1 V, MHz/V | 7.0 | 9.5 | 6.1 | 4.1 |
-| 1, 0 | KVCO at 0.2 V, MHz/V | 231.9 | 208.8 | 122.5 | 245.5 |
-| 1, 0 | KVCO at 0.4 V, MHz/V | 410.6 | 420.5 | 375.1 | 399.4 |
-| 1, 0 | KVCO at 0.6 V, MHz/V | 201.8 | 193.5 | 357.6 | 204.8 |
-| 1, 0 | KVCO at 0.8 V, MHz/V | 32.9 | 38.7 | 43.4 | 25.0 |
-| 1, 0 | KVCO at 1 V, MHz/V | 7.7 | 10.7 | 6.8 | 4.3 |
-| 1, 1 | KVCO at 0.2 V, MHz/V | 343.1 | 328.6 | 243.6 | 347.7 |
-| 1, 1 | KVCO at 0.4 V, MHz/V | 555.8 | 557.5 | 505.9 | 535.4 |
-| 1, 1 | KVCO at 0.6 V, MHz/V | 294.4 | 300.7 | 519.3 | 285.2 |
-| 1, 1 | KVCO at 0.8 V, MHz/V | 45.6 | 56.4 | 66.2 | 33.3 |
-| 1, 1 | KVCO at 1 V, MHz/V | 10.6 | 15.3 | 10.0 | 5.8 |
-| 0, 0 | 0.1 V | 0.9914 | 0.9685 | 0.9745 | 1.0082 |
-| 0, 0 | 1.1 V | 0.8716 | 0.8547 | 0.8553 | 0.8865 |
-| 0, 1 | 0.1 V | 1.0889 | 1.0749 | 1.0809 | 1.0967 |
-| 0, 1 | 1.1 V | 0.9392 | 0.9283 | 0.9278 | 0.9472 |
-| 1, 0 | 0.1 V | 1.1577 | 1.1482 | 1.1538 | 1.1603 |
-| 1, 0 | 1.1 V | 0.9807 | 0.9738 | 0.9727 | 0.9845 |
-| 1, 1 | 0.1 V | 1.3364 | 1.3447 | 1.3572 | 1.3181 |
-| 1, 1 | 1.1 V | 1.0865 | 1.0930 | 1.0882 | 1.0767 |
+| 0, 0 | KVCO at 0.2 V, MHz/V | 147.5 | 123.7 | 66.9 | 163.7 |
+| 0, 0 | KVCO at 0.4 V, MHz/V | 281.1 | 282.6 | 248.3 | 272.8 |
+| 0, 0 | KVCO at 0.6 V, MHz/V | 143.4 | 129.8 | 246.0 | 153.7 |
+| 0, 0 | KVCO at 0.8 V, MHz/V | 23.6 | 26.4 | 30.1 | 19.1 |
+| 0, 0 | KVCO at 1 V, MHz/V | 5.5 | 7.3 | 4.7 | 3.3 |
+| 0, 1 | KVCO at 0.2 V, MHz/V | 193.8 | 173.7 | 109.7 | 206.6 |
+| 0, 1 | KVCO at 0.4 V, MHz/V | 339.0 | 343.6 | 299.6 | 330.7 |
+| 0, 1 | KVCO at 0.6 V, MHz/V | 183.5 | 173.6 | 310.5 | 189.0 |
+| 0, 1 | KVCO at 0.8 V, MHz/V | 29.7 | 34.3 | 39.7 | 23.3 |
+| 0, 1 | KVCO at 1 V, MHz/V | 6.9 | 9.4 | 6.1 | 4.0 |
+| 1, 0 | KVCO at 0.2 V, MHz/V | 232.1 | 207.8 | 120.5 | 247.6 |
+| 1, 0 | KVCO at 0.4 V, MHz/V | 419.9 | 425.7 | 378.0 | 410.0 |
+| 1, 0 | KVCO at 0.6 V, MHz/V | 197.2 | 191.1 | 357.2 | 199.0 |
+| 1, 0 | KVCO at 0.8 V, MHz/V | 32.4 | 38.4 | 43.2 | 24.6 |
+| 1, 0 | KVCO at 1 V, MHz/V | 7.7 | 10.6 | 6.8 | 4.3 |
+| 1, 1 | KVCO at 0.2 V, MHz/V | 345.8 | 329.6 | 240.9 | 351.7 |
+| 1, 1 | KVCO at 0.4 V, MHz/V | 570.8 | 566.6 | 511.4 | 552.7 |
+| 1, 1 | KVCO at 0.6 V, MHz/V | 286.5 | 296.4 | 518.8 | 275.3 |
+| 1, 1 | KVCO at 0.8 V, MHz/V | 44.7 | 55.9 | 65.5 | 32.5 |
+| 1, 1 | KVCO at 1 V, MHz/V | 10.5 | 15.2 | 10.0 | 5.6 |
+| 0, 0 | 0.1 V | 0.9913 | 0.9683 | 0.9744 | 1.0086 |
+| 0, 0 | 1.1 V | 0.8711 | 0.8544 | 0.8552 | 0.8861 |
+| 0, 1 | 0.1 V | 1.0892 | 1.0749 | 1.0808 | 1.0974 |
+| 0, 1 | 1.1 V | 0.9386 | 0.9279 | 0.9277 | 0.9467 |
+| 1, 0 | 0.1 V | 1.1580 | 1.1481 | 1.1537 | 1.1611 |
+| 1, 0 | 1.1 V | 0.9801 | 0.9734 | 0.9726 | 0.9840 |
+| 1, 1 | 0.1 V | 1.3376 | 1.3454 | 1.3574 | 1.3197 |
+| 1, 1 | 1.1 V | 1.0860 | 1.0927 | 1.0881 | 1.0761 |
 
 ## Benches
 
@@ -261,7 +259,7 @@ crossing measurement in octavco/measure.py, whose tests read the records in test
 |---|---|---|
 | octaphase | every code from enable, VTUNE 0.6 V | function_typical, function, supply_current |
 | tuning | the range ends at VCOMP 0.6 V and then on the side that the worst end asks for, then VTUNE 0.1 to 1.1 V in 0.2 V steps at the chosen VCOMP, 24 ns each from a kick | the range rows, band_overlap, vcomp_setting, and KVCO at 0.2 to 1.0 V (record) |
-| model | .op and .ac of the tanks at equal levels, .op, .ac and .noise of all four tanks held through 16 angles of one cycle, the Python model, and a 24 ns transient of the extracted ring at VTUNE 0.6 V in every code | phase_noise, model_agreement, gate_fm_noise |
+| model | .op and .ac of the tanks at equal levels, .op, .ac and .noise of all four tanks held through 16 angles of one cycle, each held point started from the quiescent operating point, .noise of NTAIL and two 24 ns transients at IREF -+ 5 uA, the Python model, and a 24 ns transient of the extracted ring at VTUNE 0.6 V in every code | phase_noise, model_agreement, gate_fm_noise, bias_fm_noise |
 | phase | VTUNE 0.6 V, BAND 1, each range, eight fixed-seed mismatch samples, each varactor unit an instance of its own | phase_spacing |
 | startup | slow, RANGE 0, BAND 0, VTUNE 1.1 V, VCOMP 1.2 V, from enable | tank_swing, startup_time |
 | pushing | VDD - 25 mV, + 25 mV, and a 50 mV step, each code | pushing, pushing_stretch, ripple_pushing |
@@ -291,7 +289,7 @@ The benches not listed were not timed alone.
 | phase | 64 | tt | 29.5 for 16 runs (commit 8940510) | kept one instance a unit, 28.8 for 16 runs, 48 ns; 17.6 for 16 runs, 32 ns (commit df53123) | one mismatch sample, 32 ns from a 4 mA kick |
 | pushing | 16 | cold | 28.3 for 4 runs (commit 88b45c4) | 9.0 for 4 runs (commit 8940510); 6.6, 44 ns (commit 5924f33) | three supplies, 44 ns each from a 4 mA kick, at reltol 1e-4 |
 | octaphase | 4 | tt | 18.1 (commit 88b45c4) | not timed alone | four codes, 150 ns each from enable, in one process |
-| model | 4 | tt, slow, cold | 10.6 at tt (commit 88b45c4) | 11.2 at slow (commit 5f9802e); 8.4 at cold (commit 6561ad8), 6.5 there with no repeated operating points (commit 4aed3e0); 13.9 at tt with the bias decks, by its decks' CPU files (commit 22472da) | five points: C-V tables, a 16-angle held cycle with .noise, NTAIL's .noise and two 24 ns transients at IREF -+ 5 uA; four more 24 ns transients |
+| model | 4 | tt, slow, cold | 10.6 at tt (commit 88b45c4) | 11.2 at slow (commit 5f9802e); 8.4 at cold (commit 6561ad8), 6.5 there with no repeated operating points (commit 4aed3e0); 13.9 at tt with the bias decks, by its decks' CPU files (commit 22472da); 7.3 at tt with the held decks started from the quiescent point, by its decks' CPU files in the sign-off run of commit 390c039 | five points: C-V tables, a 16-angle held cycle with .noise, NTAIL's .noise and two 24 ns transients at IREF -+ 5 uA; four more 24 ns transients |
 | startup | 1 | slow | 8.0 (commit 88b45c4) | not timed alone | 260 ns from enable |
 | varactor_q | 4 | tt | 0.4 | | one unit, .ac at 1 GHz over eleven VTUNE values |
 | reverse, stress, buffer_loop, ring | 2, 1, 4, 6 | | | | not timed alone |
@@ -313,13 +311,15 @@ near the tanks' final swing, and are 8 ns shorter, which moved no phase sample a
 0.016 degree (0.024 at cold, where the same three samples stay above 2 degrees) and no pushing
 figure at cold by more than 0.33 MHz/V.
 
-The whole `.ci/run` of commit f7ee0f0 on a clean clone, with an empty HOME, took 39.9 minutes on
-eight cores and 271.4 core-minutes of user time (GNU time on `bash .ci/run`), with 27.3 minutes in
-the spec check of signoff/octavco.toml and 8.4 in its faults. The decks' own CPU files in that run
-give the command benches: phase 72.6 core-minutes for its 64 samples, tuning 39.1 and the model
-bench 29.0 at four corners each. The faults gate_resistor and gate_resistor_fm each run the model
-bench again at four corners, about 58 core-minutes together, and the deck benches (octaphase,
-pushing, startup, reverse, stress, buffer_loop), the ring's configuration and `make layout` take the
-rest. The whole `.ci/run` of commit c01be8d, before the three cuts, took 59.5 minutes and 410.5
-core-minutes. 271.4 core-minutes is over the 210 that 30 minutes on eight cores hold and over the
-240 within which a two-core machine finishes in two hours, so ci:time stands in signoff/pending.
+The whole `.ci/run` of commit 390c039 on a clean clone, with an empty HOME, took 47.4 minutes on
+eight cores and 337.1 core-minutes of user time (GNU time on `bash .ci/run`), with 34.9 minutes in
+the spec check of signoff/octavco.toml and 8.5 in its faults. The decks' own CPU files in that run
+give the command benches: phase 85.8 core-minutes for its 64 samples, tuning 60.6 and the model
+bench 38.0 at four corners each, 4.1 of them in the failed first try of one held cycle deck at cold
+(doc/design_notes.md, Operating points of the held decks). The faults gate_resistor and
+gate_resistor_fm each run the model bench again at four corners, and with the other faults their
+decks took 56.0 core-minutes; the deck benches (octaphase, pushing, startup, reverse, stress,
+buffer_loop), the ring's configuration and `make layout` take the rest. The whole `.ci/run` of
+commit f7ee0f0, with the old tail filter, took 39.9 minutes and 271.4 core-minutes. 337.1
+core-minutes is over the 210 that 30 minutes on eight cores hold and over the 240 within which a
+two-core machine finishes in two hours, so ci:time stands in signoff/pending.

@@ -65,43 +65,41 @@ given at the four sign-off corners.
 
 Every figure in this document comes from the whole sign-off run of commit 31cef53 on a clean
 clone (`.ci/run`), read from that run's table (build/signoff/octavco/spec/table.md), its bench
-logs and doc/results.md, unless a row says otherwise. The whole run of commit f7ee0f0, whose phase
-and pushing records start from a 4 mA kick and are 8 ns shorter, read every row the same except
-the phase steps under mismatch, 2.236 degrees at cold, RANGE 1, with 3 of 64 samples above 2, and
-pushing, whose rows and tables below come from that run (doc/results.md). The benches ran the ring as its extraction,
+logs and doc/results.md, unless a row or paragraph says otherwise. The results table below, the
+tuning and phase noise tables and both plots come from the whole run of commit 390c039, with the
+present tail bias (1 Mohm and 22 pF filter and its charge path at enable). The benches ran the ring as its extraction,
 with every varactor unit on the kit's NQS model (rfmode=1), vco_bias and vco_buffer as schematics
 and the inductors as their lumped model (Q = 10 at 1.1 GHz). Signoff's own table calls that "on
 the schematic", since not every cell is drawn. The result is the worst over the corners.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| Low range, lowest frequency | at most 0.90 GHz | 0.8865 GHz | fast | met |
+| Low range, lowest frequency | at most 0.90 GHz | 0.8861 GHz | fast | met |
 | Low range, highest frequency | at least 1.07 GHz | 1.0749 GHz | slow | met |
-| High range, lowest frequency | at most 1.05 GHz | 0.9845 GHz | fast | met |
-| High range, highest frequency | at least 1.22 GHz | 1.3181 GHz | fast | met |
-| Overlap of the BAND sub-bands | at least 0 MHz | 40.2 MHz | slow | met |
+| High range, lowest frequency | at most 1.05 GHz | 0.9840 GHz | fast | met |
+| High range, highest frequency | at least 1.22 GHz | 1.3197 GHz | fast | met |
+| Overlap of the BAND sub-bands | at least 0 MHz | 40.4 MHz | slow | met |
 | VCOMP setting | 0, 0.6 or 1.2 V | 0, 0, 0 and 1.2 V at tt, slow, cold and fast | | record |
-| Phase steps under mismatch (16 samples a corner) | at most 2 degrees | 3.71 degrees, 17 of 64 samples above 2 (2) | cold, RANGE 1 | missed, open |
-| Phase steps of the drawn ring, no mismatch (1) | at most 2 degrees | 0.502 degree | cold, RANGE 1 | met |
-| Tank swing, lowest band | at least 300 mV | 374.2 mV (2) | slow | met |
-| Enable to rail-to-rail outputs | at most 200 ns | 86.8 ns (2) | slow | met |
-| Pushing at mid-band (VTUNE 0.6 V) | at most 25 MHz/V | 10.21 MHz/V (2) | cold, RANGE 0, BAND 0 | met |
-| Pushing, stretch | at most 10 MHz/V | 10.21 MHz/V (2) | cold, RANGE 0, BAND 0 | stretch, missed |
+| Phase steps under mismatch (16 samples a corner) | at most 2 degrees | 3.672 degrees, 18 of 64 samples above 2 | cold, RANGE 1 | missed, open |
+| Phase steps of the drawn ring, no mismatch (1) | at most 2 degrees | 0.495 degree | cold, RANGE 1 | met |
+| Tank swing, lowest band | at least 300 mV | 374.3 mV | slow | met |
+| Enable to rail-to-rail outputs | at most 200 ns | 87.0 ns | slow | met |
+| Pushing at mid-band (VTUNE 0.6 V) | at most 25 MHz/V | 10.21 MHz/V | cold, RANGE 0, BAND 0 | met |
+| Pushing, stretch | at most 10 MHz/V | 10.21 MHz/V | cold, RANGE 0, BAND 0 | stretch, missed |
 | Supply current | at most 20 mA | 10.75 mA | tt, lowest band | met |
 | Working codes, typical and every corner | 4 | 4 | all | met |
 | Buffer loop phase margin | at least 45 degrees | 101.8 degrees | cold | met |
-| Phase noise at 1 MHz (model estimate) | at most -118 dBc/Hz | -124.84 dBc/Hz (2) | cold, RANGE 1, BAND 1 | met |
-| Phase noise, stretch | at most -125 dBc/Hz | -124.84 dBc/Hz (2) | cold, RANGE 1, BAND 1 | stretch, missed |
-| Model against transistors, mid-band | at most 1 % | 0.851 % (2) | slow, RANGE 1, BAND 1 | met |
+| Phase noise at 1 MHz (model estimate) | at most -118 dBc/Hz | -124.69 dBc/Hz | cold, RANGE 1, BAND 1 | met |
+| Phase noise, stretch | at most -125 dBc/Hz | -124.69 dBc/Hz | cold, RANGE 1, BAND 1 | stretch, missed |
+| Model against transistors, mid-band | at most 1 % | 0.853 % | slow, RANGE 1, BAND 1 | met |
 | Reverse-order kick at start-up ends forward (own row) | 4 codes | 4 | tt, fast | met |
-| Gate-source, gate-drain and drain-source voltage of M1 to M4, the bank switches and the varactors (own row) | at most 1.65 V | 1.340 V | fast | met |
-| Pushing after a fast supply step (own row) | at most 25 MHz/V | 11.39 MHz/V (2) | cold, RANGE 0, BAND 0 | met |
-| Gate resistors' FM noise at 1 MHz, model (own row) | at most -135 dBc/Hz | -137.88 dBc/Hz (2) | cold, RANGE 1, BAND 1 | met |
-| Tail bias FM noise at 1 MHz, model (own row) | at most -128 dBc/Hz | -129.94 dBc/Hz (2) | cold, RANGE 1, BAND 1 | met |
+| Gate-source, gate-drain and drain-source voltage of M1 to M4, the bank switches and the varactors (own row) | at most 1.65 V | 1.339 V | fast | met |
+| Pushing after a fast supply step (own row) | at most 25 MHz/V | 11.39 MHz/V | cold, RANGE 0, BAND 0 | met |
+| Gate resistors' FM noise at 1 MHz, model (own row) | at most -135 dBc/Hz | -137.88 dBc/Hz | cold, RANGE 1, BAND 1 | met |
+| Tail bias FM noise at 1 MHz, model (own row) | at most -128 dBc/Hz | -129.46 dBc/Hz | cold, RANGE 1, BAND 1 | met |
 | Least varactor Q at 1 GHz, NQS model (own row) | at least 20 | 21.52 | fast | met |
 
 (1) From the run of signoff/vco_ring.toml in the same `.ci/run`, whose verdict was SIGNOFF PASS.
-(2) From the sign-off run of commit ec5091f on a clean clone, which was stopped in its faults check after its spec check failed on an operating point of the model bench at fast. Its tail bias lacks the idle tie on s2 of the present circuit, and the present model decks, which differ in their node shunts, ran at slow, cold and fast outside CI (doc/design_notes.md, Tail bias noise at 1 MHz). The other rows come from the run of commit f7ee0f0.
 Rows marked own row are the project's own beside the specification's.
 
 A ring already running in the reverse order stays reversed until EN is cycled. The kick devices,
@@ -150,8 +148,8 @@ of each record), on the grid VTUNE 0.1 to 1.1 V in 0.2 V steps. doc/results.md g
 and KVCO at 0.2, 0.4, 0.6, 0.8 and 1.0 V in each code at each corner.
 
 The inversion-mode varactor puts its whole step between VTUNE 0.25 and 0.6 V, so KVCO peaks near
-0.4 V (275 to 556 MHz/V at tt over the codes) and falls to 6 to 11 MHz/V at 1.0 V. It changes by
-about 53 to 1 over VTUNE 0.2 to 1.0 V at tt, far from the 4 to 1 that the plan aimed at, and a PLL must
+0.4 V (281 to 571 MHz/V at tt over the codes, sign-off run of commit 390c039) and falls to 6 to 11
+MHz/V at 1.0 V. It changes by about 54 to 1 over VTUNE 0.2 to 1.0 V at tt, far from the 4 to 1 that the plan aimed at, and a PLL must
 allow for it. The usable tuning ends near VTUNE 0.8 V.
 
 ## Pushing and supply ripple
@@ -163,23 +161,23 @@ VDD - 25 mV and VDD + 25 mV, and holds for supply changes slow enough for the va
 follow. The figure after the step reads the frequency 6 to 34 ns after a 50 mV supply step, before
 the varactor bias follows, and stands for ripple from 0.1 to 100 MHz.
 
-Static pushing, MHz/V:
+Static pushing, MHz/V (sign-off run of commit 390c039):
 
 | RANGE, BAND | tt | slow | cold | fast |
 |---|---|---|---|---|
-| 0, 0 | 5.02 | 3.50 | 10.81 | 5.61 |
-| 0, 1 | 4.32 | 1.20 | 8.07 | 5.85 |
-| 1, 0 | 2.65 | 2.80 | 0.90 | 4.78 |
-| 1, 1 | 1.48 | 9.88 | 3.44 | 5.99 |
+| 0, 0 | 4.85 | 3.56 | 10.21 | 5.54 |
+| 0, 1 | 3.96 | 1.25 | 7.58 | 5.76 |
+| 1, 0 | 2.36 | 2.85 | 0.20 | 4.71 |
+| 1, 1 | 0.86 | 10.10 | 4.38 | 5.56 |
 
-Pushing after the supply step, MHz/V:
+Pushing after the supply step, MHz/V (same run):
 
 | RANGE, BAND | tt | slow | cold | fast |
 |---|---|---|---|---|
-| 0, 0 | 9.05 | 5.97 | 14.85 | 10.97 |
-| 0, 1 | 7.38 | 2.97 | 10.36 | 9.59 |
-| 1, 0 | 5.49 | 1.10 | 3.17 | 8.06 |
-| 1, 1 | 4.87 | 6.61 | 4.77 | 9.57 |
+| 0, 0 | 7.57 | 3.67 | 11.39 | 10.02 |
+| 0, 1 | 6.40 | 1.37 | 8.68 | 9.62 |
+| 1, 0 | 5.02 | 2.37 | 2.05 | 8.49 |
+| 1, 1 | 4.65 | 7.49 | 4.63 | 9.81 |
 
 A sine ripple of amplitude Vr at f_m on VDD modulates the frequency by K_push Vr. For a small
 modulation index this is narrowband FM, and each of the two sidebands at plus and minus f_m from
@@ -188,13 +186,13 @@ Vr = 10 mV in the worst code at each corner.
 
 | Corner | Static, worst code | 1 MHz | 10 MHz | After the step, worst code | 1 MHz | 10 MHz |
 |---|---|---|---|---|---|---|
-| tt | 5.02 MHz/V (0, 0) | -32.0 dBc | -52.0 dBc | 9.05 MHz/V (0, 0) | -26.9 dBc | -46.9 dBc |
-| slow | 9.88 MHz/V (1, 1) | -26.1 dBc | -46.1 dBc | 6.61 MHz/V (1, 1) | -29.6 dBc | -49.6 dBc |
-| cold | 10.81 MHz/V (0, 0) | -25.3 dBc | -45.3 dBc | 14.85 MHz/V (0, 0) | -22.6 dBc | -42.6 dBc |
-| fast | 5.99 MHz/V (1, 1) | -30.5 dBc | -50.5 dBc | 10.97 MHz/V (0, 0) | -25.2 dBc | -45.2 dBc |
+| tt | 4.85 MHz/V (0, 0) | -32.3 dBc | -52.3 dBc | 7.57 MHz/V (0, 0) | -28.4 dBc | -48.4 dBc |
+| slow | 10.10 MHz/V (1, 1) | -25.9 dBc | -45.9 dBc | 7.49 MHz/V (1, 1) | -28.5 dBc | -48.5 dBc |
+| cold | 10.21 MHz/V (0, 0) | -25.8 dBc | -45.8 dBc | 11.39 MHz/V (0, 0) | -24.9 dBc | -44.9 dBc |
+| fast | 5.76 MHz/V (0, 1) | -30.8 dBc | -50.8 dBc | 10.02 MHz/V (0, 0) | -26.0 dBc | -46.0 dBc |
 
-The worst case at VTUNE 0.6 V, cold at 1 MHz after the step, puts each sideband 22.6 dB below the carrier for
-10 mV of ripple.
+The worst case at VTUNE 0.6 V, cold at 1 MHz after the step, puts each sideband 24.9 dB below the
+carrier for 10 mV of ripple.
 
 ## Phase noise (estimate)
 
@@ -214,24 +212,20 @@ noise is not in the model. A hand estimate puts it near -135 dBc/Hz at tt in RAN
 
 ![phase noise](phase_noise.png)
 
-| Point, L at 1 MHz in dBc/Hz | tt | slow | cold | fast (3) |
+| Point, L at 1 MHz in dBc/Hz | tt | slow | cold | fast |
 |---|---|---|---|---|
-| RANGE 0, BAND 0, VTUNE 0.6 V | -129.2 | -128.3 | -128.9 | -130.1 |
-| RANGE 0, BAND 1, VTUNE 0.6 V | -128.3 | -127.6 | -127.9 | -129.2 |
-| RANGE 1, BAND 0, VTUNE 0.6 V | -127.3 | -126.5 | -127.0 | -128.4 |
-| RANGE 1, BAND 1, VTUNE 0.6 V | -126.0 | -125.5 | -124.8 | -126.9 |
-| RANGE 0, BAND 0, VTUNE 1.1 V | -129.6 | -128.5 | -130.2 | -131.1 |
-
-(3) Model bench at fast outside CI on commit ed617ef, whose tail bias has none of the idle ties.
+| RANGE 0, BAND 0, VTUNE 0.6 V | -129.2 | -128.3 | -128.8 | -130.1 |
+| RANGE 0, BAND 1, VTUNE 0.6 V | -128.4 | -127.6 | -127.8 | -129.2 |
+| RANGE 1, BAND 0, VTUNE 0.6 V | -127.4 | -126.5 | -126.9 | -128.5 |
+| RANGE 1, BAND 1, VTUNE 0.6 V | -126.0 | -125.6 | -124.7 | -126.9 |
+| RANGE 0, BAND 0, VTUNE 1.1 V | -129.6 | -128.5 | -130.1 | -131.1 |
 
 Every point meets the specification's -118 dBc/Hz. The worst, cold in RANGE 1, BAND 1, reads
--124.84 dBc/Hz, just above the stretch figure of -125 dBc/Hz, which the old tail filter met. There the
-tail bias adds -129.94 dBc/Hz, against the -128 dBc/Hz of the row bias_fm_noise, since the frequency
+-124.69 dBc/Hz, just above the stretch figure of -125 dBc/Hz, which the old tail filter met. There the
+tail bias adds -129.46 dBc/Hz, against the -128 dBc/Hz of the row bias_fm_noise, since the frequency
 moves by 0.92 MHz per uA of IREF at cold against 0.43 at tt. The gate resistors' FM noise is at most
--137.88 dBc/Hz (cold, RANGE 1, BAND 1), against the -135 dBc/Hz of the row gate_fm_noise. These
-figures and the table's tt, slow and cold columns come from the model bench in the sign-off run of
-commit ec5091f, whose spec check did not finish at fast. The plot above is still that of the run of
-commit f7ee0f0, without the tail bias part and with the old filter.
+-137.88 dBc/Hz (cold, RANGE 1, BAND 1), against the -135 dBc/Hz of the row gate_fm_noise. The table,
+these figures and the plot come from the model bench in the sign-off run of commit 390c039.
 
 `make noise-check` compared the model's white part with a 1 us transient of the whole VCO that had
 seeded noise currents in its four tanks, at tt in the top code. The model read -127.61 dBc/Hz at

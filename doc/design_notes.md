@@ -1796,4 +1796,6 @@ solver's tolerances. The model bench on the present decks converged at tt, slow 
 with a gmin factor of 3, with 10 pS on every node or with gmin at 1e-11 (scratch decks of that angle).
 So a held deck that fails runs once more with 300 direct iterations; its first run's files stay
 beside it as NAME.first.*, the bench says so on its error stream, and a second failure fails the
-bench.
+bench. In the sign-off run of commit 390c039 the model bench converged at every corner, with that
+cold cycle deck on its second try (246 s of CPU in the failed first try, 13 s in the second), and
+the model bench took 38.0 core-minutes over four corners against 106.5 in the run of commit ec5091f.
