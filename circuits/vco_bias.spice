@@ -18,8 +18,8 @@ xpd NTAIL ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1    ; holds the tails off
 * below IREF, and a larger resistor would move it further.
 xrf IREF NTAIL VSS rppd w=0.5u l=1946u      ; 1 Mohm, its noise on 26 pF sets NTAIL at 1 MHz
 xcf1 NTAIL VSS cap_cmim w=70u l=70u         ; 7.4 pF, within the kit's 5625 um2 for one MIM
-xcf2 NTAIL VSS cap_cmim w=70u l=70u
-xcf3 NTAIL VSS cap_cmim w=70u l=70u
+xcf2 NTAIL VSS cap_cmim w=70u l=70u         ; as xcf1
+xcf3 NTAIL VSS cap_cmim w=70u l=70u         ; as xcf1
 
 * NTAIL charge at enable
 * NTAIL stays near VSS until the kick. IREF alone would take over 100 ns to
@@ -33,45 +33,45 @@ xcf3 NTAIL VSS cap_cmim w=70u l=70u
 xrb kd1 kb VSS rppd w=0.5u l=85u            ; 44 kohm
 xcb kb VSS cap_cmim w=18u l=18u             ; 0.49 pF, 15 ns to VDD/2
 xbn kbb kb VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1   ; slow input, small crowbar
-xbp kbb kb VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
+xbp kbb kb VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1   ; twice the NMOS, for even edges
 xdn kbd kbb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; one NAND input, least size
-xdp kbd kbb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xdp kbd kbb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1    ; twice the NMOS
 xgn g0 kd1 g1 VSS sg13_lv_nmos w=1u l=0.13u ng=1     ; NAND, light on kd1 to keep the kick's timing
-xgm g1 kbb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xgp g0 kd1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xgq g0 kbb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xgm g1 kbb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1     ; as xgn
+xgp g0 kd1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1     ; as xgn, two in parallel pull up
+xgq g0 kbb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1     ; as xgp
 xhn g2 g0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1     ; taper to cb
-xhp g2 g0 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+xhp g2 g0 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1     ; twice the NMOS
 xin cb g2 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2     ; 1.5 pF of PMOS switch gates within 1 ns
-xip cb g2 VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
+xip cb g2 VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4    ; twice the NMOS
 xjn ch cb VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1     ; 0.8 pF of NMOS switch gates within 1 ns
-xjp ch cb VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
+xjp ch cb VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2     ; twice the NMOS
 xmk m1 IREF s1 VSS sg13_lv_nmos w=64u l=1u ng=16    ; eight diodes, 0.6 pF on IREF
 xks s1 ch VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2   ; its drop is copied in xcs
 xps p1 cb VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4   ; copied in xpn
 xpk m1 m1 p1 VDD sg13_lv_pmos w=60u l=0.3u ng=12    ; 0.8 mA within the headroom at 1.08 V
 xpu m1 ch VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1    ; holds the mirror off between charges
 xpn1 p2 cb VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8  ; two xps each
-xpn2 p2 cb VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8
-xpn3 p2 cb VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8
+xpn2 p2 cb VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8  ; as xpn1
+xpn3 p2 cb VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8  ; as xpn1
 xpm1 NTAIL m1 p2 VDD sg13_lv_pmos w=120u l=0.3u ng=24  ; two xpk each, 4.8 mA in all
-xpm2 NTAIL m1 p2 VDD sg13_lv_pmos w=120u l=0.3u ng=24
-xpm3 NTAIL m1 p2 VDD sg13_lv_pmos w=120u l=0.3u ng=24
+xpm2 NTAIL m1 p2 VDD sg13_lv_pmos w=120u l=0.3u ng=24  ; as xpm1
+xpm3 NTAIL m1 p2 VDD sg13_lv_pmos w=120u l=0.3u ng=24  ; as xpm1
 xmc1 NTAIL NTAIL s2 VSS sg13_lv_nmos w=128u l=1u ng=32 ; two xmk each
-xmc2 NTAIL NTAIL s2 VSS sg13_lv_nmos w=128u l=1u ng=32
-xmc3 NTAIL NTAIL s2 VSS sg13_lv_nmos w=128u l=1u ng=32
+xmc2 NTAIL NTAIL s2 VSS sg13_lv_nmos w=128u l=1u ng=32 ; as xmc1
+xmc3 NTAIL NTAIL s2 VSS sg13_lv_nmos w=128u l=1u ng=32 ; as xmc1
 xcs1 s2 ch VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4  ; two xks each
-xcs2 s2 ch VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
-xcs3 s2 ch VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
+xcs2 s2 ch VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4  ; as xcs1
+xcs3 s2 ch VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4  ; as xcs1
 
 * idle ties
 * Between charges p1, p2, s1 and s2 would sit between off devices with no DC
 * level of their own, so each has a tie. p2 goes to VSS, which also holds xpm
 * hard off against NTAIL, and s2 to NTAIL, so the clamp carries nothing.
 xzp1 p1 ch VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1   ; least size, a tie carries no current
-xzs1 s1 ch VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-xzp2 p2 cb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xzs2 s2 cb NTAIL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xzs1 s1 ch VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1   ; as xzp1
+xzp2 p2 cb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   ; as xzp1
+xzs2 s2 cb NTAIL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as xzp1
 
 * filter bypass
 * From kb until kw reaches half VDD, xsw shorts the filter resistor and the
@@ -82,24 +82,24 @@ xzs2 s2 cb NTAIL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrw ENI kw VSS rppd w=0.5u l=2300u          ; 1.2 Mohm
 xcw kw VSS cap_cmim w=18u l=18u             ; 0.49 pF, 0.4 us to VDD/2
 xwn kwb kw VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1   ; slow input, small crowbar
-xwp kwb kw VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
+xwp kwb kw VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1   ; twice the NMOS
 xvn ws kbd v1 VSS sg13_lv_nmos w=1u l=0.13u ng=1     ; NAND, 40u of switch gate within a few ns
-xvm v1 kwb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xvp ws kbd VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xvq ws kwb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xvm v1 kwb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1     ; as xvn
+xvp ws kbd VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1     ; as xvn, two in parallel pull up
+xvq ws kwb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1     ; as xvp
 xsw NTAIL ws IREF IREF sg13_lv_pmos w=40u l=0.13u ng=8  ; own well on IREF, about 1 kohm at 0.56 V, -40 C
 
 * enable buffers
 xebn ENB EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1     ; eight buffer gates, 300 fF in 1 ns
-xebp ENB EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-xein ENI ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xeip ENI ENB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xebp ENB EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1     ; twice the NMOS
+xein ENI ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1     ; as xebn, eight buffer gates and the delays
+xeip ENI ENB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1     ; twice the NMOS
 
 * bank switch drivers
 xsrn SWR RANGE VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  ; 0.6 pF of switch gates within 1 ns
-xsrp SWR RANGE VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
+xsrp SWR RANGE VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2  ; twice the NMOS
 xsbn SWB BAND VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ; half the gate load of SWR
-xsbp SWB BAND VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
+xsbp SWB BAND VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1   ; twice the NMOS
 
 * tail unit selects, a thermometer of the code
 * TSEL1 is off in the top code only, TSEL2 in RANGE 1, TSEL3 in every code but the lowest.
@@ -124,11 +124,11 @@ xrrb BKR VSS VSS rppd w=0.5u l=38u          ; 20 kohm, 30 uA with the upper half
 xkr BKR SWR VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1      ; well below 21k / 8
 
 * Ca terminal bias
-xhbe bt1 ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
-xhbs bt2 SWB bt1 VDD sg13_lv_pmos w=4u l=0.13u ng=1
-xrbt bt2 BKB VSS rppd w=0.5u l=36u
-xrbb BKB VSS VSS rppd w=0.5u l=38u
-xkb BKB SWB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xhbe bt1 ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1     ; as xhre
+xhbs bt2 SWB bt1 VDD sg13_lv_pmos w=4u l=0.13u ng=1     ; as xhrs
+xrbt bt2 BKB VSS rppd w=0.5u l=36u          ; as xrrt
+xrbb BKB VSS VSS rppd w=0.5u l=38u          ; as xrrb
+xkb BKB SWB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1      ; as xkr
 
 * start-up kick
 * About 10 to 15 ns after enable, while the tails are still off and the tanks
@@ -142,29 +142,29 @@ xkb BKB SWB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrk ENI kd VSS rppd w=0.5u l=50u            ; 26 kohm
 xck kd VSS cap_cmim w=18u l=18u             ; 0.49 pF, 9 ns to VDD/2
 xk1n kd1b kd VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; slow input, small crowbar
-xk1p kd1b kd VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xk2n kd1 kd1b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xk2p kd1 kd1b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xk1p kd1b kd VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  ; twice the NMOS
+xk2n kd1 kd1b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; least size, light loads
+xk2p kd1 kd1b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  ; twice the NMOS
 xk3n kw1 kd1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1   ; three slow stages, half a period
-xk3p kw1 kd1 VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
-xk4n kw2 kw1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
-xk4p kw2 kw1 VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
-xk5n kw3 kw2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
-xk5p kw3 kw2 VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
+xk3p kw1 kd1 VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1   ; twice the NMOS
+xk4n kw2 kw1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1   ; as xk3n
+xk4p kw2 kw1 VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1   ; as xk3p
+xk5n kw3 kw2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1   ; as xk3n
+xk5p kw3 kw2 VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1   ; as xk3p
 xk6n kab kd1 k6 VSS sg13_lv_nmos w=1u l=0.13u ng=1      ; NAND of the edge and its late inverse
-xk6m k6 kw3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xk6p kab kd1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xk6q kab kw3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xk7n KA kab VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xk7p KA kab VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xk6m k6 kw3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1      ; as xk6n
+xk6p kab kd1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1     ; as xk6n, two in parallel pull up
+xk6q kab kw3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1     ; as xk6p
+xk7n KA kab VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1      ; drives the kick gates and the quarter delay
+xk7p KA kab VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1      ; twice the NMOS
 xk8n kq1 KA VSS VSS sg13_lv_nmos w=0.3u l=0.4u ng=1     ; with the buffer, a quarter period
-xk8p kq1 KA VDD VDD sg13_lv_pmos w=0.6u l=0.4u ng=1
-xk9n kq2 kq1 VSS VSS sg13_lv_nmos w=0.3u l=0.4u ng=1
-xk9p kq2 kq1 VDD VDD sg13_lv_pmos w=0.6u l=0.4u ng=1
+xk8p kq1 KA VDD VDD sg13_lv_pmos w=0.6u l=0.4u ng=1     ; twice the NMOS
+xk9n kq2 kq1 VSS VSS sg13_lv_nmos w=0.3u l=0.4u ng=1    ; as xk8n
+xk9p kq2 kq1 VDD VDD sg13_lv_pmos w=0.6u l=0.4u ng=1    ; as xk8p
 xk10n kq3 kq2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; buffer, so the narrow pulse survives the kick gate
-xk10p kq3 kq2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xk11n KC kq3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xk11p KC kq3 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xk10p kq3 kq2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  ; twice the NMOS
+xk11n KC kq3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1    ; as xk7n
+xk11p KC kq3 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1    ; twice the NMOS
 
 * wiring, estimate
 xwt NTAIL VSS cparasitic c=30f

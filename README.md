@@ -154,15 +154,16 @@ Each tank has a 2Ca bank (1.74 pF, for RANGE) and a Ca bank (1.18 pF, for BAND) 
 switches whose off terminals sit near VDD/2, a VTUNE varactor behind 21.6 pF of MIM and a VCOMP
 varactor behind 0.4 pF. Each varactor is 20 separate instances of one unit, an lv PMOS of 80u by
 0.24u in 16 fingers with rfmode=1, since the kit's RF card adds its parasitic resistances once an
-instance. The unit's least Q at 1 GHz over VTUNE 0.1 to 1.1 V is about 22 at every corner
-(varactor_q row). The coupling MIM is as large as the kit's recommended MIM area a chip allows
+instance. The unit's least Q at 1 GHz over VTUNE 0.1 to 1.1 V is 21.5 to 22.6 over the corners
+(varactor_q row, NQS model, sign-off run of commit 390c039). The coupling MIM is as large as the kit's recommended MIM area a chip allows
 (rule MIM.gR), and there is no fixed MIM. The varactor gates are held at ground through rppd
 chains, and the wells follow VDD ripple through a MIM to VDD, so that gate and well move together.
 doc/design_notes.md (Tank planned on quasi-static varactors, Varactors of short units) tells why
 the first tank was planned again. The tails copy the 100 uA reference through a 1 Mohm rppd with
 22 pF of cap_cmim on NTAIL, a pole near 6 kHz, so the reference side's noise at 1 MHz does not reach
 them. A matched copy of the reference charges NTAIL for 11 to 19 ns from the kick's edge, and the
-filter resistor stays shorted until about 0.4 us after enable. With this MIM the IP holds about
+filter resistor stays shorted until 0.33 to 0.53 us after enable (transients of the schematic bias
+with the extracted ring, outside CI; doc/design_notes.md, Filter and its charge at enable). With this MIM the IP holds about
 190500 um2 of MIM, above the kit's recommended 174800 um2 a chip (rule MIM.gR), and vco_bias is not
 drawn, so no DRC has judged it. About 10 to 15 ns after enable, vco_bias kicks core A and
 then core C a quarter period later, which starts the ring in the forward order. At cold the kick
@@ -278,21 +279,35 @@ every one was caught except gate_resistor, which is a listed miss (Results, abov
 
 ### Run time
 
-One ngspice process runs on one thread. The table gives the CPU (user time, from GNU time) of
-`signoff sim signoff/octavco.toml BENCH --corner C`, run at one corner with the extracted ring while
-other runs shared the machine, so the figures are upper bounds. It also counts signoff's own work.
-The benches not listed were not timed alone.
+One ngspice process runs on one thread. The table prices every bench of a whole sign-off in
+core-minutes of user time. The command benches (tuning, model, phase) and the faults come from
+their decks' own CPU files in the `.ci/run` of commit ac24df6. The deck benches were timed as
+`signoff sim signoff/octavco.toml BENCH` (GNU time, every corner that the sign-off runs, all at
+once on the same eight cores) on the same circuits outside CI, so they are upper bounds and count
+signoff's own work.
 
-| Bench | Runs a sign-off | Timed at | Core-minutes there, one instance a unit | Core-minutes there, units folded | What a run holds |
-|---|---|---|---|---|---|
-| tuning | 4 | slow | 25.7 (commit 88b45c4) | 8.3 (commit 5f9802e, with a trial of the present buffers) | the range ends at two VCOMP values, then six VTUNE points in each code at the chosen one, 24 ns each from a kick, five processes |
-| phase | 64 | tt | 29.5 for 16 runs (commit 8940510) | kept one instance a unit, 28.8 for 16 runs, 48 ns; 17.6 for 16 runs, 32 ns (commit df53123) | one mismatch sample, 32 ns from a 4 mA kick |
-| pushing | 16 | cold | 28.3 for 4 runs (commit 88b45c4) | 9.0 for 4 runs (commit 8940510); 6.6, 44 ns (commit 5924f33) | three supplies, 44 ns each from a 4 mA kick, at reltol 1e-4 |
-| octaphase | 4 | tt | 18.1 (commit 88b45c4) | not timed alone | four codes, 150 ns each from enable, in one process |
-| model | 4 | tt, slow, cold | 10.6 at tt (commit 88b45c4) | 11.2 at slow (commit 5f9802e); 8.4 at cold (commit 6561ad8), 6.5 there with no repeated operating points (commit 4aed3e0); 13.9 at tt with the bias decks, by its decks' CPU files (commit 22472da); 7.3 at tt with the held decks started from the quiescent point, by its decks' CPU files in the sign-off run of commit 390c039 | five points: C-V tables, a 16-angle held cycle with .noise, NTAIL's .noise and two 24 ns transients at IREF -+ 5 uA; four more 24 ns transients |
-| startup | 1 | slow | 8.0 (commit 88b45c4) | not timed alone | 260 ns from enable |
-| varactor_q | 4 | tt | 0.4 | | one unit, .ac at 1 GHz over eleven VTUNE values |
-| reverse, stress, buffer_loop, ring | 2, 1, 4, 6 | | | | not timed alone |
+| Bench | Runs a sign-off | Core-minutes a sign-off | What a run holds |
+|---|---|---|---|
+| phase | 64 | 66.2 | one mismatch sample, 40 ns from a 4 mA kick, each varactor unit an instance of its own |
+| tuning | 4 | 43.7 | the range ends at two VCOMP values, then six VTUNE points in each code at the chosen one, 24 ns each from a kick |
+| model | 4 | 32.3 (3.1 of them the failed first try of one held deck at cold) | five points: C-V tables, a 16-angle held cycle with .noise, NTAIL's .noise and two 24 ns transients at IREF -+ 5 uA; four more 24 ns transients |
+| faults (gate_resistor, gate_resistor_fm, tail_decode, varactor_length) | 4 | 55.4 | two model benches at four corners, the startup bench and the varactor_q bench, each on its patched copy after `make layout` |
+| pushing | 16 | 24.8 | three supplies, 44 ns each from a 4 mA kick, at reltol 1e-4 |
+| octaphase | 4 | 23.0 | four codes, 150 ns each from enable, in one process |
+| ring (signoff/vco_ring.toml) | 6 | 11.0 | the whole VCO with the drawn ring, no mismatch |
+| reverse | 2 | 8.8 | every code from enable after a reverse-order kick |
+| stress | 1 | 3.2 | every code at fast, VTUNE 0.1 V |
+| startup | 1 | 2.5 | 260 ns from enable |
+| varactor_q | 4 | 0.4 | one unit, .ac at 1 GHz over eleven VTUNE values |
+| buffer_loop | 4 | 0.02 | one buffer, loop gain from two AC runs |
+
+These add up to 271.3 core-minutes. The whole `.ci/run` of commit ac24df6 on a clean clone, with an
+empty HOME, took 39.7 minutes on eight cores and 277.8 core-minutes (GNU time on `bash .ci/run`),
+with 27.7 minutes in the spec check of signoff/octavco.toml and 8.5 in its faults; the rest is
+`make layout`, the tests and the ring's DRC, LVS and extraction. The run of commit 390c039, the
+same circuits and benches, took 47.4 minutes and 337.1 core-minutes on the same machine. 277.8
+core-minutes is over the 210 that 30 minutes on eight cores hold and over the 240 within which a
+two-core machine finishes in two hours, so ci:time stands in signoff/pending.
 
 The sign-off's netlist for signoff/octavco.toml writes each varactor's 20 identical units as one
 instance with m=20, which the kit's cell passes to its device as a multiplier. Without mismatch this
@@ -311,15 +326,3 @@ near the tanks' final swing, and are 8 ns shorter, which moved no phase sample a
 0.016 degree (0.024 at cold, where the same three samples stay above 2 degrees) and no pushing
 figure at cold by more than 0.33 MHz/V.
 
-The whole `.ci/run` of commit 390c039 on a clean clone, with an empty HOME, took 47.4 minutes on
-eight cores and 337.1 core-minutes of user time (GNU time on `bash .ci/run`), with 34.9 minutes in
-the spec check of signoff/octavco.toml and 8.5 in its faults. The decks' own CPU files in that run
-give the command benches: phase 85.8 core-minutes for its 64 samples, tuning 60.6 and the model
-bench 38.0 at four corners each, 4.1 of them in the failed first try of one held cycle deck at cold
-(doc/design_notes.md, Operating points of the held decks). The faults gate_resistor and
-gate_resistor_fm each run the model bench again at four corners, and with the other faults their
-decks took 56.0 core-minutes; the deck benches (octaphase, pushing, startup, reverse, stress,
-buffer_loop), the ring's configuration and `make layout` take the rest. The whole `.ci/run` of
-commit f7ee0f0, with the old tail filter, took 39.9 minutes and 271.4 core-minutes. 337.1
-core-minutes is over the 210 that 30 minutes on eight cores hold and over the 240 within which a
-two-core machine finishes in two hours, so ci:time stands in signoff/pending.

@@ -206,7 +206,7 @@ devices' flicker noise that the cycle turns into phase noise, and the FM noise o
 resistors is added. So is the FM noise of the tail bias. Its .noise at the whole VCO's operating
 point gives NTAIL's noise at each offset, which moves every tail at once, and two transients at IREF
 95 and 105 uA give the frequency's slope against NTAIL. The tail filter (1 Mohm rppd and 22 pF of
-cap_cmim, a pole near 6 kHz) leaves about 0.6 to 0.8 nV/rtHz at NTAIL at 1 MHz. The tail units' own
+cap_cmim, a pole near 6 kHz) leaves 0.60 to 0.76 nV/rtHz at NTAIL at 1 MHz (model bench, sign-off run of commit 390c039). The tail units' own
 noise is not in the model. A hand estimate puts it near -135 dBc/Hz at tt in RANGE 1, BAND 1
 (doc/design_notes.md, Tail bias noise at 1 MHz).
 

@@ -1786,8 +1786,11 @@ Newton iterations, and so does the diode xmd alone on a 100 uA source, which con
 a nodeset on IREF (scratch decks at cold, outside CI). 1 Mohm behind NTAIL made the gmin steps
 harder, since any gmin of 1 uS or more halves NTAIL and holds the tails off until the last steps.
 
-The held decks now start from every node voltage of the tail deck's quiescent operating point as
-nodesets (octavco/model_decks.py). On the failing tank deck at cold, RANGE,BAND 01, the whole deck
+A nodeset on NTAIL alone, at 0.55 V for every corner, mended the cold angle that had failed but
+not a cycle angle at fast in RANGE,BAND 01, where NTAIL sits near 0.465 V; that angle converged with
+the nodeset at its own corner's level, and then a tank deck's supply point at cold in RANGE,BAND 01
+failed with NTAIL's own level (model bench runs outside CI). The held decks now start from every node
+voltage of the tail deck's quiescent operating point as nodesets (octavco/model_decks.py). On the failing tank deck at cold, RANGE,BAND 01, the whole deck
 then ran in 13.3 s of CPU against 262 s, with 7 gmin stepped points against 36, and its figures moved
 by up to 0.6 % in the conductance of the table near its top and 0.004 % in capacitance, within the
 solver's tolerances. The model bench on the present decks converged at tt, slow and fast with 486,
