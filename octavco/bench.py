@@ -62,6 +62,28 @@ def reverse(folder, vdd, arguments):
     print(f"forward_codes = {sum(not isinstance(r, str) and r.in_order for r in results.values())}")
 
 
+STEADY_TENTHS = (6, 11)   # VTUNE of benches/steady.sp's records, in tenths of a volt
+
+
+def steady(folder, vdd, arguments):
+    """Tuning points where the ring, started from the enabled operating point, has eight phases."""
+    results = {}
+    for tenths in STEADY_TENTHS:
+        time, outputs = record(folder, f"steady_{tenths}")
+        try:
+            results[tenths] = measure_phases(time, outputs, vdd)
+        except MeasureError as error:
+            results[tenths] = str(error)
+    for tenths, result in results.items():
+        title = f"steady VTUNE {tenths / 10:g} V"
+        if isinstance(result, str):
+            print(f"{title}: not measured, {result}", file=sys.stderr)
+        elif not working(result):
+            print(f"{title}: {'phases out of order' if not result.in_order else 'outputs not rail to rail'}",
+                  file=sys.stderr)
+    print(f"working_points = {sum(not isinstance(r, str) and working(r) for r in results.values())}")
+
+
 PHASE_CYCLES = 10   # benches/phase.sp records 14 ns, eleven periods or more at VTUNE 0.6 V
 
 
@@ -138,7 +160,7 @@ def pushing(folder, vdd, arguments):
     print(f"ripple_mhz_per_v = {fast:.3f}")
 
 
-BENCHES = {"octaphase": octaphase, "reverse": reverse, "phase": phase, "startup": startup, "pushing": pushing}
+BENCHES = {"octaphase": octaphase, "reverse": reverse, "steady": steady, "phase": phase, "startup": startup, "pushing": pushing}
 
 
 def main(argv=None):

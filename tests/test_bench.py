@@ -227,6 +227,35 @@ def test_reverse_counts_forward_codes(tmp_path, reversed_codes, forward):
         assert figures[f"code{code}_step_error_deg"] == pytest.approx(270, abs=0.2)
 
 
+# steady bench
+def test_steady_counts_working_points(tmp_path):
+    shutil.copy(case("uniform.data"), tmp_path / "steady_6")
+    time, outputs = octaphase()
+    write_record(tmp_path / "steady_11", time, [small(values) for values in outputs])
+    done = run_bench("steady", tmp_path)
+    assert figures_of(done)["working_points"] == 1
+    assert "VTUNE 1.1 V: outputs not rail to rail" in done.stderr
+    assert "VTUNE 0.6 V" not in done.stderr
+
+
+def test_steady_ring_that_does_not_start_is_not_working(tmp_path):
+    shutil.copy(case("reversed.data"), tmp_path / "steady_6")
+    time = sample_times(26 * PERIOD)
+    write_record(tmp_path / "steady_11", time, [np.full_like(time, VDD / 2) for _ in range(8)])
+    done = run_bench("steady", tmp_path)
+    assert figures_of(done)["working_points"] == 0
+    assert "VTUNE 0.6 V: phases out of order" in done.stderr
+    assert "VTUNE 1.1 V: not measured, OUT0 never rises" in done.stderr
+
+
+def test_steady_fails_on_missing_record(tmp_path):
+    shutil.copy(case("uniform.data"), tmp_path / "steady_6")
+    done = run_bench("steady", tmp_path)
+    assert done.returncode == 2
+    assert done.stdout == ""
+    assert "steady_11" in done.stderr
+
+
 # phase bench
 def test_phase_step_error(tmp_path):
     shutil.copy(case("late_out3.data"), tmp_path / "phase_record")

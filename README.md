@@ -267,6 +267,7 @@ crossing measurement in octavco/measure.py, whose tests read the records in test
 | buffer_loop | one buffer, loop gain from two AC runs | buffer_stability |
 | reverse | every code from enable after a reverse-order kick, tt and fast | reverse_start |
 | stress | every code at fast, VTUNE 0.1 V | terminal_voltage |
+| steady | fast transistors at 85 C, 1.08 and 1.32 V, RANGE 0, BAND 0, VCOMP 1.2 V, from the operating point with EN high: NTAIL against IREF there, then VTUNE 0.6 and 1.1 V, 60 ns each from a forward-order kick | hot_ntail_offset, hot_steady_function |
 | varactor_q | the ring's own varactor unit, .ac at 1 GHz over VTUNE 0.1 to 1.1 V | varactor_q |
 | ring | the whole VCO with the drawn ring, no mismatch, VTUNE 0.6 V, BAND 1 | ring_phase_spacing (signoff/vco_ring.toml) |
 
