@@ -13,9 +13,11 @@ xpd NTAIL ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1    ; holds the tails off
 
 * tail filter
 * The pole sits near 6 kHz, so at 1 MHz the resistor's current noise into the
-* MIM is all that is left, about 20 dB under the old 2.5 kohm filter's. The
-* tail gates leak up to 3 nA through the resistor, which puts NTAIL up to 3 mV
-* below IREF, and a larger resistor would move it further.
+* MIM is all that is left, about 20 dB under the old 2.5 kohm filter's. With
+* EN high, the tail gates and xpd draw at most 5.5 nA through the resistor,
+* less what the mirror's drains give back, so NTAIL sits 0.6 mV above to
+* 4.7 mV below IREF over tt, ss and ff, 1.08 to 1.32 V and -40 to 85 C. A
+* larger resistor would move it further.
 xrf IREF NTAIL VSS rppd w=0.5u l=1946u      ; 1 Mohm, its noise on 26 pF sets NTAIL at 1 MHz
 xcf1 NTAIL VSS cap_cmim w=70u l=70u         ; 7.4 pF, within the kit's 5625 um2 for one MIM
 xcf2 NTAIL VSS cap_cmim w=70u l=70u         ; as xcf1
@@ -26,10 +28,15 @@ xcf3 NTAIL VSS cap_cmim w=70u l=70u         ; as xcf1
 * charge the MIM, and tails that are on before the kick let a reverse start
 * grow past it. From kd1 until kb rises 11 to 19 ns later, xmk copies the
 * diode eight times over, the PMOS mirror puts six times that into NTAIL,
-* and xmc, six copies of xmk on six copies of xks, clamps it. Clamp and copy
-* match device for device, switches included, so the charge stops within
-* 25 mV of IREF at every corner. cb rises before ch falls, so the mirror lets
-* go of NTAIL before the clamp does.
+* and xmc, six copies of xmk on six copies of the switch pair xks and xkt,
+* clamps it. Clamp and copy match device for device, switches and ties
+* included, so the charge stops within 25 mV of IREF at every corner. cb
+* rises before ch falls, so the mirror lets go of NTAIL before the clamp does,
+* and ch follows within 0.15 ns, since the clamp on its own pulls NTAIL down.
+* Each switch is two in series, so that between charges the lower one's
+* leakage is drawn from VDD through the tie on the middle node: a single
+* switch with its drain on NTAIL leaks up to 70 nA through the filter
+* resistor with fast transistors at 85 C. A longer switch leaks more.
 xrb kd1 kb VSS rppd w=0.5u l=85u            ; 44 kohm
 xcb kb VSS cap_cmim w=18u l=18u             ; 0.49 pF, 15 ns to VDD/2
 xbn kbb kb VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1   ; slow input, small crowbar
@@ -44,10 +51,11 @@ xhn g2 g0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1     ; taper to cb
 xhp g2 g0 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1     ; twice the NMOS
 xin cb g2 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2     ; 1.5 pF of PMOS switch gates within 1 ns
 xip cb g2 VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4    ; twice the NMOS
-xjn ch cb VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1     ; 0.8 pF of NMOS switch gates within 1 ns
-xjp ch cb VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2     ; twice the NMOS
+xjn ch cb VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4   ; 3.2 pF of NMOS switch gates, falls in 0.12 ns at slow
+xjp ch cb VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8   ; twice the NMOS
 xmk m1 IREF s1 VSS sg13_lv_nmos w=64u l=1u ng=16    ; eight diodes, 0.6 pF on IREF
-xks s1 ch VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2   ; its drop is copied in xcs
+xks s1 ch s1b VSS sg13_lv_nmos w=20u l=0.13u ng=4  ; with xkt, a 10u switch's drop, copied in xcs and xct
+xkt s1b ch VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 ; as xks
 xps p1 cb VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4   ; copied in xpn
 xpk m1 m1 p1 VDD sg13_lv_pmos w=60u l=0.3u ng=12    ; 0.8 mA within the headroom at 1.08 V
 xpu m1 ch VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1    ; holds the mirror off between charges
@@ -60,18 +68,25 @@ xpm3 NTAIL m1 p2 VDD sg13_lv_pmos w=120u l=0.3u ng=24  ; as xpm1
 xmc1 NTAIL NTAIL s2 VSS sg13_lv_nmos w=128u l=1u ng=32 ; two xmk each
 xmc2 NTAIL NTAIL s2 VSS sg13_lv_nmos w=128u l=1u ng=32 ; as xmc1
 xmc3 NTAIL NTAIL s2 VSS sg13_lv_nmos w=128u l=1u ng=32 ; as xmc1
-xcs1 s2 ch VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4  ; two xks each
-xcs2 s2 ch VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4  ; as xcs1
-xcs3 s2 ch VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4  ; as xcs1
+xcs1 s2 ch s2b VSS sg13_lv_nmos w=40u l=0.13u ng=8 ; two xks each
+xcs2 s2 ch s2b VSS sg13_lv_nmos w=40u l=0.13u ng=8 ; as xcs1
+xcs3 s2 ch s2b VSS sg13_lv_nmos w=40u l=0.13u ng=8 ; as xcs1
+xct1 s2b ch VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 ; two xkt each
+xct2 s2b ch VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 ; as xct1
+xct3 s2b ch VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 ; as xct1
 
 * idle ties
-* Between charges p1, p2, s1 and s2 would sit between off devices with no DC
-* level of their own, so each has a tie. p2 goes to VSS, which also holds xpm
-* hard off against NTAIL, and s2 to NTAIL, so the clamp carries nothing.
+* Between charges p1, p2, s1, s1b, s2 and s2b would sit between off devices
+* with no DC level of their own, so each has a tie. p2 goes to VSS, which also
+* holds xpm hard off against NTAIL, and s2 to NTAIL, so the clamp carries
+* nothing. s1b and s2b go to VDD: xkt and xct then leak from VDD, and xcs,
+* its gate about 0.5 V below NTAIL, keeps that leakage off s2.
 xzp1 p1 ch VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1   ; least size, a tie carries no current
 xzs1 s1 ch VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1   ; as xzp1
 xzp2 p2 cb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   ; as xzp1
 xzs2 s2 cb NTAIL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as xzp1
+xzs3 s1b ch VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  ; as xzp1
+xzs4 s2b ch VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  ; as xzp1
 
 * filter bypass
 * From kb until kw reaches half VDD, xsw shorts the filter resistor and the

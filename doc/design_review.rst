@@ -379,3 +379,7 @@ recomputed before the plan was changed, and no limit was eased.
      - high
      - 1 Mohm rppd with 22 pF of cap_cmim and a matched charge at enable.
      - The model bench's bias part, row bias_fm_noise.
+   * - 42. Idle clamp switches leaked 70 nA through the filter at fast, 85 C: NTAIL 70 mV low.
+     - high
+     - Two switches in series, the middle node tied to VDD between charges.
+     - The steady bench's rows hot_ntail_offset and hot_steady_function.

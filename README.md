@@ -163,7 +163,11 @@ the first tank was planned again. The tails copy the 100 uA reference through a 
 22 pF of cap_cmim on NTAIL, a pole near 6 kHz, so the reference side's noise at 1 MHz does not reach
 them. A matched copy of the reference charges NTAIL for 11 to 19 ns from the kick's edge, and the
 filter resistor stays shorted until 0.33 to 0.53 us after enable (transients of the schematic bias
-with the extracted ring, outside CI; doc/design_notes.md, Filter and its charge at enable). With this MIM the IP holds about
+with the extracted ring, outside CI; doc/design_notes.md, Filter and its charge at enable). Each switch
+of the copy and of its clamp is two in series whose middle node sits on VDD between charges, so their
+leakage does not flow through the filter resistor, and with EN high NTAIL sits 0.6 mV above to 4.7 mV
+below IREF over tt, ss and ff, 1.08 to 1.32 V and -40 to 85 C (.op of the whole VCO, outside CI;
+doc/design_notes.md, Idle leakage into the filter). With this MIM the IP holds about
 190500 um2 of MIM, above the kit's recommended 174800 um2 a chip (rule MIM.gR), and vco_bias is not
 drawn, so no DRC has judged it. About 10 to 15 ns after enable, vco_bias kicks core A and
 then core C a quarter period later, which starts the ring in the forward order. At cold the kick
@@ -298,6 +302,7 @@ signoff's own work.
 | ring (signoff/vco_ring.toml) | 6 | 11.0 | the whole VCO with the drawn ring, no mismatch |
 | reverse | 2 | 8.8 | every code from enable after a reverse-order kick |
 | stress | 1 | 3.2 | every code at fast, VTUNE 0.1 V |
+| steady | 2 | 4.3 | the operating point with EN high, then VTUNE 0.6 and 1.1 V, 60 ns each from a 3 mA kick |
 | startup | 1 | 2.5 | 260 ns from enable |
 | varactor_q | 4 | 0.4 | one unit, .ac at 1 GHz over eleven VTUNE values |
 | buffer_loop | 4 | 0.02 | one buffer, loop gain from two AC runs |

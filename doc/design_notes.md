@@ -1755,9 +1755,11 @@ Attempts that failed on the way:
 
 ### What the filter costs
 
-The tail gates leak 0.6 to 3 nA through the 1 Mohm resistor, so NTAIL sits up to 3 mV below the
-diode and the tail current about 1.2 % low at tt and fast. A larger resistor would need less MIM but
-would move NTAIL further. Closing the window lifts NTAIL by 0.4 to 0.7 mV, and NTAIL then settles to
+With EN high, the tail gates and the disable switch xpd draw at most 5.5 nA through the 1 Mohm
+resistor, less the few nA that the mirror's drains give back, so NTAIL sits 0.6 mV above to 4.7 mV
+below the diode over tt, ss and ff, 1.08 and 1.32 V and -40, 27 and 85 C (.op of the whole VCO with
+the extracted ring, scratch decks outside CI; Idle leakage into the filter, below). A larger resistor
+would need less MIM but would move NTAIL further. Closing the window lifts NTAIL by 0.4 to 0.7 mV, and NTAIL then settles to
 its operating point with the filter's 26 us time constant, about 0.5 MHz at tt, of which only the
 first 0.2 us was simulated. The three MIMs add about 14700 um2, so the IP's MIM comes to about
 190500 um2 against the kit's recommended 174800 um2 a chip (DRC rule MIM.gR), which the ring's own
@@ -1768,6 +1770,42 @@ pA/rtHz at 1 MHz (.noise of one unit on its own diode at tt, outside CI). Each c
 independent of the other cores', and one core moves the ring's frequency by about a quarter of what
 all four do, so with the slope above this is about -135 dBc/Hz at tt in RANGE 1, BAND 1, a hand
 estimate.
+
+### Idle leakage into the filter
+
+With fast transistors at 85 C, NTAIL sat 71.2 mV below IREF at 1.08 V and 70.4 mV at 1.32 V in the
+enabled operating point, so each tail ran near 1.4 mA. From that point the lowest band swung 205 and
+253 mV and no output switched rail to rail at VTUNE 0.6 or 1.1 V (steady bench, `signoff sim` at
+fast with temp 85, commit 92166ea, extracted ring).
+
+- Cause: between charges the clamp switches xcs sat with their drain on s2, which the tie held at
+  NTAIL, so their off current, about 70 nA for 60u at 85 C, flowed through the filter resistor. A
+  longer switch leaks more in this kit. Every other bench starts at enable, while the bypass still
+  shorts the resistor, or at the locked fast corner, which is at -40 C.
+- Fix: each clamp and copy switch is two in series, each twice as wide, so the pair keeps the old
+  drop. Between charges the middle nodes s1b and s2b are tied to VDD, so the lower switches leak from
+  VDD, and the upper switch, its gate about 0.5 V below NTAIL, passes nothing to s2. The ch driver is
+  four times as strong for four times the switch gate, so ch still falls 0.14 ns after cb rises.
+- .op of the whole VCO over tt, ss and ff, 1.08 and 1.32 V and -40, 27 and 85 C: NTAIL now sits
+  0.6 mV above to 4.7 mV below IREF (20.1 mV at tt, 85 C, 1.08 V and 71.2 at ff before), and the
+  filter's resistance seen from NTAIL stays 0.85 to 1.09 Mohm. The steady bench reads 4.72 and
+  3.93 mV with both VTUNE points working and 443 and 481 mV of least swing. startup at slow reads
+  89.35 ns and 373.9 mV (86.98 ns and 374.26 mV before).
+
+Attempts that failed (transients from enable and .op sweeps of the whole VCO, scratch decks outside
+CI):
+
+- s2 tied to IREF in place of NTAIL. The leakage then came from the diode, but the clamp xmc, its
+  gate on NTAIL and its source on IREF, bridged the filter resistor: 0.58 Mohm in all at slow and
+  80 kohm at ff, 85 C, which would pass the reference's noise at 1 MHz.
+- The middle node s2b tied to IREF through an NMOS on cb. Charging s2b at the end of the charge took
+  IREF and NTAIL down by about 6 mV for tens of nanoseconds, and startup at slow took 91.7 ns (100.6
+  with the old ch driver).
+- s2b tied to IREF through 200 kohm of rppd. The resistor took about 2.8 uA from IREF during the
+  charge (by hand), and IREF still sat 6 mV low 40 ns after enable: 93.5 ns at slow.
+- Series switches of the old width, which double the drop. The charge ran slower (NTAIL 142 mV short
+  at 20 ns at tt, against 85 mV), and startup at slow took 89.9 ns with the VDD ties; the twice-wide
+  pair keeps the old charge (88 mV short at 20 ns).
 
 ### Operating points of the held decks
 
