@@ -102,7 +102,7 @@ and `make datasheet` redraws the curves of doc/datasheet.md from it.
 |---|---|---|---|
 | VDD | supply | 1.08 to 1.32 V | shared with the CPU and flash |
 | VSS | ground | 0 V | |
-| EN | input | CMOS | 1 starts the tails, the buffers and the start-up kick |
+| EN | input | CMOS | 1 starts the tails, the buffers and the start-up kick. EN must stay low for at least 1 us before it rises again. |
 | RANGE | input | CMOS | 1 selects the high range (2Ca switched out) |
 | BAND | input | CMOS | 1 selects the upper half of the range (Ca switched out) |
 | VTUNE | input | 0.1 to 1.1 V | channel tuning, frequency falls as VTUNE rises |
@@ -163,7 +163,9 @@ the first tank was planned again. The tails copy the 100 uA reference through a 
 22 pF of cap_cmim on NTAIL, a pole near 6 kHz, so the reference side's noise at 1 MHz does not reach
 them. A matched copy of the reference charges NTAIL for 11 to 19 ns from the kick's edge, and the
 filter resistor stays shorted until 0.33 to 0.53 us after enable (transients of the schematic bias
-with the extracted ring, outside CI; doc/design_notes.md, Filter and its charge at enable). Each switch
+with the extracted ring, outside CI; doc/design_notes.md, Filter and its charge at enable). Both run
+again only after EN has been low for at least 1 us. After a shorter low time NTAIL comes back through
+the filter resistor alone, and the ring may not start for tens of microseconds. Each switch
 of the copy and of its clamp is two in series whose middle node sits on VDD between charges, so their
 leakage does not flow through the filter resistor, and with EN high NTAIL sits 0.6 mV above to 4.7 mV
 below IREF over tt, ss and ff, 1.08 to 1.32 V and -40 to 85 C (.op of the whole VCO, outside CI;

@@ -34,7 +34,7 @@ buffers are not drawn yet.
 |---|---|---|---|
 | VDD | supply | 1.08 to 1.32 V | shared with the CPU and flash |
 | VSS | ground | 0 V | |
-| EN | input | CMOS | 1 starts the tails, the buffers and the start-up kick |
+| EN | input | CMOS | 1 starts the tails, the buffers and the start-up kick. EN must stay low for at least 1 us before it rises again. |
 | RANGE | input | CMOS | 1 selects the high range (2Ca switched out) |
 | BAND | input | CMOS | 1 selects the upper half of the range (Ca switched out) |
 | VTUNE | input | 0.1 to 1.1 V | channel tuning, frequency falls as VTUNE rises |
@@ -102,9 +102,9 @@ the schematic", since not every cell is drawn. The result is the worst over the 
 (1) From the run of signoff/vco_ring.toml in the same `.ci/run`, whose verdict was SIGNOFF PASS.
 Rows marked own row are the project's own beside the specification's.
 
-A ring already running in the reverse order stays reversed until EN is cycled. The kick devices,
-with drains on the tank nodes and sources on VSS, see the whole tank peak, which passes 1.65 V at
-fast in the top code. They are not in the terminal voltage row.
+A ring already running in the reverse order stays reversed until EN is held low for at least 1 us and
+raised again. The kick devices, with drains on the tank nodes and sources on VSS, see the whole tank
+peak, which passes 1.65 V at fast in the top code. They are not in the terminal voltage row.
 
 One binding row is open. The phase steps under mismatch miss 2 degrees in 3 of 64 samples, all at
 cold in RANGE 1, and a run of 64 samples of another seed there reached 3.844 degrees with 14 above
