@@ -25,16 +25,21 @@ def window(time, outputs, start, stop):
     return time[keep], [values[keep] for values in outputs]
 
 
+def results_of(folder, records, vdd):
+    """{key: PhaseResult or the reason it has none} for records given as {key: file name}."""
+    results = {}
+    for key, name in records.items():
+        time, outputs = record(folder, name)
+        try:
+            results[key] = measure_phases(time, outputs, vdd)
+        except MeasureError as error:
+            results[key] = str(error)
+    return results
+
+
 def code_results(folder, stem, vdd):
     """{code: PhaseResult or the reason it has none} for the four RANGE, BAND codes."""
-    results = {}
-    for code in CODES:
-        time, outputs = record(folder, f"{stem}_{code}")
-        try:
-            results[code] = measure_phases(time, outputs, vdd)
-        except MeasureError as error:
-            results[code] = str(error)
-    return results
+    return results_of(folder, {code: f"{stem}_{code}" for code in CODES}, vdd)
 
 
 def print_codes(results, title):
@@ -67,13 +72,7 @@ STEADY_TENTHS = (6, 11)   # VTUNE of benches/steady.sp's records, in tenths of a
 
 def steady(folder, vdd, arguments):
     """Tuning points where the ring, started from the enabled operating point, has eight phases."""
-    results = {}
-    for tenths in STEADY_TENTHS:
-        time, outputs = record(folder, f"steady_{tenths}")
-        try:
-            results[tenths] = measure_phases(time, outputs, vdd)
-        except MeasureError as error:
-            results[tenths] = str(error)
+    results = results_of(folder, {tenths: f"steady_{tenths}" for tenths in STEADY_TENTHS}, vdd)
     for tenths, result in results.items():
         title = f"steady VTUNE {tenths / 10:g} V"
         if isinstance(result, str):
