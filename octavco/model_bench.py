@@ -34,7 +34,7 @@ def run(folder, decks, processes=PROCESSES):
         final = {name: reason for name, reason in failed.items() if not name.startswith(HELD)}
         again = [(name, second_try(text)) for name, text in batch if name in failed and name.startswith(HELD)]
         for name, _ in again:
-            print(f"octavco.model_bench: {failed[name]}; run once more with {SECOND_TRY.strip()}", file=sys.stderr)
+            print(f"octavco.model_bench: {failed[name]}; run once more with {', '.join(SECOND_TRY.strip().splitlines())}", file=sys.stderr)
             for suffix in ("sp", "log", "err", "cpu"):
                 (folder / f"{name}.{suffix}").replace(folder / f"{name}.first.{suffix}")
         if again:

@@ -166,9 +166,12 @@ def quiescent_start(nodes):
 # From the quiescent start an operating point of a held deck still failed now and then
 # (one held angle at cold in the runs of the four corners), and the same point converged
 # with any small change of the solver's path: more direct iterations, another gmin factor
-# or another node shunt. So a held deck that fails runs once more with 300 direct Newton
-# iterations in place of 100, and a second failure fails the bench.
-SECOND_TRY = "option itl1=300\n"
+# or another node shunt. More iterations alone did not mend the table tops at cold and
+# fast once the charge path's middle nodes sat on VDD, and 10 pS on every node did. So a
+# held deck that fails runs once more with 300 direct Newton iterations in place of 100
+# and 10 pS in place of 1 pS on every node, and a second failure fails the bench. 10 pS
+# is 1e-5 of the filter resistor's conductance and 1e-8 of a tank's.
+SECOND_TRY = "option itl1=300\noption rshunt=1e11\n"
 
 
 def second_try(text):

@@ -78,11 +78,11 @@ def test_a_held_deck_that_fails_runs_once_more_with_the_second_try(tmp_path, mon
     run(tmp_path, [("cycle_11_0.6", held_text()), ("tank_00_0.6", held_text())], processes=2)
     for name in ("cycle_11_0.6", "tank_00_0.6"):
         assert "tail_current 1 2" in (tmp_path / f"{name}.log").read_text()
-        assert "option rshunt=1e12\noption itl1=300\nop" in (tmp_path / f"{name}.sp").read_text()
+        assert "option rshunt=1e12\noption itl1=300\noption rshunt=1e11\nop" in (tmp_path / f"{name}.sp").read_text()
         assert "Error:" in (tmp_path / f"{name}.first.log").read_text()
         assert "itl1" not in (tmp_path / f"{name}.first.sp").read_text()
         assert (tmp_path / f"{name}.first.cpu").exists() and (tmp_path / f"{name}.cpu").exists()
-    assert capsys.readouterr().err.count("run once more with option itl1=300") == 2
+    assert capsys.readouterr().err.count("run once more with option itl1=300, option rshunt=1e11") == 2
 
 
 def test_a_held_deck_that_fails_twice_stops_the_bench(tmp_path, monkeypatch):

@@ -55,12 +55,12 @@ def test_the_held_decks_start_from_the_tail_deck_s_operating_point():
         assert text.index(".nodeset") < text.index(".control")
 
 
-def test_the_second_try_raises_the_direct_iterations_of_a_held_deck_alone():
+def test_the_second_try_raises_the_direct_iterations_and_the_node_shunt_of_a_held_deck_alone():
     from octavco.measure import MeasureError
     from octavco.model_decks import second_try
     text = tank_deck("tt", Point((0, 0), 0.6), "top.spice", "header.spice", "netlist.spice", 0.4)
     again = second_try(text)
-    assert again.replace("option itl1=300\n", "", 1) == text
-    assert again.index("option rshunt=1e12\noption itl1=300\n") < again.index("\nop\n")
+    assert again.replace("option itl1=300\noption rshunt=1e11\n", "", 1) == text
+    assert again.index("option rshunt=1e12\noption itl1=300\noption rshunt=1e11\n") < again.index("\nop\n")
     with pytest.raises(MeasureError, match="node shunt"):
         second_try("* no shunt\n")

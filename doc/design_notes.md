@@ -1840,3 +1840,15 @@ beside it as NAME.first.*, the bench says so on its error stream, and a second f
 bench. In the sign-off run of commit 390c039 the model bench converged at every corner, with that
 cold cycle deck on its second try (246 s of CPU in the failed first try, 13 s in the second), and
 the model bench took 38.0 core-minutes over four corners against 106.5 in the run of commit ec5091f.
+
+With the charge path's switches in series and their middle nodes on VDD (commit 4fff626), the
+whole `.ci/run` of commit 69421b3 failed: at cold the tank deck of RANGE,BAND 11 failed its ac
+point at the top of the table (offset 0.6 V) in four of its five tables, and at fast that of
+RANGE,BAND 00 at VTUNE 1.1 V its point at offset 0.5 V, on both tries. On copies of those decks cut
+after the failing point (scratch runs outside CI), the old bias converged, and so did the new bias
+with the middle nodes' ties taken out, or with 10 pS on every node in place of 1 pS; 300 direct
+iterations alone, or gmin at 1e-11, did not. The second try now adds 10 pS on every node to the
+300 direct iterations. The two whole decks then converged (33 and 37 s of CPU), and the model
+bench at cold and fast passed with one second try each (`signoff sim` on commit 4fff626 with this
+change). The top point's conductance moved by 0.35 % and its capacitance by 0.004 % against the
+old bias's. The failed first tries cost about 12 core-minutes at cold.
