@@ -24,7 +24,7 @@ every figure below.
 
 ## Results
 
-Figures from the whole sign-off run of commit 390c039 (`.ci/run` on a clean clone, with an empty
+Figures from the whole sign-off run of commit 0a47d2c (`.ci/run` on a clean clone, with an empty
 HOME), at the worst corner. Every bench runs the drawn ring as its extraction, with the varactor
 units on the kit's NQS model and the bias, buffers and inductors as schematics (signoff's own table
 calls that "on the schematic", since not every cell is drawn). doc/results.md has every row with its
@@ -35,40 +35,44 @@ range over the corners and the tuning table, and signoff/pending says why each o
 | Low range, lowest frequency | at most 0.90 GHz | 0.8861 GHz | fast | met |
 | Low range, highest frequency | at least 1.07 GHz | 1.0749 GHz | slow | met |
 | High range, lowest frequency | at most 1.05 GHz | 0.9840 GHz | fast | met |
-| High range, highest frequency | at least 1.22 GHz | 1.3197 GHz | fast | met |
-| Overlap of the BAND sub-bands | at least 0 MHz | 40.4 MHz | slow | met |
+| High range, highest frequency | at least 1.22 GHz | 1.3196 GHz | fast | met |
+| Overlap of the BAND sub-bands | at least 0 MHz | 40.3 MHz | slow | met |
 | VCOMP setting | 0, 0.6 or 1.2 V | 0, 0, 0 and 1.2 V at tt, slow, cold and fast | | record |
-| Phase steps under mismatch (16 samples a corner) | at most 2 degrees | 3.672 degrees, 18 of 64 samples above 2 | cold, RANGE 1 | missed, open |
+| Phase steps under mismatch (16 samples a corner) | at most 2 degrees | 3.324 degrees, 18 of 64 samples above 2 | slow, RANGE 1 | missed, open |
 | Phase steps of the drawn ring, no mismatch (1) | at most 2 degrees | 0.495 degree | cold, RANGE 1 | met |
-| Tank swing, lowest band | at least 300 mV | 374.3 mV | slow | met |
-| Enable to rail-to-rail outputs | at most 200 ns | 87.0 ns | slow | met |
+| Tank swing, lowest band | at least 300 mV | 373.9 mV | slow | met |
+| Enable to rail-to-rail outputs | at most 200 ns | 89.4 ns | slow | met |
 | Pushing at mid-band (VTUNE 0.6 V) | at most 25 MHz/V | 10.21 MHz/V | cold, RANGE 0, BAND 0 | met |
 | Pushing, stretch | at most 10 MHz/V | 10.21 MHz/V | cold, RANGE 0, BAND 0 | stretch, missed |
-| Supply current | at most 20 mA | 10.75 mA | tt, lowest band | met |
+| Supply current | at most 20 mA | 10.73 mA | tt, lowest band | met |
 | Working codes, typical and every corner | 4 | 4 | all | met |
 | Buffer loop phase margin | at least 45 degrees | 101.8 degrees | cold | met |
-| Phase noise at 1 MHz (model estimate) | at most -118 dBc/Hz | -124.69 dBc/Hz | cold, RANGE 1, BAND 1 | met |
-| Phase noise, stretch | at most -125 dBc/Hz | -124.69 dBc/Hz | cold, RANGE 1, BAND 1 | stretch, missed |
-| Model against transistors, mid-band | at most 1 % | 0.853 % | slow, RANGE 1, BAND 1 | met |
+| Phase noise at 1 MHz (model estimate) | at most -118 dBc/Hz | -124.63 dBc/Hz | cold, RANGE 1, BAND 1 | met |
+| Phase noise, stretch | at most -125 dBc/Hz | -124.63 dBc/Hz | cold, RANGE 1, BAND 1 | stretch, missed |
+| Model against transistors, mid-band | at most 1 % | 0.851 % | slow, RANGE 1, BAND 1 | met |
 | Reverse-order kick at start-up ends forward (own row) | 4 codes | 4 | tt, fast | met |
+| NTAIL below IREF long after enable, fast transistors at 85 C, 1.08 and 1.32 V (own row) | at most 5 mV | 4.72 mV | fast, 85 C, 1.08 V | met |
+| VTUNE points (0.6, 1.1 V) with eight rail-to-rail outputs in order there (own row) | 2 | 2 | fast, 85 C, 1.08 and 1.32 V | met |
 | Gate-source, gate-drain and drain-source voltage of M1 to M4, the bank switches and the varactors (own row) | at most 1.65 V | 1.339 V | fast | met |
 | Pushing after a fast supply step (own row) | at most 25 MHz/V | 11.39 MHz/V | cold, RANGE 0, BAND 0 | met |
-| Gate resistors' FM noise at 1 MHz, model (own row) | at most -135 dBc/Hz | -137.88 dBc/Hz | cold, RANGE 1, BAND 1 | met |
-| Tail bias FM noise at 1 MHz, model (own row) | at most -128 dBc/Hz | -129.46 dBc/Hz | cold, RANGE 1, BAND 1 | met |
+| Gate resistors' FM noise at 1 MHz, model (own row) | at most -135 dBc/Hz | -137.89 dBc/Hz | cold, RANGE 1, BAND 1 | met |
+| Tail bias FM noise at 1 MHz, model (own row) | at most -128 dBc/Hz | -129.31 dBc/Hz | cold, RANGE 1, BAND 1 | met |
 | Least varactor Q at 1 GHz, NQS model (own row) | at least 20 | 21.52 | fast | met |
 
 (1) From the run of signoff/vco_ring.toml in the same `.ci/run`.
 
 In that run the verdicts were SIGNOFF PASS for signoff/vco_ring.toml (DRC, LVS, extraction, the
 ring row and the planted layout fault) and SIGNOFF OPEN for signoff/octavco.toml, so `.ci/run`
-passed. Its spec check was open only on phase_spacing, which misses at cold in RANGE 1 and stands
-in signoff/pending. Its faults check was open only on gate_resistor, whose 4.6 kohm gate resistors
-bring the phase noise to -120.79 dBc/Hz at cold (the fault's own model bench logs in that run),
+passed. Its spec check was open only on phase_spacing, which misses at slow and cold in RANGE 1 and
+stands in signoff/pending. Its faults check was open only on gate_resistor, whose 4.6 kohm gate resistors
+bring the phase noise to -120.77 dBc/Hz at cold (the fault's own model bench logs in that run),
 within the binding -118, and which stands in signoff/pending as a listed miss. The same patch,
 judged as gate_resistor_fm on the gate FM noise row, was caught (-122.90 dBc/Hz against -135), and so were
 tail_decode, varactor_length and the layout fault switch_side. vco_ring covers 0.734 mm2. The whole
-`.ci/run` took 47.4 minutes on eight cores and 337.1 core-minutes, over the 210 core-minutes that 30
-minutes hold (Run time, below).
+`.ci/run` took 75.5 minutes on eight cores and 533 core-minutes, over the 210 core-minutes that 30
+minutes hold (Run time, below). The same startup deck on the circuits of commit 41986ad took 286 s
+of user time on this machine while that run's faults ran, against the 150 s priced in the run-time
+table, so most of the rise is the machine's.
 
 ## Set-up
 
@@ -214,7 +218,7 @@ describes the floorplan.
 Each code tunes over 14 to 23 % with VTUNE, and the tuning bench picks VCOMP at each corner from
 the range ends: it starts at 0.6 V and moves to the side that the tighter end asks for. The table
 gives, at that VCOMP, KVCO at VTUNE 0.2 to 1.0 V from the grid points 0.1 V either side, and the
-frequency in GHz at both VTUNE ends, from the tuning bench of the sign-off run of commit 390c039 (extracted ring). The
+frequency in GHz at both VTUNE ends, from the tuning bench of the sign-off run of commit 0a47d2c (extracted ring). The
 inversion-mode varactor puts its whole step between VTUNE 0.25 and 0.6 V, so KVCO peaks near 0.4 V
 and falls to a few MHz/V at 1.0 V, a change of about 50 to 1 in every code. A PLL's loop design
 must allow for it, and the usable tuning ends near VTUNE 0.8 V. Every range row holds at every
@@ -224,34 +228,34 @@ bottom at fast, 1.5 % below 0.90 GHz.
 | RANGE, BAND | VTUNE | tt | slow | cold | fast |
 |---|---|---|---|---|---|
 | VCOMP | | 0 V | 0 V | 0 V | 1.2 V |
-| 0, 0 | KVCO at 0.2 V, MHz/V | 147.5 | 123.7 | 66.9 | 163.7 |
-| 0, 0 | KVCO at 0.4 V, MHz/V | 281.1 | 282.6 | 248.3 | 272.8 |
-| 0, 0 | KVCO at 0.6 V, MHz/V | 143.4 | 129.8 | 246.0 | 153.7 |
-| 0, 0 | KVCO at 0.8 V, MHz/V | 23.6 | 26.4 | 30.1 | 19.1 |
-| 0, 0 | KVCO at 1 V, MHz/V | 5.5 | 7.3 | 4.7 | 3.3 |
-| 0, 1 | KVCO at 0.2 V, MHz/V | 193.8 | 173.7 | 109.7 | 206.6 |
-| 0, 1 | KVCO at 0.4 V, MHz/V | 339.0 | 343.6 | 299.6 | 330.7 |
-| 0, 1 | KVCO at 0.6 V, MHz/V | 183.5 | 173.6 | 310.5 | 189.0 |
-| 0, 1 | KVCO at 0.8 V, MHz/V | 29.7 | 34.3 | 39.7 | 23.3 |
-| 0, 1 | KVCO at 1 V, MHz/V | 6.9 | 9.4 | 6.1 | 4.0 |
-| 1, 0 | KVCO at 0.2 V, MHz/V | 232.1 | 207.8 | 120.5 | 247.6 |
-| 1, 0 | KVCO at 0.4 V, MHz/V | 419.9 | 425.7 | 378.0 | 410.0 |
-| 1, 0 | KVCO at 0.6 V, MHz/V | 197.2 | 191.1 | 357.2 | 199.0 |
-| 1, 0 | KVCO at 0.8 V, MHz/V | 32.4 | 38.4 | 43.2 | 24.6 |
-| 1, 0 | KVCO at 1 V, MHz/V | 7.7 | 10.6 | 6.8 | 4.3 |
-| 1, 1 | KVCO at 0.2 V, MHz/V | 345.8 | 329.6 | 240.9 | 351.7 |
-| 1, 1 | KVCO at 0.4 V, MHz/V | 570.8 | 566.6 | 511.4 | 552.7 |
-| 1, 1 | KVCO at 0.6 V, MHz/V | 286.5 | 296.4 | 518.8 | 275.3 |
-| 1, 1 | KVCO at 0.8 V, MHz/V | 44.7 | 55.9 | 65.5 | 32.5 |
+| 0, 0 | KVCO at 0.2 V, MHz/V | 147.5 | 124.2 | 66.9 | 163.6 |
+| 0, 0 | KVCO at 0.4 V, MHz/V | 278.8 | 280.1 | 248.3 | 272.4 |
+| 0, 0 | KVCO at 0.6 V, MHz/V | 144.6 | 130.8 | 246.0 | 153.9 |
+| 0, 0 | KVCO at 0.8 V, MHz/V | 23.7 | 26.8 | 30.1 | 19.1 |
+| 0, 0 | KVCO at 1 V, MHz/V | 5.6 | 7.3 | 4.7 | 3.3 |
+| 0, 1 | KVCO at 0.2 V, MHz/V | 193.6 | 174.2 | 109.7 | 206.5 |
+| 0, 1 | KVCO at 0.4 V, MHz/V | 336.0 | 340.1 | 299.6 | 330.1 |
+| 0, 1 | KVCO at 0.6 V, MHz/V | 184.9 | 175.3 | 310.5 | 189.2 |
+| 0, 1 | KVCO at 0.8 V, MHz/V | 29.8 | 34.5 | 39.7 | 23.3 |
+| 0, 1 | KVCO at 1 V, MHz/V | 7.0 | 9.4 | 6.1 | 4.0 |
+| 1, 0 | KVCO at 0.2 V, MHz/V | 232.1 | 208.6 | 120.5 | 247.5 |
+| 1, 0 | KVCO at 0.4 V, MHz/V | 416.5 | 421.6 | 378.0 | 409.4 |
+| 1, 0 | KVCO at 0.6 V, MHz/V | 198.8 | 192.9 | 357.2 | 199.4 |
+| 1, 0 | KVCO at 0.8 V, MHz/V | 32.6 | 38.6 | 43.2 | 24.6 |
+| 1, 0 | KVCO at 1 V, MHz/V | 7.7 | 10.7 | 6.8 | 4.2 |
+| 1, 1 | KVCO at 0.2 V, MHz/V | 345.0 | 329.1 | 240.9 | 351.5 |
+| 1, 1 | KVCO at 0.4 V, MHz/V | 565.9 | 560.3 | 511.4 | 551.8 |
+| 1, 1 | KVCO at 0.6 V, MHz/V | 289.1 | 299.3 | 518.8 | 275.9 |
+| 1, 1 | KVCO at 0.8 V, MHz/V | 45.0 | 56.3 | 65.5 | 32.6 |
 | 1, 1 | KVCO at 1 V, MHz/V | 10.5 | 15.2 | 10.0 | 5.6 |
-| 0, 0 | 0.1 V | 0.9913 | 0.9683 | 0.9744 | 1.0086 |
-| 0, 0 | 1.1 V | 0.8711 | 0.8544 | 0.8552 | 0.8861 |
-| 0, 1 | 0.1 V | 1.0892 | 1.0749 | 1.0808 | 1.0974 |
-| 0, 1 | 1.1 V | 0.9386 | 0.9279 | 0.9277 | 0.9467 |
-| 1, 0 | 0.1 V | 1.1580 | 1.1481 | 1.1537 | 1.1611 |
-| 1, 0 | 1.1 V | 0.9801 | 0.9734 | 0.9726 | 0.9840 |
-| 1, 1 | 0.1 V | 1.3376 | 1.3454 | 1.3574 | 1.3197 |
-| 1, 1 | 1.1 V | 1.0860 | 1.0927 | 1.0881 | 1.0761 |
+| 0, 0 | 0.1 V | 0.9913 | 0.9685 | 0.9744 | 1.0086 |
+| 0, 0 | 1.1 V | 0.8713 | 0.8547 | 0.8552 | 0.8861 |
+| 0, 1 | 0.1 V | 1.0891 | 1.0749 | 1.0808 | 1.0974 |
+| 0, 1 | 1.1 V | 0.9388 | 0.9282 | 0.9277 | 0.9468 |
+| 1, 0 | 0.1 V | 1.1579 | 1.1482 | 1.1537 | 1.1611 |
+| 1, 0 | 1.1 V | 0.9804 | 0.9737 | 0.9726 | 0.9840 |
+| 1, 1 | 0.1 V | 1.3373 | 1.3450 | 1.3574 | 1.3196 |
+| 1, 1 | 1.1 V | 1.0862 | 1.0929 | 1.0881 | 1.0761 |
 
 ## Benches
 
@@ -316,6 +320,14 @@ with 27.7 minutes in the spec check of signoff/octavco.toml and 8.5 in its fault
 same circuits and benches, took 47.4 minutes and 337.1 core-minutes on the same machine. 277.8
 core-minutes is over the 210 that 30 minutes on eight cores hold and over the 240 within which a
 two-core machine finishes in two hours, so ci:time stands in signoff/pending.
+
+The whole `.ci/run` of commit 0a47d2c took 75.5 minutes and 533 core-minutes on this machine. From
+their CPU files there, the phase bench took 134.5 core-minutes, tuning 71.8 and the model bench 74.0,
+of which 20.2 went to failed first tries of held decks at cold, slow and fast (doc/design_notes.md,
+Operating points of the held decks). The steady bench row above was timed the same way on this
+machine, where the startup deck of commit 41986ad took 286 s of user time, while that run's faults
+ran, against the 150 s in the table, so the table's other rows and this run are not on the same
+machine's speed.
 
 The sign-off's netlist for signoff/octavco.toml writes each varactor's 20 identical units as one
 instance with m=20, which the kit's cell passes to its device as a multiplier. Without mismatch this

@@ -30,7 +30,10 @@ and only the slow_inductor_tc crossing sets it (to 0.0039 per kelvin, 22.6 % mor
 | | octaphase (all four codes from EN) | working_codes | function, 4 codes |
 | vco_buffer | buffer_loop | phase_margin_deg | buffer_stability, at least 45 degrees |
 
-The startup bench runs only the lowest band, so octaphase runs as well to cover every code.
+The startup bench runs only the lowest band, so octaphase runs as well to cover every code. Both start at
+enable, while the filter bypass still shorts the NTAIL filter resistor, so they do not judge the bias's
+steady state. The sign-off judges that at fast transistors, 85 C, 1.08 and 1.32 V with the steady
+bench (rows hot_ntail_offset and hot_steady_function).
 
 ## Running
 

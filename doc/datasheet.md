@@ -66,8 +66,9 @@ given at the four sign-off corners.
 Every figure in this document comes from the whole sign-off run of commit 31cef53 on a clean
 clone (`.ci/run`), read from that run's table (build/signoff/octavco/spec/table.md), its bench
 logs and doc/results.md, unless a row or paragraph says otherwise. The results table below, the
-tuning and phase noise tables and both plots come from the whole run of commit 390c039, with the
-present tail bias (1 Mohm and 22 pF filter and its charge path at enable). The benches ran the ring as its extraction,
+tuning figures and both plots come from the whole run of commit 0a47d2c, with the present tail bias
+(1 Mohm and 22 pF filter, its charge path at enable with series switch pairs), and the pushing and
+phase noise tables from that of commit 390c039, on the bias before the series switch pairs. The benches ran the ring as its extraction,
 with every varactor unit on the kit's NQS model (rfmode=1), vco_bias and vco_buffer as schematics
 and the inductors as their lumped model (Q = 10 at 1.1 GHz). Signoff's own table calls that "on
 the schematic", since not every cell is drawn. The result is the worst over the corners.
@@ -77,26 +78,28 @@ the schematic", since not every cell is drawn. The result is the worst over the 
 | Low range, lowest frequency | at most 0.90 GHz | 0.8861 GHz | fast | met |
 | Low range, highest frequency | at least 1.07 GHz | 1.0749 GHz | slow | met |
 | High range, lowest frequency | at most 1.05 GHz | 0.9840 GHz | fast | met |
-| High range, highest frequency | at least 1.22 GHz | 1.3197 GHz | fast | met |
-| Overlap of the BAND sub-bands | at least 0 MHz | 40.4 MHz | slow | met |
+| High range, highest frequency | at least 1.22 GHz | 1.3196 GHz | fast | met |
+| Overlap of the BAND sub-bands | at least 0 MHz | 40.3 MHz | slow | met |
 | VCOMP setting | 0, 0.6 or 1.2 V | 0, 0, 0 and 1.2 V at tt, slow, cold and fast | | record |
-| Phase steps under mismatch (16 samples a corner) | at most 2 degrees | 3.672 degrees, 18 of 64 samples above 2 | cold, RANGE 1 | missed, open |
+| Phase steps under mismatch (16 samples a corner) | at most 2 degrees | 3.324 degrees, 18 of 64 samples above 2 | slow, RANGE 1 | missed, open |
 | Phase steps of the drawn ring, no mismatch (1) | at most 2 degrees | 0.495 degree | cold, RANGE 1 | met |
-| Tank swing, lowest band | at least 300 mV | 374.3 mV | slow | met |
-| Enable to rail-to-rail outputs | at most 200 ns | 87.0 ns | slow | met |
+| Tank swing, lowest band | at least 300 mV | 373.9 mV | slow | met |
+| Enable to rail-to-rail outputs | at most 200 ns | 89.4 ns | slow | met |
 | Pushing at mid-band (VTUNE 0.6 V) | at most 25 MHz/V | 10.21 MHz/V | cold, RANGE 0, BAND 0 | met |
 | Pushing, stretch | at most 10 MHz/V | 10.21 MHz/V | cold, RANGE 0, BAND 0 | stretch, missed |
-| Supply current | at most 20 mA | 10.75 mA | tt, lowest band | met |
+| Supply current | at most 20 mA | 10.73 mA | tt, lowest band | met |
 | Working codes, typical and every corner | 4 | 4 | all | met |
 | Buffer loop phase margin | at least 45 degrees | 101.8 degrees | cold | met |
-| Phase noise at 1 MHz (model estimate) | at most -118 dBc/Hz | -124.69 dBc/Hz | cold, RANGE 1, BAND 1 | met |
-| Phase noise, stretch | at most -125 dBc/Hz | -124.69 dBc/Hz | cold, RANGE 1, BAND 1 | stretch, missed |
-| Model against transistors, mid-band | at most 1 % | 0.853 % | slow, RANGE 1, BAND 1 | met |
+| Phase noise at 1 MHz (model estimate) | at most -118 dBc/Hz | -124.63 dBc/Hz | cold, RANGE 1, BAND 1 | met |
+| Phase noise, stretch | at most -125 dBc/Hz | -124.63 dBc/Hz | cold, RANGE 1, BAND 1 | stretch, missed |
+| Model against transistors, mid-band | at most 1 % | 0.851 % | slow, RANGE 1, BAND 1 | met |
 | Reverse-order kick at start-up ends forward (own row) | 4 codes | 4 | tt, fast | met |
+| NTAIL below IREF long after enable, fast transistors at 85 C, 1.08 and 1.32 V (own row) | at most 5 mV | 4.72 mV | fast, 85 C, 1.08 V | met |
+| VTUNE points (0.6, 1.1 V) with eight rail-to-rail outputs in order there (own row) | 2 | 2 | fast, 85 C, 1.08 and 1.32 V | met |
 | Gate-source, gate-drain and drain-source voltage of M1 to M4, the bank switches and the varactors (own row) | at most 1.65 V | 1.339 V | fast | met |
 | Pushing after a fast supply step (own row) | at most 25 MHz/V | 11.39 MHz/V | cold, RANGE 0, BAND 0 | met |
-| Gate resistors' FM noise at 1 MHz, model (own row) | at most -135 dBc/Hz | -137.88 dBc/Hz | cold, RANGE 1, BAND 1 | met |
-| Tail bias FM noise at 1 MHz, model (own row) | at most -128 dBc/Hz | -129.46 dBc/Hz | cold, RANGE 1, BAND 1 | met |
+| Gate resistors' FM noise at 1 MHz, model (own row) | at most -135 dBc/Hz | -137.89 dBc/Hz | cold, RANGE 1, BAND 1 | met |
+| Tail bias FM noise at 1 MHz, model (own row) | at most -128 dBc/Hz | -129.31 dBc/Hz | cold, RANGE 1, BAND 1 | met |
 | Least varactor Q at 1 GHz, NQS model (own row) | at least 20 | 21.52 | fast | met |
 
 (1) From the run of signoff/vco_ring.toml in the same `.ci/run`, whose verdict was SIGNOFF PASS.
@@ -106,9 +109,9 @@ A ring already running in the reverse order stays reversed until EN is held low 
 raised again. The kick devices, with drains on the tank nodes and sources on VSS, see the whole tank
 peak, which passes 1.65 V at fast in the top code. They are not in the terminal voltage row.
 
-One binding row is open. The phase steps under mismatch miss 2 degrees in 3 of 64 samples, all at
-cold in RANGE 1, and a run of 64 samples of another seed there reached 3.844 degrees with 14 above
-2. signoff/pending gives it with its figures, and doc/design_notes.md the tries behind it.
+One binding row is open. The phase steps under mismatch miss 2 degrees in 18 of 64 samples, at worst
+3.324 degrees at slow in RANGE 1 (run of commit 0a47d2c), and a run of 64 samples of another seed at
+cold on an earlier bias reached 3.844 degrees with 14 above 2. signoff/pending gives it with its figures, and doc/design_notes.md the tries behind it.
 
 ## VCOMP setting
 
@@ -148,7 +151,7 @@ of each record), on the grid VTUNE 0.1 to 1.1 V in 0.2 V steps. doc/results.md g
 and KVCO at 0.2, 0.4, 0.6, 0.8 and 1.0 V in each code at each corner.
 
 The inversion-mode varactor puts its whole step between VTUNE 0.25 and 0.6 V, so KVCO peaks near
-0.4 V (281 to 571 MHz/V at tt over the codes, sign-off run of commit 390c039) and falls to 6 to 11
+0.4 V (279 to 566 MHz/V at tt over the codes, sign-off run of commit 0a47d2c) and falls to 6 to 11
 MHz/V at 1.0 V. It changes by about 54 to 1 over VTUNE 0.2 to 1.0 V at tt, far from the 4 to 1 that the plan aimed at, and a PLL must
 allow for it. The usable tuning ends near VTUNE 0.8 V.
 
@@ -224,8 +227,10 @@ Every point meets the specification's -118 dBc/Hz. The worst, cold in RANGE 1, B
 -124.69 dBc/Hz, just above the stretch figure of -125 dBc/Hz, which the old tail filter met. There the
 tail bias adds -129.46 dBc/Hz, against the -128 dBc/Hz of the row bias_fm_noise, since the frequency
 moves by 0.92 MHz per uA of IREF at cold against 0.43 at tt. The gate resistors' FM noise is at most
--137.88 dBc/Hz (cold, RANGE 1, BAND 1), against the -135 dBc/Hz of the row gate_fm_noise. The table,
-these figures and the plot come from the model bench in the sign-off run of commit 390c039.
+-137.88 dBc/Hz (cold, RANGE 1, BAND 1), against the -135 dBc/Hz of the row gate_fm_noise. The table
+and these figures come from the model bench in the sign-off run of commit 390c039, and the plot from
+that of commit 0a47d2c, where the worst point reads -124.63 dBc/Hz with a tail bias part of -129.31
+and a gate resistor part of -137.89 dBc/Hz.
 
 `make noise-check` compared the model's white part with a 1 us transient of the whole VCO that had
 seeded noise currents in its four tanks, at tt in the top code. The model read -127.61 dBc/Hz at
