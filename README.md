@@ -172,7 +172,7 @@ again only after EN has been low for at least 1 us. After a shorter low time NTA
 the filter resistor alone, and the ring may not start for tens of microseconds. Each switch
 of the copy and of its clamp is two in series whose middle node sits on VDD between charges, so their
 leakage does not flow through the filter resistor, and with EN high NTAIL sits 0.6 mV above to 4.7 mV
-below IREF over tt, ss and ff, 1.08 to 1.32 V and -40 to 85 C (.op of the whole VCO, outside CI;
+below IREF over tt, ss and ff, 1.08 to 1.32 V and -40 to 85 C (.op of the whole VCO with the extracted ring, outside CI;
 doc/design_notes.md, Idle leakage into the filter). With this MIM the IP holds about
 190500 um2 of MIM, above the kit's recommended 174800 um2 a chip (rule MIM.gR), and vco_bias is not
 drawn, so no DRC has judged it. About 10 to 15 ns after enable, vco_bias kicks core A and
@@ -290,44 +290,41 @@ every one was caught except gate_resistor, which is a listed miss (Results, abov
 
 ### Run time
 
-One ngspice process runs on one thread. The table prices every bench of a whole sign-off in
-core-minutes of user time. The command benches (tuning, model, phase) and the faults come from
-their decks' own CPU files in the `.ci/run` of commit ac24df6. The deck benches were timed as
-`signoff sim signoff/octavco.toml BENCH` (GNU time, every corner that the sign-off runs, all at
-once on the same eight cores) on the same circuits outside CI, so they are upper bounds and count
-signoff's own work.
+One ngspice process runs on one thread. The table prices every bench of the whole sign-off in
+core-minutes, for the `.ci/run` of commit 0a47d2c on this machine and, beside it, for the circuits
+of commit ac24df6 on the machine of the earlier runs. In the run of commit 0a47d2c the command
+benches (tuning, model, phase) and the faults' command benches are their decks' own CPU files; a
+deck bench is the time from signoff writing its run.sp to the last write of its run.log, summed over
+its runs, which is wall time on one thread and so an upper bound of its CPU time. The earlier
+column took the command benches and faults from the CPU files of the `.ci/run` of commit ac24df6,
+and the deck benches from `signoff sim` with GNU time outside CI (steady: `signoff sim` at fast with
+temp 85 on this machine).
 
-| Bench | Runs a sign-off | Core-minutes a sign-off | What a run holds |
-|---|---|---|---|
-| phase | 64 | 66.2 | one mismatch sample, 40 ns from a 4 mA kick, each varactor unit an instance of its own |
-| tuning | 4 | 43.7 | the range ends at two VCOMP values, then six VTUNE points in each code at the chosen one, 24 ns each from a kick |
-| model | 4 | 32.3 (3.1 of them the failed first try of one held deck at cold) | five points: C-V tables, a 16-angle held cycle with .noise, NTAIL's .noise and two 24 ns transients at IREF -+ 5 uA; four more 24 ns transients |
-| faults (gate_resistor, gate_resistor_fm, tail_decode, varactor_length) | 4 | 55.4 | two model benches at four corners, the startup bench and the varactor_q bench, each on its patched copy after `make layout` |
-| pushing | 16 | 24.8 | three supplies, 44 ns each from a 4 mA kick, at reltol 1e-4 |
-| octaphase | 4 | 23.0 | four codes, 150 ns each from enable, in one process |
-| ring (signoff/vco_ring.toml) | 6 | 11.0 | the whole VCO with the drawn ring, no mismatch |
-| reverse | 2 | 8.8 | every code from enable after a reverse-order kick |
-| stress | 1 | 3.2 | every code at fast, VTUNE 0.1 V |
-| steady | 2 | 4.3 | the operating point with EN high, then VTUNE 0.6 and 1.1 V, 60 ns each from a 3 mA kick |
-| startup | 1 | 2.5 | 260 ns from enable |
-| varactor_q | 4 | 0.4 | one unit, .ac at 1 GHz over eleven VTUNE values |
-| buffer_loop | 4 | 0.02 | one buffer, loop gain from two AC runs |
+| Bench | Runs a sign-off | Core-minutes, run of 0a47d2c | Core-minutes, earlier | What a run holds |
+|---|---|---|---|---|
+| phase | 64 | 134.5 | 66.2 | one mismatch sample, 40 ns from a 4 mA kick, each varactor unit an instance of its own |
+| faults (gate_resistor, gate_resistor_fm, tail_decode, varactor_length) | 4 | 107.5 (102.4 command benches, 5.1 startup deck) | 55.4 | two model benches at four corners, the startup bench and the varactor_q bench, each on its patched copy after `make layout` |
+| model | 4 | 74.0 (20.2 of them failed first tries of held decks at cold, slow and fast) | 32.3 | five points: C-V tables, a 16-angle held cycle with .noise, NTAIL's .noise and two 24 ns transients at IREF -+ 5 uA; four more 24 ns transients |
+| tuning | 4 | 71.8 | 43.7 | the range ends at two VCOMP values, then six VTUNE points in each code at the chosen one, 24 ns each from a kick |
+| pushing | 16 | 54.6 | 24.8 | three supplies, 44 ns each from a 4 mA kick, at reltol 1e-4 |
+| octaphase | 4 | 50.7 | 23.0 | four codes, 150 ns each from enable, in one process |
+| reverse | 2 | 17.6 | 8.8 | every code from enable after a reverse-order kick |
+| ring (signoff/vco_ring.toml) | 6 | 14.2 | 11.0 | the whole VCO with the drawn ring, no mismatch |
+| stress | 1 | 6.1 | 3.2 | every code at fast, VTUNE 0.1 V |
+| startup | 1 | 4.6 | 2.5 | 260 ns from enable |
+| steady | 2 | 4.4 | 4.3 | the operating point with EN high, then VTUNE 0.6 and 1.1 V, 60 ns each from a 3 mA kick |
+| varactor_q | 4 | 0.0 | 0.4 | one unit, .ac at 1 GHz over eleven VTUNE values |
+| buffer_loop | 4 | 0.0 | 0.02 | one buffer, loop gain from two AC runs |
 
-These add up to 271.3 core-minutes. The whole `.ci/run` of commit ac24df6 on a clean clone, with an
-empty HOME, took 39.7 minutes on eight cores and 277.8 core-minutes (GNU time on `bash .ci/run`),
-with 27.7 minutes in the spec check of signoff/octavco.toml and 8.5 in its faults; the rest is
-`make layout`, the tests and the ring's DRC, LVS and extraction. The run of commit 390c039, the
-same circuits and benches, took 47.4 minutes and 337.1 core-minutes on the same machine. 277.8
-core-minutes is over the 210 that 30 minutes on eight cores hold and over the 240 within which a
-two-core machine finishes in two hours, so ci:time stands in signoff/pending.
-
-The whole `.ci/run` of commit 0a47d2c took 75.5 minutes and 533 core-minutes on this machine. From
-their CPU files there, the phase bench took 134.5 core-minutes, tuning 71.8 and the model bench 74.0,
-of which 20.2 went to failed first tries of held decks at cold, slow and fast (doc/design_notes.md,
-Operating points of the held decks). The steady bench row above was timed the same way on this
-machine, where the startup deck of commit 41986ad took 286 s of user time, while that run's faults
-ran, against the 150 s in the table, so the table's other rows and this run are not on the same
-machine's speed.
+In the run of commit 0a47d2c these add up to 540.0 core-minutes, against the 533 that GNU time
+measured for the whole `bash .ci/run` (75.5 minutes on eight cores), since the deck benches' wall
+times count waits for a core. The spec check of signoff/octavco.toml took 54.7 minutes and its
+faults 15.7. The startup deck of commit 41986ad took 286 s of user time on this machine while that
+run's faults ran, against the 150 s of the earlier column, so most of the rise from the earlier
+column is the machine's, and the rest the model bench's failed first tries. The earlier column adds
+up to 275.6 core-minutes; the `.ci/run` of commit ac24df6 took 39.7 minutes and 277.8 core-minutes.
+Either is over the 210 core-minutes that 30 minutes on eight cores hold and over the 240 within which
+a two-core machine finishes in two hours, so ci:time stands in signoff/pending.
 
 The sign-off's netlist for signoff/octavco.toml writes each varactor's 20 identical units as one
 instance with m=20, which the kit's cell passes to its device as a multiplier. Without mismatch this
