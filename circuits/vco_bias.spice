@@ -34,9 +34,9 @@ xcf3 NTAIL VSS cap_cmim w=70u l=70u         ; as xcf1
 * rises before ch falls, so the mirror lets go of NTAIL before the clamp does,
 * and ch follows within 0.15 ns, since the clamp on its own pulls NTAIL down.
 * Each switch is two in series, so that between charges the lower one's
-* leakage is drawn from VDD through the tie on the middle node: a single
-* switch with its drain on NTAIL leaks up to 70 nA through the filter
-* resistor with fast transistors at 85 C. A longer switch leaks more.
+* leakage is drawn from VDD through the tie on the middle node: one switch
+* with its drain on NTAIL would leak up to 70 nA through the filter resistor
+* with fast transistors at 85 C, and a longer one more.
 xrb kd1 kb VSS rppd w=0.5u l=85u            ; 44 kohm
 xcb kb VSS cap_cmim w=18u l=18u             ; 0.49 pF, 15 ns to VDD/2
 xbn kbb kb VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1   ; slow input, small crowbar
